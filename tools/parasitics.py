@@ -56,7 +56,7 @@ def finfet_estimates(line):
     return " ".join([line] + extra)
 
 
-def add_estimates(text):
+def add_estimates(text, params=()):
     out = []
     ports = None
     local = []
@@ -70,7 +70,7 @@ def add_estimates(text):
             ports = {t.lower() for t in tokens[2:] if "=" not in t}
             local = []
             seen = set()
-            out.append(line)
+            out.append(" ".join([line.rstrip()] + list(params)))
             continue
         if lower.startswith(".ends"):
             if ports is None:
@@ -95,14 +95,14 @@ def add_estimates(text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: parasitics.py IN OUT")
+    if len(sys.argv) < 3 or any("=" not in param for param in sys.argv[3:]):
+        sys.exit("usage: parasitics.py IN OUT [PARAM=DEFAULT ...]")
     with open(sys.argv[1]) as source:
         text = source.read()
     if not re.search(r"^\s*\.subckt", text, re.I | re.M):
         sys.exit(f"{sys.argv[1]}: no subcircuit")
     with open(sys.argv[2], "w") as sink:
-        sink.write(add_estimates(text))
+        sink.write(add_estimates(text, sys.argv[3:]))
 
 
 if __name__ == "__main__":

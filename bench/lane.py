@@ -1,0 +1,868 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+PERIOD = 4 * UI
+FRAME = 8 * UI
+
+LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "zq_replica.sp", "monitor.sp",
+                                             "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp"]]
+CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
+           "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
+BLOCK_DECKS = ["dcdl", "driver", "dram_rx", "monitor", "channel"]
+
+# Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
+CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
+CLOCK_EDGE = 15e-12          # 0-100 % ramp of a 12 ps 10-90 % edge
+CLOCK_START = 50e-12
+RESET_RELEASE = 400e-12
+DATA_EDGE = 15e-12
+RAIL_RAMP = 40e-12
+DATA_SOURCE_OHM = 1000
+SEEDS_ZQ = [1, 2, 3]
+ZQ_SEED_OFFSET = 1000
+LANE_SEED = 1
+LANE_WORDS = 38               # 304 bits of PRBS7
+AGGRESSOR_SHIFTS = [17, 34, 51, 68, 85, 102, 119]
+CHANNEL_DELAY = 168e-12        # the DQ ladder's delay, a first guess where no step response is run
+
+# Pre-coded calibration frames, UI order (bit 0 first)
+ZERO = "00000000"
+ONES = "11111111"
+FULL = "11111100"
+EARLY = "00001100"
+LATE = "00000011"
+PAIR = "11001100"
+SINGLE = "01000100"
+
+
+def rotate(pattern, shift):
+    return pattern[-shift:] + pattern[:-shift] if shift else pattern
+
+
+PATTERNS = ([ZERO, ONES, FULL, EARLY, LATE]
+            + [rotate(PAIR, k) for k in range(4)] + [rotate(SINGLE, k) for k in range(4)])
+CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
+
+
+class SimulationError(Exception):
+    pass
+
+
+# CORNER AND DECKS
+
+class Corner:
+    def __init__(self):
+        env = os.environ
+        self.name = env["SIGNOFF_CORNER"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.vddq = float(env["SIGNOFF_VDDQ"])
+        self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.folder = Path(env["SIGNOFF_DIR"])
+        if not self.netlist.is_file():
+            raise SimulationError(f"no cell netlist at {self.netlist}")
+
+    def head(self, title, seed):
+        header = re.sub(r"(?im)^\.option seed=\d+", f".option seed={seed}", self.header)
+        if f"seed={seed}" not in header:
+            header += f"\n.option seed={seed}\n"
+        # KLU solves the lane about five times faster than the default sparse solver.
+        lines = [title, header, ".options klu", f".include {self.netlist}", ".param mismatch_sigma=0.01"]
+        lines += [f".include {ROOT / path}" for path in LEVELS + CHANNEL]
+        return "\n".join(lines) + "\n"
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# Singular-matrix and gmin-stepping warnings on the way to an operating point are not failures.
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"transient solution failed")
+
+
+def simulate(corner, name, deck, outputs=()):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    problem = FAILURE.search(text)
+    if result.returncode != 0 or problem:
+        reason = problem.group(0) if problem else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / 'run.log'}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{name}: ngspice wrote no {output}; see {folder / 'run.log'}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, folder
+
+
+def run_block_deck(corner, block):
+    source = (ROOT / "bench" / "blocks" / f"{block}.sp").read_text().splitlines()
+    deck = corner.head(source[0], LANE_SEED) + "\n".join(source[1:]) + "\n"
+    figures, _ = simulate(corner, f"block_{block}", deck)
+    if not figures:
+        raise SimulationError(f"block deck {block} printed no figures")
+    return figures
+
+
+def bits_of(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def bus(prefix, count):
+    return [f"{prefix}{bit}" for bit in range(count)]
+
+
+def dc_source(name, node, level):
+    return f"v{name} {node} 0 dc {level:.6g}\n"
+
+
+def rail_source(name, node, level):
+    # Transistor decks start from zero (uic) with rails ramped in, because a DC operating point
+    # of the whole lane does not converge.
+    return f"v{name} {node} 0 pwl(0 0 {RAIL_RAMP:.6g} {level:.6g})\n"
+
+
+def instance(name, pins, cell):
+    lines = [f"{name} " + " ".join(pins[:16])]
+    lines += ["+ " + " ".join(pins[start:start + 16]) for start in range(16, len(pins), 16)]
+    return "\n".join(lines) + f"\n+ {cell}\n"
+
+
+# THE LANE AS A TESTBENCH
+
+class Codes:
+    def __init__(self):
+        self.dcdl = [32, 32, 32, 32]
+        self.dcdl4 = 64
+        self.dcc = 8
+        self.zq_pu = 40
+        self.zq_pd = 40
+        self.ffe = 0
+
+    def report(self):
+        return (f"dcdl {self.dcdl} dcdl4 {self.dcdl4} dcc {self.dcc} zq_pu {self.zq_pu} "
+                f"zq_pd {self.zq_pd} ffe {self.ffe}")
+
+
+# The driver comes first and the parts keep this order in every deck, so a transistor draws the
+# same threshold offset whichever parts a deck holds.
+PARTS = ["driver", "tx", "strobe", "dram", "tap"]
+QUADRATURE = ["ck0", "ck90", "ck180", "ck270"]
+
+
+def part_instances(parts):
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise SimulationError(f"no such lane part: {sorted(unknown)}")
+    text = ""
+    if "driver" in parts:
+        text += instance("xdrv", ["dp", "dn", "dpp", "dnp"] + bus("pu", 6) + bus("pd", 6) + bus("ffe", 4)
+                         + ["dq_pad", "vddq_dq", "vss_die", "vdd_drv", "0"], "dq_driver")
+    if "tx" in parts:
+        text += instance("xtx", [f"{phase}_in" for phase in QUADRATURE] + ["rst"] + bus("d", 8) + ["ck2g"]
+                         + [f"q{phase}c{bit}" for phase in range(4) for bit in range(6)] + bus("dcc", 4)
+                         + QUADRATURE + ["dp", "dn", "dpp", "dnp", "vdd_clk", "vdd_ser", "vdd_pre", "0"],
+                         "lane_tx")
+    if "strobe" in parts:
+        text += instance("xdqs", QUADRATURE + bus("s4c", 7) + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
+                         + ["dqs_pad", "vdd_ser", "vdd_clk", "vdd_dqs", "vddq_die", "vss_die", "0"],
+                         "strobe_tx")
+    if "dram" in parts:
+        text += "xdram dq_far dqs_far vref q_rise q_fall vdd_dram 0 dram_rx\n"
+    if "tap" in parts:
+        # the monitor's switch on the DQ pad, open, into the filter's series resistor
+        text += "xtap dq_pad mon_tap 0 vdd_mon vdd_mon 0 tgate\nrmon_tap mon_tap 0 {50k*rscale}\n"
+    return text
+
+
+def code_sources(corner, codes):
+    high = corner.vdd
+    levels = {}
+    for phase in range(4):
+        for bit, value in enumerate(bits_of(codes.dcdl[phase], 6)):
+            levels[f"q{phase}c{bit}"] = value
+    levels.update(zip(bus("s4c", 7), bits_of(codes.dcdl4, 7)))
+    levels.update(zip(bus("dcc", 4), bits_of(codes.dcc, 4)))
+    levels.update(zip(bus("pu", 6), bits_of(codes.zq_pu - codes.ffe, 6)))
+    levels.update(zip(bus("pd", 6), bits_of(codes.zq_pd - codes.ffe, 6)))
+    levels.update(zip(bus("spu", 6), bits_of(codes.zq_pu, 6)))
+    levels.update(zip(bus("spd", 6), bits_of(codes.zq_pd, 6)))
+    levels.update(zip(bus("ffe", 4), bits_of(codes.ffe, 4)))
+    return "".join(dc_source(node, node, high * value) for node, value in levels.items())
+
+
+def supplies(corner, ideal_rails=False):
+    text = ""
+    for rail in ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv", "vdd_dqs", "vdd_mon", "vdd_dram"]:
+        text += rail_source(rail, rail, corner.vdd)
+    # VDDQ and the terminations stand at their level from the start, with the lines at idle (.ic)
+    text += dc_source("ddq_board", "vddq_board", corner.vddq)
+    if ideal_rails:
+        text += "vrail_vddq vddq_board vddq_die dc 0\nvrail_vss vss_die 0 dc 0\n"
+    else:
+        text += "xpackage vddq_board 0 vddq_die vss_die byte_package\n"
+    text += "vam_dq vddq_die vddq_dq dc 0\n"
+    text += dc_source("term_dq", "vterm_dq", corner.vddq) + dc_source("term", "vterm", corner.vddq)
+    return text
+
+
+def clock_sources(corner):
+    text = ""
+    for phase, (duty, skew) in enumerate(CLOCK_ERRORS):
+        delay = CLOCK_START + phase * UI + skew
+        width = duty * PERIOD - CLOCK_EDGE
+        name = QUADRATURE[phase]
+        text += (f"vb{name} b{name} 0 pulse(0 {corner.vdd:.6g} {delay:.6g} {CLOCK_EDGE:.6g} "
+                 f"{CLOCK_EDGE:.6g} {width:.6g} {PERIOD:.6g})\n")
+        text += f"rb{name} b{name} {name}_in 100\n"
+    text += (f"vbrst brst 0 pwl(0 {corner.vdd:.6g} {RESET_RELEASE:.6g} {corner.vdd:.6g} "
+             f"{RESET_RELEASE + DATA_EDGE:.6g} 0)\n")
+    text += f"rbrst brst rst {DATA_SOURCE_OHM}\n"
+    return text
+
+
+def pwl(points):
+    pairs = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return f"pwl({pairs})"
+
+
+def data_sources(corner, words, launch):
+    """words: 8-bit lists in UI order; word w is launched at launch + w frames."""
+    text = ""
+    for k in range(8):
+        level = 0
+        points = [(0.0, 0.0)]
+        for index, word in enumerate(words):
+            value = corner.vdd * word[k]
+            if value != level:
+                start = launch + index * FRAME
+                points += [(start, level), (start + DATA_EDGE, value)]
+                level = value
+        text += f"vbd{k} bd{k} 0 {pwl(points)}\n"
+        text += f"rbd{k} bd{k} d{k} {DATA_SOURCE_OHM}\n"
+    return text
+
+
+def aggressor_sources(first_ui, bits_total, edge_ps, active):
+    ramp = edge_ps * 1e-12 / 0.6
+    text = ""
+    for index, shift in enumerate(AGGRESSOR_SHIFTS):
+        if active:
+            sequence = measure.prbs7(bits_total + shift)[shift:]
+            level = 1
+            points = [(0.0, 1.0)]
+            for n, bit in enumerate(sequence):
+                if bit != level:
+                    start = first_ui + n * UI - ramp / 2
+                    points += [(start, float(level)), (start + ramp, float(bit))]
+                    level = bit
+            text += f"vagg{index} agg_ctl{index} 0 {pwl(points)}\n"
+        else:
+            text += f"vagg{index} agg_ctl{index} 0 dc 1\n"
+    text += "xagg0 agg_ctl0 a_near vddq_die vss_die aggressor\n"
+    text += "xagg1 agg_ctl1 b_near vddq_die vss_die aggressor\n"
+    text += "xpad_a a_near vss_die pad_ctrl\nxpad_b b_near vss_die pad_ctrl\n"
+    text += "xpad_af a_far 0 pad_dram\nxpad_bf b_far 0 pad_dram\n"
+    text += "rterm_a a_far vterm 50\nrterm_b b_far vterm 50\n"
+    for index in range(2, 7):
+        text += f"xagg{index} agg_ctl{index} agg_pad{index} vddq_die vss_die aggressor\n"
+        text += f"xfar{index} agg_pad{index} vss_die vterm far_load\n"
+    return text
+
+
+def dq_channel():
+    return ("xpad_dq dq_pad vss_die pad_ctrl\n"
+            "xchan a_near dq_pad b_near a_far dq_far b_far vss_die dq_channel\n"
+            "xpad_dq_far dq_far 0 pad_dram\nrterm_dq dq_far vterm_dq 50\n")
+
+
+def strobe_channel():
+    return ("xpad_dqs dqs_pad vss_die pad_ctrl\nxchan_dqs dqs_pad dqs_far vss_die strobe_channel\n"
+            "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n")
+
+
+# IDLE STATE OF THE CHANNELS
+
+def subcircuits(paths):
+    """Ports and element lines of every subcircuit in the given SPICE files."""
+    found, current = {}, None
+    for path in paths:
+        for line in (ROOT / path).read_text().splitlines():
+            tokens = line.split("$")[0].split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            if tokens[0].lower() == ".subckt":
+                current = tokens[1].lower()
+                found[current] = ([t.lower() for t in tokens[2:] if "=" not in t], [])
+            elif tokens[0].lower() == ".ends":
+                current = None
+            elif current:
+                found[current][1].append(tokens)
+    return found
+
+
+def inner_nodes(library, cell, path):
+    """Hierarchical names of the nodes inside one instance of a passive subcircuit."""
+    ports, elements = library[cell]
+    nodes = set()
+    for tokens in elements:
+        letter = tokens[0][0].lower()
+        if letter == "x":
+            names = [t for t in tokens[1:] if "=" not in t]
+            child, pins = names[-1].lower(), [n.lower() for n in names[:-1]]
+            nodes |= {pin for pin in pins if pin not in ports and pin != "0"}
+            nodes |= inner_nodes(library, child, f"{path}.{tokens[0].lower()}")
+        elif letter in "rcl":
+            nodes |= {n.lower() for n in tokens[1:3] if n.lower() not in ports and n != "0"}
+        elif letter == "t":
+            nodes |= {n.lower() for n in tokens[1:5] if n.lower() not in ports and n != "0"}
+    return {f"{path}.{node}" if not node.startswith(path) else node for node in nodes}
+
+
+def idle_conditions(corner, strobe, ideal_rails=False):
+    """Start every channel node at VDDQ, the POD idle level, so no line charges up from 0 V."""
+    library = subcircuits(CHANNEL)
+    nodes = {"a_near", "b_near", "dq_pad", "a_far", "b_far", "dq_far"}
+    nodes |= inner_nodes(library, "dq_channel", "xchan")
+    for index in range(2, 7):
+        nodes |= {f"agg_pad{index}"} | inner_nodes(library, "far_load", f"xfar{index}")
+    if strobe:
+        nodes |= {"dqs_pad", "dqs_far"} | inner_nodes(library, "strobe_channel", "xchan_dqs")
+    if not ideal_rails:
+        nodes |= {"vddq_die", "xpackage.decap", "xpackage.vddq_ball"}
+    return "".join(f".ic v({node})={corner.vddq:.6g}\n" for node in sorted(nodes))
+
+
+# TRANSIENT RUNS
+
+def transient(corner, name, parts, codes, words, launch, stop, records, vref=None, aggressors="",
+              ideal_rails=False, max_step=1e-12):
+    body = part_instances(parts)
+    body += supplies(corner, ideal_rails) + code_sources(corner, codes) + clock_sources(corner)
+    body += data_sources(corner, words, launch) + dq_channel()
+    if "strobe" in parts:
+        body += strobe_channel()
+    if "dram" in parts:
+        body += dc_source("ref", "vref", vref)
+    body += aggressors or aggressor_sources(0.0, 0, 0.0, active=False)
+    body += idle_conditions(corner, "strobe" in parts, ideal_rails)
+    body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
+    body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
+    body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
+    deck = corner.head(f"DQ write lane, {name}, {corner.name}", LANE_SEED) + body
+    _, folder = simulate(corner, name, deck, outputs=["wave.txt"])
+    return measure.read_wrdata(folder / "wave.txt", records)
+
+
+def clock_up(corner, codes):
+    stop = RESET_RELEASE + 1.6 * FRAME
+    t, wave = transient(corner, "clock_up", ["driver", "tx"], codes, [[0] * 8] * 2, RESET_RELEASE, stop,
+                        ["v(ck2g)"])
+    rises = measure.crossings(t, wave["v(ck2g)"], corner.vdd / 2, "rise")
+    rises = rises[rises > RESET_RELEASE]
+    if not len(rises):
+        raise SimulationError("the divider gave no CK2G after reset")
+    return rises[0]
+
+
+def check_launch(t, ck2g, launch, corner):
+    rises = measure.crossings(t, ck2g, corner.vdd / 2, "rise")
+    rises = rises[rises > RESET_RELEASE]
+    if len(rises) < 2 or abs(np.diff(rises).mean() - FRAME) > 0.05 * FRAME:
+        raise SimulationError("CK2G is not a clean 2 GHz clock")
+    offsets = (launch - rises) % FRAME
+    if np.any(np.abs(offsets - FRAME / 4) > FRAME / 8):
+        raise SimulationError("the bench data no longer follow CK2G by a quarter period")
+
+
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts, vref=None):
+    """Pre-coded frames, two of each; returns the start of each pattern's second frame at the pad."""
+    if patterns[:2] != [ZERO, ONES]:
+        raise SimulationError("a pattern run starts with 00000000 and 11111111 to find its latency")
+    words = []
+    for pattern in patterns:
+        words += [[int(bit) for bit in pattern]] * 2
+    launch = first_ck2g + FRAME / 4 + FRAME
+    stop = launch + (len(words) + 2.5) * FRAME
+    records = ["v(dq_pad)", "v(dq_far)", "v(ck2g)"]
+    if "dram" in parts:
+        records += SLICER_CLOCKS
+    t, wave = transient(corner, name, parts, codes, words, launch, stop, records, vref)
+    check_launch(t, wave["v(ck2g)"], launch, corner)
+
+    pad = wave["v(dq_pad)"]
+    middle = (pad.max() + pad.min()) / 2
+    ones_start = launch + 2 * FRAME
+    rises = measure.crossings(t, pad, middle, "rise")
+    rises = rises[rises > ones_start]
+    if not len(rises):
+        raise SimulationError(f"{name}: the pad never rose for the 11111111 frames")
+    latency = rises[0] - ones_start
+    # Each window is one frame long and starts half a UI before the second frame, so both its ends
+    # fall in the middle of a bit of the same pattern and no edge of the next pattern is cut.
+    windows = {pattern: launch + (2 * index + 1) * FRAME + latency - UI / 2
+               for index, pattern in enumerate(patterns)}
+    return t, wave, windows, latency
+
+
+def frame_figures(t, wave, windows):
+    near = {p: measure.frame_average(t, wave["v(dq_pad)"], start, FRAME, 1) for p, start in windows.items()}
+    far = {p: measure.frame_average(t, wave["v(dq_far)"], start, FRAME, 1) for p, start in windows.items()}
+    figures = {"near": near, "far": far}
+    if set(PATTERNS) <= set(windows):
+        # Differences of frame averages through the same path, so offsets cancel.
+        gain = (near[FULL] - near[EARLY]) / PERIOD
+        if gain <= 0:
+            raise MeasureError("the 11111100 frame averages no higher than 00001100")
+        figures["spacings"] = [(near[rotate(PAIR, k)] - near[rotate(SINGLE, k)]) / (2 * gain) for k in range(4)]
+        early = (near[EARLY] - near[ZERO]) / gain
+        late = (near[LATE] - near[ZERO]) / gain
+        figures["delta"] = (early + late - PERIOD) / 2
+    return figures
+
+
+def pad_timing(t, wave, windows, frames):
+    pad = wave["v(dq_pad)"]
+    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
+    duties, positions = [], []
+    for k in range(4):
+        # both frames of the pattern but the first 0.4 frame, where the last pattern settles out
+        start = windows[rotate(PAIR, k)] - 0.6 * FRAME
+        stop = start + 1.6 * FRAME - 5e-12
+        duties.append(float(np.mean(measure.duty_cycles(t, pad, middle, start, stop))))
+        rises = measure.crossings(t, pad, middle, "rise")
+        rises = rises[(rises >= start) & (rises < stop)]
+        if not len(rises):
+            raise MeasureError(f"no rising edge in the alignment {k} frame")
+        angle = 2 * np.pi * rises / PERIOD
+        positions.append(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * PERIOD)
+    spacings = [(positions[(k + 1) % 4] - positions[k]) % PERIOD for k in range(4)]
+    return duties, spacings
+
+
+# ZQ
+
+def zq_search(corner, seed):
+    """ZQ_PU and ZQ_PD from the replica against the VDDQ/2 divider, by binary search and a last unit step."""
+    body = "xcal " + " ".join(bus("zqpu", 6) + bus("zqpd", 6)) + " zq_pin dq_pad sel_dq sel_zqpu\n"
+    body += "+ sel_zqpd sel_ref " + " ".join(bus("dac", 9)) + " cmp_clk cmp_out vddq vss vdd 0 calibration\n"
+    body += dc_source("vdd", "vdd", corner.vdd) + dc_source("vddq", "vddq", corner.vddq) + "vss vss 0 dc 0\n"
+    body += "rzq zq_pin 0 {rzq}\nrdq dq_pad vddq 50\n"
+    for node in bus("zqpu", 6) + bus("zqpd", 6) + bus("dac", 9) + ["sel_dq", "sel_zqpu", "sel_zqpd",
+                                                                  "sel_ref", "cmp_clk"]:
+        body += dc_source(node, node, 0)
+
+    def apply(side, trial):
+        return [f"alter v{side}{bit} dc = $high*(floor({trial}/{2 ** bit}) - 2*floor({trial}/{2 ** (bit + 1)}))"
+                for bit in range(6)]
+
+    def solve(node):
+        return ["op", f"let error = abs(v({node}) - v(xcal.zq_ref))"]
+
+    # Shell variables carry the search, because every analysis opens a new plot of vectors.
+    control = [".control", f"set high = {corner.vdd:.6g}"]
+    for side, node, weaker in [("zqpu", "zq_pin", "le"), ("zqpd", "xcal.zq_pd", "ge")]:
+        control += ["set code = 0", "set weight = 32", "repeat 6",
+                    "let trial = $code + $weight", 'set trial = "$&trial"']
+        control += apply(side, "$trial") + solve(node)
+        control += [f"let accept = v({node}) {weaker} v(xcal.zq_ref)", 'set accept = "$&accept"',
+                    "if $accept", "set code = $trial", "end",
+                    "let weight = $weight/2", 'set weight = "$&weight"', "destroy all", "end"]
+        # the unit step above or below the binary search, whichever lands nearer VDDQ/2
+        control += apply(side, "$code") + solve(node)
+        control += ['set below = "$&error"', "destroy all", "let trial = $code + 1", 'set trial = "$&trial"']
+        control += apply(side, "$trial") + solve(node)
+        control += ["let nearer = error lt $below", 'set nearer = "$&nearer"',
+                    "if $nearer", "set code = $trial", "end", "destroy all"]
+        control += apply(side, "$code")
+        control += [f'echo "zq_code_{side} = $code"']
+    control += [".endc", ".end"]
+    # The replica draws its own mismatch (another seed), since no lane deck holds it.
+    deck = corner.head(f"DQ write lane, ZQ search, {corner.name}", seed + ZQ_SEED_OFFSET)
+    figures, _ = simulate(corner, f"zq_search_seed{seed}", deck + body + "\n".join(control) + "\n")
+    for key in ["zq_code_zqpu", "zq_code_zqpd"]:
+        if key not in figures:
+            raise SimulationError(f"ZQ search printed no {key}")
+    return int(figures["zq_code_zqpu"]), int(figures["zq_code_zqpd"])
+
+
+def zq_check(corner, codes, seed):
+    """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the calibrated codes."""
+    forced = 0.75 * corner.vddq
+    body = part_instances(["driver"]) + code_sources(corner, codes)
+    body += dc_source("vdd_drv", "vdd_drv", corner.vdd) + dc_source("vddq_dq", "vddq_dq", corner.vddq)
+    body += "vss_die vss_die 0 dc 0\n" + dc_source("force", "dq_pad", forced)
+    for node in ["dp", "dn", "dpp", "dnp"]:
+        body += dc_source(node, node, 0)
+    control = [".control", f"alter vdp dc = {corner.vdd:.6g}", f"alter vdn dc = {corner.vdd:.6g}", "op",
+               'echo "pullup_current = $&i(vforce)"', "alter vdp dc = 0", "alter vdn dc = 0", "op",
+               'echo "pulldown_current = $&i(vforce)"', ".endc", ".end"]
+    deck = corner.head(f"DQ driver at 0.75 VDDQ, {corner.name}", seed) + body + "\n".join(control) + "\n"
+    figures, _ = simulate(corner, f"zq_check_seed{seed}", deck)
+    # current into the forcing source is what the pull-up pushes into the pad
+    up, down = figures.get("pullup_current", 0.0), -figures.get("pulldown_current", 0.0)
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"ZQ check: pull-up {up:.3g} A, pull-down {down:.3g} A")
+    return (corner.vddq - forced) / up, forced / down
+
+
+# FFE FROM THE CHANNEL'S PULSE RESPONSE
+
+def step_response(corner, edge_ps):
+    ramp = edge_ps * 1e-12 / 0.6
+    start = 100e-12
+    stop = start + 4e-9
+    body = f"vstep thevenin 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {corner.vddq:.6g})\n"
+    body += "rsource thevenin dq_pad 48\n"
+    body += "vidle idle 0 dc {vddq}\nridle_a idle a_near 48\nridle_b idle b_near 48\n"
+    body += "xpad_dq dq_pad 0 pad_ctrl\nxpad_a a_near 0 pad_ctrl\nxpad_b b_near 0 pad_ctrl\n"
+    body += "xchan a_near dq_pad b_near a_far dq_far b_far 0 dq_channel\n"
+    body += "xpad_dq_far dq_far 0 pad_dram\nxpad_af a_far 0 pad_dram\nxpad_bf b_far 0 pad_dram\n"
+    body += "vterm vterm 0 dc {vddq}\nrterm_dq dq_far vterm 50\nrterm_a a_far vterm 50\nrterm_b b_far vterm 50\n"
+    body += f".tran 0.5p {stop:.6g} 0 1p\n.control\nset wr_singlescale\nsave v(dq_far)\nrun\n"
+    body += "wrdata wave.txt v(dq_far)\n.endc\n.end\n"
+    deck = corner.head(f"DQ channel step response, {corner.name}", LANE_SEED) + body
+    _, folder = simulate(corner, "step_response", deck, outputs=["wave.txt"])
+    t, wave = measure.read_wrdata(folder / "wave.txt", ["v(dq_far)"])
+    far = wave["v(dq_far)"]
+    step = (far - far[0]) / corner.vddq
+    grid = np.arange(0.0, stop - start - UI, UI / 16)
+    return grid, np.interp(grid + start, t, step)
+
+
+def link_budget(grid, step, units, vddq):
+    """Peak eye height at the DRAM pad for each FFE setting, by superposition over a PRBS7 period."""
+    per_ui = 16
+    pulse = step - np.concatenate([np.zeros(per_ui), step[:-per_ui]])
+    span = min(len(pulse) // per_ui, 127)
+    pulse = pulse[:span * per_ui].reshape(span, per_ui)
+    bits = np.array(measure.prbs7(127))
+    spectra = np.fft.rfft(pulse, n=127, axis=0)
+    heights = {}
+    for taps in range(0, min(16, units // 2)):
+        levels = ((units - taps) * bits + taps * (1 - np.roll(bits, 1))) / units
+        waves = np.fft.irfft(np.fft.rfft(levels)[:, None] * spectra, n=127, axis=0)
+        best = -np.inf
+        for cursor in range(span):
+            # symbol n is decided on the sample taken cursor UIs after it was sent
+            decided = np.roll(bits, cursor)
+            height = waves[decided == 1].min(axis=0) - waves[decided == 0].max(axis=0)
+            best = max(best, height.max())
+        heights[taps] = best * vddq
+    return heights
+
+
+# SAMPLING AT THE DRAM
+
+SLICER_CLOCKS = ["v(xdram.clock_rise)", "v(xdram.clock_fall)"]
+SLICER_OUTPUTS = ["v(q_rise)", "v(q_fall)"]
+
+
+def decisions(t, wave, corner, sample_offset, t_start, t_stop):
+    """Sampling instants and decisions of both slicers in time order."""
+    instants, received = [], []
+    for clock, output in zip(SLICER_CLOCKS, SLICER_OUTPUTS):
+        edges = measure.crossings(t, wave[clock], corner.vdd / 2, "rise")
+        edges = edges[(edges >= t_start) & (edges <= t_stop)]
+        # read each decision just before the same slicer's next one replaces it
+        held = measure.sample(t, wave[output], edges + 1.8 * UI)
+        instants += list(edges + sample_offset)
+        received += [int(level > corner.vdd / 2) for level in held]
+    order = np.argsort(instants)
+    return np.array(instants)[order], [received[k] for k in order]
+
+
+def circular_mean(times, period):
+    angle = 2 * np.pi * np.asarray(times) / period
+    return (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
+
+
+def strobe_offset(t, far, vref, instants):
+    """Mean offset of the sampling instants from the centre of the DQ eye at the DRAM pad, within +-UI/2."""
+    window = (t >= instants[0]) & (t <= instants[-1])
+    crossings = measure.crossings(t[window], far[window], vref, "both")
+    if len(crossings) < 8:
+        raise MeasureError("too few DQ crossings at the DRAM pad to find the eye centre")
+    centre = (circular_mean(crossings, UI) + UI / 2) % UI
+    offset = circular_mean(instants - centre, UI)
+    return float(offset - UI if offset > UI / 2 else offset)
+
+
+def prbs_words(count):
+    bits = measure.prbs7(8 * count)
+    return bits, [bits[8 * w:8 * w + 8] for w in range(count)]
+
+
+def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-12):
+    sent, words = prbs_words(words_count)
+    launch = ctx["first_ck2g"] + FRAME / 4 + FRAME
+    first_far = launch + ctx["latency"] + ctx["channel_delay"]
+    stop = first_far + (words_count + 1) * FRAME
+    first_ui = launch + ctx["latency"]
+    aggressors = aggressor_sources(first_ui, 8 * words_count + 16, ctx["edge_ps"], aggressors_on)
+    records = ["v(dq_far)", "v(dq_pad)", "v(ck2g)"] + SLICER_CLOCKS + SLICER_OUTPUTS
+    records += ["i(vvdd_clk)", "i(vvdd_ser)", "i(vvdd_pre)", "i(vvdd_drv)", "i(vam_dq)", "v(vddq_dq)",
+                "i(vterm_dq)"]
+    t, wave = transient(corner, name, PARTS, codes, words, launch, stop, records, ctx["vref"], aggressors,
+                        max_step=max_step)
+    check_launch(t, wave["v(ck2g)"], launch, corner)
+    # the strobe receiver settles within a frame; the last bit leaves the pad one frame before stop
+    t_start = first_far + FRAME
+    t_stop = first_far + words_count * FRAME - UI
+    instants, received = decisions(t, wave, corner, ctx["sample_offset"], t_start, t_stop)
+    if len(received) < 32:
+        raise MeasureError(f"{name}: only {len(received)} slicer decisions")
+    # received[k] is bit k + first of those sent, with first known to a few UI; the search
+    # over lags 0..16 from eight bits later covers +-8 bits
+    first = int(round((instants[0] - first_far) / UI))
+    skip = first + 8
+    errors, compared, lag = measure.compare_bits(sent[skip:], received, 16)
+    kept = np.arange(lag, len(received))
+    bits = [sent[skip + k - lag] for k in kept]
+    far = wave["v(dq_far)"]
+    samples = measure.sample(t, far, instants[kept])
+    result = {
+        "errors": errors, "bits": compared,
+        "eye_height_mv": 1e3 * measure.eye_height(samples, bits),
+        "eye_width_ui": measure.eye_width(t, far, ctx["vref"], instants[kept], bits, UI, 0.25e-12),
+        "strobe_offset_ps": 1e12 * strobe_offset(t, far, ctx["vref"], instants[kept]),
+    }
+    window_start = launch + 2 * FRAME + ctx["latency"]
+    window_stop = launch + (words_count - 1) * FRAME + ctx["latency"]
+    power = sum(corner.vdd * -wave[f"i(vvdd_{rail})"] for rail in ["clk", "ser", "pre", "drv"])
+    power = power + wave["v(vddq_dq)"] * wave["i(vam_dq)"] + corner.vddq * -wave["i(vterm_dq)"]
+    bits_in_window = int(round((window_stop - window_start) / UI))
+    result["energy_pj_per_bit"] = measure.energy_per_bit_pj(t, power, window_start, window_stop,
+                                                            bits_in_window)
+    return result
+
+
+# TRAINING
+
+def table(figures, prefix, count, digits):
+    try:
+        return np.array([figures[f"{prefix}{code:0{digits}d}"] for code in range(count)]) * 1e-12
+    except KeyError as missing:
+        raise SimulationError(f"block deck printed no {missing}") from missing
+
+
+def nearest_code(delays, target):
+    return int(np.argmin(np.abs(delays - target)))
+
+
+def trim_clocks(corner, codes, blocks, first_ck2g):
+    """QEC on DCDL0..3 and DCC on the predriver trim, from pre-coded frame averages at the DQ pad."""
+    dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
+    dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
+    t, wave, windows, latency = pattern_run(corner, codes, "patterns", first_ck2g, PATTERNS,
+                                            ["driver", "tx", "tap"])
+    frames = frame_figures(t, wave, windows)
+    errors = [spacing - UI for spacing in frames["spacings"]]
+    print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
+          + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
+    shifts = [0.0]
+    for k in range(3):
+        shifts.append(shifts[-1] - errors[k])
+    centre = np.mean(shifts)
+    codes.dcdl = [nearest_code(dcdl, dcdl[code] + shift - centre) for code, shift in zip(codes.dcdl, shifts)]
+    # a higher DCC code delays rising pad edges, which shortens the high time by the same amount
+    codes.dcc = nearest_code(dcc, dcc[codes.dcc] + frames["delta"])
+    return frames, latency
+
+
+def place_strobe(codes, blocks, offset):
+    delays = table(blocks["dcdl"], "dcdl4_delay_ps_c", 128, 3)
+    target = delays[codes.dcdl4] - offset
+    candidates = [target + turn * UI for turn in range(-3, 4)]
+    inside = [c for c in candidates if delays[0] <= c <= delays[-1]]
+    if not inside:
+        raise MeasureError("no DCDL4 code reaches the DQ eye centre")
+    best = min(inside, key=lambda c: abs(c - delays[len(delays) // 2]))
+    return nearest_code(delays, best)
+
+
+def train(corner):
+    blocks = {block: run_block_deck(corner, block) for block in BLOCK_DECKS}
+    for block in BLOCK_DECKS:
+        for name, value in blocks[block].items():
+            if not re.search(r"_c\d+$", name):
+                print(f"{name} = {value:.6g}")
+
+    # ZQ
+    codes = Codes()
+    for seed in SEEDS_ZQ:
+        seed_codes = Codes()
+        seed_codes.zq_pu, seed_codes.zq_pd = zq_search(corner, seed)
+        pullup, pulldown = zq_check(corner, seed_codes, seed)
+        print(f"# seed {seed}: ZQ_PU {seed_codes.zq_pu}, ZQ_PD {seed_codes.zq_pd}")
+        print(f"zq_pullup_ohm = {pullup:.4f}")
+        print(f"zq_pulldown_ohm = {pulldown:.4f}")
+        if seed == LANE_SEED:
+            codes.zq_pu, codes.zq_pd = seed_codes.zq_pu, seed_codes.zq_pd
+
+    # DCC AND QEC
+    first_ck2g = clock_up(corner, codes)
+    frames, latency = trim_clocks(corner, codes, blocks, first_ck2g)
+    edge_ps = (blocks["driver"]["edge_rise_ps"] + blocks["driver"]["edge_fall_ps"]) / 2
+    grid, step = step_response(corner, edge_ps)
+    ctx = {
+        "first_ck2g": first_ck2g,
+        "latency": latency,
+        "channel_delay": float(grid[np.argmax(step >= 0.5 * step[-1])]),
+        "vref": (frames["far"][ONES] + frames["far"][ZERO]) / 2,
+        "edge_ps": edge_ps,
+        "sample_offset": blocks["dram_rx"]["slicer_sample_ps"] * 1e-12,
+    }
+    print(f"vref_v = {ctx['vref']:.4f}")
+
+    # CHECK AT THE TRIMMED CODES, WITH THE STROBE AND THE DRAM SIDE
+    t, wave, windows, _ = pattern_run(corner, codes, "check", first_ck2g, CHECK_PATTERNS, PARTS, ctx["vref"])
+    check = frame_figures(t, wave, windows)
+    duties, spacings = pad_timing(t, wave, windows, check)
+    for duty in duties:
+        print(f"duty_pct = {duty:.4f}")
+    for spacing in spacings:
+        print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
+
+    # STROBE PLACEMENT
+    start = windows[rotate(PAIR, 0)] - FRAME + ctx["channel_delay"]
+    stop = windows[rotate(PAIR, 3)] + FRAME + ctx["channel_delay"]
+    instants = []
+    for clock in SLICER_CLOCKS:
+        edges = measure.crossings(t, wave[clock], corner.vdd / 2, "rise")
+        instants += list(edges[(edges > start) & (edges < stop)] + ctx["sample_offset"])
+    offset = strobe_offset(t, wave["v(dq_far)"], ctx["vref"], np.sort(instants))
+    print(f"# strobe {1e12 * offset:.2f} ps from the DQ eye centre at DCDL4 code {codes.dcdl4}")
+    codes.dcdl4 = place_strobe(codes, blocks, offset)
+
+    # FFE
+    heights = link_budget(grid, step, min(codes.zq_pu, codes.zq_pd), corner.vddq)
+    codes.ffe = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
+    print(f"link_budget_eye_mv = {1e3 * heights[codes.ffe]:.2f}")
+    print(f"ffe_p = {codes.ffe}")
+    print(f"# trained codes: {codes.report()}")
+    return codes, ctx
+
+
+# DESIGN REVIEW DR4: THE NINE DRIVERS ON THE BYTE'S RAILS
+
+def best_eye(t, v, sent, first_ui):
+    """Vertical eye at its best phase and alignment, sampling v once per UI from first_ui on."""
+    best = -np.inf
+    count = len(sent) - 32
+    for lag in range(-12, 13):
+        bits = sent[16:16 + count]
+        for phase in np.arange(0.0, 1.0, 1 / 32):
+            times = first_ui + (np.arange(16, 16 + count) + lag + phase) * UI
+            if times[0] < t[0] or times[-1] > t[-1]:
+                continue
+            best = max(best, measure.eye_height(measure.sample(t, v, times), bits))
+    if best == -np.inf:
+        raise MeasureError("no sampling phase fits inside the run")
+    return best
+
+
+def bit_source(corner, name, node, bits, start):
+    level = bits[0]
+    points = [(0.0, corner.vdd * level)]
+    for n, bit in enumerate(bits):
+        if bit != level:
+            edge = start + n * UI
+            points += [(edge, corner.vdd * level), (edge + DATA_EDGE, corner.vdd * bit)]
+            level = bit
+    return f"v{name} b{node} 0 {pwl(points)}\nr{name} b{node} {node} {DATA_SOURCE_OHM}\n"
+
+
+def review_supply(corner):
+    """DR4: the DQ and strobe drivers with their predrivers and seven aggressors on the byte's rails."""
+    driver = run_block_deck(corner, "driver")
+    codes = Codes()
+    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
+    count = 160
+    sent = measure.prbs7(count)
+    start = 200e-12
+    # the predriver and leg delay puts the pad's first UI about one UI after the bench edge
+    first_ui = start + UI
+    stop = start + (count + 4) * UI
+    edge_ps = (driver["edge_rise_ps"] + driver["edge_fall_ps"]) / 2
+    body_common = part_instances(["driver"])
+    body_common += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
+    body_common += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
+    body_common += "xpre_dqs strobe dcc0 dcc1 dcc2 dcc3 sdp sdn vdd_dqs 0 predrv_main\n"
+    body_common += instance("xdrv_dqs", ["sdp", "sdn", "0", "vdd_dqs"] + bus("spu", 6) + bus("spd", 6)
+                            + ["0", "0", "0", "0", "dqs_pad", "vddq_die", "vss_die", "vdd_dqs", "0"],
+                            "dq_driver")
+    body_common += code_sources(corner, codes)
+    body_common += bit_source(corner, "main", "main", sent, start)
+    body_common += bit_source(corner, "post", "post", [sent[0]] + sent[:-1], start)
+    body_common += bit_source(corner, "strobe", "strobe", [(n + 1) % 2 for n in range(count)], start)
+    body_common += dq_channel() + strobe_channel()
+    body_common += aggressor_sources(first_ui, count + 16, edge_ps, True)
+    records = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
+    eyes = {}
+    for rails in ["package", "ideal"]:
+        body = body_common + supplies(corner, ideal_rails=(rails == "ideal"))
+        body += idle_conditions(corner, True, rails == "ideal")
+        body += f".tran 0.5p {stop:.6g} 0 1p uic\n"
+        body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
+        body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
+        deck = corner.head(f"DQ and strobe drivers on the byte's rails, {rails}, {corner.name}", LANE_SEED)
+        _, folder = simulate(corner, f"dr4_{rails}", deck + body, outputs=["wave.txt"])
+        t, wave = measure.read_wrdata(folder / "wave.txt", records)
+        window = t > start + 8 * UI
+        # the pad against the die's VSS, which is also the channel's return at the controller end
+        pad = wave["v(dq_pad)"] - wave["v(vss_die)"]
+        near = best_eye(t[window], pad[window], sent, first_ui)
+        far = best_eye(t[window], wave["v(dq_far)"][window], sent, first_ui + CHANNEL_DELAY)
+        eyes[rails] = (near, far)
+        if rails == "package":
+            rail = (wave["v(vddq_die)"] - wave["v(vss_die)"])[window]
+            print(f"dr4_rail_pp_mv = {1e3 * (rail.max() - rail.min()):.3f}")
+            bounce = wave["v(vss_die)"][window]
+            print(f"dr4_vss_bounce_pp_mv = {1e3 * (bounce.max() - bounce.min()):.3f}")
+    print(f"dr4_eye_pad_package_mv = {1e3 * eyes['package'][0]:.3f}")
+    print(f"dr4_eye_pad_ideal_mv = {1e3 * eyes['ideal'][0]:.3f}")
+    print(f"dr4_closure_mv = {1e3 * (eyes['ideal'][0] - eyes['package'][0]):.3f}")
+    print(f"dr4_eye_far_package_mv = {1e3 * eyes['package'][1]:.3f}")
+    print(f"dr4_closure_far_mv = {1e3 * (eyes['ideal'][1] - eyes['package'][1]):.3f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("train", "lane", "dr4"):
+        sys.exit("usage: lane.py train|lane|dr4")
+    corner = Corner()
+    if sys.argv[1] == "dr4":
+        review_supply(corner)
+        return
+    codes, ctx = train(corner)
+    if sys.argv[1] == "lane":
+        result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, aggressors_on=True)
+        for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                     "strobe_offset_ps"]:
+            print(f"{name} = {result[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, KeyError, OSError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,32 @@
+v {xschem version=3.4.6 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname mult=@mult"
+template="name=x1 mult=1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -105 60 105 {}
+T {@symname} -40 -125 0 0 0.3 0.3 {}
+T {x@mult} -40 -10 0 0 0.3 0.3 {}
+B 5 -62.5 -92.5 -57.5 -87.5 {name=enpu dir=in}
+L 4 -60 -90 -40 -90 {}
+T {enpu} -35 -95 0 0 0.2 0.2 {}
+B 5 -62.5 -62.5 -57.5 -57.5 {name=enpd dir=in}
+L 4 -60 -60 -40 -60 {}
+T {enpd} -35 -65 0 0 0.2 0.2 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=out dir=inout}
+L 4 -60 -30 -40 -30 {}
+T {out} -35 -35 0 0 0.2 0.2 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=vddq dir=inout}
+L 4 -60 0 -40 0 {}
+T {vddq} -35 -5 0 0 0.2 0.2 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=vssq dir=inout}
+L 4 -60 30 -40 30 {}
+T {vssq} -35 25 0 0 0.2 0.2 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=vdd dir=inout}
+L 4 -60 60 -40 60 {}
+T {vdd} -35 55 0 0 0.2 0.2 {}
+B 5 -62.5 87.5 -57.5 92.5 {name=vss dir=inout}
+L 4 -60 90 -40 90 {}
+T {vss} -35 85 0 0 0.2 0.2 {}

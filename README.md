@@ -1,0 +1,117 @@
+# DQ write lane, 16 Gb/s POD, ASAP7
+
+This IP is the write lane of a GDDR-style memory-controller PHY: one DQ bit and its strobe at
+16 Gb/s NRZ (UI = 62.5 ps), pseudo-open-drain into 50 ohm to VDDQ at the DRAM, quarter-rate
+clocked from four quadrature clocks at 4 GHz. It is designed at transistor level on ASAP7 FinFETs
+at 0.7 V +-5 % (core and VDDQ), 0 to 105 C, and simulated in ngspice. Four 6-bit switched-load
+DCDLs trim the quadrature phases, a CMOS 8:4 and 4:1 serializer feeds a segmented POD SST driver
+with ZQ and post-cursor FFE legs, and the duty and quadrature trims are found from pre-coded
+patterns averaged at the driver output, so clock-path skew, data-path rise-fall mismatch and
+monitor offset are corrected where they close the eye.
+
+```
+ 8 bits @ 2 GHz ──► 8:4 (CK2G) ──► 4 retimers (CK270, CK90) ─┬► 4:1 main ─► predriver + DCC ─┐
+ CK0..CK270 ─► DCDL0..3 ─► trimmed phases ──┬────────────────┘└► 4:1 post ─► predriver ──────┤
+                                            ├► ÷2 ─► CK2G                                    ▼
+                                            └► 4:1 (1010) ─► DCDL4 ─► predriver ─► driver    DQ driver (POD SST, ZQ, FFE)
+                                                                         │                    │
+                                                                      strobe pad           DQ pad ─► monitor switch ─► R, RC ─► StrongARM ◄─ R-2R 9b
+                                                                         │                    │
+                                                                 strobe channel      coupled DQ channel (9 dB at 8 GHz)
+                                                                         │                    │
+   DRAM ball:                                          strobe receiver ─► slicer clocks ─► two StrongARM slicers ◄─ DQ, VREF
+   ZQ: replica (5x unit resistance) against the off-chip 240 ohm, and the pull-down replica against it
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above is from the schematic (pre-layout, with estimated junction areas and
+0.15 fF of wire on every local net); none is from a model or an extracted layout, because
+neither exists yet. A transistor run of a few hundred bits shows that those bits were received,
+and nothing about a low error rate.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool this project needs and does not contain (it is
+installed on the build machine). Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `signoff/lane.toml` includes the locked specification rows (`signoff/lane.limits.toml`, an
+exact copy) and lists the leaf cells and the benches. `signoff/pending` lists every row not met
+yet, with its reason, and every part of the specification not built yet; CI prints it, and the
+run ends `SIGNOFF OPEN` while it holds anything.
+
+## Commands
+
+Set up and run the whole transistor lane at tt_25c:
+
+    make lane
+
+Build, run the unit tests and the design review runs, and sign off (this is what CI runs):
+
+    make check
+
+Both need ngspice 45, xschem 3.4, `signoff`, GNU make and Python 3 with the packages in
+`requirements.txt` (`.ci/run` installs them into `build/venv`). The kit is read from
+`$PDK_ROOT/asap7`.
+
+| make target | what it does |
+|---|---|
+| `all` | netlists every xschem cell into `build/cells` and every SPICE level into `build/spice`, adding junction areas and wire loads |
+| `test` | unit tests of the measurement code and the build tools |
+| `dr1`, `dr4`, `dr7` | design review runs at the three corners, each held to the plan's figure |
+| `lane` | the lane bench at tt_25c |
+| `signoff` | `signoff run signoff/lane.toml`, every bench at every corner |
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells, with the reason for each device size beside it, and the ASAP7 device symbols |
+| `spice/` | hand-written levels above the cells: serializer, driver array, ZQ replica, monitor, transmitter, strobe path, DRAM receiver |
+| `channel/` | coupled DQ channel, strobe channel, pads, package network and aggressor driver (ladder values from `tools/channel_fit.py`) |
+| `bench/` | `lane.py` (the `train` and `lane` benches), `measure.py` (waveform measurements), the ffe and design review decks, and the block decks in `bench/blocks/` |
+| `tools/` | netlist post-processing (junction areas, wire loads), the channel fit, the plan check of the review runs |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here |
+| `doc/` | design review table, design failure notes, plots |
+
+No behavioural stand-in is kept: every block of the lane deck is transistors, and the only
+behavioural elements are the bench's own sources (clocks, data, VREF, aggressors).
+
+## How the benches work
+
+The `train` bench (`bench/lane.py train`) runs at each corner, on the cells signoff hands it:
+
+1. The block decks measure the DCDL delay of every code, the driver legs and DCC trim, the DRAM
+   slicers and receiver, the monitor and the channel.
+2. ZQ: a binary search over the pull-up replica against the on-die VDDQ/2 divider, then the
+   pull-down replica against the calibrated pull-up copy, for three mismatch seeds; the DQ
+   driver's pull-up and pull-down are then measured at 0.75*VDDQ on the codes found.
+3. DCC and QEC: the transmitter sends thirteen pre-coded frames, and their averages at the DQ pad
+   give the four phase spacings and the rise-fall skew by the differences of the reference
+   article (section II.C). The codes are corrected once from the measured DCDL and DCC tables.
+4. A check run at the trimmed codes, with the strobe path and the DRAM side, prints the 1100 duty
+   of each alignment and the quadrature error of each UI from the pad's crossings, and places the
+   strobe from the DQ eye centre at the DRAM pad.
+5. FFE: the post-cursor taps that maximise the eye of a first link budget on the channel's
+   pulse response.
+
+The `lane` bench does the same (without the monitor and channel block decks, whose figures it
+does not use), then runs the whole transistor lane with PRBS7 and all seven aggressors
+switching, compares the slicer decisions with the bits sent, and prints errors, bits, eye height
+and width at the DRAM pad, the strobe's offset from the eye centre and the energy per bit.
+
+In this first cut the code searches are in the bench script: the ZQ search compares node voltages
+directly and the frame averages are computed from the pad waveform, where the product will
+convert them with the monitor and its SAR logic. The logic and the real-number model are not
+built yet (see `signoff/pending`).
+
+## Listed misses
+
+Tests that fail stay in the suite as strict expected failures:
+
+| test | fault it shows |
+|---|---|
+| `tests/test_dr1_post.py::test_trigger_delays_past_the_longest_ui` | `trigger_delays` times an edge from the wrong clock rise when the 4:1 delay exceeds the longest clock gap |
+| `tests/test_dr1_post.py::test_window_change_past_last_free_is_not_dropped` | `window` drops a change that no clock rise closes instead of failing |
+| `tests/test_dr1_post.py::test_main_change_position_across_ck0` | the 8:4 change position is a plain median that folds changes around a CK0 rise |
