@@ -21,6 +21,11 @@ LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "z
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
            "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
 BLOCK_DECKS = ["dcdl", "driver", "dram_rx", "monitor", "channel"]
+# the lane bench needs only the blocks its code searches read
+LANE_BLOCK_DECKS = ["dcdl", "driver", "dram_rx"]
+# A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
+# an eye 1.9 mV lower, in two thirds of the time.
+LANE_MAX_STEP = 2e-12
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
@@ -294,6 +299,14 @@ def dq_channel():
             "xpad_dq_far dq_far 0 pad_dram\nrterm_dq dq_far vterm_dq 50\n")
 
 
+def local_loads(strobe):
+    """The pads terminated where they are, as if the channel had no length (calibration runs)."""
+    text = "xpad_dq dq_pad vss_die pad_ctrl\nxpad_dq_load dq_pad 0 pad_dram\nrterm_dq dq_pad vterm_dq 50\n"
+    if strobe:
+        text += "xpad_dqs dqs_pad vss_die pad_ctrl\nxpad_dqs_load dqs_pad 0 pad_dram\nrterm_dqs dqs_pad vterm 50\n"
+    return text
+
+
 def strobe_channel():
     return ("xpad_dqs dqs_pad vss_die pad_ctrl\nxchan_dqs dqs_pad dqs_far vss_die strobe_channel\n"
             "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n")
@@ -354,16 +367,22 @@ def idle_conditions(corner, strobe, ideal_rails=False):
 # TRANSIENT RUNS
 
 def transient(corner, name, parts, codes, words, launch, stop, records, vref=None, aggressors="",
-              ideal_rails=False, max_step=1e-12):
+              ideal_rails=False, max_step=1e-12, channels=True):
     body = part_instances(parts)
     body += supplies(corner, ideal_rails) + code_sources(corner, codes) + clock_sources(corner)
-    body += data_sources(corner, words, launch) + dq_channel()
-    if "strobe" in parts:
-        body += strobe_channel()
+    body += data_sources(corner, words, launch)
+    if channels:
+        body += dq_channel() + (strobe_channel() if "strobe" in parts else "")
+        body += aggressors or aggressor_sources(0.0, 0, 0.0, active=False)
+        body += idle_conditions(corner, "strobe" in parts, ideal_rails)
+    else:
+        body += local_loads("strobe" in parts)
+        body += "".join(f".ic v({node})={corner.vddq:.6g}\n" for node in ["dq_pad", "dqs_pad", "vddq_die",
+                                                                          "xpackage.decap",
+                                                                          "xpackage.vddq_ball"]
+                        if node != "dqs_pad" or "strobe" in parts)
     if "dram" in parts:
         body += dc_source("ref", "vref", vref)
-    body += aggressors or aggressor_sources(0.0, 0, 0.0, active=False)
-    body += idle_conditions(corner, "strobe" in parts, ideal_rails)
     body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
     body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
     body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
@@ -393,8 +412,12 @@ def check_launch(t, ck2g, launch, corner):
         raise SimulationError("the bench data no longer follow CK2G by a quarter period")
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts, vref=None):
-    """Pre-coded frames, two of each; returns the start of each pattern's second frame at the pad."""
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
+    """Pre-coded frames, two of each, into the pads' own terminations; returns each pattern's window.
+
+    The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
+    two frames, while the product's monitor averages over 0.25 us, after they have settled.
+    """
     if patterns[:2] != [ZERO, ONES]:
         raise SimulationError("a pattern run starts with 00000000 and 11111111 to find its latency")
     words = []
@@ -402,10 +425,8 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts, vref=None):
         words += [[int(bit) for bit in pattern]] * 2
     launch = first_ck2g + FRAME / 4 + FRAME
     stop = launch + (len(words) + 2.5) * FRAME
-    records = ["v(dq_pad)", "v(dq_far)", "v(ck2g)"]
-    if "dram" in parts:
-        records += SLICER_CLOCKS
-    t, wave = transient(corner, name, parts, codes, words, launch, stop, records, vref)
+    records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
+    t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False)
     check_launch(t, wave["v(ck2g)"], launch, corner)
 
     pad = wave["v(dq_pad)"]
@@ -425,8 +446,7 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts, vref=None):
 
 def frame_figures(t, wave, windows):
     near = {p: measure.frame_average(t, wave["v(dq_pad)"], start, FRAME, 1) for p, start in windows.items()}
-    far = {p: measure.frame_average(t, wave["v(dq_far)"], start, FRAME, 1) for p, start in windows.items()}
-    figures = {"near": near, "far": far}
+    figures = {"near": near}
     if set(PATTERNS) <= set(windows):
         # Differences of frame averages through the same path, so offsets cancel.
         gain = (near[FULL] - near[EARLY]) / PERIOD
@@ -527,53 +547,82 @@ def zq_check(corner, codes, seed):
 # FFE FROM THE CHANNEL'S PULSE RESPONSE
 
 def step_response(corner, edge_ps):
+    """Far-end step of the DQ channel from a 48 ohm source, and both channels' pad-to-pad delays."""
     ramp = edge_ps * 1e-12 / 0.6
     start = 100e-12
     stop = start + 4e-9
     body = f"vstep thevenin 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {corner.vddq:.6g})\n"
-    body += "rsource thevenin dq_pad 48\n"
+    body += "rsource thevenin dq_pad 48\nrsource_dqs thevenin dqs_pad 48\n"
     body += "vidle idle 0 dc {vddq}\nridle_a idle a_near 48\nridle_b idle b_near 48\n"
     body += "xpad_dq dq_pad 0 pad_ctrl\nxpad_a a_near 0 pad_ctrl\nxpad_b b_near 0 pad_ctrl\n"
     body += "xchan a_near dq_pad b_near a_far dq_far b_far 0 dq_channel\n"
     body += "xpad_dq_far dq_far 0 pad_dram\nxpad_af a_far 0 pad_dram\nxpad_bf b_far 0 pad_dram\n"
     body += "vterm vterm 0 dc {vddq}\nrterm_dq dq_far vterm 50\nrterm_a a_far vterm 50\nrterm_b b_far vterm 50\n"
-    body += f".tran 0.5p {stop:.6g} 0 1p\n.control\nset wr_singlescale\nsave v(dq_far)\nrun\n"
-    body += "wrdata wave.txt v(dq_far)\n.endc\n.end\n"
-    deck = corner.head(f"DQ channel step response, {corner.name}", LANE_SEED) + body
+    body += "xpad_dqs dqs_pad 0 pad_ctrl\nxchan_dqs dqs_pad dqs_far 0 strobe_channel\n"
+    body += "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n"
+    records = ["v(dq_pad)", "v(dq_far)", "v(dqs_pad)", "v(dqs_far)"]
+    body += f".tran 0.5p {stop:.6g} 0 1p\n.control\nset wr_singlescale\nsave " + " ".join(records)
+    body += "\nrun\nwrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
+    deck = corner.head(f"DQ and strobe channel step responses, {corner.name}", LANE_SEED) + body
     _, folder = simulate(corner, "step_response", deck, outputs=["wave.txt"])
-    t, wave = measure.read_wrdata(folder / "wave.txt", ["v(dq_far)"])
+    t, wave = measure.read_wrdata(folder / "wave.txt", records)
+    delays = {}
+    for near, far in [("v(dq_pad)", "v(dq_far)"), ("v(dqs_pad)", "v(dqs_far)")]:
+        crossed = []
+        for node in (near, far):
+            level = (wave[node][0] + wave[node][-1]) / 2
+            times = measure.crossings(t, wave[node], level, "rise")
+            if not len(times):
+                raise MeasureError(f"{node} never crosses the middle of its step")
+            crossed.append(times[0])
+        delays[near] = crossed[1] - crossed[0]
     far = wave["v(dq_far)"]
     step = (far - far[0]) / corner.vddq
     grid = np.arange(0.0, stop - start - UI, UI / 16)
-    return grid, np.interp(grid + start, t, step)
+    return {"grid": grid, "step": np.interp(grid + start, t, step), "low_far": far[0],
+            "delay_dq": delays["v(dq_pad)"], "delay_dqs": delays["v(dqs_pad)"]}
 
 
-def link_budget(grid, step, units, vddq):
-    """Peak eye height at the DRAM pad for each FFE setting, by superposition over a PRBS7 period."""
+def link_budget(grid, step, units, vddq, with_times=False):
+    """Peak eye height at the DRAM pad for each FFE setting, by superposition over a PRBS7 period.
+
+    With with_times, also the sampling time of each peak after the symbol's launch, in seconds.
+    """
     per_ui = 16
+    grid, step = np.asarray(grid, dtype=float), np.asarray(step, dtype=float)
+    if len(grid) != len(step) or len(step) < 2 * per_ui or not np.all(np.isfinite(step)):
+        raise MeasureError("the step response is short, garbled or of another length than its grid")
+    if not np.allclose(np.diff(grid), UI / per_ui, rtol=1e-6, atol=0):
+        raise MeasureError("the step response is not sampled at UI/16")
+    if units < 2:
+        raise MeasureError(f"{units} driver units leave no FFE setting")
     pulse = step - np.concatenate([np.zeros(per_ui), step[:-per_ui]])
     span = min(len(pulse) // per_ui, 127)
     pulse = pulse[:span * per_ui].reshape(span, per_ui)
     bits = np.array(measure.prbs7(127))
     spectra = np.fft.rfft(pulse, n=127, axis=0)
-    heights = {}
+    heights, times = {}, {}
     for taps in range(0, min(16, units // 2)):
         levels = ((units - taps) * bits + taps * (1 - np.roll(bits, 1))) / units
         waves = np.fft.irfft(np.fft.rfft(levels)[:, None] * spectra, n=127, axis=0)
-        best = -np.inf
+        best, when = -np.inf, 0.0
         for cursor in range(span):
             # symbol n is decided on the sample taken cursor UIs after it was sent
             decided = np.roll(bits, cursor)
             height = waves[decided == 1].min(axis=0) - waves[decided == 0].max(axis=0)
-            best = max(best, height.max())
-        heights[taps] = best * vddq
-    return heights
+            if height.max() > best:
+                best, when = height.max(), (cursor + np.argmax(height) / per_ui) * UI
+        heights[taps], times[taps] = best * vddq, when
+    return (heights, times) if with_times else heights
 
 
 # SAMPLING AT THE DRAM
 
 SLICER_CLOCKS = ["v(xdram.clock_rise)", "v(xdram.clock_fall)"]
 SLICER_OUTPUTS = ["v(q_rise)", "v(q_fall)"]
+PRBS_RECORDS = (["v(dq_far)", "v(dq_pad)", "v(ck2g)"] + SLICER_CLOCKS + SLICER_OUTPUTS
+                + ["i(vvdd_clk)", "i(vvdd_ser)", "i(vvdd_pre)", "i(vvdd_drv)", "i(vam_dq)", "v(vddq_dq)",
+                   "i(vterm_dq)"])
 
 
 def decisions(t, wave, corner, sample_offset, t_start, t_stop):
@@ -582,6 +631,8 @@ def decisions(t, wave, corner, sample_offset, t_start, t_stop):
     for clock, output in zip(SLICER_CLOCKS, SLICER_OUTPUTS):
         edges = measure.crossings(t, wave[clock], corner.vdd / 2, "rise")
         edges = edges[(edges >= t_start) & (edges <= t_stop)]
+        if not len(edges):
+            raise MeasureError(f"{clock} never rises in the compare window")
         # read each decision just before the same slicer's next one replaces it
         held = measure.sample(t, wave[output], edges + 1.8 * UI)
         instants += list(edges + sample_offset)
@@ -591,8 +642,14 @@ def decisions(t, wave, corner, sample_offset, t_start, t_stop):
 
 
 def circular_mean(times, period):
-    angle = 2 * np.pi * np.asarray(times) / period
-    return (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
+    times = np.asarray(times, dtype=float)
+    if not len(times) or not np.all(np.isfinite(times)):
+        raise MeasureError("no finite times to average")
+    mean = np.mean(np.exp(2j * np.pi * times / period))
+    # times spread evenly over the period have no mean position
+    if abs(mean) < 0.5:
+        raise MeasureError(f"times spread over the period (mean vector length {abs(mean):.2f})")
+    return (np.angle(mean) / (2 * np.pi) * period) % period
 
 
 def strobe_offset(t, far, vref, instants):
@@ -618,10 +675,7 @@ def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-1
     stop = first_far + (words_count + 1) * FRAME
     first_ui = launch + ctx["latency"]
     aggressors = aggressor_sources(first_ui, 8 * words_count + 16, ctx["edge_ps"], aggressors_on)
-    records = ["v(dq_far)", "v(dq_pad)", "v(ck2g)"] + SLICER_CLOCKS + SLICER_OUTPUTS
-    records += ["i(vvdd_clk)", "i(vvdd_ser)", "i(vvdd_pre)", "i(vvdd_drv)", "i(vam_dq)", "v(vddq_dq)",
-                "i(vterm_dq)"]
-    t, wave = transient(corner, name, PARTS, codes, words, launch, stop, records, ctx["vref"], aggressors,
+    t, wave = transient(corner, name, PARTS, codes, words, launch, stop, PRBS_RECORDS, ctx["vref"], aggressors,
                         max_step=max_step)
     check_launch(t, wave["v(ck2g)"], launch, corner)
     # the strobe receiver settles within a frame; the last bit leaves the pad one frame before stop
@@ -665,6 +719,7 @@ def table(figures, prefix, count, digits):
 
 
 def nearest_code(delays, target):
+    """The code whose delay is nearest the target; a target past either end takes that end."""
     return int(np.argmin(np.abs(delays - target)))
 
 
@@ -699,9 +754,9 @@ def place_strobe(codes, blocks, offset):
     return nearest_code(delays, best)
 
 
-def train(corner):
-    blocks = {block: run_block_deck(corner, block) for block in BLOCK_DECKS}
-    for block in BLOCK_DECKS:
+def train(corner, block_decks):
+    blocks = {block: run_block_deck(corner, block) for block in block_decks}
+    for block in block_decks:
         for name, value in blocks[block].items():
             if not re.search(r"_c\d+$", name):
                 print(f"{name} = {value:.6g}")
@@ -718,23 +773,26 @@ def train(corner):
         if seed == LANE_SEED:
             codes.zq_pu, codes.zq_pd = seed_codes.zq_pu, seed_codes.zq_pd
 
-    # DCC AND QEC
+    # CHANNEL, VREF AND FFE
+    edge_ps = (blocks["driver"]["edge_rise_ps"] + blocks["driver"]["edge_fall_ps"]) / 2
+    channel = step_response(corner, edge_ps)
+    # VREF at the mean of the DC high (VDDQ, no current) and DC low levels at the DRAM pad
+    vref = (corner.vddq + channel["low_far"]) / 2
+    print(f"vref_v = {vref:.4f}")
+    heights, times = link_budget(channel["grid"], channel["step"], min(codes.zq_pu, codes.zq_pd), corner.vddq,
+                                 with_times=True)
+    codes.ffe = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
+    print(f"link_budget_eye_mv = {1e3 * heights[codes.ffe]:.2f}")
+    print(f"ffe_p = {codes.ffe}")
+
+    # DCC AND QEC, FFE OFF
+    taps, codes.ffe = codes.ffe, 0
     first_ck2g = clock_up(corner, codes)
     frames, latency = trim_clocks(corner, codes, blocks, first_ck2g)
-    edge_ps = (blocks["driver"]["edge_rise_ps"] + blocks["driver"]["edge_fall_ps"]) / 2
-    grid, step = step_response(corner, edge_ps)
-    ctx = {
-        "first_ck2g": first_ck2g,
-        "latency": latency,
-        "channel_delay": float(grid[np.argmax(step >= 0.5 * step[-1])]),
-        "vref": (frames["far"][ONES] + frames["far"][ZERO]) / 2,
-        "edge_ps": edge_ps,
-        "sample_offset": blocks["dram_rx"]["slicer_sample_ps"] * 1e-12,
-    }
-    print(f"vref_v = {ctx['vref']:.4f}")
 
-    # CHECK AT THE TRIMMED CODES, WITH THE STROBE AND THE DRAM SIDE
-    t, wave, windows, _ = pattern_run(corner, codes, "check", first_ck2g, CHECK_PATTERNS, PARTS, ctx["vref"])
+    # CHECK AT THE TRIMMED CODES, WITH THE STROBE PATH
+    t, wave, windows, _ = pattern_run(corner, codes, "check", first_ck2g, CHECK_PATTERNS,
+                                      ["driver", "tx", "strobe", "tap"])
     check = frame_figures(t, wave, windows)
     duties, spacings = pad_timing(t, wave, windows, check)
     for duty in duties:
@@ -742,22 +800,33 @@ def train(corner):
     for spacing in spacings:
         print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
 
-    # STROBE PLACEMENT
-    start = windows[rotate(PAIR, 0)] - FRAME + ctx["channel_delay"]
-    stop = windows[rotate(PAIR, 3)] + FRAME + ctx["channel_delay"]
-    instants = []
-    for clock in SLICER_CLOCKS:
-        edges = measure.crossings(t, wave[clock], corner.vdd / 2, "rise")
-        instants += list(edges[(edges > start) & (edges < stop)] + ctx["sample_offset"])
-    offset = strobe_offset(t, wave["v(dq_far)"], ctx["vref"], np.sort(instants))
-    print(f"# strobe {1e12 * offset:.2f} ps from the DQ eye centre at DCDL4 code {codes.dcdl4}")
-    codes.dcdl4 = place_strobe(codes, blocks, offset)
+    # STROBE PLACEMENT FROM THE MEASURED STROBE-MINUS-DQ DELAY
+    codes.ffe = taps
+    start = windows[rotate(PAIR, 0)] - 0.6 * FRAME
+    stop = windows[rotate(PAIR, 3)] + FRAME
+    middle = (check["near"][ONES] + check["near"][ZERO]) / 2
+    data_edges = measure.crossings(t, wave["v(dq_pad)"], middle, "both")
+    strobe_edges = measure.crossings(t, wave["v(dqs_pad)"], middle, "both")
 
-    # FFE
-    heights = link_budget(grid, step, min(codes.zq_pu, codes.zq_pd), corner.vddq)
-    codes.ffe = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
-    print(f"link_budget_eye_mv = {1e3 * heights[codes.ffe]:.2f}")
-    print(f"ffe_p = {codes.ffe}")
+    def inside(edges):
+        return edges[(edges > start) & (edges < stop)]
+
+    sample_delay = (channel["delay_dqs"] + blocks["dram_rx"]["rx_delay_ps"] * 1e-12
+                    + blocks["dram_rx"]["slicer_sample_ps"] * 1e-12)
+    centre_delay = channel["delay_dq"] + UI / 2 + times[taps] - times[0]
+    sample_phase = circular_mean(inside(strobe_edges) + sample_delay, UI)
+    centre_phase = circular_mean(inside(data_edges) + centre_delay, UI)
+    offset = (sample_phase - centre_phase + UI / 2) % UI - UI / 2
+    print(f"# strobe predicted {1e12 * offset:.2f} ps from the DQ eye centre at DCDL4 code {codes.dcdl4}")
+    codes.dcdl4 = place_strobe(codes, blocks, offset)
+    ctx = {
+        "first_ck2g": first_ck2g,
+        "latency": latency,
+        "channel_delay": channel["delay_dq"],
+        "vref": vref,
+        "edge_ps": edge_ps,
+        "sample_offset": blocks["dram_rx"]["slicer_sample_ps"] * 1e-12,
+    }
     print(f"# trained codes: {codes.report()}")
     return codes, ctx
 
@@ -852,9 +921,11 @@ def main():
     if sys.argv[1] == "dr4":
         review_supply(corner)
         return
-    codes, ctx = train(corner)
-    if sys.argv[1] == "lane":
-        result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, aggressors_on=True)
+    if sys.argv[1] == "train":
+        train(corner, BLOCK_DECKS)
+    else:
+        codes, ctx = train(corner, LANE_BLOCK_DECKS)
+        result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, aggressors_on=True, max_step=LANE_MAX_STEP)
         for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                      "strobe_offset_ps"]:
             print(f"{name} = {result[name]:.6g}")

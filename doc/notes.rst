@@ -4,6 +4,38 @@ Design failure notes
 Each entry is a failure met while building the lane, with its cause and the fix that went in.
 Figures are from ``signoff sim`` runs of the schematic netlists unless an entry says otherwise.
 
+Clock trims
+-----------
+
+Loads on both node polarities
+  Switched loads on nodes of both polarities gave an ss_105c-to-ff_0c range ratio of 1.1 to 1.3,
+  which would have cost either range or step. An NMOS gate load on a falling node adds almost the same
+  delay at both corners (ratio 1.01), so every dcdl6 load now sits on the nodes that fall on a rising
+  output edge.
+
+Weak code drivers
+  The carries into c3 to c5 were only about 0.1 ps, because the code driver's on-resistance hid part
+  of the load it switched. Code drivers are now sized in a fixed ratio to their load fins.
+
+Large load devices and mismatch
+  With c5 as two 32-fin gates, the c5 carry step at seed 1 was 0.21 ps and mismatch scattered the
+  steps by about +-0.34 LSB, since the threshold offset is 10 mV per device whatever its size. c5 to
+  c2 are now cut into 20-fin slices. c0 is 11 fins, which evened every carry.
+
+Slow DCDL output edge
+  The dcdl6 output edge was 21 ps at ss_105c with a 3-fin taper into 10 fF. An 8/10-fin stage into a
+  20/28-fin output gives 9.7 ps.
+
+Strobe line swallowed pulses
+  An 8-stage strobe DCDL lost the 62.5 ps pulse at ss_105c code 127 because its node edges were too
+  slow. It now has 16 stages, and c6 to c3 are spread over all of them, because separate halves gave
+  -0.65 LSB of nonlinearity even without mismatch.
+
+Timing from rest
+  Measuring from a cold start put a strobe line's first pulse 4.6 ps late at ss_105c, since the nodes
+  never fully settle in steady running. The block deck's stimulus starts high, so the timed rising
+  edge ends a real low, within 0.1 ps of steady state.
+
 Serializer
 ----------
 
@@ -38,6 +70,60 @@ DR1 post script read the wrong launching edge
   Tying each 4:1 output edge to the last clock rise fails once the 4:1 delay exceeds the shortest UI,
   and gave a rise-fall difference of +24.7 ps with doubled wire loads. Each edge is now tied to the
   rise that gives the delay most edges share (-1.8 ps on the same waveforms).
+
+Driver and predrivers
+---------------------
+
+Subcircuit multiplier ignored by the FinFETs
+  A leg instance with ``m=4`` measured 773 ohm instead of 481 ohm, because ngspice passes an X-line
+  ``m`` to resistors and capacitors but not to the OSDI FinFETs. Writing every unit out made the
+  lane about four times larger than needed, so the leg cells now take a ``mult`` parameter (from
+  their symbol's template) that reaches every device and resistor.
+
+Rise-fall trim as a skew of the two gate paths
+  Skewing the pull-up gate path against the pull-down path moved the pad by only +-3 ps at tt_25c
+  against +-7 ps at the predriver outputs, because a POD pad rises as soon as the pull-down releases.
+  The DCC now delays rising data against falling data on both paths, by NAND edge selection.
+
+Floating trim capacitors
+  Trim capacitors behind open NMOS switches floated and the operating point failed at every stepping
+  stage. They connect through transmission gates and rest at ground when idle.
+
+Wire estimate against binary weights
+  The 0.15 fF estimate on every net broke the binary weighting of the smallest trim capacitors. Each
+  is now 0.2 fF below its binary value.
+
+Post-cursor predriver too fast
+  It ran 6 ps ahead of the main path. It now has five stages carrying the main path's mid-code trim
+  load, within 2.4 ps at every corner.
+
+Late pad rise at mid code
+  With 2-fin data NMOS in the NOR the pad rise came 4.5 ps late at DCC code 8. At 4 fins the
+  rise-fall difference is within +-1.8 ps.
+
+Monitor
+-------
+
+Comparator hysteresis
+  A NAND latch driven from the StrongARM's regeneration nodes loaded them unequally by state, and
+  decisions stuck even at 1.7 mV overdrive. Buffer inverters ahead of a NOR latch fixed it.
+
+Offset against common mode
+  With an slvt pair and an 8-fin tail one seed's offset moved from 3.7 to 30 mV between 0.4 and
+  1.0 VDDQ, because the pair left saturation near VDDQ. An rvt pair with a 2-fin tail holds it.
+
+Kickback through the reference
+  The R-2R's 200 kohm output took -50 mV clock kicks while the filter capacitor held the other input,
+  so decisions were wrong by tens of mV. A 200 kohm balance resistor and 1 fF on each input make the
+  kick common mode.
+
+Reference linearity set by its divider
+  The ladder's current changes with code, so the 0.4 VDDQ divider must have a source resistance under
+  0.001 of the ladder's. This sets the 0.93 mA the divider draws.
+
+Integration method
+  With trapezoidal integration the ladder showed settling tails lasting nanoseconds that an AC
+  analysis does not have. The monitor deck uses Gear integration.
 
 DRAM receiver
 -------------
@@ -77,7 +163,9 @@ Slicer offset
 
 Slow operating points in the receiver deck
   Every run of the DRAM block deck spent about 3 s in gmin stepping at the AC-coupled receiver's
-  balance point. The deck sets ``.options gminsteps=0``.
+  balance point. The deck set ``.options gminsteps=0``. That cost a CI run: at ss_105c source
+  stepping alone could not find the point (NaN at the strobe pad), the deck stopped, and the train
+  and lane benches with it. Fix: gmin stepping is back on; the deck then runs at ss_105c (76 s).
 
 Channel and package
 -------------------
@@ -109,6 +197,30 @@ Operating point of the whole lane
   A DC operating point of the full transmitter did not converge in 10 minutes (dynamic and true gmin
   stepping failed, ``rshunt`` did not help). Transistor decks now start from zero with ``uic`` and the
   rails ramped in over 40 ps, and the ZQ search runs operating points on the calibration block alone.
+
+POLY sources slow the whole deck
+  The aggressors first used POLY sources, which ngspice builds from XSPICE code models; their presence
+  cut the transient tolerance trtol to 1 for the whole deck and cost about a third more time steps.
+  The aggressors are B sources now.
+
+Channels charging from zero
+  Starting from zero, the lines charged through the skin branches (L/R up to 5 ns), and the
+  package's decoupling rang at about 500 MHz, which showed as 217 mV of rail ripple in the first
+  supply run. The lines and the on-die VDDQ now start at VDDQ, the POD idle level, by .ic, and VDDQ
+  and the terminations stand at their level from the first time point.
+
+Frame-average windows that cut an edge
+  The first frame-average windows began at the mid-level crossing of a frame's first edge, so each
+  window ended on the first edge of the next pattern. The four spacings then summed to 246.4 ps
+  instead of 250 ps, and the trim left two alignments at 48 % duty and two UIs near 2 ps of
+  quadrature error. Windows now start half a UI earlier, with both ends in the middle of a bit of the
+  same pattern.
+
+Bit alignment in the lane compare
+  The first lane run reported 120 errors in 247 bits although the slicers decided every bit right:
+  the search for the offset between sent and received bits only looked at received bits that lagged,
+  and the compare window ran past the last bit sent. The search now starts eight bits past the
+  expected offset and covers +-8 bits, and the window ends one UI before the last bit leaves the pad.
 
 ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell

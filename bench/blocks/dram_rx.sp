@@ -21,9 +21,8 @@ rdata data_source dq {dq_source_ohm}
 xdq_pad dq 0 pad_dram
 
 * RECEIVER AND ITS LOAD
-* The AC-coupled receiver sits on its balance point at DC, where gmin stepping fails slowly
-* before source stepping succeeds, so gmin stepping is skipped.
-.options gminsteps=0
+* The AC-coupled receiver sits on its balance point at DC. Source stepping alone fails there at
+* ss_105c, so the default gmin stepping stays on (it finds the point at every corner).
 xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
 crise q_rise 0 {1f*cscale}
 cfall q_fall 0 {1f*cscale}
