@@ -47,9 +47,9 @@ $(REVIEW_RUNS): all
 signoff: all
 	$(SIGNOFF) run signoff/lane.toml
 
+# the review runs and sign-off share the machine's cores; each ngspice run is single-threaded
 check: all test
-	$(MAKE) -j3 review
-	$(MAKE) signoff
+	$(MAKE) -j4 review signoff
 
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ LANE_BLOCK_DECKS = ["dcdl", "driver", "dram_rx"]
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
 # an eye 1.9 mV lower, in two thirds of the time.
 LANE_MAX_STEP = 2e-12
+TRIM_RUNS = 3                  # pattern runs of the QEC and DCC trim, at most
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
@@ -58,7 +59,6 @@ def rotate(pattern, shift):
 
 PATTERNS = ([ZERO, ONES, FULL, EARLY, LATE]
             + [rotate(PAIR, k) for k in range(4)] + [rotate(SINGLE, k) for k in range(4)])
-CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
 
 
 class SimulationError(Exception):
@@ -383,6 +383,9 @@ def transient(corner, name, parts, codes, words, launch, stop, records, vref=Non
                         if node != "dqs_pad" or "strobe" in parts)
     if "dram" in parts:
         body += dc_source("ref", "vref", vref)
+    # Gear integration: with the trapezoidal rule the tt_25c lane run stopped at 10.2 ns on a time step
+    # too small at a slicer decision; Gear runs the same deck through at the same 2 ps limit.
+    body += ".options method=gear\n"
     body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
     body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
     body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
@@ -677,6 +680,13 @@ def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-1
     aggressors = aggressor_sources(first_ui, 8 * words_count + 16, ctx["edge_ps"], aggressors_on)
     t, wave = transient(corner, name, PARTS, codes, words, launch, stop, PRBS_RECORDS, ctx["vref"], aggressors,
                         max_step=max_step)
+    return lane_figures(corner, name, t, wave, ctx, sent, words_count)
+
+
+def lane_figures(corner, name, t, wave, ctx, sent, words_count):
+    """Errors, bits, eye and energy of a PRBS lane run from its waveforms."""
+    launch = ctx["first_ck2g"] + FRAME / 4 + FRAME
+    first_far = launch + ctx["latency"] + ctx["channel_delay"]
     check_launch(t, wave["v(ck2g)"], launch, corner)
     # the strobe receiver settles within a frame; the last bit leaves the pad one frame before stop
     t_start = first_far + FRAME
@@ -723,24 +733,46 @@ def nearest_code(delays, target):
     return int(np.argmin(np.abs(delays - target)))
 
 
-def trim_clocks(corner, codes, blocks, first_ck2g):
-    """QEC on DCDL0..3 and DCC on the predriver trim, from pre-coded frame averages at the DQ pad."""
-    dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
-    dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
-    t, wave, windows, latency = pattern_run(corner, codes, "patterns", first_ck2g, PATTERNS,
-                                            ["driver", "tx", "tap"])
-    frames = frame_figures(t, wave, windows)
-    errors = [spacing - UI for spacing in frames["spacings"]]
-    print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
-          + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
+def trim_step(dcdl_codes, dcc_code, frames, dcdl, dcc):
+    """One QEC and DCC correction from the frame figures; returns the new DCDL0..3 codes and DCC code.
+
+    The four spacings add up to the clock period whatever the gain error of the frame averages, so
+    each phase's error is taken against their mean, not against the nominal UI.
+    """
+    spacings = frames["spacings"]
+    mean = float(np.mean(spacings))
+    errors = [spacing - mean for spacing in spacings]
     shifts = [0.0]
     for k in range(3):
         shifts.append(shifts[-1] - errors[k])
     centre = np.mean(shifts)
-    codes.dcdl = [nearest_code(dcdl, dcdl[code] + shift - centre) for code, shift in zip(codes.dcdl, shifts)]
+    new_dcdl = [nearest_code(dcdl, dcdl[code] + shift - centre) for code, shift in zip(dcdl_codes, shifts)]
     # a higher DCC code delays rising pad edges, which shortens the high time by the same amount
-    codes.dcc = nearest_code(dcc, dcc[codes.dcc] + frames["delta"])
-    return frames, latency
+    new_dcc = nearest_code(dcc, dcc[dcc_code] + frames["delta"])
+    return new_dcdl, new_dcc
+
+
+def trim_clocks(corner, codes, blocks, first_ck2g):
+    """QEC on DCDL0..3 and DCC on the predriver trim, from pre-coded frame averages at the DQ pad.
+
+    The strobe runs in every pattern run, as it does in the lane, since its switching moves the DQ
+    edges. A run is followed by a correction until a correction would move no code or TRIM_RUNS runs
+    are spent; the last run is always at the codes it reports.
+    """
+    dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
+    dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
+    for run in range(1, TRIM_RUNS + 1):
+        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, PATTERNS,
+                                                ["driver", "tx", "strobe", "tap"])
+        frames = frame_figures(t, wave, windows)
+        print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
+              + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
+        new_dcdl, new_dcc = trim_step(codes.dcdl, codes.dcc, frames, dcdl, dcc)
+        if run == TRIM_RUNS or (new_dcdl == codes.dcdl and new_dcc == codes.dcc):
+            break
+        codes.dcdl, codes.dcc = new_dcdl, new_dcc
+    print(f"# trim runs: {run}")
+    return t, wave, windows, frames, latency
 
 
 def place_strobe(codes, blocks, offset):
@@ -788,12 +820,9 @@ def train(corner, block_decks):
     # DCC AND QEC, FFE OFF
     taps, codes.ffe = codes.ffe, 0
     first_ck2g = clock_up(corner, codes)
-    frames, latency = trim_clocks(corner, codes, blocks, first_ck2g)
+    t, wave, windows, check, latency = trim_clocks(corner, codes, blocks, first_ck2g)
 
-    # CHECK AT THE TRIMMED CODES, WITH THE STROBE PATH
-    t, wave, windows, _ = pattern_run(corner, codes, "check", first_ck2g, CHECK_PATTERNS,
-                                      ["driver", "tx", "strobe", "tap"])
-    check = frame_figures(t, wave, windows)
+    # DUTY AND QUADRATURE AT THE TRIMMED CODES, FROM THE PAD'S CROSSINGS IN THE LAST RUN
     duties, spacings = pad_timing(t, wave, windows, check)
     for duty in duties:
         print(f"duty_pct = {duty:.4f}")
@@ -828,6 +857,7 @@ def train(corner, block_decks):
         "sample_offset": blocks["dram_rx"]["slicer_sample_ps"] * 1e-12,
     }
     print(f"# trained codes: {codes.report()}")
+    print("# lane context: " + " ".join(f"{key}={value:.6g}" for key, value in ctx.items()))
     return codes, ctx
 
 

@@ -271,18 +271,18 @@ C {lab_pin.sym} 1820 2890 2 0 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2860 2 0 {name=l160 sig_type=std_logic lab=vdd}
 T {2 fins: one nand2 input} 1740 2905 0 0 0.2 0.2 {}
 T {EVEN BRANCHES} -120 3030 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 3120 0 0 {name=N41 model=nmos_lvt l=20n nfin=2 m=1}
+C {asap7/nfet.sym} 0 3120 0 0 {name=N41 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 20 3090 2 0 {name=l161 sig_type=std_logic lab=even}
 C {lab_pin.sym} -20 3120 0 0 {name=l162 sig_type=std_logic lab=branch0}
 C {lab_pin.sym} 20 3150 2 0 {name=l163 sig_type=std_logic lab=even_1}
 C {lab_pin.sym} 20 3120 2 0 {name=l164 sig_type=std_logic lab=vss}
-T {2 fins: two in series} -60 3165 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 360 3120 0 0 {name=N42 model=nmos_lvt l=20n nfin=2 m=1}
+T {1 fin: two stacks of two in series, inputs swapped so both edges see the same stack} -60 3165 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 360 3120 0 0 {name=N42 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 380 3090 2 0 {name=l165 sig_type=std_logic lab=even_1}
 C {lab_pin.sym} 340 3120 0 0 {name=l166 sig_type=std_logic lab=branch2}
 C {lab_pin.sym} 380 3150 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 3120 2 0 {name=l168 sig_type=std_logic lab=vss}
-T {2 fins: two in series} 300 3165 0 0 0.2 0.2 {}
+T {1 fin: two stacks of two in series, inputs swapped so both edges see the same stack} 300 3165 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 720 3120 0 0 {name=N43 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 740 3090 2 0 {name=l169 sig_type=std_logic lab=even}
 C {lab_pin.sym} 700 3120 0 0 {name=l170 sig_type=std_logic lab=branch0}
@@ -296,18 +296,18 @@ C {lab_pin.sym} 1100 3150 2 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 3120 2 0 {name=l176 sig_type=std_logic lab=vdd}
 T {2 fins: one nor2 input} 1020 3165 0 0 0.2 0.2 {}
 T {ODD BRANCHES} -120 3290 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 3380 0 0 {name=N45 model=nmos_lvt l=20n nfin=2 m=1}
+C {asap7/nfet.sym} 0 3380 0 0 {name=N45 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 20 3350 2 0 {name=l177 sig_type=std_logic lab=odd}
 C {lab_pin.sym} -20 3380 0 0 {name=l178 sig_type=std_logic lab=branch1}
 C {lab_pin.sym} 20 3410 2 0 {name=l179 sig_type=std_logic lab=odd_1}
 C {lab_pin.sym} 20 3380 2 0 {name=l180 sig_type=std_logic lab=vss}
-T {2 fins: two in series} -60 3425 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 360 3380 0 0 {name=N46 model=nmos_lvt l=20n nfin=2 m=1}
+T {1 fin: two stacks of two in series, inputs swapped so both edges see the same stack} -60 3425 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 360 3380 0 0 {name=N46 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 380 3350 2 0 {name=l181 sig_type=std_logic lab=odd_1}
 C {lab_pin.sym} 340 3380 0 0 {name=l182 sig_type=std_logic lab=branch3}
 C {lab_pin.sym} 380 3410 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 3380 2 0 {name=l184 sig_type=std_logic lab=vss}
-T {2 fins: two in series} 300 3425 0 0 0.2 0.2 {}
+T {1 fin: two stacks of two in series, inputs swapped so both edges see the same stack} 300 3425 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 720 3380 0 0 {name=N47 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 740 3350 2 0 {name=l185 sig_type=std_logic lab=odd}
 C {lab_pin.sym} 700 3380 0 0 {name=l186 sig_type=std_logic lab=branch1}
@@ -333,18 +333,18 @@ C {lab_pin.sym} 340 3640 0 0 {name=l198 sig_type=std_logic lab=odd}
 C {lab_pin.sym} 380 3670 2 0 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 3640 2 0 {name=l200 sig_type=std_logic lab=vss}
 T {3 fins: sets the y rise against its fall} 300 3685 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 720 3640 0 0 {name=N51 model=pmos_lvt l=20n nfin=8 m=1}
+C {asap7/pfet.sym} 720 3640 0 0 {name=N51 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 740 3610 2 0 {name=l201 sig_type=std_logic lab=anyb_mid}
 C {lab_pin.sym} 700 3640 0 0 {name=l202 sig_type=std_logic lab=even}
 C {lab_pin.sym} 740 3670 2 0 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 3640 2 0 {name=l204 sig_type=std_logic lab=vdd}
-T {8 fins: two in series into 28 gate fins} 660 3685 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1080 3640 0 0 {name=N52 model=pmos_lvt l=20n nfin=8 m=1}
+T {4 fins: two stacks of two in series into 28 gate fins, inputs swapped so even and odd edges match} 660 3685 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1080 3640 0 0 {name=N52 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 1100 3610 2 0 {name=l205 sig_type=std_logic lab=anyb}
 C {lab_pin.sym} 1060 3640 0 0 {name=l206 sig_type=std_logic lab=odd}
 C {lab_pin.sym} 1100 3670 2 0 {name=l207 sig_type=std_logic lab=anyb_mid}
 C {lab_pin.sym} 1100 3640 2 0 {name=l208 sig_type=std_logic lab=vdd}
-T {8 fins: two in series into 28 gate fins} 1020 3685 0 0 0.2 0.2 {}
+T {4 fins: two stacks of two in series into 28 gate fins, inputs swapped so even and odd edges match} 1020 3685 0 0 0.2 0.2 {}
 T {OUTPUT} -120 3810 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 0 3900 0 0 {name=N53 model=nmos_lvt l=20n nfin=14 m=1}
 C {lab_pin.sym} 20 3870 2 0 {name=l209 sig_type=std_logic lab=y}
@@ -358,3 +358,39 @@ C {lab_pin.sym} 340 3900 0 0 {name=l214 sig_type=std_logic lab=anyb}
 C {lab_pin.sym} 380 3930 2 0 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 3900 2 0 {name=l216 sig_type=std_logic lab=vdd}
 T {14 fins: 17 ps rise into 3.6 fF at ss} 300 3945 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1440 3120 0 0 {name=N55 model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1460 3090 2 0 {name=l217 sig_type=std_logic lab=even}
+C {lab_pin.sym} 1420 3120 0 0 {name=l218 sig_type=std_logic lab=branch2}
+C {lab_pin.sym} 1460 3150 2 0 {name=l219 sig_type=std_logic lab=even_2}
+C {lab_pin.sym} 1460 3120 2 0 {name=l220 sig_type=std_logic lab=vss}
+T {1 fin: swapped stack, branch2 on top} 1380 3165 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1800 3120 0 0 {name=N56 model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1820 3090 2 0 {name=l221 sig_type=std_logic lab=even_2}
+C {lab_pin.sym} 1780 3120 0 0 {name=l222 sig_type=std_logic lab=branch0}
+C {lab_pin.sym} 1820 3150 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3120 2 0 {name=l224 sig_type=std_logic lab=vss}
+T {1 fin: swapped stack, branch0 below} 1740 3165 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1440 3380 0 0 {name=N57 model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1460 3350 2 0 {name=l225 sig_type=std_logic lab=odd}
+C {lab_pin.sym} 1420 3380 0 0 {name=l226 sig_type=std_logic lab=branch3}
+C {lab_pin.sym} 1460 3410 2 0 {name=l227 sig_type=std_logic lab=odd_2}
+C {lab_pin.sym} 1460 3380 2 0 {name=l228 sig_type=std_logic lab=vss}
+T {1 fin: swapped stack, branch3 on top} 1380 3425 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1800 3380 0 0 {name=N58 model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1820 3350 2 0 {name=l229 sig_type=std_logic lab=odd_2}
+C {lab_pin.sym} 1780 3380 0 0 {name=l230 sig_type=std_logic lab=branch1}
+C {lab_pin.sym} 1820 3410 2 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3380 2 0 {name=l232 sig_type=std_logic lab=vss}
+T {1 fin: swapped stack, branch1 below} 1740 3425 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1440 3640 0 0 {name=N59 model=pmos_lvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 1460 3610 2 0 {name=l233 sig_type=std_logic lab=anyb_mid2}
+C {lab_pin.sym} 1420 3640 0 0 {name=l234 sig_type=std_logic lab=odd}
+C {lab_pin.sym} 1460 3670 2 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 3640 2 0 {name=l236 sig_type=std_logic lab=vdd}
+T {4 fins: swapped stack, odd at the rail} 1380 3685 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1800 3640 0 0 {name=N60 model=pmos_lvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 1820 3610 2 0 {name=l237 sig_type=std_logic lab=anyb}
+C {lab_pin.sym} 1780 3640 0 0 {name=l238 sig_type=std_logic lab=even}
+C {lab_pin.sym} 1820 3670 2 0 {name=l239 sig_type=std_logic lab=anyb_mid2}
+C {lab_pin.sym} 1820 3640 2 0 {name=l240 sig_type=std_logic lab=vdd}
+T {4 fins: swapped stack, even at the output} 1740 3685 0 0 0.2 0.2 {}

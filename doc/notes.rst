@@ -52,6 +52,18 @@ Rise-fall difference of the 4:1
   tt_25c, ss_105c and ff_0c, because the closing path passes two series stacks. Sizing the NOR2 at
   3 NMOS and 8 PMOS fins brought it within +-1.1 ps.
 
+Rise-fall skew that alternated between UIs
+  With DCC trimmed, the first lane trims left the 1100 duty at 49.4, 52.3, 51.0 and 52.4 % at
+  tt_25c (alignments 0 to 3). The pad's fall-minus-rise skew was about 5.4 ps larger at the odd UI
+  boundaries than at the even ones, and a single DCC trim, which moves every rising edge alike and
+  is found from the even boundaries (W0 + W2 - A4), cannot take that out. Cause: in the 4:1 the
+  falling output at an even boundary passes the odd NAND2 and the output-side PMOS of the NOR2,
+  at an odd boundary the even NAND2 and the rail-side PMOS, and the two stack positions differ in
+  delay. A bench of the 4:1 alone (tt_25c, no mismatch) measured -0.15, 3.93, -3.80 and 3.05 ps
+  at boundaries 0 to 3. Fix: each NAND2 and the NOR2 are now two half-width stacks with the inputs
+  in swapped order, same fins and input load; the same bench gives 0.40 ps at all four boundaries
+  (0.0 to 1.1 ps with mismatch at seed 1).
+
 Retimer delay spread
   The lvt flip-flop left about 1 ps of window margin, since its clock-to-q must sit between 20 ps and
   one UI less 20 ps at both extreme corners. It moved to slvt devices, which have the smallest ss-to-ff
@@ -215,6 +227,16 @@ Frame-average windows that cut an edge
   instead of 250 ps, and the trim left two alignments at 48 % duty and two UIs near 2 ps of
   quadrature error. Windows now start half a UI earlier, with both ends in the middle of a bit of the
   same pattern.
+
+One-shot clock trim
+  The first local-termination trims corrected the codes once from the block decks' DCDL and DCC
+  tables. At ss_105c the four frame-average spacings summed to 255.2 ps (against 250 ps from the
+  pad's crossings), and at the trimmed codes the pad's crossings moved by 0.4 of the table's shift
+  at ss_105c and up to 3 times it at ff_0c for phases whose code crossed 32, which left up to 2.6 ps
+  of quadrature error at both corners. Fix, third attempt at the duty and quad_error rows: each
+  spacing's error is taken against the mean of the four, the strobe path runs in every pattern run
+  as it does in the lane, and the run and correction repeat until a correction moves no code (three
+  runs at most).
 
 Bit alignment in the lane compare
   The first lane run reported 120 errors in 247 bits although the slicers decided every bit right:

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import lane  # noqa: E402
 from lane import (  # noqa: E402
-    CHECK_PATTERNS,
     EARLY,
     FRAME,
     FULL,
@@ -38,6 +37,7 @@ from lane import (  # noqa: E402
     strobe_offset,
     subcircuits,
     table,
+    trim_step,
 )
 from measure import MeasureError, prbs7  # noqa: E402
 
@@ -47,6 +47,8 @@ CASES = Path("tests/cases")
 TT = SimpleNamespace(name="tt_25c", vdd=0.70, vddq=0.70)
 SS = SimpleNamespace(name="ss_105c", vdd=0.665, vddq=0.665)
 START = 300 * PS
+# the frames a duty and spacing check needs: the pad levels and the four 1100 alignments
+CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
 
 
 # SYNTHETIC WAVEFORMS
@@ -475,6 +477,57 @@ def test_nearest_code_either_side(delays):
     for target, nearest in [(14 * PS, 15 * PS), (12.9 * PS, 12 * PS), (21 * PS, 19 * PS), (22 * PS, 24 * PS),
                             (-5 * PS, 10 * PS), (30 * PS, 24 * PS)]:
         assert delays[nearest_code(delays, target)] == nearest
+
+
+# a DCDL table of 0.4 ps per code and a DCC table of 1 ps per code, rising pad edges later with the code
+DCDL_TABLE = np.arange(64) * 0.4 * PS
+DCC_TABLE = (np.arange(16) - 8) * 1.0 * PS
+
+
+def test_trim_step_moves_each_phase_against_its_error():
+    # spacing 0 is 2 ps long, so phase 1 moves 2 ps earlier (5 codes) and the rest are centred
+    frames = {"spacings": ps([64.5, 62.5, 62.5, 60.5]), "delta": 0.0}
+    dcdl, dcc = trim_step([32, 32, 32, 32], 8, frames, DCDL_TABLE, DCC_TABLE)
+    shifts = [0.0, -2.0, -2.0, -2.0]
+    centre = np.mean(shifts)
+    assert dcdl == [32 + round((shift - centre) / 0.4) for shift in shifts]
+    assert dcdl[1] < dcdl[0]
+    assert dcc == 8
+
+
+@pytest.mark.parametrize("delta, expected", [(3 * PS, 11), (-2 * PS, 6)])
+def test_trim_step_dcc_sign(delta, expected):
+    # falling edges 3 ps later than rising lengthen the high time; a higher code delays rising edges
+    frames = {"spacings": ps([62.5] * 4), "delta": delta}
+    dcdl, dcc = trim_step([20, 30, 40, 50], 8, frames, DCDL_TABLE, DCC_TABLE)
+    assert dcdl == [20, 30, 40, 50]
+    assert dcc == expected
+
+
+def test_trim_step_ignores_a_common_spacing_bias():
+    # a gain error that lengthens every spacing alike moves no code
+    frames = {"spacings": ps([63.8] * 4), "delta": 0.0}
+    assert trim_step([20, 30, 40, 50], 5, frames, DCDL_TABLE, DCC_TABLE) == ([20, 30, 40, 50], 5)
+    # the same errors with and without a 2 ps bias on every spacing give the same codes
+    biased = {"spacings": ps([66.5, 64.5, 64.5, 62.5]), "delta": 0.0}
+    plain = {"spacings": ps([64.5, 62.5, 62.5, 60.5]), "delta": 0.0}
+    assert (trim_step([30] * 4, 5, biased, DCDL_TABLE, DCC_TABLE)
+            == trim_step([30] * 4, 5, plain, DCDL_TABLE, DCC_TABLE))
+    assert trim_step([30] * 4, 5, plain, DCDL_TABLE, DCC_TABLE)[0] != [30] * 4
+
+
+def test_trim_step_stops_at_the_table_ends():
+    frames = {"spacings": ps([82.5, 62.5, 62.5, 42.5]), "delta": 40 * PS}
+    dcdl, dcc = trim_step([1, 1, 1, 1], 15, frames, DCDL_TABLE, DCC_TABLE)
+    assert min(dcdl) == 0 and max(dcdl) <= 63
+    assert dcc == 15
+
+
+def test_trim_step_garbled_input_raises():
+    with pytest.raises(KeyError):
+        trim_step([32] * 4, 8, {"delta": 0.0}, DCDL_TABLE, DCC_TABLE)
+    with pytest.raises(IndexError):
+        trim_step([32] * 4, 8, {"spacings": ps([62.5] * 4), "delta": 0.0}, DCDL_TABLE[:10], DCC_TABLE)
 
 
 def test_nearest_code_empty_table_raises():

@@ -87,12 +87,16 @@ The `train` bench (`bench/lane.py train`) runs at each corner, on the cells sign
 2. ZQ: a binary search over the pull-up replica against the on-die VDDQ/2 divider, then the
    pull-down replica against the calibrated pull-up copy, for three mismatch seeds; the DQ
    driver's pull-up and pull-down are then measured at 0.75*VDDQ on the codes found.
-3. DCC and QEC: the transmitter sends thirteen pre-coded frames, and their averages at the DQ pad
-   give the four phase spacings and the rise-fall skew by the differences of the reference
-   article (section II.C). The codes are corrected once from the measured DCDL and DCC tables.
-4. A check run at the trimmed codes, with the strobe path and the DRAM side, prints the 1100 duty
-   of each alignment and the quadrature error of each UI from the pad's crossings, and places the
-   strobe from the DQ eye centre at the DRAM pad.
+3. DCC and QEC: the transmitter, with the strobe path running, sends thirteen pre-coded frames
+   into the pads' own 50 ohm terminations, and their averages at the DQ pad give the four phase
+   spacings and the rise-fall skew by the differences of the reference article (section II.C).
+   Each spacing's error is taken against the mean of the four, and the codes are corrected from
+   the measured DCDL and DCC tables. The run and correction repeat until a correction moves no
+   code, three runs at most.
+4. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
+   quadrature error of each UI from the pad's crossings, and the strobe is placed from the pad
+   strobe-minus-DQ crossings plus the channel delays, the receiver delay and the slicer's sampling
+   instant, all measured at the corner.
 5. FFE: the post-cursor taps that maximise the eye of a first link budget on the channel's
    pulse response.
 
