@@ -29,7 +29,10 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        and driver cannot be moved by a DCDL; two duty loops on DCDL0 and DCDL2 fight.
      - A 4-bit DCC trim in the main predriver moves rising against falling pad edges, driven by
        W0 + W2 - A4 = 2 delta; QEC alone owns DCDL0..3.
-     - The train bench trims DCC from the frame averages and prints ``duty_pct`` per alignment.
+     - The train bench trims DCC from the frame averages and prints ``duty_pct`` per alignment:
+       49.6 to 50.1 % at tt_25c, 48.4 to 51.3 % at ss_105c and ff_0c (row duty pending). The first
+       runs found a second source of rise-fall skew that one DCC cannot take out, an even-odd
+       difference in the 4:1's gate stacks, fixed in the cell (design failure notes, serializer).
        The logic-bench case with a model delta of +-3 and +-6 ps and the planted predriver skew
        fault are not built (pending).
    * - DR3
@@ -65,8 +68,8 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
      - DCDL4 covers at least 1.1 UI at ff_0c with a step of at most 1 ps at ss_105c; the strobe is
        placed from the measured strobe-minus-DQ timing.
      - The DCDL block deck prints the DCDL4 range and step at every corner; the lane bench prints
-       ``strobe_offset_ps`` from the DQ eye centre. The logic-bench wrap-around case is not built
-       (pending).
+       ``strobe_offset_ps`` from the DQ eye centre: -0.2, 1.8 and 3.3 ps at tt_25c, ss_105c and
+       ff_0c. The logic-bench wrap-around case is not built (pending).
    * - DR7
      - serious
      - An inverter receiver against VREF sits at VDD/2 while the POD strobe swings 0.43 to 0.56 V,

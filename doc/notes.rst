@@ -238,11 +238,32 @@ One-shot clock trim
   as it does in the lane, and the run and correction repeat until a correction moves no code (three
   runs at most).
 
+Frame averages biased by the strobe at ss_105c and ff_0c (open)
+  After the third attempt above, tt_25c trims to 49.6 to 50.1 % duty and at most 0.34 ps of
+  quadrature error. At ss_105c and ff_0c the frame averages of the last run give four spacings
+  within 0.21 ps of their mean, but the pad's crossings in the same run alternate by about +-3.4 ps
+  (ss_105c) and +-3.1 ps (ff_0c), with opposite signs at the two corners; duty ends at 48.4 to
+  51.2 % and 48.5 to 51.3 %. Without the strobe path in the pattern run (second attempt), frame
+  and crossings differed by up to +-1.5 ps at ss_105c and 0.16 ps at tt_25c. Likely cause: the
+  strobe driver's switching current bounces the die's ground, which shows on the DQ pad only while
+  DQ is driven low, so each 1-UI difference of two frame averages picks up a term that alternates
+  with the strobe's edge polarity and moves with the strobe's phase to DQ. Not fixed: the duty and
+  quad_error rows stay pending after three attempts. The next step is to park the strobe driver
+  (its ZQ codes at zero) while the trim frames run, which the strobe's own code buses allow.
+
 Bit alignment in the lane compare
   The first lane run reported 120 errors in 247 bits although the slicers decided every bit right:
   the search for the offset between sent and received bits only looked at received bits that lagged,
   and the compare window ran past the last bit sent. The search now starts eight bits past the
   expected offset and covers +-8 bits, and the window ends one UI before the last bit leaves the pad.
+
+Time step too small in the tt_25c lane run
+  With the trapezoidal rule and a 2 ps step limit, the lane run at tt_25c stopped at 10.19 ns of
+  21.6 ns with "Timestep too small" on the VREF source's branch, while both slicers were deciding;
+  the same flow ran through at ss_105c and ff_0c. The deck with Gear integration at 2 ps ran through
+  at tt_25c (0 errors in 287 bits, 101.3 mV, 0.576 UI, evaluated from that scratch run), as did a
+  1 ps limit with the trapezoidal rule to 10.6 ns at 1.5 times the cost. Fix: every transient deck of
+  the lane bench uses Gear integration.
 
 ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell

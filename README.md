@@ -25,7 +25,33 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/lane.toml` on commit b051450 (2026-12-20; `train`, `lane` and
+`ffe` benches) and from `make dr1 dr4 dr7` on the same cells. All are from the schematic netlists.
+
+| figure | tt_25c | ss_105c | ff_0c | specification row or plan figure |
+|---|---|---|---|---|
+| PRBS7 errors / bits compared, aggressors switching (`lane`) | 0 / 287 | 0 / 287 | 0 / 287 | prbs_tt, prbs: 0; at least 254 bits |
+| eye height at the DRAM pad (`lane`) | 98.9 mV | 92.0 mV | 114.0 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`) | 0.772 UI | 0.720 UI | 0.760 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit (`lane`) | 0.281 pJ | 0.246 pJ | 0.313 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| strobe offset from the eye centre (`lane`) | -0.2 ps | 1.8 ps | 3.3 ps | none |
+| same at ss_105c with wire loads doubled | | 0 / 287, 92.3 mV, 0.724 UI | | stretch rows prbs_wire2, eye_*_wire2 |
+| ZQ pull-up, seeds 1 to 3 (`train`) | 47.7, 47.7, 47.8 ohm | 48.2, 48.2, 47.3 ohm | 47.1, 47.2, 47.2 ohm | zq_pullup: 43.2 to 52.8 ohm |
+| ZQ pull-down, seeds 1 to 3 (`train`) | 48.0, 47.9, 47.8 ohm | 49.1, 49.0, 48.0 ohm | 47.9, 47.8, 47.8 ohm | zq_pulldown: 43.2 to 52.8 ohm |
+| 1100 duty, four alignments (`train`) | 49.6 to 50.1 % | 48.4 to 51.2 % | 48.5 to 51.3 % | duty: 48.5 to 51.5 % (missed at ss_105c, pending) |
+| quadrature error, worst UI (`train`) | 0.34 ps | 3.51 ps | 3.29 ps | quad_error: at most 2 ps (missed at ss_105c and ff_0c, pending) |
+| FFE de-emphasis, codes 0 and 15, steps (`ffe`) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
+| FFE code from the first link budget (`train`) | 9 | 11 | 7 | none |
+| DCDL0..3 range, largest step (`train`) | 22.3 ps, 0.40 ps | 22.9 ps, 0.41 ps | 22.6 ps, 0.41 ps | none |
+| DCDL4 range, largest step (`train`) | 72.6 ps, 0.64 ps | 79.3 ps, 0.74 ps | 72.6 ps, 0.67 ps | at least 1.1 UI (68.75 ps) at ff_0c, step at most 1 ps at ss_105c |
+| DCC trim range (`train`) | -7.7 to +6.8 ps | -10.5 to +9.7 ps | -5.4 to +4.8 ps | none |
+| DR1 serializer: worst setup, hold or window margin; PRBS7 errors at both 4:1 outputs | 26.4 ps; 0, 0 | 22.6 ps; 0, 0 | 21.9 ps; 0, 0 | at least 20 ps; 0 |
+| DR4 nine drivers on the package: near-end eye closure against ideal rails | 2.0 mV | -2.5 mV | 1.6 mV | at most 5 mV at ss_105c |
+| DR7 strobe receiver on the channel's strobe: duty, swing, delay | 50.8 %, 103 %, 30.9 ps | 51.5 %, 102 %, 41.2 ps | 50.8 %, 103 %, 23.4 ps | duty 45 to 55 %, swing at least 90 % |
+
+One lane bench run (train and PRBS run at one corner) took 43 to 50 minutes of one core; the PRBS
+transient alone took 11 to 15 minutes. The eye at ss_105c is in `doc/eye_ss.png` and the channel's
+loss in `doc/channel_loss.png` (from `tools/channel_fit.py`).
 
 Every figure above is from the schematic (pre-layout, with estimated junction areas and
 0.15 fF of wire on every local net); none is from a model or an extracted layout, because
@@ -87,18 +113,19 @@ The `train` bench (`bench/lane.py train`) runs at each corner, on the cells sign
 2. ZQ: a binary search over the pull-up replica against the on-die VDDQ/2 divider, then the
    pull-down replica against the calibrated pull-up copy, for three mismatch seeds; the DQ
    driver's pull-up and pull-down are then measured at 0.75*VDDQ on the codes found.
-3. DCC and QEC: the transmitter, with the strobe path running, sends thirteen pre-coded frames
+3. FFE: the channel's step response gives VREF (midway between the DC high and low at the DRAM
+   pad) and the post-cursor code that maximises the eye of a first link budget on the pulse
+   response; FFE stays off while the clocks are trimmed.
+4. DCC and QEC: the transmitter, with the strobe path running, sends thirteen pre-coded frames
    into the pads' own 50 ohm terminations, and their averages at the DQ pad give the four phase
    spacings and the rise-fall skew by the differences of the reference article (section II.C).
    Each spacing's error is taken against the mean of the four, and the codes are corrected from
    the measured DCDL and DCC tables. The run and correction repeat until a correction moves no
    code, three runs at most.
-4. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
+5. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
    quadrature error of each UI from the pad's crossings, and the strobe is placed from the pad
    strobe-minus-DQ crossings plus the channel delays, the receiver delay and the slicer's sampling
    instant, all measured at the corner.
-5. FFE: the post-cursor taps that maximise the eye of a first link budget on the channel's
-   pulse response.
 
 The `lane` bench does the same (without the monitor and channel block decks, whose figures it
 does not use), then runs the whole transistor lane with PRBS7 and all seven aggressors
