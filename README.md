@@ -50,8 +50,9 @@ Figures from `signoff run signoff/lane.toml` on commit b051450 (2026-12-20; `tra
 | DR7 strobe receiver on the channel's strobe: duty, swing, delay | 50.8 %, 103 %, 30.9 ps | 51.5 %, 102 %, 41.2 ps | 50.8 %, 103 %, 23.4 ps | duty 45 to 55 %, swing at least 90 % |
 
 One lane bench run (train and PRBS run at one corner) took 43 to 50 minutes of one core; the PRBS
-transient alone took 11 to 15 minutes. The eye at ss_105c is in `doc/eye_ss.png` and the channel's
-loss in `doc/channel_loss.png` (from `tools/channel_fit.py`).
+transient alone took 11 to 15 minutes. The eyes at the DRAM pad at tt_25c and ss_105c are in
+`doc/eye_tt.png` and `doc/eye_ss.png` (`tools/plot_eye.py` on those lane runs), and the channel's
+loss in `doc/channel_loss.png` (`tools/channel_fit.py` on a run of the channel block deck).
 
 Every figure above is from the schematic (pre-layout, with estimated junction areas and
 0.15 fF of wire on every local net); none is from a model or an extracted layout, because
