@@ -10,6 +10,8 @@ cell_params = $(if $(wildcard cells/$(1).sym),$(filter-out name=%,$(shell sed -n
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SCH))
 LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(wildcard spice/*.sp))
 REVIEW_RUNS := dr1 dr4 dr7
+SIGNOFF_JOBS ?=
+REVIEW_JOBS ?=
 
 .PHONY: all cells levels test lane review $(REVIEW_RUNS) signoff check clean
 
@@ -37,19 +39,25 @@ lane: all
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt_25c
 
 # design review runs at the three corners; a plan figure that misses is printed, not hidden
-review: $(REVIEW_RUNS)
+review: all
+	@mkdir -p build/review
+	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $(REVIEW_RUNS) > build/review/review.log 2>&1 \
+		|| { cat build/review/review.log; exit 1; }
+	for run in $(REVIEW_RUNS); do $(PYTHON) tools/plan_check.py $$run build/review/review.log || exit 1; done
 
 $(REVIEW_RUNS): all
 	@mkdir -p build/review
-	$(SIGNOFF) sim signoff/lane.toml $@ > build/review/$@.log 2>&1 || { cat build/review/$@.log; exit 1; }
+	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $@ > build/review/$@.log 2>&1 || { cat build/review/$@.log; exit 1; }
 	$(PYTHON) tools/plan_check.py $@ build/review/$@.log
 
 signoff: all
-	$(SIGNOFF) run signoff/lane.toml
+	$(SIGNOFF) run $(SIGNOFF_JOBS) signoff/lane.toml
 
-# the review runs and sign-off share the machine's cores; each ngspice run is single-threaded
+# Every bench script runs one ngspice process at a time, so seven sign-off runs and one review run
+# keep the ngspice processes within the eight cores. The review runs fit beside the long lane and
+# train runs, which take seven cores for most of the sign-off run.
 check: all test
-	$(MAKE) -j4 review signoff
+	$(MAKE) -j2 review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 1"
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "z
                                              "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp"]]
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
            "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
-BLOCK_DECKS = ["dcdl", "driver", "dram_rx", "monitor", "channel"]
-# the lane bench needs only the blocks its code searches read
+# Each bench runs only the block decks whose figures its code searches read: the trim reads the
+# DCDL and DCC tables, the strobe placement the DRAM receiver's delays.
+TRAIN_BLOCK_DECKS = ["dcdl", "driver"]
 LANE_BLOCK_DECKS = ["dcdl", "driver", "dram_rx"]
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
 # an eye 1.9 mV lower, in two thirds of the time.
@@ -59,6 +60,8 @@ def rotate(pattern, shift):
 
 PATTERNS = ([ZERO, ONES, FULL, EARLY, LATE]
             + [rotate(PAIR, k) for k in range(4)] + [rotate(SINGLE, k) for k in range(4)])
+# the frames of the pad's crossings: both levels and the four 1100 alignments
+CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
 
 
 class SimulationError(Exception):
@@ -762,13 +765,18 @@ def trim_clocks(corner, codes, blocks, first_ck2g):
     dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
     dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
     for run in range(1, TRIM_RUNS + 1):
-        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, PATTERNS,
+        # No correction follows the last run, so it sends only the frames that the pad's crossings and
+        # the strobe placement read, in half the time of the full set.
+        patterns = CHECK_PATTERNS if run == TRIM_RUNS else PATTERNS
+        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, patterns,
                                                 ["driver", "tx", "strobe", "tap"])
         frames = frame_figures(t, wave, windows)
+        if run == TRIM_RUNS:
+            break
         print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
               + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
         new_dcdl, new_dcc = trim_step(codes.dcdl, codes.dcc, frames, dcdl, dcc)
-        if run == TRIM_RUNS or (new_dcdl == codes.dcdl and new_dcc == codes.dcc):
+        if new_dcdl == codes.dcdl and new_dcc == codes.dcc:
             break
         codes.dcdl, codes.dcc = new_dcdl, new_dcc
     print(f"# trim runs: {run}")
@@ -786,15 +794,17 @@ def place_strobe(codes, blocks, offset):
     return nearest_code(delays, best)
 
 
-def train(corner, block_decks):
-    blocks = {block: run_block_deck(corner, block) for block in block_decks}
-    for block in block_decks:
+def block_figures(corner, decks):
+    blocks = {block: run_block_deck(corner, block) for block in decks}
+    for block in decks:
         for name, value in blocks[block].items():
             if not re.search(r"_c\d+$", name):
                 print(f"{name} = {value:.6g}")
+    return blocks
 
-    # ZQ
-    codes = Codes()
+
+def zq_rows(corner, codes):
+    """ZQ for every seed of the rows, checked at 0.75*VDDQ; the lane seed's codes go on to the trim."""
     for seed in SEEDS_ZQ:
         seed_codes = Codes()
         seed_codes.zq_pu, seed_codes.zq_pd = zq_search(corner, seed)
@@ -805,6 +815,33 @@ def train(corner, block_decks):
         if seed == LANE_SEED:
             codes.zq_pu, codes.zq_pd = seed_codes.zq_pu, seed_codes.zq_pd
 
+
+def train(corner):
+    """ZQ over the seeds, the clock trim, and duty and quadrature from the pad's crossings."""
+    blocks = block_figures(corner, TRAIN_BLOCK_DECKS)
+    codes = Codes()
+    zq_rows(corner, codes)
+
+    # DCC AND QEC, FFE OFF
+    first_ck2g = clock_up(corner, codes)
+    t, wave, windows, check, _ = trim_clocks(corner, codes, blocks, first_ck2g)
+
+    # DUTY AND QUADRATURE AT THE TRIMMED CODES, FROM THE PAD'S CROSSINGS IN THE LAST RUN
+    duties, spacings = pad_timing(t, wave, windows, check)
+    for duty in duties:
+        print(f"duty_pct = {duty:.4f}")
+    for spacing in spacings:
+        print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
+    print(f"# trained codes: {codes.report()}")
+
+
+def train_lane(corner):
+    """The codes and context of the PRBS run: ZQ of the lane seed, FFE and VREF, trim and strobe."""
+    blocks = block_figures(corner, LANE_BLOCK_DECKS)
+    codes = Codes()
+    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
+    print(f"# seed {LANE_SEED}: ZQ_PU {codes.zq_pu}, ZQ_PD {codes.zq_pd}")
+
     # CHANNEL, VREF AND FFE
     edge_ps = (blocks["driver"]["edge_rise_ps"] + blocks["driver"]["edge_fall_ps"]) / 2
     channel = step_response(corner, edge_ps)
@@ -813,21 +850,13 @@ def train(corner, block_decks):
     print(f"vref_v = {vref:.4f}")
     heights, times = link_budget(channel["grid"], channel["step"], min(codes.zq_pu, codes.zq_pd), corner.vddq,
                                  with_times=True)
-    codes.ffe = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
-    print(f"link_budget_eye_mv = {1e3 * heights[codes.ffe]:.2f}")
-    print(f"ffe_p = {codes.ffe}")
+    taps = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
+    print(f"link_budget_eye_mv = {1e3 * heights[taps]:.2f}")
+    print(f"ffe_p = {taps}")
 
     # DCC AND QEC, FFE OFF
-    taps, codes.ffe = codes.ffe, 0
     first_ck2g = clock_up(corner, codes)
     t, wave, windows, check, latency = trim_clocks(corner, codes, blocks, first_ck2g)
-
-    # DUTY AND QUADRATURE AT THE TRIMMED CODES, FROM THE PAD'S CROSSINGS IN THE LAST RUN
-    duties, spacings = pad_timing(t, wave, windows, check)
-    for duty in duties:
-        print(f"duty_pct = {duty:.4f}")
-    for spacing in spacings:
-        print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
 
     # STROBE PLACEMENT FROM THE MEASURED STROBE-MINUS-DQ DELAY
     codes.ffe = taps
@@ -952,9 +981,9 @@ def main():
         review_supply(corner)
         return
     if sys.argv[1] == "train":
-        train(corner, BLOCK_DECKS)
+        train(corner)
     else:
-        codes, ctx = train(corner, LANE_BLOCK_DECKS)
+        codes, ctx = train_lane(corner)
         result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, aggressors_on=True, max_step=LANE_MAX_STEP)
         for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                      "strobe_offset_ps"]:

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import lane  # noqa: E402
 from lane import (  # noqa: E402
+    CHECK_PATTERNS,
     EARLY,
     FRAME,
     FULL,
@@ -48,9 +49,6 @@ TT = SimpleNamespace(name="tt_25c", vdd=0.70, vddq=0.70)
 SS = SimpleNamespace(name="ss_105c", vdd=0.665, vddq=0.665)
 START = 300 * PS
 # the frames a duty and spacing check needs: the pad levels and the four 1100 alignments
-CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
-
-
 # SYNTHETIC WAVEFORMS
 
 def nrz(bits, start, boundary_shifts, rise, fall, low, high, ramp=8 * PS):
@@ -202,6 +200,40 @@ def test_pad_timing_duties_and_spacings(spacings, rise, fall):
     assert measured == approx(spacings, abs=0.01 * PS)
 
 
+def trim_blocks():
+    return {"dcdl": {f"dcdl_delay_ps_c{code:02d}": 0.35 * code for code in range(64)},
+            "driver": {f"dcc_skew_ps_c{code:02d}": code - 8.0 for code in range(16)}}
+
+
+def fake_pattern_runs(monkeypatch, spacings, rise, fall):
+    sent = []
+
+    def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
+        sent.append(patterns)
+        t, wave, windows = pattern_wave(patterns, spacings, rise, fall)
+        return t, wave, windows, 0.0
+
+    monkeypatch.setattr(lane, "pattern_run", pattern_run)
+    return sent
+
+
+def test_trim_sends_the_check_frames_only_in_its_last_run(monkeypatch):
+    sent = fake_pattern_runs(monkeypatch, ps([60, 65, 65, 60]), 0.0, 0.0)
+    codes = lane.Codes()
+    lane.trim_clocks(None, codes, trim_blocks(), 0.0)
+    assert sent == [PATTERNS, PATTERNS, CHECK_PATTERNS]
+    assert codes.dcdl != [32, 32, 32, 32]
+
+
+def test_trim_stops_when_no_code_moves(monkeypatch):
+    sent = fake_pattern_runs(monkeypatch, ps([62.5] * 4), 3 * PS, 3 * PS)
+    codes = lane.Codes()
+    *_, frames, _ = lane.trim_clocks(None, codes, trim_blocks(), 0.0)
+    assert sent == [PATTERNS]
+    assert codes.dcdl == [32, 32, 32, 32] and codes.dcc == 8
+    assert frames["spacings"] == approx(ps([62.5] * 4), abs=0.01 * PS)
+
+
 def test_pad_timing_duty_below_and_above_half():
     t, wave, windows = pattern_wave(CHECK_PATTERNS, ps([60, 65, 65, 60]), 0.0, 0.0)
     duties, _ = pad_timing(t, wave, windows, frame_figures(t, wave, windows))
@@ -217,11 +249,11 @@ def test_pad_timing_garbled_input_raises():
         pad_timing(t, flat, windows, frames)
 
     missing = {pattern: start for pattern, start in windows.items() if pattern != rotate(PAIR, 2)}
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match=rotate(PAIR, 2)):
         pad_timing(t, wave, missing, frames)
 
-    with pytest.raises(KeyError):
-        pad_timing(t, wave, windows, {"near": without(frames["near"], ONES), "far": frames["far"]})
+    with pytest.raises(KeyError, match="11111111"):
+        pad_timing(t, wave, windows, {"near": without(frames["near"], ONES)})
 
 
 # SLICER DECISIONS

@@ -41,7 +41,7 @@ Figures from `signoff run signoff/lane.toml` on commit b051450 (2026-12-20; `tra
 | 1100 duty, four alignments (`train`) | 49.6 to 50.1 % | 48.4 to 51.2 % | 48.5 to 51.3 % | duty: 48.5 to 51.5 % (missed at ss_105c, pending) |
 | quadrature error, worst UI (`train`) | 0.34 ps | 3.51 ps | 3.29 ps | quad_error: at most 2 ps (missed at ss_105c and ff_0c, pending) |
 | FFE de-emphasis, codes 0 and 15, steps (`ffe`) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
-| FFE code from the first link budget (`train`) | 9 | 11 | 7 | none |
+| FFE code from the first link budget (`lane`) | 9 | 11 | 7 | none |
 | DCDL0..3 range, largest step (`train`) | 22.3 ps, 0.40 ps | 22.9 ps, 0.41 ps | 22.6 ps, 0.41 ps | none |
 | DCDL4 range, largest step (`train`) | 72.6 ps, 0.64 ps | 79.3 ps, 0.74 ps | 72.6 ps, 0.67 ps | at least 1.1 UI (68.75 ps) at ff_0c, step at most 1 ps at ss_105c |
 | DCC trim range (`train`) | -7.7 to +6.8 ps | -10.5 to +9.7 ps | -5.4 to +4.8 ps | none |
@@ -109,29 +109,31 @@ behavioural elements are the bench's own sources (clocks, data, VREF, aggressors
 
 The `train` bench (`bench/lane.py train`) runs at each corner, on the cells signoff hands it:
 
-1. The block decks measure the DCDL delay of every code, the driver legs and DCC trim, the DRAM
-   slicers and receiver, the monitor and the channel.
+1. The DCDL and driver block decks measure the DCDL delay of every code and the DCC trim table.
 2. ZQ: a binary search over the pull-up replica against the on-die VDDQ/2 divider, then the
    pull-down replica against the calibrated pull-up copy, for three mismatch seeds; the DQ
-   driver's pull-up and pull-down are then measured at 0.75*VDDQ on the codes found.
-3. FFE: the channel's step response gives VREF (midway between the DC high and low at the DRAM
-   pad) and the post-cursor code that maximises the eye of a first link budget on the pulse
-   response; FFE stays off while the clocks are trimmed.
-4. DCC and QEC: the transmitter, with the strobe path running, sends thirteen pre-coded frames
-   into the pads' own 50 ohm terminations, and their averages at the DQ pad give the four phase
-   spacings and the rise-fall skew by the differences of the reference article (section II.C).
-   Each spacing's error is taken against the mean of the four, and the codes are corrected from
-   the measured DCDL and DCC tables. The run and correction repeat until a correction moves no
-   code, three runs at most.
-5. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
-   quadrature error of each UI from the pad's crossings, and the strobe is placed from the pad
-   strobe-minus-DQ crossings plus the channel delays, the receiver delay and the slicer's sampling
-   instant, all measured at the corner.
+   driver's pull-up and pull-down are then measured at 0.75*VDDQ on the codes found. Seed 1's
+   codes go on to the trim.
+3. DCC and QEC, FFE off: the transmitter, with the strobe path running, sends thirteen pre-coded
+   frames into the pads' own 50 ohm terminations, and their averages at the DQ pad give the four
+   phase spacings and the rise-fall skew by the differences of the reference article (section
+   II.C). Each spacing's error is taken against the mean of the four, and the codes are corrected
+   from the measured DCDL and DCC tables. The run and correction repeat until a correction moves
+   no code, three runs at most. A third run sends only the frames that the pad's crossings read
+   (00000000, 11111111 and the four 1100 alignments), because no correction follows it.
+4. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
+   quadrature error of each UI from the pad's crossings. Duty and quadrature are judged for the
+   one mismatch seed (1) of the trim; only ZQ loops over three seeds.
 
-The `lane` bench does the same (without the monitor and channel block decks, whose figures it
-does not use), then runs the whole transistor lane with PRBS7 and all seven aggressors
-switching, compares the slicer decisions with the bits sent, and prints errors, bits, eye height
-and width at the DRAM pad, the strobe's offset from the eye centre and the energy per bit.
+The `lane` bench runs the DCDL, driver and DRAM receiver block decks, ZQ for seed 1 only, and the
+channel's step response, which gives VREF (midway between the DC high and low at the DRAM pad)
+and the post-cursor code that maximises the eye of a first link budget on the pulse response. It
+then trims the clocks as the `train` bench does, places the strobe from the last pattern run's
+strobe-minus-DQ crossings plus the channel delays, the receiver delay and the slicer's sampling
+instant, all measured at the corner, and runs the whole transistor lane with FFE on, PRBS7 and
+all seven aggressors switching. It compares the slicer decisions with the bits sent and prints
+errors, bits, eye height and width at the DRAM pad, the strobe's offset from the eye centre and
+the energy per bit.
 
 In this first cut the code searches are in the bench script: the ZQ search compares node voltages
 directly and the frame averages are computed from the pad waveform, where the product will
