@@ -62,6 +62,8 @@ PATTERNS = ([ZERO, ONES, FULL, EARLY, LATE]
             + [rotate(PAIR, k) for k in range(4)] + [rotate(SINGLE, k) for k in range(4)])
 # the frames of the pad's crossings: both levels and the four 1100 alignments
 CHECK_PATTERNS = [ZERO, ONES] + [rotate(PAIR, k) for k in range(4)]
+# bits of the frame before a read frame that must equal the pattern's own last bits
+HISTORY = 2
 
 
 class SimulationError(Exception):
@@ -102,14 +104,18 @@ def simulate(corner, name, deck, outputs=()):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    # A file of an earlier run must not stand in for one this run failed to write.
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    # ngspice's notes on stderr are unbuffered and can land inside a buffered figure line of
+    # stdout, so the two streams go to their own files and figures are read from stdout only.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err)
     text = (folder / "run.log").read_text(errors="replace")
-    problem = FAILURE.search(text)
+    problem = FAILURE.search(text + "\n" + (folder / "run.err").read_text(errors="replace"))
     if result.returncode != 0 or problem:
         reason = problem.group(0) if problem else f"exit code {result.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / 'run.log'}")
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / 'run.log'} and run.err")
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError(f"{name}: ngspice wrote no {output}; see {folder / 'run.log'}")
@@ -418,17 +424,40 @@ def check_launch(t, ck2g, launch, corner):
         raise SimulationError("the bench data no longer follow CK2G by a quarter period")
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
-    """Pre-coded frames, two of each, into the pads' own terminations; returns each pattern's window.
+def frame_sequence(patterns):
+    """The frames sent for a pattern run, and the index of the frame in which each pattern is read.
 
-    The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
-    two frames, while the product's monitor averages over 0.25 us, after they have settled.
+    A frame is read from half a UI before it to half a UI before its end. A pattern is sent once
+    where the frame before ends in the same HISTORY bits as the pattern itself, because the read
+    frame then has exactly the edges and the recent past of the pattern repeated, and twice
+    otherwise. Patterns of one ending follow each other, those of the ending of 11111111 first.
+    00000000 and 11111111 go twice, because the second pair's first rise gives the latency and
+    their levels give the crossing level.
     """
     if patterns[:2] != [ZERO, ONES]:
         raise SimulationError("a pattern run starts with 00000000 and 11111111 to find its latency")
-    words = []
-    for pattern in patterns:
-        words += [[int(bit) for bit in pattern]] * 2
+    endings = [ONES[-HISTORY:]]
+    for pattern in patterns[2:]:
+        if pattern[-HISTORY:] not in endings:
+            endings.append(pattern[-HISTORY:])
+    frames, read = [ZERO, ZERO, ONES, ONES], {ZERO: 1, ONES: 3}
+    for ending in endings:
+        for pattern in [p for p in patterns[2:] if p[-HISTORY:] == ending]:
+            if frames[-1][-HISTORY:] != ending:
+                frames.append(pattern)
+            frames.append(pattern)
+            read[pattern] = len(frames) - 1
+    return frames, read
+
+
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
+    """Pre-coded frames into the pads' own terminations; returns each pattern's window.
+
+    The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
+    a frame, while the product's monitor averages over 0.25 us, after they have settled.
+    """
+    frames, read = frame_sequence(patterns)
+    words = [[int(bit) for bit in frame] for frame in frames]
     launch = first_ck2g + FRAME / 4 + FRAME
     stop = launch + (len(words) + 2.5) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
@@ -443,10 +472,9 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
     if not len(rises):
         raise SimulationError(f"{name}: the pad never rose for the 11111111 frames")
     latency = rises[0] - ones_start
-    # Each window is one frame long and starts half a UI before the second frame, so both its ends
-    # fall in the middle of a bit of the same pattern and no edge of the next pattern is cut.
-    windows = {pattern: launch + (2 * index + 1) * FRAME + latency - UI / 2
-               for index, pattern in enumerate(patterns)}
+    # Each window is one frame long and starts half a UI before its frame, so both its ends fall in
+    # the middle of a bit and no edge of the next frame is cut.
+    windows = {pattern: launch + index * FRAME + latency - UI / 2 for pattern, index in read.items()}
     return t, wave, windows, latency
 
 
@@ -470,9 +498,8 @@ def pad_timing(t, wave, windows, frames):
     middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
     duties, positions = [], []
     for k in range(4):
-        # both frames of the pattern but the first 0.4 frame, where the last pattern settles out
-        start = windows[rotate(PAIR, k)] - 0.6 * FRAME
-        stop = start + 1.6 * FRAME - 5e-12
+        start = windows[rotate(PAIR, k)]
+        stop = start + FRAME - 5e-12
         duties.append(float(np.mean(measure.duty_cycles(t, pad, middle, start, stop))))
         rises = measure.crossings(t, pad, middle, "rise")
         rises = rises[(rises >= start) & (rises < stop)]
@@ -620,6 +647,13 @@ def link_budget(grid, step, units, vddq, with_times=False):
                 best, when = height.max(), (cursor + np.argmax(height) / per_ui) * UI
         heights[taps], times[taps] = best * vddq, when
     return (heights, times) if with_times else heights
+
+
+def best_taps(heights):
+    """The FFE setting of the highest eye; of settings within 0.1 mV of it, the one with fewest taps."""
+    if not heights:
+        raise MeasureError("no FFE setting to choose from")
+    return max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
 
 
 # SAMPLING AT THE DRAM
@@ -850,7 +884,7 @@ def train_lane(corner):
     print(f"vref_v = {vref:.4f}")
     heights, times = link_budget(channel["grid"], channel["step"], min(codes.zq_pu, codes.zq_pd), corner.vddq,
                                  with_times=True)
-    taps = max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
+    taps = best_taps(heights)
     print(f"link_budget_eye_mv = {1e3 * heights[taps]:.2f}")
     print(f"ffe_p = {taps}")
 
@@ -860,8 +894,8 @@ def train_lane(corner):
 
     # STROBE PLACEMENT FROM THE MEASURED STROBE-MINUS-DQ DELAY
     codes.ffe = taps
-    start = windows[rotate(PAIR, 0)] - 0.6 * FRAME
-    stop = windows[rotate(PAIR, 3)] + FRAME
+    pairs = [windows[rotate(PAIR, k)] for k in range(4)]
+    start, stop = min(pairs), max(pairs) + FRAME
     middle = (check["near"][ONES] + check["near"][ZERO]) / 2
     data_edges = measure.crossings(t, wave["v(dq_pad)"], middle, "both")
     strobe_edges = measure.crossings(t, wave["v(dqs_pad)"], middle, "both")

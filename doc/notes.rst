@@ -265,6 +265,25 @@ Time step too small in the tt_25c lane run
   1 ps limit with the trapezoidal rule to 10.6 ns at 1.5 times the cost. Fix: every transient deck of
   the lane bench uses Gear integration.
 
+Train bench past its limit in CI
+  A clean-clone CI run stopped the train bench at its 60-minute limit at tt_25c and ff_0c: at
+  tt_25c its block decks, three ZQ seeds and step response took 17 minutes and each trim pattern
+  run about 16, on a machine whose eight cores ran 17 ngspice processes (the review runs beside
+  sign-off). Fix: each bench runs only the block decks and ZQ seeds that its rows read, the trim's
+  third run sends only the six frames of the pad's crossings, a pattern frame is sent once where
+  the frame before ends in its own last two bits (18 frames instead of 26), and the review runs
+  take one core beside seven of sign-off. At tt_25c with codes 32 and DCC 8, the shorter pattern
+  run gave the same pad crossings as the two-frames-each run (duty within 0.01 %, spacings within
+  0.02 ps), frame-average spacings within 0.05 ps and a rise-fall skew 0.26 ps apart, in about
+  three quarters of the time. Sending each frame once after any frame ending in the same single
+  bit moved one frame-average spacing by 0.31 ps, so two bits are matched.
+
+Figure lines split by ngspice's notes
+  Block decks wrote ngspice's stdout and stderr into one log, and an unbuffered note on stderr
+  landed inside a buffered figure line on stdout, which dropped two table entries of a deck run.
+  The streams now go to their own files, figures are read from stdout only, and an output file of
+  an earlier run is deleted before a run, so it cannot stand in for one the run failed to write.
+
 ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell
   variables (``set``). Inside ``let``, ``<`` is read as a redirection; ``lt`` and ``le`` are used.

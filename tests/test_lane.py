@@ -71,10 +71,11 @@ def boundary_shifts(spacings):
 
 
 def pattern_wave(patterns, spacings, rise, fall, low=0.43, high=0.70):
-    """Pad and far-end waves of a pattern run, two frames of each pattern, and each pattern's window."""
-    bits = [int(bit) for pattern in patterns for bit in 2 * pattern]
+    """Pad and far-end waves of a pattern run in the bench's frame order, and each pattern's window."""
+    frames, read = lane.frame_sequence(patterns)
+    bits = [int(bit) for frame in frames for bit in frame]
     t, pad = nrz(bits, START, boundary_shifts(spacings), rise, fall, low, high)
-    windows = {pattern: START + (2 * index + 1) * FRAME - UI / 2 for index, pattern in enumerate(patterns)}
+    windows = {pattern: START + index * FRAME - UI / 2 for pattern, index in read.items()}
     return t, {"v(dq_pad)": pad, "v(dq_far)": 0.8 * pad + 0.1}, windows
 
 
@@ -97,6 +98,34 @@ def test_rotate_moves_bits_later():
     assert rotate(SINGLE, 3) == "10001000"
     assert rotate(SINGLE, -1) == rotate(SINGLE, 7) == "10001000"
     assert rotate(PAIR, 0) == rotate(PAIR, 8) == PAIR
+
+
+def test_frame_sequence_reads_each_pattern_after_its_own_last_bits():
+    assert lane.HISTORY == 2
+    for patterns, count in [(PATTERNS, 18), (CHECK_PATTERNS, 11)]:
+        frames, read = lane.frame_sequence(patterns)
+        assert len(frames) == count
+        assert set(read) == set(patterns)
+        assert frames[:4] == [ZERO, ZERO, ONES, ONES] and read[ZERO] == 1 and read[ONES] == 3
+        for pattern, index in read.items():
+            assert frames[index] == pattern
+            assert frames[index - 1][-2:] == pattern[-2:]
+
+
+def test_frame_sequence_sends_a_pattern_twice_after_another_last_bit():
+    frames, read = lane.frame_sequence([ZERO, ONES, PAIR, rotate(PAIR, 2)])
+    assert frames == [ZERO, ZERO, ONES, ONES, rotate(PAIR, 2), PAIR, PAIR]
+    assert read == {ZERO: 1, ONES: 3, rotate(PAIR, 2): 4, PAIR: 6}
+    # 10011001 ends in 1 like 11111111 but not in 11, so it goes twice; 00000011 goes once
+    frames, read = lane.frame_sequence([ZERO, ONES, rotate(PAIR, 3), LATE])
+    assert frames == [ZERO, ZERO, ONES, ONES, LATE, rotate(PAIR, 3), rotate(PAIR, 3)]
+
+
+def test_frame_sequence_needs_the_level_frames_first():
+    with pytest.raises(SimulationError):
+        lane.frame_sequence([ONES, ZERO, PAIR])
+    with pytest.raises(SimulationError):
+        lane.frame_sequence([PAIR])
 
 
 def test_patterns_are_distinct_frames_led_by_zero_and_ones():
@@ -424,6 +453,15 @@ def step_of(pulse, delay=40, length=40):
     return grid, step
 
 
+def test_best_taps_takes_the_highest_eye_and_fewest_taps_on_a_tie():
+    assert lane.best_taps({0: 0.080, 3: 0.095, 5: 0.090}) == 3
+    assert lane.best_taps({5: 0.090, 3: 0.095, 0: 0.080}) == 3
+    assert lane.best_taps({2: 0.09501, 7: 0.09504, 0: 0.07}) == 2
+    assert lane.best_taps({7: 0.09504, 2: 0.09501}) == 2
+    with pytest.raises(MeasureError):
+        lane.best_taps({})
+
+
 def test_link_budget_ideal_channel():
     grid, step = step_of([1.0])
     heights = link_budget(grid, step, 40, 0.7)
@@ -695,3 +733,40 @@ def test_deck_helpers_missing_input_raises(library):
     broken = subcircuits([str(CASES / "lane_unknown_child.sp")])
     with pytest.raises(KeyError):
         inner_nodes(broken, "two_sections", "xline")
+
+
+# NGSPICE RUNS
+
+def fake_ngspice(monkeypatch, stdout, stderr="", writes=(), code=0):
+    def run(command, cwd, stdout=None, stderr=None):
+        stdout.write(fake_stdout)
+        stderr.write(fake_stderr)
+        for name in writes:
+            (Path(cwd) / name).write_text("0 0\n")
+        return SimpleNamespace(returncode=code)
+
+    fake_stdout, fake_stderr = stdout, stderr
+    monkeypatch.setattr(lane.subprocess, "run", run)
+
+
+def test_simulate_reads_figures_from_stdout_only(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "delay_ps = 12.5\nnoise\n", "gain = 3\n")
+    figures, folder = lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+    assert figures == {"delay_ps": 12.5}
+    assert (folder / "run.err").read_text() == "gain = 3\n"
+
+
+def test_simulate_fails_on_an_error_in_stderr(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "delay_ps = 12.5\n", "Error: no such vector\n")
+    with pytest.raises(SimulationError, match="Error"):
+        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+
+
+def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "wave.txt").write_text("old\n")
+    fake_ngspice(monkeypatch, "done\n")
+    with pytest.raises(SimulationError, match="wave.txt"):
+        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
+    fake_ngspice(monkeypatch, "done\n", writes=["wave.txt"])
+    lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])

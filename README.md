@@ -117,10 +117,12 @@ The `train` bench (`bench/lane.py train`) runs at each corner, on the cells sign
 3. DCC and QEC, FFE off: the transmitter, with the strobe path running, sends thirteen pre-coded
    frames into the pads' own 50 ohm terminations, and their averages at the DQ pad give the four
    phase spacings and the rise-fall skew by the differences of the reference article (section
-   II.C). Each spacing's error is taken against the mean of the four, and the codes are corrected
-   from the measured DCDL and DCC tables. The run and correction repeat until a correction moves
-   no code, three runs at most. A third run sends only the frames that the pad's crossings read
-   (00000000, 11111111 and the four 1100 alignments), because no correction follows it.
+   II.C). A frame is read from half a UI before it, so it is sent once where the frame before ends
+   in the same two bits, and twice otherwise (18 frames in all). Each spacing's error is taken
+   against the mean of the four, and the codes are corrected from the measured DCDL and DCC
+   tables. The run and correction repeat until a correction moves no code, three runs at most. A
+   third run sends only the frames that the pad's crossings read (00000000, 11111111 and the four
+   1100 alignments), because no correction follows it.
 4. The last pattern run, at the final codes, gives the 1100 duty of each alignment and the
    quadrature error of each UI from the pad's crossings. Duty and quadrature are judged for the
    one mismatch seed (1) of the trim; only ZQ loops over three seeds.
