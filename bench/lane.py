@@ -789,30 +789,32 @@ def trim_step(dcdl_codes, dcc_code, frames, dcdl, dcc):
     return new_dcdl, new_dcc
 
 
-def trim_clocks(corner, codes, blocks, first_ck2g):
+def trim_clocks(corner, codes, blocks, first_ck2g, check_run):
     """QEC on DCDL0..3 and DCC on the predriver trim, from pre-coded frame averages at the DQ pad.
 
     The strobe runs in every pattern run, as it does in the lane, since its switching moves the DQ
-    edges. A run is followed by a correction until a correction would move no code or TRIM_RUNS runs
-    are spent; the last run is always at the codes it reports.
+    edges. A run is followed by a correction until a correction would move no code or TRIM_RUNS - 1
+    runs are spent. With check_run, a last run at the codes the trim ends on follows a correction;
+    it sends only the frames that the pad's crossings read, in about two thirds of the time.
     """
     dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
     dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
-    for run in range(1, TRIM_RUNS + 1):
-        # No correction follows the last run, so it sends only the frames that the pad's crossings and
-        # the strobe placement read, in half the time of the full set.
-        patterns = CHECK_PATTERNS if run == TRIM_RUNS else PATTERNS
-        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, patterns,
+    run, moved = 0, True
+    while moved and run < TRIM_RUNS - 1:
+        run += 1
+        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, PATTERNS,
                                                 ["driver", "tx", "strobe", "tap"])
         frames = frame_figures(t, wave, windows)
-        if run == TRIM_RUNS:
-            break
         print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
               + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
         new_dcdl, new_dcc = trim_step(codes.dcdl, codes.dcc, frames, dcdl, dcc)
-        if new_dcdl == codes.dcdl and new_dcc == codes.dcc:
-            break
+        moved = new_dcdl != codes.dcdl or new_dcc != codes.dcc
         codes.dcdl, codes.dcc = new_dcdl, new_dcc
+    if moved and check_run:
+        run += 1
+        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, CHECK_PATTERNS,
+                                                ["driver", "tx", "strobe", "tap"])
+        frames = frame_figures(t, wave, windows)
     print(f"# trim runs: {run}")
     return t, wave, windows, frames, latency
 
@@ -858,7 +860,7 @@ def train(corner):
 
     # DCC AND QEC, FFE OFF
     first_ck2g = clock_up(corner, codes)
-    t, wave, windows, check, _ = trim_clocks(corner, codes, blocks, first_ck2g)
+    t, wave, windows, check, _ = trim_clocks(corner, codes, blocks, first_ck2g, check_run=True)
 
     # DUTY AND QUADRATURE AT THE TRIMMED CODES, FROM THE PAD'S CROSSINGS IN THE LAST RUN
     duties, spacings = pad_timing(t, wave, windows, check)
@@ -889,8 +891,11 @@ def train_lane(corner):
     print(f"ffe_p = {taps}")
 
     # DCC AND QEC, FFE OFF
+    # The strobe is placed from the last full pattern run. A correction after it moves the DQ
+    # boundaries about their mean and the DQ and strobe rise-fall skew alike, so it leaves the mean
+    # strobe-minus-DQ phase that the placement reads, and no check run is needed.
     first_ck2g = clock_up(corner, codes)
-    t, wave, windows, check, latency = trim_clocks(corner, codes, blocks, first_ck2g)
+    t, wave, windows, check, latency = trim_clocks(corner, codes, blocks, first_ck2g, check_run=False)
 
     # STROBE PLACEMENT FROM THE MEASURED STROBE-MINUS-DQ DELAY
     codes.ffe = taps

@@ -249,15 +249,27 @@ def fake_pattern_runs(monkeypatch, spacings, rise, fall):
 def test_trim_sends_the_check_frames_only_in_its_last_run(monkeypatch):
     sent = fake_pattern_runs(monkeypatch, ps([60, 65, 65, 60]), 0.0, 0.0)
     codes = lane.Codes()
-    lane.trim_clocks(None, codes, trim_blocks(), 0.0)
+    lane.trim_clocks(None, codes, trim_blocks(), 0.0, check_run=True)
     assert sent == [PATTERNS, PATTERNS, CHECK_PATTERNS]
     assert codes.dcdl != [32, 32, 32, 32]
 
 
-def test_trim_stops_when_no_code_moves(monkeypatch):
+def test_trim_without_check_run_ends_on_its_last_correction(monkeypatch):
+    sent = fake_pattern_runs(monkeypatch, ps([60, 65, 65, 60]), 0.0, 0.0)
+    checked, unchecked = lane.Codes(), lane.Codes()
+    lane.trim_clocks(None, checked, trim_blocks(), 0.0, check_run=True)
+    sent.clear()
+    *_, frames, _ = lane.trim_clocks(None, unchecked, trim_blocks(), 0.0, check_run=False)
+    assert sent == [PATTERNS, PATTERNS]
+    assert unchecked.report() == checked.report()
+    assert "spacings" in frames
+
+
+@pytest.mark.parametrize("check_run", [True, False])
+def test_trim_stops_when_no_code_moves(monkeypatch, check_run):
     sent = fake_pattern_runs(monkeypatch, ps([62.5] * 4), 3 * PS, 3 * PS)
     codes = lane.Codes()
-    *_, frames, _ = lane.trim_clocks(None, codes, trim_blocks(), 0.0)
+    *_, frames, _ = lane.trim_clocks(None, codes, trim_blocks(), 0.0, check_run=check_run)
     assert sent == [PATTERNS]
     assert codes.dcdl == [32, 32, 32, 32] and codes.dcc == 8
     assert frames["spacings"] == approx(ps([62.5] * 4), abs=0.01 * PS)
