@@ -33,8 +33,9 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        49.6 to 50.1 % at tt_25c, 48.4 to 51.3 % at ss_105c and ff_0c (row duty pending). The first
        runs found a second source of rise-fall skew that one DCC cannot take out, an even-odd
        difference in the 4:1's gate stacks, fixed in the cell (design failure notes, serializer).
-       The logic-bench case with a model delta of +-3 and +-6 ps and the planted predriver skew
-       fault are not built (pending).
+       The logic bench trains with the model's delta at +-3 and +-6 ps, the even and odd
+       boundaries 5 ps apart, and passes. The train run with a planted predriver skew is not
+       built (pending).
    * - DR3
      - serious
      - ZQ as one comparison at VDDQ/2 plus the comparator offset put the pull-up below 43.2 ohm in
@@ -42,8 +43,10 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
      - ZQ is the difference of two conversions, the replica node against an on-die VDDQ/2 divider,
        through the same switch and comparator.
      - The train bench prints ``zq_pullup_ohm`` and ``zq_pulldown_ohm`` for three seeds at every
-       corner. Its first-cut search compares the two node voltages directly, so the comparator
-       offset case and the logic-bench case with +-30 mV offset wait for the logic (pending).
+       corner. Its first-cut search compares the two node voltages directly. The logic bench
+       trains with +-30 mV of comparator offset and lands both replicas within 2 % of their
+       targets (passes). A transistor seed with more than 2 sigma of comparator offset waits for
+       the monitor in the loop (pending).
    * - DR4
      - fatal
      - 0.3 nH per rail with 100 pF on die rang at 650 MHz with Q near 10 and closed the DQ eye by
@@ -69,7 +72,8 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        placed from the measured strobe-minus-DQ timing.
      - The DCDL block deck prints the DCDL4 range and step at every corner; the lane bench prints
        ``strobe_offset_ps`` from the DQ eye centre: -0.2, 1.8 and 3.3 ps at tt_25c, ss_105c and
-       ff_0c. The logic-bench wrap-around case is not built (pending).
+       ff_0c. The logic bench places the strobe with the eye centre near DCDL4 code 3 and near
+       code 124, within 2.8 ps of the centre (passes).
    * - DR7
      - serious
      - An inverter receiver against VREF sits at VDD/2 while the POD strobe swings 0.43 to 0.56 V,
@@ -83,13 +87,134 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        exceeded the duty and quadrature rows.
      - The R-2R spans 0.4 to 1.0 VDDQ (0.82 mV LSB at 0.70 V) and the filter settles to 0.1 LSB.
      - The monitor block deck prints the reference's LSB, range and linearity and the filter's
-       ripple and settling at every corner. The model sweep of duty and spacing errors over +-3 LSB
-       is not built (pending).
+       ripple and settling; today it runs in ``make params`` at tt_25c only. ``make dr8`` trains
+       the logic on the model at 484 points of true duty and spacing error over +-3 LSB with
+       +-30 mV of comparator offset: worst final errors 0.63 % and 0.87 ps against the plan's
+       1.2 % and 1.6 ps, no miss (``doc/dr8_sweep.rst``, model figures on the nominal
+       parameters).
    * - DR9
      - moderate
      - Figures with only an upper bound pass when signed or averaged.
-     - Every value printed under its row's name and judged: duty per alignment and seed,
-       quadrature error as a magnitude per UI and seed.
+     - Every value printed under its row's name and judged: duty per alignment, quadrature error
+       as a magnitude per UI. The train bench judges duty and quadrature for one mismatch seed
+       (1) and loops over three seeds for ZQ only.
      - ``tests/test_measure.py`` and ``tests/test_dr1_post.py``: negative errors, the worst value
        first and last, garbled inputs that must fail. Passing, with three listed misses in the DR1
        post script (see the README).
+
+Second review: calibration on the model
+---------------------------------------
+
+After the first lane landed, the plan's calibration, model and verification sections were
+revised, and a reviewer who had no part in the revision worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR10
+     - serious
+     - The trims and the duty and quadrature checks ran with DCDL4 at its default code, a strobe
+       phase that mission mode never uses, and the strobe's rail bounce moves the DQ crossings
+       with alternating sign (0.4 ps at the eye centre, 2.7 ps a quarter UI off).
+     - The rows are checked with every code trained, DCDL4 included; the bounce is a budget line
+       of 0.25 ps at the placed code.
+     - The supply deck's alternation over the DCDL4 range at three corners, and duty and
+       quad_error judged with the placed strobe, are not built (pending, dr10_strobe_bounce).
+       The train bench still checks duty and quadrature with DCDL4 at code 64.
+   * - DR11
+     - serious
+     - W0 + W2 - A4 sees the rise-fall skew only at boundaries 0 and 2, so with the odd boundaries
+       5 ps from the even ones one 1100 alignment ends near 48 %.
+     - Δ0 + Δ2 and Δ1 + Δ3 are measured from equal-duty frames and DCC zeroes their sum; the
+       even-odd difference is read back (EVEN_ODD).
+     - The logic bench trains with Δ of +-3 and +-6 ps, even and odd boundaries 5 ps apart, and
+       checks EVEN_ODD against the model's skew (passes). The bench of the 4:1 and predriver
+       printing Δ0..3 at three corners and three seeds is not built (pending, dr11_delta_bench).
+   * - DR12
+     - serious
+     - With FFE off during the strobe sweep the eye at the DRAM pad at ss_105c can be smaller than
+       a slicer's 2-sigma offset, so no DCDL4 code passes.
+     - FFE is off only while frames are converted and is set before the sweep.
+     - The logic sets ffe_p in step 3, before the sweep, and the logic bench trains with slicer
+       offsets of +28 and -28 mV (2 sigma) and FFE from the first link budget (passes). A
+       transistor train seed with a 2-sigma slicer offset is not built (pending,
+       dr12_slicer_seed).
+   * - DR13
+     - serious
+     - A tap resistance that changes 3 % between the pad's levels made W0 + W2 - A4 read 4.7 LSB
+       of false Δ.
+     - Δ comes from frames of equal duty, and the model takes the monitor's transfer at the
+       frames' levels.
+     - The logic converts only equal-duty Δ frames, and the model weights each level by its tap
+       resistance. The logic bench trains with a 3 % level dependence (passes). The model's frame
+       averages against the transistors' at every corner are not built (pending,
+       dr13_frame_agreement).
+   * - DR14
+     - serious
+     - Joining DCDL4 code 127 to code 0 jumps by the whole range, not one UI, and placed the strobe
+       14 ps off centre for about one path delay in five.
+     - One UI in codes is the distance between two failing runs' centres, and a centre is moved
+       by whole UIs to stay in range.
+     - The logic bench places the strobe with the eye centre near code 3 and near code 124
+       (passes, within 2.8 ps of the centre). Two failing runs clear of both ends fit in the range
+       only at a few eye phases, so the logic falls back on UI_CODES (third review below).
+   * - DR15
+     - serious
+     - The revised bench flow came to about 216 CPU minutes for sign-off, and a circuit fault
+       rerunning the train bench at three corners added about 96.
+     - Block decks within 8 CPU minutes a corner and seed, at most three workers a bench, the
+       model-row fault a command fault at one corner.
+     - Every bench's CPU minutes and the CI time are in the closing notes. The train and lane
+       benches now run only the decks and ZQ seeds their rows read, and the parameter generator
+       takes 24 CPU minutes at tt_25c (the DCDL deck 6.3 of them), over the 8-minute budget.
+
+Third review: the training logic
+--------------------------------
+
+The logic and its documentation (``doc/training.rst``) depart from the plan in places: a register
+port and train_step on the ports, ZQ trials allowed to convert outside the monitor's range, codes
+clamped at the ends of their ranges, a settling wait before every conversion, and a fallback to
+the UI_CODES register when the strobe sweep shows fewer than two failing runs clear of both ends.
+A reviewer who had no part in the logic worked the corner cases through the documentation and the
+RTL, by hand and with about 330 runs of the harness on the synthetic parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - TR1
+     - serious
+     - With Δ of 8.5 and 3.5 ps on alternate boundaries and DCC at 0.8 ps a code, DCC reached
+       code 15 with 2 LSB of sum left (duty 49.2 and 51.2 %) and the step failed with cause 3,
+       while the mirror case at code 0 trained.
+     - At code 0 or 15 DCC is done when the sum is at most 3 LSB, and sets bit 6 of STATUS.
+     - The logic-bench case ``dcc_end_small_residual`` (a skew that DCC code 15 leaves 0.5 ps short
+       on every boundary) trains with DCC at 15 and bit 6 set, and ``dcc_end_large_residual``
+       (3 ps short) fails in step 2 (both pass).
+   * - TR2
+     - moderate
+     - With the ZQ resistor shorted every trial was kept, ZQ ended at 63 and training finished
+       with a 30.5 ohm driver, and with it open the fault showed only in step 2.
+     - A ZQ search that keeps every trial or none fails step 1 with cause 9.
+     - The logic-bench cases ``zq_resistor_shorted`` and ``zq_resistor_open`` fail in step 1
+       (passes).
+
+Cases that held: the strobe placement with DCDL4 ranges of 72.6, 79.3 and 88.2 ps and eye centres
+over a whole UI (48 runs, within 3.8 ps of the centre, UI_CODES wrong by up to 11 %), ZQ from 30 to
+59 units at both supply extremes with +-30 mV of offset (within 1.7 % of 48 ohm), QEC and DCC
+over 0.7 to 1.4 ps a DCC code with +-4 ps of clock skew (quadrature error at most 0.5 ps), the
+worst training time (six passes, 32.7 µs), comparators stuck at 0 and 1, and train_start at 56
+instants and reset at 10. Not run by the review: the Icarus reset test, synthesis, and anything
+on transistors. Whether 125 cycles of SETTLE cover the transistor monitor's settling was not
+checked.

@@ -269,14 +269,19 @@ Train bench past its limit in CI
   A clean-clone CI run stopped the train bench at its 60-minute limit at tt_25c and ff_0c: at
   tt_25c its block decks, three ZQ seeds and step response took 17 minutes and each trim pattern
   run about 16, on a machine whose eight cores ran 17 ngspice processes (the review runs beside
-  sign-off). Fix: each bench runs only the block decks and ZQ seeds that its rows read, the trim's
-  third run sends only the six frames of the pad's crossings, a pattern frame is sent once where
-  the frame before ends in its own last two bits (18 frames instead of 26), and the review runs
-  take one core beside seven of sign-off. At tt_25c with codes 32 and DCC 8, the shorter pattern
-  run gave the same pad crossings as the two-frames-each run (duty within 0.01 %, spacings within
-  0.02 ps), frame-average spacings within 0.05 ps and a rise-fall skew 0.26 ps apart, in about
-  three quarters of the time. Sending each frame once after any frame ending in the same single
-  bit moved one frame-average spacing by 0.31 ps, so two bits are matched.
+  sign-off). Fix, in two steps:
+
+  - Each bench runs only the block decks and ZQ seeds that its rows read, the review runs take one
+    core beside seven of sign-off, the train bench's third trim run sends only the six frames of
+    the pad's crossings, and a pattern frame is sent once where the frame before ends in its own
+    last two bits (18 frames instead of 26). At tt_25c with codes 32 and DCC 8 the shorter pattern
+    run gave the same pad crossings as the two-frames-each run (duty within 0.01 %, spacings within
+    0.02 ps), frame-average spacings within 0.05 ps and a rise-fall skew 0.26 ps apart, in about
+    three quarters of the time. Sending each frame once after any frame ending in the same single
+    bit moved one frame-average spacing by 0.31 ps, so two bits are matched. A clean-clone CI run
+    then took 79 minutes, the lane bench 68 to 78 minutes a corner and the train bench 44 to 50.
+  - The lane bench leaves out the third trim run and places the strobe from the last full run,
+    because the last correction moves the DQ and strobe edges about their mean alike.
 
 Figure lines split by ngspice's notes
   Block decks wrote ngspice's stdout and stderr into one log, and an unbuffered note on stderr
@@ -287,3 +292,39 @@ Figure lines split by ngspice's notes
 ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell
   variables (``set``). Inside ``let``, ``<`` is read as a redirection; ``lt`` and ``le`` are used.
+
+Training logic
+--------------
+
+ZQ trials out of the monitor's range
+  The first ZQ search failed its step on any conversion at code 0 or 511, as the other steps do.
+  At a strong corner the pull-up replica node is below 0.4·VDDQ, the bottom of the R-2R, with
+  fewer than about 27 units, so the trial at 16 that follows a rejected 32 converted to 0 and ZQ
+  failed on a good lane. Fix: trial conversions may clip, since the clipped code still orders the
+  node against the divider's conversion, and only the divider's conversion must be in range.
+
+A restart during a conversion
+  train_start arriving while a conversion ran left the converter's state to finish into the new
+  ZQ step, whose divider conversion then read 0 instead of about 85 LSB, and ZQ ended at 63 and 22.
+  Fix: train_start stops the converter for one cycle.
+
+DCC swinging across zero
+  With a proportional DCC step and 1.4 ps a code (ss_105c), DCC moved back and forth between two
+  codes and the step failed after six passes. Fix: the search keeps the last code whose sum was
+  positive and the last whose sum was negative, every step stays between them, and when they are
+  neighbours the one nearer zero is taken.
+
+PRBS errors in mission mode
+  The first closed-loop runs on the model counted about 4090 errors in 8192 mission bits with an
+  error-free eye. The checker aligned at the first mission cycle, on words still carrying the
+  sweep's own PRBS, and then compared the harness's PRBS of another phase. Fix: the checker aligns
+  63 cycles after train_done, when the sweep's bits have left the path.
+
+DCC at the end of its range
+  With a mean rise-fall skew of +6 ps on the synthetic parameters, DCC reached code 15 with 2 LSB of
+  sum left (1100 duty 49.2 and 51.2 %) and the step failed with cause 3 (third design review, TR1).
+  Fix: at code 0 or 15 DCC is done with at most 3 LSB of sum, and sets bit 6 of STATUS.
+
+ZQ beyond the array
+  A shorted ZQ resistor made every trial pass, so ZQ ended at 63 with a 30.5 ohm driver and
+  training finished (TR2). Fix: a search that keeps every trial or none fails step 1 with cause 9.

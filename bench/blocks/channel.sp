@@ -1,6 +1,5 @@
 channel, pads and byte package
 .param mismatch_sigma=0.01
-.param rscale=1 cscale=1
 .include channel/dq_channel.sp
 .include channel/strobe_channel.sp
 .include channel/pads.sp

@@ -46,6 +46,10 @@ xtghigh tghigha tghighb vdd 0 vdd 0 tgate
 vtghigh tghigha 0 {vddq}
 vtghighdrop tghigha tghighb 1m
 
+* PATH PROBE
+* A current into the filter's first node, zero except in the path measurement at the end
+itap 0 xmon.filter1 dc 0
+
 .control
 * Scalars are kept in the const plot, which every later analysis can read. Each analysis plot is
 * read through {$data} and then destroyed.
@@ -99,6 +103,13 @@ echo "dac_high_v = $&high"
 echo "dac_dnl_max_lsb = $&dnlmax"
 echo "dac_inl_max_lsb = $&inlmax"
 echo "dac_monotonic = $&monotonic"
+* every level, for the model's bit weights
+let code = 0
+while code < 512
+  let value = level[code]
+  echo "dac_level_v_c$&code = $&value"
+  let code = code + 1
+end
 
 * FILTER, 0000 0000 THEN 1111 1100 FROM 1 NS
 let k = 0
@@ -116,6 +127,8 @@ let ripple = (vecmax(v(xmon.filter2)*late) - vecmin(v(xmon.filter2)*late + (1 - 
 set data = $curplot
 linearize v(xmon.filter2)
 set frames = $curplot
+* one sample a frame at the same phase, for the model's time constants
+wrdata filter_frames.txt v(xmon.filter2)
 setplot const
 let ripple = {$data}.ripple
 let framed = {$frames}.v(xmon.filter2)
@@ -216,6 +229,36 @@ if outfall - secondedge gt outrise - thirdedge
   let decision = 1e12*(outfall - secondedge)
 end
 echo "cmp_decision_ps = $&decision"
+
+* SWITCH AND SERIES RESISTOR AT THE POD LEVELS
+* 100 nA into the filter through the DQ switch drops about 5 mV on the path. At DC no other
+* current leaves the filter, but the open switches leak at the tap, so the path is the change of
+* the drop over the change of the current.
+alter vclock pulse = [ 0 0 0 20p 20p 1 2 ]
+alter vselref dc = 0
+alter vseldq dc = $&supply
+let podlow = supplyq*48/98
+foreach side 0 1
+  if $side = 0
+    alter vdriver pulse = [ $&podlow $&podlow 0 15p 15p 1 2 ]
+  else
+    alter vdriver pulse = [ $&supplyq $&supplyq 0 15p 15p 1 2 ]
+  end
+  alter itap dc = 0
+  op
+  let drop = v(xmon.filter1) - v(pad)
+  set drop = "$&drop"
+  destroy $curplot
+  alter itap dc = 100n
+  op
+  let path = (v(xmon.filter1) - v(pad) - $drop)/100n
+  if $side = 0
+    echo "mon_path_ohm_low = $&path"
+  else
+    echo "mon_path_ohm_high = $&path"
+  end
+  destroy $curplot
+end
 .endc
 
 .include build/spice/monitor.sp

@@ -1,0 +1,194 @@
+// DRAM slicers on the strobe's two edges, the received stream and the eye at the DRAM pad.
+package dram_slicers_pkg;
+
+  import model_params::*;
+  import byte_channel_pkg::*;
+
+  localparam real PI = 3.14159265358979;
+  localparam int WORD_BITS = 32;
+  localparam int STREAM_MARGIN = 16;      // decisions held beyond one word before words go out
+
+  class dram_slicers;
+    real ui;
+    real vddq;
+    real vref;
+    real strobe_delay;         // DQ pad edge to the rise slicer's instant, DCDL4 at code 0
+    real strobe_delta;         // fall slicer's instant less its place one UI after the rise slicer's
+    real offset_rise;          // V
+    real offset_fall;
+    real aperture;
+    byte_channel channel;
+
+    real    instant[HISTORY];  // sampling instant of each slot
+    longint next_slot;
+    bit     stream[$];         // decisions not yet sent in rx_word
+    bit     sending;
+
+    // EYE OVER THE MEASURED RUN
+    int  eye_bits;
+    real ones_low[LANES];
+    real zeros_high[LANES];
+    bit  ones_seen[LANES];
+    bit  zeros_seen[LANES];
+    bit  closed;               // a decision was wrong at its own instant
+    real open_left;            // offsets from the instants that every decision leaves open
+    real open_right;
+    real crossing_cos;
+    real crossing_sin;
+    real instant_cos;
+    real instant_sin;
+    int  crossings;
+
+    function new(byte_channel lanes);
+      channel = lanes;
+      ui = positive("ui_ps");
+      vddq = positive("vddq_v");
+      vref = value("vref_v");
+      strobe_delay = value("strobe_delay_ps");
+      strobe_delta = value("strobe_delta_ps");
+      offset_rise = value("slicer_offset_mv_rise") / 1000.0;
+      offset_fall = value("slicer_offset_mv_fall") / 1000.0;
+      aperture = value("slicer_aperture_ps");
+      assert (aperture >= 0.0 && aperture <= ui)
+        else $fatal(1, "slicer_aperture_ps = %g must lie between 0 and one UI", aperture);
+      assert (vref > 0.0 && vref < vddq) else $fatal(1, "vref_v = %g lies outside the rails", vref);
+
+      next_slot = 0;
+      sending = 0;
+      eye_bits = 0;
+      closed = 0;
+      open_left = -ui;
+      open_right = ui;
+      crossings = 0;
+      crossing_cos = 0.0;
+      crossing_sin = 0.0;
+      instant_cos = 0.0;
+      instant_sin = 0.0;
+      foreach (ones_seen[lane]) begin
+        ones_seen[lane] = 0;
+        zeros_seen[lane] = 0;
+      end
+    endfunction
+
+    // STROBE
+    // Even boundaries raise the strobe and clock the rise slicer; odd ones clock the fall slicer.
+    function void strobe(longint slot, real boundary, real strobe_shift);
+      instant[int'(slot & MASK)] = boundary + strobe_delay + strobe_shift
+                                     + (slot % 2 == 1 ? strobe_delta : 0.0);
+    endfunction
+
+    // DECISIONS
+    // A slot is decided once the channel holds every edge within a UI after its instant.
+    function void decide(bit measuring);
+      while (next_slot <= channel.newest && channel.ready(instant[int'(next_slot & MASK)] + ui)) begin
+        real t = instant[int'(next_slot & MASK)];
+        real level = channel.dram_mean(VICTIM, t, aperture);
+        real offset = next_slot % 2 == 1 ? offset_fall : offset_rise;
+        // Crosstalk and bounce take the pad a little past the rails, so a tenth of VDDQ is allowed.
+        assert (level > -0.1 * vddq && level < 1.1 * vddq)
+          else $fatal(1, "DRAM pad at %g V at %.1f ps, outside the rails", level, t);
+        stream.push_back(level > vref + offset);
+        if (measuring) measure(t);
+        next_slot++;
+      end
+    endfunction
+
+    function bit word_ready();
+      if (!sending && stream.size() >= WORD_BITS + STREAM_MARGIN) sending = 1;
+      if (sending)
+        assert (stream.size() >= WORD_BITS)
+          else $fatal(1, "the received stream holds %0d decisions for a word", stream.size());
+      return sending;
+    endfunction
+
+    function logic [31:0] next_word();
+      logic [31:0] word;
+      for (int i = 0; i < WORD_BITS; i++) word[i] = stream.pop_front();
+      return word;
+    endfunction
+
+    // EYE
+    function bit wrong(real t, bit one);
+      real level = channel.dram_mean(VICTIM, t, 0.0);
+      return one ? level <= vref : level >= vref;
+    endfunction
+
+    // nearest offset in one direction at which the decision would be wrong, within a UI
+    function real closing(real t, bit one, real direction);
+      real open_end = 0.0;
+      real shut_end;
+      real crossing;
+      for (int step = 1; step <= 16; step++) begin
+        shut_end = direction * step * ui / 16.0;
+        if (wrong(t + shut_end, one)) begin
+          repeat (6) begin
+            real middle = (open_end + shut_end) / 2.0;
+            if (wrong(t + middle, one)) shut_end = middle;
+            else open_end = middle;
+          end
+          crossing = (open_end + shut_end) / 2.0;
+          crossing_cos += $cos(2.0 * PI * (t + crossing) / ui);
+          crossing_sin += $sin(2.0 * PI * (t + crossing) / ui);
+          crossings++;
+          return crossing;
+        end
+        open_end = shut_end;
+      end
+      return direction * ui;
+    endfunction
+
+    function void measure(real t);
+      longint shown = channel.far_slot(t);
+      bit     one = channel.bit_of(VICTIM, shown);
+
+      for (int lane = 0; lane < LANES; lane++) begin
+        real level = channel.dram_mean(lane, t, 0.0);
+        if (channel.bit_of(lane, shown)) begin
+          if (!ones_seen[lane] || level < ones_low[lane]) ones_low[lane] = level;
+          ones_seen[lane] = 1;
+        end else begin
+          if (!zeros_seen[lane] || level > zeros_high[lane]) zeros_high[lane] = level;
+          zeros_seen[lane] = 1;
+        end
+      end
+
+      if (wrong(t, one)) begin
+        closed = 1;
+      end else begin
+        real left = closing(t, one, -1.0);
+        real right = closing(t, one, 1.0);
+        if (left > open_left) open_left = left;
+        if (right < open_right) open_right = right;
+      end
+      instant_cos += $cos(2.0 * PI * t / ui);
+      instant_sin += $sin(2.0 * PI * t / ui);
+      eye_bits++;
+    endfunction
+
+    // FIGURES
+    function void report();
+      real byte_height;
+      real centre;
+      real offset;
+      $display("model_eye_bits = %0d", eye_bits);
+      if (!ones_seen[VICTIM] || !zeros_seen[VICTIM]) return;
+
+      $display("model_eye_height_mv = %.3f", 1000.0 * (ones_low[VICTIM] - zeros_high[VICTIM]));
+      byte_height = ones_low[VICTIM] - zeros_high[VICTIM];
+      for (int lane = 0; lane < LANES; lane++)
+        if (ones_seen[lane] && zeros_seen[lane] && ones_low[lane] - zeros_high[lane] < byte_height)
+          byte_height = ones_low[lane] - zeros_high[lane];
+      $display("model_byte_eye_height_mv = %.3f", 1000.0 * byte_height);
+      $display("model_eye_width_ui = %.4f", closed ? 0.0 : (open_right - open_left) / ui);
+
+      // the eye's centre is half a UI from the mean crossing, both taken modulo one UI
+      if (crossings == 0) return;
+      centre = $atan2(crossing_sin, crossing_cos) / (2.0 * PI) * ui + ui / 2.0;
+      offset = $atan2(instant_sin, instant_cos) / (2.0 * PI) * ui - centre;
+      offset -= ui * $floor(offset / ui + 0.5);
+      $display("model_strobe_offset_ps = %.3f", offset);
+    endfunction
+
+  endclass
+
+endpackage

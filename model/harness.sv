@@ -1,0 +1,188 @@
+// Testbench that trains the lane logic on the lane model and prints its codes and figures.
+`timescale 1ps / 1ps
+module harness;
+
+  localparam int         HALF_CYCLE_PS = 250;   // ck2g at 2 GHz
+  localparam int         HOLD_CYCLES = 4;       // a 500 MHz input held this long meets one rise
+  localparam int         RESET_CYCLES = 16;
+  localparam logic [3:0] FFE_P_ADDRESS = 4'd0;
+
+  logic        ck2g = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [31:0] word = '0;
+  logic        train_start = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_write = 1'b0;
+
+  logic [7:0]  ser_data;
+  logic [30:0] dcdl_code;
+  logic [3:0]  dcc_code;
+  logic [5:0]  zq_pu;
+  logic [5:0]  zq_pd;
+  logic [3:0]  ffe_p;
+  logic [2:0]  mon_sel;
+  logic [8:0]  dac_code;
+  logic        cmp_clk;
+  logic        cmp_out;
+  logic        cmp_to_logic;
+  logic [31:0] rx_word;
+  logic        train_done;
+  logic        train_fail;
+  logic [2:0]  train_step;
+  logic [15:0] reg_rdata;
+
+  // SETTINGS
+  int     ffe = 0;
+  int     cmp_stuck = -1;        // -1 leaves the comparator to the model
+  real    restart_us = -1.0;
+  real    reset_us = -1.0;
+  longint max_cycles = 200000;   // ck2g cycles, 100 us
+  longint mission_cycles = 1024; // ck2g cycles of mission mode for the eye figures
+  int     stop_after = 0;         // a step whose end stops the run (0: run on to mission mode)
+
+  always #HALF_CYCLE_PS ck2g = ~ck2g;
+
+  assign cmp_to_logic = cmp_stuck < 0 ? cmp_out : cmp_stuck[0];
+
+  lane_logic training (
+    .ck2g(ck2g), .rst_n(rst_n), .word(word), .train_start(train_start),
+    .ser_data(ser_data), .dcdl_code(dcdl_code), .dcc_code(dcc_code), .zq_pu(zq_pu), .zq_pd(zq_pd),
+    .ffe_p(ffe_p), .mon_sel(mon_sel), .dac_code(dac_code), .cmp_clk(cmp_clk),
+    .cmp_out(cmp_to_logic), .rx_word(rx_word),
+    .train_done(train_done), .train_fail(train_fail), .train_step(train_step),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata)
+  );
+
+  lane_model model (
+    .ck2g(ck2g), .ser_data(ser_data), .dcdl_code(dcdl_code), .dcc_code(dcc_code),
+    .zq_pu(zq_pu), .zq_pd(zq_pd), .ffe_p(ffe_p), .mon_sel(mon_sel), .dac_code(dac_code),
+    .cmp_clk(cmp_clk), .train_done(train_done), .cmp_out(cmp_out), .rx_word(rx_word)
+  );
+
+  // MISSION DATA
+  longint     cycles = 0;
+  logic [6:0] prbs = 7'h7f;
+
+  always @(negedge ck2g) begin
+    cycles++;
+    if (cycles % longint'(HOLD_CYCLES) == 0)
+      for (int i = 0; i < 32; i++) begin
+        word[i] = prbs[6] ^ prbs[5];
+        prbs = {prbs[5:0], word[i]};
+      end
+  end
+
+  // REGISTER PORT AND CONTROLS
+  task automatic write_register(logic [3:0] address, logic [15:0] data);
+    @(negedge ck2g);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    repeat (HOLD_CYCLES) @(negedge ck2g);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic reset_lane();
+    @(negedge ck2g);
+    rst_n = 1'b0;
+    repeat (RESET_CYCLES) @(negedge ck2g);
+    rst_n = 1'b1;
+    repeat (RESET_CYCLES) @(negedge ck2g);
+    write_register(FFE_P_ADDRESS, 16'(ffe));
+  endtask
+
+  task automatic start_training(output realtime started);
+    @(negedge ck2g);
+    train_start = 1'b1;
+    started = $realtime;
+    repeat (HOLD_CYCLES) @(negedge ck2g);
+    train_start = 1'b0;
+  endtask
+
+  // RUN
+  initial begin
+    realtime started;
+    realtime ended;
+    longint  done_cycle;
+    bit      pending;
+    bit      finished;
+
+    void'($value$plusargs("ffe=%d", ffe));
+    void'($value$plusargs("cmp_stuck=%d", cmp_stuck));
+    void'($value$plusargs("restart_us=%f", restart_us));
+    void'($value$plusargs("reset_us=%f", reset_us));
+    void'($value$plusargs("max_cycles=%d", max_cycles));
+    void'($value$plusargs("mission_cycles=%d", mission_cycles));
+    void'($value$plusargs("stop_after=%d", stop_after));
+
+    reset_lane();
+    start_training(started);
+    ended = started;
+    done_cycle = -1;
+    finished = 0;
+
+    while (!finished) begin
+      @(negedge ck2g);
+      if (restart_us >= 0.0 && $realtime >= restart_us * 1.0e6) begin
+        restart_us = -1.0;
+        start_training(started);
+        done_cycle = -1;
+      end
+      if (reset_us >= 0.0 && $realtime >= reset_us * 1.0e6) begin
+        reset_us = -1.0;
+        reset_lane();
+        start_training(started);
+        done_cycle = -1;
+      end
+      pending = restart_us >= 0.0 || reset_us >= 0.0;
+
+      if (train_done && done_cycle < 0) begin
+        done_cycle = cycles;
+        ended = $realtime;
+      end
+      if (!pending && train_fail) begin
+        ended = $realtime;
+        finished = 1;
+      end
+      if (!pending && done_cycle >= 0 && cycles - done_cycle >= mission_cycles) finished = 1;
+      if (!pending && stop_after > 0 && int'(train_step) > stop_after && !train_fail) begin
+        ended = $realtime;
+        finished = 1;
+      end
+      if (cycles >= max_cycles) begin
+        if (done_cycle < 0 && !train_fail) ended = $realtime;
+        finished = 1;
+      end
+    end
+
+    $display("zq_pu = %0d", zq_pu);
+    $display("zq_pd = %0d", zq_pd);
+    for (int k = 0; k < 4; k++) $display("dcdl%0d = %0d", k, dcdl_code[6 * k +: 6]);
+    $display("dcdl4 = %0d", dcdl_code[30:24]);
+    $display("dcc = %0d", dcc_code);
+    $display("ffe_p = %0d", ffe_p);
+    $display("training_us = %.3f", (ended - started) / 1.0e6);
+    $display("train_done = %0d", train_done);
+    $display("train_fail = %0d", train_fail);
+    $display("fail_step = %0d", train_fail ? train_step : 3'd0);
+    $display("train_step = %0d", train_step);
+
+    // The checker counts from its alignment at the start of mission mode.
+    reg_addr = 4'd11;
+    @(negedge ck2g);
+    $display("mission_prbs_errors = %0d", train_done ? reg_rdata : 16'hffff);
+    reg_addr = 4'd9;
+    @(negedge ck2g);
+    $display("even_odd_lsb = %0d", $signed(reg_rdata));
+    reg_addr = 4'd10;
+    @(negedge ck2g);
+    $display("a4_lsb = %0d", $signed(reg_rdata));
+    reg_addr = 4'd8;
+    @(negedge ck2g);
+    $display("status = %0d", reg_rdata);
+    model.report();
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import lane  # noqa: E402
+HARNESS = ROOT / "build" / "harness" / "Vharness"
+NOMINAL = ROOT / "model" / "params" / "nominal.txt"
+FOLDER = ROOT / "build" / "logic_bench"
+
+# LIMITS
+DUTY_PCT = (48.5, 51.5)
+QUAD_ERROR_PS = 2.0
+TRAINING_US = 40.0
+ZQ_SHARE = 0.02                # ZQ lands within 2 % of its target (DR3)
+DRIVER_OHM = (43.2, 52.8)
+STROBE_OFFSET_PS = 5.0
+# step time-outs at the registers' reset values, in us
+TIMEOUT_US = {1: 8.0, 2: 30.0, 3: 1.0, 4: 8.0}
+# A slicer's input pair draws two 10 mV sigma threshold offsets, so its offset has 14 mV sigma.
+SLICER_TWO_SIGMA_MV = 28.0
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# PARAMETERS AND RUNS
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        match = FIGURE.match(text)
+        if not match:
+            raise BenchError(f"{path}:{number}: cannot read '{line}'")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def table(values, prefix, digits):
+    entries = []
+    while f"{prefix}{len(entries):0{digits}d}" in values:
+        entries.append(values[f"{prefix}{len(entries):0{digits}d}"])
+    if not entries:
+        raise BenchError(f"the parameters hold no {prefix} table")
+    return entries
+
+
+def read_figures(text):
+    """Figures of a harness run; a name printed more than once keeps every value in order."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def ffe_setting(parameters):
+    """FFE_P from the first link budget on the model's own channel step, for 40 enabled units."""
+    step = table(parameters, "dq_step_t", 4)
+    grid = [k * parameters["ui_ps"] * 1e-12 / 16 for k in range(len(step))]
+    try:
+        return lane.best_taps(lane.link_budget(grid, step, 40, parameters["vddq_v"]))
+    except lane.MeasureError as error:
+        raise BenchError(f"link budget: {error}") from error
+
+
+def run_harness(name, parameters, override=None, plusargs=()):
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    command = [str(HARNESS), f"+params={parameters}", f"+ffe={ffe_setting(read_parameters(parameters))}"]
+    if override:
+        path = FOLDER / f"{name}.txt"
+        path.write_text("".join(f"{key} = {float(value)!r}\n" for key, value in override.items()))
+        command.append(f"+override={path}")
+    command += list(plusargs)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    (FOLDER / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: the harness exited with {result.returncode}; see {FOLDER / name}.log")
+    figures = read_figures(result.stdout)
+    needed = ["train_done", "train_fail", "fail_step", "training_us", "zq_pu", "zq_pd", "dcdl4", "dcc",
+              "mission_prbs_errors", "status"]
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise BenchError(f"{name}: the harness printed no {', '.join(missing)}")
+    return figures
+
+
+def one(figures, name):
+    values = figures.get(name)
+    if not values or len(values) != 1 or not math.isfinite(values[0]):
+        raise BenchError(f"no single finite {name}")
+    return values[0]
+
+
+# CHECKS
+
+def trained(figures, parameters):
+    """Misses of a training that must finish, each as a line of text."""
+    misses = []
+    if one(figures, "train_done") != 1 or one(figures, "train_fail") != 0:
+        return [f"training did not finish (train_fail {one(figures, 'train_fail'):g}, step "
+                f"{one(figures, 'fail_step'):g})"]
+    if one(figures, "training_us") > TRAINING_US:
+        misses.append(f"training took {one(figures, 'training_us'):.2f} us")
+    duties = figures.get("model_duty_pct", [])
+    if len(duties) != 4:
+        misses.append(f"{len(duties)} duty figures, not 4")
+    misses += [f"duty {duty:.2f} %" for duty in duties if not DUTY_PCT[0] <= duty <= DUTY_PCT[1]]
+    errors = figures.get("model_quad_error_ps", [])
+    if len(errors) != 4:
+        misses.append(f"{len(errors)} quadrature figures, not 4")
+    misses += [f"quadrature error {error:.2f} ps" for error in errors if error > QUAD_ERROR_PS]
+
+    # ZQ against its own targets: the replica pull-up against rzq, the pull-down against the pull-up
+    pullup = table(parameters, "zq_rep_pu_ohm_c", 2)[int(one(figures, "zq_pu"))]
+    pulldown = table(parameters, "zq_rep_pd_ohm_c", 2)[int(one(figures, "zq_pd"))]
+    if abs(pullup / parameters["rzq_ohm"] - 1) > ZQ_SHARE:
+        misses.append(f"pull-up replica {pullup:.1f} ohm against rzq {parameters['rzq_ohm']:.1f}")
+    if abs(pulldown / pullup - 1) > ZQ_SHARE:
+        misses.append(f"pull-down replica {pulldown:.1f} ohm against the pull-up's {pullup:.1f}")
+    for side in ["pullup", "pulldown"]:
+        ohm = one(figures, f"model_zq_{side}_ohm")
+        if not DRIVER_OHM[0] <= ohm <= DRIVER_OHM[1]:
+            misses.append(f"driver {side} {ohm:.1f} ohm")
+
+    if abs(one(figures, "model_strobe_offset_ps")) > STROBE_OFFSET_PS:
+        misses.append(f"strobe {one(figures, 'model_strobe_offset_ps'):.2f} ps from the eye centre")
+    if one(figures, "mission_prbs_errors") != 0:
+        misses.append(f"{one(figures, 'mission_prbs_errors'):g} PRBS errors in mission mode")
+
+    # The even-odd status register against the model's own skew, both in ps. The register is a sum
+    # of eight conversions, each truncated by up to one LSB, so it may read up to 4 LSB off.
+    lsb_ps = 4 * parameters["ui_ps"] / one(figures, "a4_lsb")
+    logic_ps = one(figures, "even_odd_lsb") * lsb_ps
+    if abs(logic_ps - one(figures, "model_even_odd_ps")) > 4 * lsb_ps:
+        misses.append(f"EVEN_ODD reads {logic_ps:.2f} ps against {one(figures, 'model_even_odd_ps'):.2f} ps")
+    return misses
+
+
+def failed_in(step):
+    def check(figures, parameters):
+        if one(figures, "train_fail") != 1 or one(figures, "fail_step") != step:
+            return [f"expected train_fail in step {step}, got train_fail {one(figures, 'train_fail'):g} "
+                    f"in step {one(figures, 'fail_step'):g}"]
+        limit = sum(TIMEOUT_US[k] for k in range(1, step + 1))
+        if one(figures, "training_us") > limit:
+            return [f"failed after {one(figures, 'training_us'):.2f} us, past the {limit:g} us of its time-out"]
+        return []
+    return check
+
+
+# CASES
+
+def clock_errors(sign):
+    override = {}
+    for phase in range(4):
+        alternate = sign * (1 if phase % 2 == 0 else -1)
+        override[f"clock_skew_ps_{phase}"] = 4.0 * alternate
+        override[f"clock_duty_pct_{phase}"] = 50.0 + 5.0 * alternate
+    return override
+
+
+def delta(mean):
+    """Rise-fall skew with the even boundaries 5 ps apart from the odd ones."""
+    return {f"tx_delta_ps_b{boundary}": mean + (2.5 if boundary % 2 == 0 else -2.5) for boundary in range(4)}
+
+
+def short_dcdl(parameters):
+    """A DCDL0..3 table of 1.3 ps range, too short for the +-4 ps of bench skew."""
+    delays = table(parameters, "dcdl_delay_ps_c", 2)
+    override = {f"dcdl_delay_ps_c{code:02d}": delays[0] + 0.02 * code for code in range(len(delays))}
+    return override | clock_errors(1)
+
+
+def dcc_end(parameters, excess):
+    """A mean rise-fall skew that DCC code 15 leaves short by excess ps on every boundary."""
+    top = table(parameters, "dcc_skew_ps_c", 2)[-1]
+    mean = sum(parameters[f"tx_delta_ps_b{k}"] for k in range(4)) / 4
+    return {f"tx_delta_ps_b{k}": parameters[f"tx_delta_ps_b{k}"] - mean + top + excess for k in range(4)}
+
+
+def at_dcc_end(figures, parameters):
+    misses = trained(figures, parameters)
+    if one(figures, "dcc") != 15 or not int(one(figures, "status")) & 0x40:
+        misses.append(f"DCC at {one(figures, 'dcc'):g} with STATUS {int(one(figures, 'status')):#x}, not at "
+                      "its end with bit 6 set")
+    return misses
+
+
+def eye_centre_at(parameters, nominal, code):
+    """Move the strobe path delay so that an eye centre falls on this DCDL4 code."""
+    delays = table(parameters, "dcdl4_delay_ps_c", 3)
+    placed = int(one(nominal, "dcdl4"))
+    centre = delays[placed] - one(nominal, "model_strobe_offset_ps")
+    shift = (centre - delays[code]) % parameters["ui_ps"]
+    return {"strobe_delay_ps": parameters["strobe_delay_ps"] + shift}
+
+
+def cases(parameters):
+    """(name, override or a function of the nominal figures, plusargs, check)."""
+    low = parameters["mon_path_ohm_low"]
+    return [
+        ("nominal", None, [], trained),
+        ("clock_errors_plus", clock_errors(1), [], trained),
+        ("clock_errors_minus", clock_errors(-1), [], trained),
+        ("delta_plus_3ps", delta(3.0), [], trained),
+        ("delta_minus_3ps", delta(-3.0), [], trained),
+        ("delta_plus_6ps", delta(6.0), [], trained),
+        ("delta_minus_6ps", delta(-6.0), [], trained),
+        ("comparator_offset_plus_30mv", {"cmp_offset_mv": 30.0}, [], trained),
+        ("comparator_offset_minus_30mv", {"cmp_offset_mv": -30.0}, [], trained),
+        ("monitor_level_dependence_3pct", {"mon_path_ohm_high": 1.03 * low}, [], trained),
+        ("slicer_offset_2_sigma", {"slicer_offset_mv_rise": SLICER_TWO_SIGMA_MV,
+                                   "slicer_offset_mv_fall": -SLICER_TWO_SIGMA_MV}, [], trained),
+        ("eye_centre_near_code_3", lambda nominal: eye_centre_at(parameters, nominal, 3), [], trained),
+        ("eye_centre_near_code_124", lambda nominal: eye_centre_at(parameters, nominal, 124), [], trained),
+        ("dcc_end_small_residual", dcc_end(parameters, 0.5), [], at_dcc_end),
+        ("dcc_end_large_residual", dcc_end(parameters, 3.0), [], failed_in(2)),
+        ("dcdl_range_too_short", short_dcdl(parameters), [], failed_in(2)),
+        ("comparator_stuck_at_1", None, ["+cmp_stuck=1"], failed_in(1)),
+        ("comparator_stuck_at_0", None, ["+cmp_stuck=0"], failed_in(1)),
+        ("zq_resistor_open", {"rzq_ohm": 1e9}, [], failed_in(1)),
+        ("zq_resistor_shorted", {"rzq_ohm": 0.01}, [], failed_in(1)),
+        ("train_start_twice", None, ["+restart_us=10"], trained),
+        ("reset_during_qec", None, ["+reset_us=10"], trained),
+    ]
+
+
+def train_once(parameters_path):
+    """One training on the parameters with the link budget's FFE, printed as the harness prints it."""
+    run_harness("train", parameters_path)
+    print((FOLDER / "train.log").read_text(), end="")
+
+
+def main():
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--train"]:
+        if len(arguments) != 2:
+            raise BenchError("usage: logic_bench.py [--train] [PARAMETERS]")
+        train_once(Path(arguments[1]))
+        return
+    if len(arguments) > 1:
+        raise BenchError("usage: logic_bench.py [--train] [PARAMETERS]")
+    parameters_path = Path(arguments[0]) if arguments else NOMINAL
+    if not HARNESS.is_file():
+        raise BenchError(f"no harness at {HARNESS}; make harness builds it")
+    parameters = read_parameters(parameters_path)
+    failures, count, nominal = 0, 0, None
+    for name, override, plusargs, check in cases(parameters):
+        count += 1
+        try:
+            if callable(override):
+                if nominal is None:
+                    raise BenchError("the nominal case gave no figures to place the eye by")
+                override = override(nominal)
+            figures = run_harness(name, parameters_path, override, plusargs)
+            if name == "nominal":
+                nominal = figures
+            misses = check(figures, parameters)
+        except BenchError as error:
+            misses = [str(error)]
+        failures += len(misses)
+        print(f"# {name}: " + ("pass" if not misses else "FAIL: " + "; ".join(misses)))
+    print(f"failures = {failures}")
+    print(f"cases = {count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as failure:
+        print(f"logic bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

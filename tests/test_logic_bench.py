@@ -1,0 +1,188 @@
+import sys
+from pathlib import Path
+
+import pytest
+from pytest import approx
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+import dr8_sweep  # noqa: E402
+import logic_bench  # noqa: E402
+from logic_bench import BenchError  # noqa: E402
+
+
+def parameters():
+    values = {"ui_ps": 62.5, "rzq_ohm": 240.0, "vddq_v": 0.7, "strobe_delay_ps": 200.0,
+              "mon_path_ohm_low": 51000.0, "clock_skew_ps_1": 4.0}
+    for code in range(64):
+        values[f"zq_rep_pu_ohm_c{code:02d}"] = 1e9 if code == 0 else 9600.0 / code
+        values[f"zq_rep_pd_ohm_c{code:02d}"] = 1e9 if code == 0 else 9700.0 / code
+        values[f"dcdl_delay_ps_c{code:02d}"] = 10.0 + 0.35 * code
+    for code in range(128):
+        values[f"dcdl4_delay_ps_c{code:03d}"] = 20.0 + 0.6 * code
+    for code in range(16):
+        values[f"dcc_skew_ps_c{code:02d}"] = code - 8.0
+    for boundary in range(4):
+        values[f"tx_delta_ps_b{boundary}"] = [1.0, -1.0, 3.0, 1.0][boundary]
+    return values
+
+
+def figures(**changes):
+    values = {"train_done": [1], "train_fail": [0], "fail_step": [0], "training_us": [20.8],
+              "zq_pu": [40], "zq_pd": [40], "dcdl4": [64], "dcc": [8], "status": [0x15],
+              "mission_prbs_errors": [0], "model_duty_pct": [50.1, 49.9, 50.2, 49.8],
+              "model_quad_error_ps": [0.1, 0.2, 0.1, 0.3], "model_zq_pullup_ohm": [47.9],
+              "model_zq_pulldown_ohm": [48.2], "model_strobe_offset_ps": [-2.0], "a4_lsb": [218],
+              "even_odd_lsb": [1], "model_even_odd_ps": [1.0]}
+    values.update(changes)
+    return values
+
+
+# PARAMETER FILES AND HARNESS OUTPUT
+
+def test_read_parameters_skips_comments_and_fails_on_a_garbled_line(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("# generated\nui_ps = 62.5  # unit interval\n\nrzq_ohm = 2.4e2\n")
+    assert logic_bench.read_parameters(path) == {"ui_ps": 62.5, "rzq_ohm": 240.0}
+    path.write_text("ui_ps = 62.5\nrzq_ohm 240\n")
+    with pytest.raises(BenchError, match=":2:"):
+        logic_bench.read_parameters(path)
+    with pytest.raises(OSError):
+        logic_bench.read_parameters(tmp_path / "missing.txt")
+
+
+def test_table_runs_from_index_0_to_its_first_gap():
+    values = {"t_c00": 1.0, "t_c01": 2.0, "t_c03": 4.0}
+    assert logic_bench.table(values, "t_c", 2) == [1.0, 2.0]
+    with pytest.raises(BenchError):
+        logic_bench.table(values, "t_c", 3)
+
+
+def test_read_figures_keeps_every_value_of_a_repeated_name():
+    text = "zq_pu = 40\nmodel_duty_pct = 50.5\n- Verilator: done\nmodel_duty_pct = 49.5\nx = 1e-3\n"
+    assert logic_bench.read_figures(text) == {"zq_pu": [40.0], "model_duty_pct": [50.5, 49.5], "x": [0.001]}
+
+
+def test_one_needs_a_single_finite_value():
+    assert logic_bench.one({"a": [2.0]}, "a") == 2.0
+    for bad in [{}, {"a": []}, {"a": [1.0, 2.0]}, {"a": [float("nan")]}]:
+        with pytest.raises(BenchError):
+            logic_bench.one(bad, "a")
+
+
+# CHECKS
+
+def test_trained_passes_a_good_training():
+    assert logic_bench.trained(figures(), parameters()) == []
+
+
+@pytest.mark.parametrize("duties", [[48.4, 50.0, 50.0, 50.0], [50.0, 50.0, 50.0, 51.6]])
+def test_trained_catches_a_duty_outside_its_limits_first_or_last(duties):
+    misses = logic_bench.trained(figures(model_duty_pct=duties), parameters())
+    assert len(misses) == 1 and "duty" in misses[0]
+
+
+@pytest.mark.parametrize("errors", [[2.1, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 2.1]])
+def test_trained_catches_a_quadrature_error_first_or_last(errors):
+    misses = logic_bench.trained(figures(model_quad_error_ps=errors), parameters())
+    assert len(misses) == 1 and "quadrature" in misses[0]
+
+
+def test_trained_holds_zq_within_2_percent_of_its_targets():
+    # 9600/40 = 240 ohm against rzq; one unit less is 246.2 ohm, 2.6 % high
+    assert not any("replica" in miss for miss in logic_bench.trained(figures(), parameters()))
+    misses = logic_bench.trained(figures(zq_pu=[39], zq_pd=[39]), parameters())
+    assert any("pull-up replica" in miss for miss in misses)
+    # the pull-down replica (9700/40) is 1 % above the pull-up's, and 4.8 % above it at 38 units
+    misses = logic_bench.trained(figures(zq_pd=[38]), parameters())
+    assert any("pull-down replica" in miss for miss in misses)
+
+
+def test_trained_catches_strobe_mission_errors_and_a_slow_training():
+    misses = logic_bench.trained(figures(model_strobe_offset_ps=[5.5], mission_prbs_errors=[3],
+                                         training_us=[40.5]), parameters())
+    assert len(misses) == 3
+
+
+def test_trained_reads_the_even_odd_register_in_ps():
+    # one LSB is 250/218 = 1.147 ps, so 4 LSB allow 4.59 ps
+    assert logic_bench.trained(figures(even_odd_lsb=[4], model_even_odd_ps=[0.3]), parameters()) == []
+    misses = logic_bench.trained(figures(even_odd_lsb=[-4], model_even_odd_ps=[0.3]), parameters())
+    assert len(misses) == 1 and "EVEN_ODD" in misses[0]
+
+
+def test_trained_reports_a_failed_training_only():
+    misses = logic_bench.trained(figures(train_done=[0], train_fail=[1], fail_step=[2]), parameters())
+    assert len(misses) == 1 and "step 2" in misses[0]
+
+
+def test_failed_in_needs_its_step_within_the_time_outs():
+    check = logic_bench.failed_in(2)
+    assert check(figures(train_done=[0], train_fail=[1], fail_step=[2], training_us=[37.9]), parameters()) == []
+    assert check(figures(train_done=[0], train_fail=[1], fail_step=[1], training_us=[2.0]), parameters())
+    assert check(figures(train_done=[0], train_fail=[1], fail_step=[2], training_us=[38.1]), parameters())
+    assert check(figures(), parameters())
+
+
+# CASE PARAMETERS
+
+def test_clock_errors_and_delta_alternate_by_boundary():
+    assert logic_bench.clock_errors(1) == {"clock_skew_ps_0": 4.0, "clock_duty_pct_0": 55.0,
+                                           "clock_skew_ps_1": -4.0, "clock_duty_pct_1": 45.0,
+                                           "clock_skew_ps_2": 4.0, "clock_duty_pct_2": 55.0,
+                                           "clock_skew_ps_3": -4.0, "clock_duty_pct_3": 45.0}
+    assert logic_bench.delta(-3.0) == {"tx_delta_ps_b0": -0.5, "tx_delta_ps_b1": -5.5,
+                                       "tx_delta_ps_b2": -0.5, "tx_delta_ps_b3": -5.5}
+
+
+def test_dcc_end_leaves_code_15_short_by_the_excess():
+    override = logic_bench.dcc_end(parameters(), 0.5)
+    # code 15 takes 7 ps off every boundary; the mean skew of 1 ps moves to 7.5 ps, spread kept
+    assert override == {"tx_delta_ps_b0": 7.5, "tx_delta_ps_b1": 5.5, "tx_delta_ps_b2": 9.5, "tx_delta_ps_b3": 7.5}
+
+
+def test_eye_centre_at_moves_the_strobe_delay_by_less_than_a_ui():
+    nominal = figures(dcdl4=[100], model_strobe_offset_ps=[-2.0])
+    # the centre is at 20 + 60 + 2 = 82 ps of DCDL4; code 3 is 21.8 ps, 60.2 ps = 0.96 UI earlier
+    assert logic_bench.eye_centre_at(parameters(), nominal, 3) == {"strobe_delay_ps": approx(260.2)}
+    # code 124 is 94.4 ps, 12.4 ps later, so the delay moves by one UI less that
+    assert logic_bench.eye_centre_at(parameters(), nominal, 124) == {"strobe_delay_ps": approx(250.1)}
+
+
+def test_short_dcdl_spans_1_3_ps():
+    override = logic_bench.short_dcdl(parameters())
+    assert override["dcdl_delay_ps_c63"] - override["dcdl_delay_ps_c00"] == approx(1.26)
+
+
+def test_ffe_setting_is_0_on_a_channel_without_isi():
+    values = parameters()
+    for k in range(256):
+        values[f"dq_step_t{k:04d}"] = 0.0 if k < 16 else 0.5
+    assert logic_bench.ffe_setting(values) == 0
+    values.pop("dq_step_t0000")
+    with pytest.raises(BenchError):
+        logic_bench.ffe_setting(values)
+
+
+# DR8 SWEEP
+
+def test_sweep_points_move_the_skew_and_the_spacing_by_lsb():
+    points = dr8_sweep.sweep_points(parameters(), 250.0)
+    assert len(points) == 2 * 2 * 121
+    duty = next(point for point in points if point[2] == "duty" and point[3] == 1.0 and point[4] == 30.0)
+    # one LSB is 4 UI / A4 = 1 ps of rise-fall skew on every boundary
+    assert duty[1]["tx_delta_ps_b2"] == approx(4.0) and duty[1]["cmp_offset_mv"] == 30.0
+    spacing = next(point for point in points if point[2] == "spacing" and point[3] == -3.0)
+    assert spacing[1]["clock_skew_ps_1"] == approx(4.0 - 1.5)
+
+
+def test_residuals_take_the_worst_duty_and_spacing():
+    done = figures(train_done=[0], train_step=[3], model_duty_pct=[50.2, 48.9, 50.0, 51.0],
+                   model_quad_error_ps=[0.4, 0.1, 1.3, 0.2])
+    assert dr8_sweep.residuals(done) == (approx(1.1), 1.3)
+    reversed_order = figures(train_step=[3], model_duty_pct=[51.0, 50.0, 48.9, 50.2],
+                             model_quad_error_ps=[0.2, 1.3, 0.1, 0.4])
+    assert dr8_sweep.residuals(reversed_order) == (approx(1.1), 1.3)
+    with pytest.raises(BenchError):
+        dr8_sweep.residuals(figures(train_fail=[1], train_step=[2]))
+    with pytest.raises(BenchError):
+        dr8_sweep.residuals(figures(train_step=[3], model_duty_pct=[50.0]))
