@@ -21,6 +21,7 @@ VERILATOR ?= verilator
 YOSYS ?= yosys
 
 # RVT typical NLDM libraries of the kit, the set the stock flow reads at its typical corner
+FLOW_HOME ?= /opt/orfs/flow
 ASAP7_LIB_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
 ASAP7_LIBS := SEQ_RVT_TT_nldm_220123 SIMPLE_RVT_TT_nldm_211120 INVBUF_RVT_TT_nldm_220122 \
 	AO_RVT_TT_nldm_211120 OA_RVT_TT_nldm_211120
