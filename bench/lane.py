@@ -650,7 +650,7 @@ def link_budget(grid, step, units, vddq, with_times=False):
 
 
 def best_taps(heights):
-    """The FFE setting of the highest eye; of settings within 0.1 mV of it, the one with fewest taps."""
+    """The FFE setting of the highest eye; of settings whose eyes round to the same 0.1 mV, the fewest taps."""
     if not heights:
         raise MeasureError("no FFE setting to choose from")
     return max(heights, key=lambda taps: (round(heights[taps], 4), -taps))
