@@ -83,6 +83,12 @@ module harness;
     reg_write = 1'b0;
   endtask
 
+  task automatic read_register(logic [3:0] address, output logic [15:0] data);
+    reg_addr = address;
+    @(negedge ck2g);
+    data = reg_rdata;
+  endtask
+
   task automatic reset_lane();
     @(negedge ck2g);
     rst_n = 1'b0;
@@ -102,11 +108,12 @@ module harness;
 
   // RUN
   initial begin
-    realtime started;
-    realtime ended;
-    longint  done_cycle;
-    bit      pending;
-    bit      finished;
+    realtime     started;
+    realtime     ended;
+    longint      done_cycle;
+    bit          pending;
+    bit          finished;
+    logic [15:0] value;
 
     void'($value$plusargs("ffe=%d", ffe));
     void'($value$plusargs("cmp_stuck=%d", cmp_stuck));
@@ -169,18 +176,14 @@ module harness;
     $display("train_step = %0d", train_step);
 
     // The checker counts from its alignment at the start of mission mode.
-    reg_addr = 4'd11;
-    @(negedge ck2g);
-    $display("mission_prbs_errors = %0d", train_done ? reg_rdata : 16'hffff);
-    reg_addr = 4'd9;
-    @(negedge ck2g);
-    $display("even_odd_lsb = %0d", $signed(reg_rdata));
-    reg_addr = 4'd10;
-    @(negedge ck2g);
-    $display("a4_lsb = %0d", $signed(reg_rdata));
-    reg_addr = 4'd8;
-    @(negedge ck2g);
-    $display("status = %0d", reg_rdata);
+    read_register(4'd11, value);
+    $display("mission_prbs_errors = %0d", train_done ? value : 16'hffff);
+    read_register(4'd9, value);
+    $display("even_odd_lsb = %0d", $signed(value));
+    read_register(4'd10, value);
+    $display("a4_lsb = %0d", $signed(value));
+    read_register(4'd8, value);
+    $display("status = %0d", value);
     model.report();
     $finish;
   end

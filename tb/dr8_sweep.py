@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_bench import BenchError, one, read_parameters, run_harness  # noqa: E402
+from logic_bench import BenchError, ffe_setting, one, read_parameters, run_harness  # noqa: E402
 
 STEPS = np.round(np.arange(-3.0, 3.0 + 1e-9, 0.05), 2)   # true error in LSB
 OFFSETS_MV = [-30.0, 30.0]
@@ -97,14 +97,15 @@ def main():
         sys.exit("usage: dr8_sweep.py PARAMETERS REPORT")
     parameters_path, report = Path(sys.argv[1]), Path(sys.argv[2])
     parameters = read_parameters(parameters_path)
-    nominal = run_harness("dr8_nominal", parameters_path, None, PLUSARGS)
+    ffe = ffe_setting(parameters)
+    nominal = run_harness("dr8_nominal", parameters_path, ffe, None, PLUSARGS)
     a4 = one(nominal, "a4_lsb")
     points = sweep_points(parameters, a4)
 
     def run(point):
         name, override, kind, x, offset = point
         try:
-            return point, residuals(run_harness(name, parameters_path, override, PLUSARGS)), None
+            return point, residuals(run_harness(name, parameters_path, ffe, override, PLUSARGS)), None
         except BenchError as error:
             return point, None, str(error)
 

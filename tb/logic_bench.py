@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import lane  # noqa: E402
+from model_params import log_figures  # noqa: E402
+
 HARNESS = ROOT / "build" / "harness" / "Vharness"
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
 FOLDER = ROOT / "build" / "logic_bench"
@@ -24,9 +25,6 @@ TIMEOUT_US = {1: 8.0, 2: 30.0, 3: 1.0, 4: 8.0}
 # A slicer's input pair draws two 10 mV sigma threshold offsets, so its offset has 14 mV sigma.
 SLICER_TWO_SIGMA_MV = 28.0
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
 class BenchError(Exception):
     pass
 
@@ -39,7 +37,7 @@ def read_parameters(path):
         text = line.split("#")[0].strip()
         if not text:
             continue
-        match = FIGURE.match(text)
+        match = lane.FIGURE.match(text)
         if not match:
             raise BenchError(f"{path}:{number}: cannot read '{line}'")
         values[match.group(1)] = float(match.group(2))
@@ -55,16 +53,6 @@ def table(values, prefix, digits):
     return entries
 
 
-def read_figures(text):
-    """Figures of a harness run; a name printed more than once keeps every value in order."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
 def ffe_setting(parameters):
     """FFE_P from the first link budget on the model's own channel step, for 40 enabled units."""
     step = table(parameters, "dq_step_t", 4)
@@ -75,9 +63,9 @@ def ffe_setting(parameters):
         raise BenchError(f"link budget: {error}") from error
 
 
-def run_harness(name, parameters, override=None, plusargs=()):
+def run_harness(name, parameters, ffe, override=None, plusargs=()):
     FOLDER.mkdir(parents=True, exist_ok=True)
-    command = [str(HARNESS), f"+params={parameters}", f"+ffe={ffe_setting(read_parameters(parameters))}"]
+    command = [str(HARNESS), f"+params={parameters}", f"+ffe={ffe}"]
     if override:
         path = FOLDER / f"{name}.txt"
         path.write_text("".join(f"{key} = {float(value)!r}\n" for key, value in override.items()))
@@ -87,7 +75,8 @@ def run_harness(name, parameters, override=None, plusargs=()):
     (FOLDER / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: the harness exited with {result.returncode}; see {FOLDER / name}.log")
-    figures = read_figures(result.stdout)
+    # a name printed more than once keeps every value in order
+    figures = log_figures(result.stdout)
     needed = ["train_done", "train_fail", "fail_step", "training_us", "zq_pu", "zq_pd", "dcdl4", "dcc",
               "mission_prbs_errors", "status"]
     missing = [key for key in needed if key not in figures]
@@ -239,7 +228,7 @@ def cases(parameters):
 
 def train_once(parameters_path):
     """One training on the parameters with the link budget's FFE, printed as the harness prints it."""
-    run_harness("train", parameters_path)
+    run_harness("train", parameters_path, ffe_setting(read_parameters(parameters_path)))
     print((FOLDER / "train.log").read_text(), end="")
 
 
@@ -256,6 +245,7 @@ def main():
     if not HARNESS.is_file():
         raise BenchError(f"no harness at {HARNESS}; make harness builds it")
     parameters = read_parameters(parameters_path)
+    ffe = ffe_setting(parameters)
     failures, count, nominal = 0, 0, None
     for name, override, plusargs, check in cases(parameters):
         count += 1
@@ -264,7 +254,7 @@ def main():
                 if nominal is None:
                     raise BenchError("the nominal case gave no figures to place the eye by")
                 override = override(nominal)
-            figures = run_harness(name, parameters_path, override, plusargs)
+            figures = run_harness(name, parameters_path, ffe, override, plusargs)
             if name == "nominal":
                 nominal = figures
             misses = check(figures, parameters)

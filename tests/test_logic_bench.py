@@ -57,11 +57,6 @@ def test_table_runs_from_index_0_to_its_first_gap():
         logic_bench.table(values, "t_c", 3)
 
 
-def test_read_figures_keeps_every_value_of_a_repeated_name():
-    text = "zq_pu = 40\nmodel_duty_pct = 50.5\n- Verilator: done\nmodel_duty_pct = 49.5\nx = 1e-3\n"
-    assert logic_bench.read_figures(text) == {"zq_pu": [40.0], "model_duty_pct": [50.5, 49.5], "x": [0.001]}
-
-
 def test_one_needs_a_single_finite_value():
     assert logic_bench.one({"a": [2.0]}, "a") == 2.0
     for bad in [{}, {"a": []}, {"a": [1.0, 2.0]}, {"a": [float("nan")]}]:
