@@ -69,10 +69,10 @@ dr8: build/harness/Vharness
 	$(PYTHON) tb/dr8_sweep.py $(NOMINAL) doc/dr8_sweep.rst
 
 # the whole transistor lane at the typical corner
-lane: all
+lane: all harness
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt_25c
 
-# design review runs at the three corners; a plan figure that misses is printed, not hidden
+# design review runs at the three corners; a plan figure that misses fails unless signoff/pending lists it
 review: all
 	@mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $(REVIEW_RUNS) > build/review/review.log 2>&1 \
@@ -84,7 +84,15 @@ $(REVIEW_RUNS): all
 	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $@ > build/review/$@.log 2>&1 || { cat build/review/$@.log; exit 1; }
 	$(PYTHON) tools/plan_check.py $@ build/review/$@.log
 
-signoff: all
+# Mismatch seeds for the train bench: a scan of seeds 1 to 40 at tt_25c for a comparator and a
+# DRAM slicer offset beyond 2 sigma, then the full decks at those seeds and seed 1 at every corner.
+.PHONY: seed-scan
+seed-scan: all
+	@mkdir -p build/seed_scan
+	$(PYTHON) tools/seed_scan.py > build/seed_scan/seed_scan.log 2>&1 || { cat build/seed_scan/seed_scan.log; exit 1; }
+	@cat build/seed_scan/seed_scan.log
+
+signoff: all harness
 	$(SIGNOFF) run $(SIGNOFF_JOBS) signoff/lane.toml
 
 # Every bench script runs one ngspice process at a time, so seven sign-off runs and one review run

@@ -47,6 +47,8 @@ rterm pad term {force*1m + (1-force)*50}
 vterm term 0 {force*0.75*vddq + (1-force)*vddq}
 
 .control
+* The sweep file is started afresh, so a run that stops early leaves it short, never an old one whole.
+echo "p full_high steady_high full_low steady_low" > ffe_sweep.txt
 set target = 48
 
 * PULL-UP SEARCH
@@ -134,12 +136,11 @@ echo "rpu_ohm = $rpu"
 echo "rpd_ohm = $rpd"
 
 * POST-CURSOR SWEEP
+* The four pad levels of each code go to ffe_sweep.txt, and ffe_post.py works out the
+* de-emphasis and the monotonic steps from them.
 alterparam force = 0
 alterparam npu = $npu
 alterparam npd = $npd
-set previous = -1
-set steps = 0
-set rising = 1
 set p = 0
 repeat 16
   alterparam nffe = $p
@@ -160,33 +161,8 @@ repeat 16
   reset
   op
   set steady_low = "$&v(pad)"
-  let full = $full_high - $full_low
-  let steady = $steady_high - $steady_low
-  if steady <= 0
-    echo "note: no steady swing left at P = $p"
-    break
-  end
-  let deemph = 20*log10(full/steady)
-  echo "deemph_p{$p}_db = $&deemph"
-  if $p = 0
-    echo "full_swing_v = $&full"
-    echo "deemph_min_db = $&deemph"
-  else
-    if deemph > $previous
-      if $rising = 1
-        let count = $steps + 1
-        set steps = "$&count"
-      end
-    else
-      set rising = 0
-    end
-  end
-  set previous = "$&deemph"
-  set largest = $p
+  echo "$p $full_high $steady_high $full_low $steady_low" >> ffe_sweep.txt
   let next = $p + 1
   set p = "$&next"
 end
-echo "deemph_max_db = $previous"
-echo "p_max = $largest"
-echo "steps = $steps"
 .endc

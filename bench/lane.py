@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
+import copy
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -20,14 +23,10 @@ LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "z
                                              "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp"]]
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
            "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
-# Each bench runs only the block decks whose figures its code searches read: the trim reads the
-# DCDL and DCC tables, the strobe placement the DRAM receiver's delays.
-TRAIN_BLOCK_DECKS = ["dcdl", "driver"]
-LANE_BLOCK_DECKS = ["dcdl", "driver", "dram_rx"]
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
 # an eye 1.9 mV lower, in two thirds of the time.
 LANE_MAX_STEP = 2e-12
-TRIM_RUNS = 3                  # pattern runs of the QEC and DCC trim, at most
+PATTERN_MAX_STEP = 1e-12
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
@@ -37,9 +36,15 @@ RESET_RELEASE = 400e-12
 DATA_EDGE = 15e-12
 RAIL_RAMP = 40e-12
 DATA_SOURCE_OHM = 1000
-SEEDS_ZQ = [1, 2, 3]
+TRAIN_SEEDS = [1, 10, 14]       # seed 10: comparator offset beyond 2 sigma, 14: DRAM slicer offset beyond 2 sigma
 ZQ_SEED_OFFSET = 1000
 LANE_SEED = 1
+HARNESS = ROOT / "build" / "harness" / "Vharness"
+HARNESS_FIGURES = ["zq_pu", "zq_pd", "dcdl0", "dcdl1", "dcdl2", "dcdl3", "dcdl4", "dcc", "ffe_p", "training_us",
+                   "train_done", "train_fail", "fail_step", "status", "model_eye_height_mv"]
+AGGRESSOR_CORNER = "ss_105c"     # the lane also runs with its aggressors quiet here
+UNITS_GUESS = 40               # ZQ units assumed for the first FFE setting
+EDGE_SHARE = 0.6               # 20 to 80 % of a linear ramp
 LANE_WORDS = 38               # 304 bits of PRBS7
 AGGRESSOR_SHIFTS = [17, 34, 51, 68, 85, 102, 119]
 CHANNEL_DELAY = 168e-12        # the DQ ladder's delay, a first guess where no step response is run
@@ -81,6 +86,10 @@ class Corner:
         self.header = Path(env["SIGNOFF_HEADER"]).read_text()
         self.netlist = Path(env["SIGNOFF_NETLIST"])
         self.folder = Path(env["SIGNOFF_DIR"])
+        wire = re.search(r"(?im)^\.param\s+wire\s*=\s*([0-9.]+)", self.header)
+        if not wire:
+            raise SimulationError("signoff's header sets no wire")
+        self.wire = float(wire.group(1))
         if not self.netlist.is_file():
             raise SimulationError(f"no cell netlist at {self.netlist}")
 
@@ -450,7 +459,7 @@ def frame_sequence(patterns):
     return frames, read
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=None):
     """Pre-coded frames into the pads' own terminations; returns each pattern's window.
 
     The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
@@ -461,7 +470,8 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
     launch = first_ck2g + FRAME / 4 + FRAME
     stop = launch + (len(words) + 2.5) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
-    t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False)
+    t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False,
+                        max_step=max_step or PATTERN_MAX_STEP)
     check_launch(t, wave["v(ck2g)"], launch, corner)
 
     pad = wave["v(dq_pad)"]
@@ -558,9 +568,14 @@ def zq_search(corner, seed):
 
 
 def zq_check(corner, codes, seed):
-    """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the calibrated codes."""
+    """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the calibrated codes, FFE off.
+
+    With FFE on, the post legs would pull against the main legs at a DC level.
+    """
     forced = 0.75 * corner.vddq
-    body = part_instances(["driver"]) + code_sources(corner, codes)
+    calibrated = copy.copy(codes)
+    calibrated.ffe = 0
+    body = part_instances(["driver"]) + code_sources(corner, calibrated)
     body += dc_source("vdd_drv", "vdd_drv", corner.vdd) + dc_source("vddq_dq", "vddq_dq", corner.vddq)
     body += "vss_die vss_die 0 dc 0\n" + dc_source("force", "dq_pad", forced)
     for node in ["dp", "dn", "dpp", "dnp"]:
@@ -570,51 +585,13 @@ def zq_check(corner, codes, seed):
                'echo "pulldown_current = $&i(vforce)"', ".endc", ".end"]
     deck = corner.head(f"DQ driver at 0.75 VDDQ, {corner.name}", seed) + body + "\n".join(control) + "\n"
     figures, _ = simulate(corner, f"zq_check_seed{seed}", deck)
-    # current into the forcing source is what the pull-up pushes into the pad
-    up, down = figures.get("pullup_current", 0.0), -figures.get("pulldown_current", 0.0)
-    if up <= 0 or down <= 0:
-        raise MeasureError(f"ZQ check: pull-up {up:.3g} A, pull-down {down:.3g} A")
-    return (corner.vddq - forced) / up, forced / down
+    missing = [name for name in ["pullup_current", "pulldown_current"] if name not in figures]
+    if missing:
+        raise SimulationError(f"ZQ check printed no {' or '.join(missing)}")
+    return measure.driver_resistances(corner.vddq, forced, figures["pullup_current"], figures["pulldown_current"])
 
 
 # FFE FROM THE CHANNEL'S PULSE RESPONSE
-
-def step_response(corner, edge_ps):
-    """Far-end step of the DQ channel from a 48 ohm source, and both channels' pad-to-pad delays."""
-    ramp = edge_ps * 1e-12 / 0.6
-    start = 100e-12
-    stop = start + 4e-9
-    body = f"vstep thevenin 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {corner.vddq:.6g})\n"
-    body += "rsource thevenin dq_pad 48\nrsource_dqs thevenin dqs_pad 48\n"
-    body += "vidle idle 0 dc {vddq}\nridle_a idle a_near 48\nridle_b idle b_near 48\n"
-    body += "xpad_dq dq_pad 0 pad_ctrl\nxpad_a a_near 0 pad_ctrl\nxpad_b b_near 0 pad_ctrl\n"
-    body += "xchan a_near dq_pad b_near a_far dq_far b_far 0 dq_channel\n"
-    body += "xpad_dq_far dq_far 0 pad_dram\nxpad_af a_far 0 pad_dram\nxpad_bf b_far 0 pad_dram\n"
-    body += "vterm vterm 0 dc {vddq}\nrterm_dq dq_far vterm 50\nrterm_a a_far vterm 50\nrterm_b b_far vterm 50\n"
-    body += "xpad_dqs dqs_pad 0 pad_ctrl\nxchan_dqs dqs_pad dqs_far 0 strobe_channel\n"
-    body += "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n"
-    records = ["v(dq_pad)", "v(dq_far)", "v(dqs_pad)", "v(dqs_far)"]
-    body += f".tran 0.5p {stop:.6g} 0 1p\n.control\nset wr_singlescale\nsave " + " ".join(records)
-    body += "\nrun\nwrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
-    deck = corner.head(f"DQ and strobe channel step responses, {corner.name}", LANE_SEED) + body
-    _, folder = simulate(corner, "step_response", deck, outputs=["wave.txt"])
-    t, wave = measure.read_wrdata(folder / "wave.txt", records)
-    delays = {}
-    for near, far in [("v(dq_pad)", "v(dq_far)"), ("v(dqs_pad)", "v(dqs_far)")]:
-        crossed = []
-        for node in (near, far):
-            level = (wave[node][0] + wave[node][-1]) / 2
-            times = measure.crossings(t, wave[node], level, "rise")
-            if not len(times):
-                raise MeasureError(f"{node} never crosses the middle of its step")
-            crossed.append(times[0])
-        delays[near] = crossed[1] - crossed[0]
-    far = wave["v(dq_far)"]
-    step = (far - far[0]) / corner.vddq
-    grid = np.arange(0.0, stop - start - UI, UI / 16)
-    return {"grid": grid, "step": np.interp(grid + start, t, step), "low_far": far[0],
-            "delay_dq": delays["v(dq_pad)"], "delay_dqs": delays["v(dqs_pad)"]}
-
 
 def link_budget(grid, step, units, vddq, with_times=False):
     """Peak eye height at the DRAM pad for each FFE setting, by superposition over a PRBS7 period.
@@ -756,278 +733,323 @@ def lane_figures(corner, name, t, wave, ctx, sent, words_count):
     return result
 
 
-# TRAINING
+# TRAINING ON THE MODEL
 
-def table(figures, prefix, count, digits):
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        match = FIGURE.match(text)
+        if not match or match.group(1) in values:
+            raise SimulationError(f"{path}:{number}: cannot read '{line}' or its name is repeated")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def parameter_table(values, prefix, digits):
+    entries = []
+    while f"{prefix}{len(entries):0{digits}d}" in values:
+        entries.append(values[f"{prefix}{len(entries):0{digits}d}"])
+    if not entries:
+        raise MeasureError(f"the parameters hold no {prefix} table")
+    return np.array(entries)
+
+
+def ffe_setting(values, units):
+    """FFE_P of the highest peak eye from the model's own channel step, for this many enabled units."""
+    step = parameter_table(values, "dq_step_t", 4)
+    grid = np.arange(len(step)) * UI / 16
+    return best_taps(link_budget(grid, step, units, values["vddq_v"]))
+
+
+def channel_delay(values):
+    """Controller pad to DRAM pad at mid swing, from the model's DQ step response.
+
+    The step starts half a ramp before the pad crosses mid level, so that half ramp is taken off.
+    """
+    step = parameter_table(values, "dq_step_t", 4)
+    half = step[-1] / 2
+    above = np.nonzero(step >= half)[0]
+    if step[-1] <= 0 or not len(above) or above[0] == 0:
+        raise MeasureError("the DQ step response never rises through half its final value")
+    k = above[0]
+    crossing = (k - 1 + (half - step[k - 1]) / (step[k] - step[k - 1])) * UI / 16
+    lead = (values["edge_rise_ps"] + values["edge_fall_ps"]) * 1e-12 / EDGE_SHARE / 4
+    return crossing - lead
+
+
+def harness_run(folder, params_path, ffe):
+    """The logic trained on the model by the Verilator harness; every printed figure, in order."""
+    if not HARNESS.is_file():
+        raise SimulationError(f"no harness at {HARNESS}; run make harness")
+    command = [str(HARNESS), f"+params={params_path}", f"+ffe={ffe}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    (folder / f"harness_ffe{ffe}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"the harness exited with {result.returncode}; see {folder}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    missing = [name for name in HARNESS_FIGURES if len(figures.get(name, [])) != 1]
+    if missing:
+        raise SimulationError(f"the harness printed no single {', '.join(missing)}; see {folder}")
+    return figures
+
+
+def model_codes(figures):
+    codes = Codes()
+    one = {name: int(round(figures[name][0])) for name in HARNESS_FIGURES
+           if name.startswith(("dcdl", "dcc", "zq", "ffe"))}
+    codes.dcdl = [one[f"dcdl{k}"] for k in range(4)]
+    codes.dcdl4, codes.dcc = one["dcdl4"], one["dcc"]
+    codes.zq_pu, codes.zq_pd, codes.ffe = one["zq_pu"], one["zq_pd"], one["ffe_p"]
+    return codes
+
+
+def train_on_model(folder, seed, values, params_path):
+    """Codes and figures of the logic trained on the model; FFE_P follows the units ZQ enables."""
+    ffe = ffe_setting(values, UNITS_GUESS)
+    for _ in range(2):
+        figures = harness_run(folder, params_path, ffe)
+        if figures["train_done"][0] != 1 or figures["train_fail"][0] != 0:
+            raise SimulationError(f"seed {seed}: the logic failed training in step {figures['fail_step'][0]:g}"
+                                  f" (status {figures['status'][0]:g})")
+        codes = model_codes(figures)
+        better = ffe_setting(values, min(codes.zq_pu, codes.zq_pd))
+        if better == ffe:
+            return codes, figures
+        ffe = better
+    raise SimulationError(f"seed {seed}: FFE_P does not settle between two trainings")
+
+
+def seed_summary(seed, values, codes, figures):
+    print(f"# seed {seed}: comparator offset {values['cmp_offset_mv']:.2f} mV, DRAM slicer offsets "
+          f"{values['slicer_offset_mv_rise']:.2f} mV (rise) and {values['slicer_offset_mv_fall']:.2f} mV (fall)")
+    print(f"# seed {seed}: codes from the logic on the model: {codes.report()}, "
+          f"training {figures['training_us'][0]:.3f} us")
+
+
+def lane_context(values, results):
+    pattern = results["pattern"]
+    return {
+        "first_ck2g": results["clock_up"],
+        "latency": pattern[3],
+        "channel_delay": channel_delay(values),
+        "edge_ps": (values["edge_rise_ps"] + values["edge_fall_ps"]) / 2,
+        "sample_offset": results["dram_rx"].figures["slicer_sample_ps"][0] * 1e-12,
+    }
+
+
+def seed_jobs(corner, seeds, checks=None):
+    """Every seed's block decks and pattern run, its parameter file and training on the model, and
+    then the transistor checks that checks(corner, seed, trained) gives as jobs.
+
+    A seed's jobs follow one another in the list, so its checks start as soon as its training is
+    done rather than after the decks of later seeds.
+    """
+    import model_params
+    first = seeds[0]
+    jobs = []
+    for seed in seeds:
+        folder = corner.folder / f"seed{seed}"
+        decks = model_params.parameter_jobs(corner, seed, folder, None if seed == first else f"clock_up_seed{first}")
+        names = tuple(job.name for job in decks) + ((f"clock_up_seed{first}",) if seed != first else ())
+
+        def trained(results, seed=seed, folder=folder):
+            own = model_params.seed_results(results, seed)
+            own.setdefault("clock_up", results[f"clock_up_seed{first}"])
+            values = model_params.parameters(corner, own, Codes())
+            path = folder / "model.params"
+            path.write_text(model_params.parameter_text(values, "bench/lane.py", corner.name, seed))
+            codes, figures = train_on_model(folder, seed, values, path)
+            return {"values": values, "results": own, "codes": codes, "figures": figures}
+        jobs += decks + [model_params.Job(f"model_seed{seed}", trained, needs=names)]
+        jobs += checks(corner, seed) if checks else []
+    return model_params.run_jobs(jobs)
+
+
+# TRANSISTOR CHECKS ON THE MODEL'S CODES
+
+def check_pattern_run(corner, seed, codes, first_ck2g):
+    """Duty per alignment and spacing per UI at the pad, every code trained and the strobe at its place."""
+    import model_params
+    seeded = model_params.SeededCorner(corner, seed, corner.folder / f"seed{seed}")
+    t, wave, windows, _ = pattern_run(seeded, codes, "check", first_ck2g, CHECK_PATTERNS,
+                                      ["driver", "tx", "strobe", "tap"])
+    frames = frame_figures(t, wave, windows)
+    duties, spacings = pad_timing(t, wave, windows, frames)
+    return duties, spacings, frames, rise_offsets(t, wave, windows, frames)
+
+
+def rise_offsets(t, wave, windows, frames):
+    """Mean rising pad edge of each UI boundary in the 1100 frames, from the first frame's start."""
+    import model_params
+    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
+    pairs = [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
+    offsets = model_params.boundary_offsets(t, wave["v(dq_pad)"], middle, "rise", windows[ZERO] + UI / 2, pairs)
+    if len(offsets) != 4:
+        raise MeasureError("the 1100 frames leave a UI boundary without a rising edge")
+    return np.array([offsets[k] for k in range(4)])
+
+
+def boundary_error_prints(seed, values, codes, results, offsets):
+    """How far the model's DCDL table misses each boundary's move from the mid codes to the trained ones.
+
+    Both runs go through the same transistors under the same seed, so the common latency change is
+    taken out and what is left is the model's error at that boundary, with the strobe's move and the
+    DCDL table's error in it.
+    """
+    t, wave, windows, _ = results["pattern"]
+    mid = rise_offsets(t, wave, windows, frame_figures(t, wave, windows))
+    table = parameter_table(values, "dcdl_delay_ps_c", 2) * 1e-12
+    predicted = np.array([table[code] - table[32] for code in codes.dcdl])
+    moved = offsets - mid
+    error = (moved - moved.mean()) - (predicted - predicted.mean())
+    for k in range(4):
+        print(f"model_boundary_error_ps_b{k} = {1e12 * error[k]:.4f}")
+    print(f"# seed {seed}: rising edges moved " + " ".join(f"{1e12 * m:.2f}" for m in moved - moved.mean())
+          + " ps from the mid codes, the DCDL table predicts " + " ".join(
+              f"{1e12 * m:.2f}" for m in predicted - predicted.mean()) + " ps")
+
+
+def delta_prints(seed, values):
+    deltas = [values[f"tx_delta_ps_b{k}"] for k in range(4)]
+    for k, delta in enumerate(deltas):
+        print(f"dr11_delta_ps_b{k} = {delta:.4f}")
+    print(f"dr11_even_odd_ps = {deltas[0] + deltas[2] - deltas[1] - deltas[3]:.4f}")
+    print(f"# seed {seed}: rise-fall skew at mid codes " + " ".join(f"{delta:.2f}" for delta in deltas) + " ps")
+
+
+def error_rate(codes, values, figures):
+    """The link budget of the byte's worst DQ on this seed's model, every term printed."""
+    import link_budget
     try:
-        return np.array([figures[f"{prefix}{code:0{digits}d}"] for code in range(count)]) * 1e-12
-    except KeyError as missing:
-        raise SimulationError(f"block deck printed no {missing}") from missing
+        terms = link_budget.evaluate(values, codes.ffe, link_budget.trained_from_figures(figures))
+    except link_budget.BudgetError as error:
+        raise MeasureError(f"link budget: {error}") from error
+    print(link_budget.report(terms), end="")
 
 
-def nearest_code(delays, target):
-    """The code whose delay is nearest the target; a target past either end takes that end."""
-    return int(np.argmin(np.abs(delays - target)))
+def train_checks(corner, seed):
+    import model_params
+    model = f"model_seed{seed}"
 
+    def zq(results):
+        return zq_check(corner, results[model]["codes"], seed)
 
-def trim_step(dcdl_codes, dcc_code, frames, dcdl, dcc):
-    """One QEC and DCC correction from the frame figures; returns the new DCDL0..3 codes and DCC code.
-
-    The four spacings add up to the clock period whatever the gain error of the frame averages, so
-    each phase's error is taken against their mean, not against the nominal UI.
-    """
-    spacings = frames["spacings"]
-    mean = float(np.mean(spacings))
-    errors = [spacing - mean for spacing in spacings]
-    shifts = [0.0]
-    for k in range(3):
-        shifts.append(shifts[-1] - errors[k])
-    centre = np.mean(shifts)
-    new_dcdl = [nearest_code(dcdl, dcdl[code] + shift - centre) for code, shift in zip(dcdl_codes, shifts)]
-    # a higher DCC code delays rising pad edges, which shortens the high time by the same amount
-    new_dcc = nearest_code(dcc, dcc[dcc_code] + frames["delta"])
-    return new_dcdl, new_dcc
-
-
-def trim_clocks(corner, codes, blocks, first_ck2g, check_run):
-    """QEC on DCDL0..3 and DCC on the predriver trim, from pre-coded frame averages at the DQ pad.
-
-    The strobe runs in every pattern run, as it does in the lane, since its switching moves the DQ
-    edges. A run is followed by a correction until a correction would move no code or TRIM_RUNS - 1
-    runs are spent. With check_run, a last run at the codes the trim ends on follows a correction;
-    it sends only the frames that the pad's crossings read, in about two thirds of the time.
-    """
-    dcdl = table(blocks["dcdl"], "dcdl_delay_ps_c", 64, 2)
-    dcc = table(blocks["driver"], "dcc_skew_ps_c", 16, 2)
-    run, moved = 0, True
-    while moved and run < TRIM_RUNS - 1:
-        run += 1
-        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, PATTERNS,
-                                                ["driver", "tx", "strobe", "tap"])
-        frames = frame_figures(t, wave, windows)
-        print("# frame averages: spacings " + " ".join(f"{1e12 * s:.2f}" for s in frames["spacings"])
-              + f" ps, rise-fall skew {1e12 * frames['delta']:.2f} ps at {codes.report()}")
-        new_dcdl, new_dcc = trim_step(codes.dcdl, codes.dcc, frames, dcdl, dcc)
-        moved = new_dcdl != codes.dcdl or new_dcc != codes.dcc
-        codes.dcdl, codes.dcc = new_dcdl, new_dcc
-    if moved and check_run:
-        run += 1
-        t, wave, windows, latency = pattern_run(corner, codes, f"trim{run}", first_ck2g, CHECK_PATTERNS,
-                                                ["driver", "tx", "strobe", "tap"])
-        frames = frame_figures(t, wave, windows)
-    print(f"# trim runs: {run}")
-    return t, wave, windows, frames, latency
-
-
-def place_strobe(codes, blocks, offset):
-    delays = table(blocks["dcdl"], "dcdl4_delay_ps_c", 128, 3)
-    target = delays[codes.dcdl4] - offset
-    candidates = [target + turn * UI for turn in range(-3, 4)]
-    inside = [c for c in candidates if delays[0] <= c <= delays[-1]]
-    if not inside:
-        raise MeasureError("no DCDL4 code reaches the DQ eye centre")
-    best = min(inside, key=lambda c: abs(c - delays[len(delays) // 2]))
-    return nearest_code(delays, best)
-
-
-def block_figures(corner, decks):
-    blocks = {block: run_block_deck(corner, block) for block in decks}
-    for block in decks:
-        for name, value in blocks[block].items():
-            if not re.search(r"_c\d+$", name):
-                print(f"{name} = {value:.6g}")
-    return blocks
-
-
-def zq_rows(corner, codes):
-    """ZQ for every seed of the rows, checked at 0.75*VDDQ; the lane seed's codes go on to the trim."""
-    for seed in SEEDS_ZQ:
-        seed_codes = Codes()
-        seed_codes.zq_pu, seed_codes.zq_pd = zq_search(corner, seed)
-        pullup, pulldown = zq_check(corner, seed_codes, seed)
-        print(f"# seed {seed}: ZQ_PU {seed_codes.zq_pu}, ZQ_PD {seed_codes.zq_pd}")
-        print(f"zq_pullup_ohm = {pullup:.4f}")
-        print(f"zq_pulldown_ohm = {pulldown:.4f}")
-        if seed == LANE_SEED:
-            codes.zq_pu, codes.zq_pd = seed_codes.zq_pu, seed_codes.zq_pd
+    def pattern(results):
+        trained = results[model]
+        return check_pattern_run(corner, seed, trained["codes"], trained["results"]["clock_up"])
+    return [model_params.Job(f"zq_seed{seed}", zq, needs=(model,)),
+            model_params.Job(f"check_seed{seed}", pattern, needs=(model,))]
 
 
 def train(corner):
-    """ZQ over the seeds, the clock trim, and duty and quadrature from the pad's crossings."""
-    blocks = block_figures(corner, TRAIN_BLOCK_DECKS)
-    codes = Codes()
-    zq_rows(corner, codes)
+    """ZQ, duty and quadrature on transistors at the codes the logic finds on each seed's model."""
+    results = seed_jobs(corner, TRAIN_SEEDS, train_checks)
+    for seed in TRAIN_SEEDS:
+        trained = results[f"model_seed{seed}"]
+        values, codes, figures = trained["values"], trained["codes"], trained["figures"]
+        seed_summary(seed, values, codes, figures)
+        print(f"training_us = {figures['training_us'][0]:.4f}")
+        delta_prints(seed, values)
+        error_rate(codes, values, figures)
 
-    # DCC AND QEC, FFE OFF
-    first_ck2g = clock_up(corner, codes)
-    t, wave, windows, check, _ = trim_clocks(corner, codes, blocks, first_ck2g, check_run=True)
+        pullup, pulldown = results[f"zq_seed{seed}"]
+        print(f"zq_pullup_ohm = {pullup:.4f}")
+        print(f"zq_pulldown_ohm = {pulldown:.4f}")
 
-    # DUTY AND QUADRATURE AT THE TRIMMED CODES, FROM THE PAD'S CROSSINGS IN THE LAST RUN
-    duties, spacings = pad_timing(t, wave, windows, check)
-    for duty in duties:
-        print(f"duty_pct = {duty:.4f}")
-    for spacing in spacings:
-        print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
-    print(f"# trained codes: {codes.report()}")
+        duties, spacings, frames, offsets = results[f"check_seed{seed}"]
+        boundary_error_prints(seed, values, codes, trained["results"], offsets)
+        for duty in duties:
+            print(f"duty_pct = {duty:.4f}")
+        for spacing in spacings:
+            print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
+        print(f"# seed {seed}: model duty " + " ".join(f"{d:.2f}" for d in figures["model_duty_pct"])
+              + " %, quadrature error " + " ".join(f"{e:.2f}" for e in figures["model_quad_error_ps"]) + " ps")
 
 
 def train_lane(corner):
-    """The codes and context of the PRBS run: ZQ of the lane seed, FFE and VREF, trim and strobe."""
-    blocks = block_figures(corner, LANE_BLOCK_DECKS)
-    codes = Codes()
-    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
-    print(f"# seed {LANE_SEED}: ZQ_PU {codes.zq_pu}, ZQ_PD {codes.zq_pd}")
-
-    # CHANNEL, VREF AND FFE
-    edge_ps = (blocks["driver"]["edge_rise_ps"] + blocks["driver"]["edge_fall_ps"]) / 2
-    channel = step_response(corner, edge_ps)
-    # VREF at the mean of the DC high (VDDQ, no current) and DC low levels at the DRAM pad
-    vref = (corner.vddq + channel["low_far"]) / 2
-    print(f"vref_v = {vref:.4f}")
-    heights, times = link_budget(channel["grid"], channel["step"], min(codes.zq_pu, codes.zq_pd), corner.vddq,
-                                 with_times=True)
-    taps = best_taps(heights)
-    print(f"link_budget_eye_mv = {1e3 * heights[taps]:.2f}")
-    print(f"ffe_p = {taps}")
-
-    # DCC AND QEC, FFE OFF
-    # The strobe is placed from the last full pattern run. A correction after it moves the DQ
-    # boundaries about their mean and the DQ and strobe rise-fall skew alike, so it leaves the mean
-    # strobe-minus-DQ phase that the placement reads, and no check run is needed.
-    first_ck2g = clock_up(corner, codes)
-    t, wave, windows, check, latency = trim_clocks(corner, codes, blocks, first_ck2g, check_run=False)
-
-    # STROBE PLACEMENT FROM THE MEASURED STROBE-MINUS-DQ DELAY
-    codes.ffe = taps
-    pairs = [windows[rotate(PAIR, k)] for k in range(4)]
-    start, stop = min(pairs), max(pairs) + FRAME
-    middle = (check["near"][ONES] + check["near"][ZERO]) / 2
-    data_edges = measure.crossings(t, wave["v(dq_pad)"], middle, "both")
-    strobe_edges = measure.crossings(t, wave["v(dqs_pad)"], middle, "both")
-
-    def inside(edges):
-        return edges[(edges > start) & (edges < stop)]
-
-    sample_delay = (channel["delay_dqs"] + blocks["dram_rx"]["rx_delay_ps"] * 1e-12
-                    + blocks["dram_rx"]["slicer_sample_ps"] * 1e-12)
-    centre_delay = channel["delay_dq"] + UI / 2 + times[taps] - times[0]
-    sample_phase = circular_mean(inside(strobe_edges) + sample_delay, UI)
-    centre_phase = circular_mean(inside(data_edges) + centre_delay, UI)
-    offset = (sample_phase - centre_phase + UI / 2) % UI - UI / 2
-    print(f"# strobe predicted {1e12 * offset:.2f} ps from the DQ eye centre at DCDL4 code {codes.dcdl4}")
-    codes.dcdl4 = place_strobe(codes, blocks, offset)
-    ctx = {
-        "first_ck2g": first_ck2g,
-        "latency": latency,
-        "channel_delay": channel["delay_dq"],
-        "vref": vref,
-        "edge_ps": edge_ps,
-        "sample_offset": blocks["dram_rx"]["slicer_sample_ps"] * 1e-12,
-    }
-    print(f"# trained codes: {codes.report()}")
+    """The lane seed's codes from the logic on the model, and the context of the PRBS run."""
+    trained = seed_jobs(corner, [LANE_SEED])[f"model_seed{LANE_SEED}"]
+    values, results, codes, figures = trained["values"], trained["results"], trained["codes"], trained["figures"]
+    seed_summary(LANE_SEED, values, codes, figures)
+    ctx = lane_context(values, results)
+    ctx["vref"] = dram_vref(corner, codes)
+    print(f"vref_v = {ctx['vref']:.4f}")
     print("# lane context: " + " ".join(f"{key}={value:.6g}" for key, value in ctx.items()))
-    return codes, ctx
+    return codes, ctx, figures
 
 
-# DESIGN REVIEW DR4: THE NINE DRIVERS ON THE BYTE'S RAILS
+def dram_vref(corner, codes):
+    """VREF halfway between the DRAM pad's levels under long runs of ones and of zeros, trained driver.
 
-def best_eye(t, v, sent, first_ui):
-    """Vertical eye at its best phase and alignment, sampling v once per UI from first_ui on."""
-    best = -np.inf
-    count = len(sent) - 32
-    for lag in range(-12, 13):
-        bits = sent[16:16 + count]
-        for phase in np.arange(0.0, 1.0, 1 / 32):
-            times = first_ui + (np.arange(16, 16 + count) + lag + phase) * UI
-            if times[0] < t[0] or times[-1] > t[-1]:
-                continue
-            best = max(best, measure.eye_height(measure.sample(t, v, times), bits))
-    if best == -np.inf:
-        raise MeasureError("no sampling phase fits inside the run")
-    return best
-
-
-def bit_source(corner, name, node, bits, start):
-    level = bits[0]
-    points = [(0.0, corner.vdd * level)]
-    for n, bit in enumerate(bits):
-        if bit != level:
-            edge = start + n * UI
-            points += [(edge, corner.vdd * level), (edge + DATA_EDGE, corner.vdd * bit)]
-            level = bit
-    return f"v{name} b{node} 0 {pwl(points)}\nr{name} b{node} {node} {DATA_SOURCE_OHM}\n"
+    The predrivers take the current and previous bits as DC inputs, so the FFE legs stand as they do
+    at the end of a long run, and the channel and package reduce to their DC paths.
+    """
+    body = part_instances(["driver"])
+    body += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
+    body += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
+    body += code_sources(corner, codes)
+    for rail in ["vdd_pre", "vdd_drv"]:
+        body += dc_source(rail, rail, corner.vdd)
+    body += dc_source("ddq_board", "vddq_board", corner.vddq)
+    body += "xpackage vddq_board 0 vddq_die vss_die byte_package\nvam_dq vddq_die vddq_dq dc 0\n"
+    body += dc_source("term_dq", "vterm_dq", corner.vddq) + dc_source("term", "vterm", corner.vddq)
+    body += dc_source("main", "main", 0) + dc_source("post", "post", 0)
+    body += dq_channel() + aggressor_sources(0.0, 0, 0.0, active=False)
+    control = [".control", "op", 'echo "far_low = $&v(dq_far)"', f"alter vmain dc = {corner.vdd:.6g}",
+               f"alter vpost dc = {corner.vdd:.6g}", "op", 'echo "far_high = $&v(dq_far)"', ".endc", ".end"]
+    deck = corner.head(f"DRAM pad levels of the trained driver, {corner.name}", LANE_SEED)
+    figures, _ = simulate(corner, "dram_levels", deck + body + "\n".join(control) + "\n")
+    low, high = figures.get("far_low"), figures.get("far_high")
+    if low is None or high is None or not 0 < low < high <= corner.vddq * 1.001:
+        raise MeasureError(f"DRAM pad levels low {low} V and high {high} V are not in order")
+    return (low + high) / 2
 
 
-def review_supply(corner):
-    """DR4: the DQ and strobe drivers with their predrivers and seven aggressors on the byte's rails."""
-    driver = run_block_deck(corner, "driver")
-    codes = Codes()
-    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
-    count = 160
-    sent = measure.prbs7(count)
-    start = 200e-12
-    # the predriver and leg delay puts the pad's first UI about one UI after the bench edge
-    first_ui = start + UI
-    stop = start + (count + 4) * UI
-    edge_ps = (driver["edge_rise_ps"] + driver["edge_fall_ps"]) / 2
-    body_common = part_instances(["driver"])
-    body_common += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
-    body_common += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
-    body_common += "xpre_dqs strobe dcc0 dcc1 dcc2 dcc3 sdp sdn vdd_dqs 0 predrv_main\n"
-    body_common += instance("xdrv_dqs", ["sdp", "sdn", "0", "vdd_dqs"] + bus("spu", 6) + bus("spd", 6)
-                            + ["0", "0", "0", "0", "dqs_pad", "vddq_die", "vss_die", "vdd_dqs", "0"],
-                            "dq_driver")
-    body_common += code_sources(corner, codes)
-    body_common += bit_source(corner, "main", "main", sent, start)
-    body_common += bit_source(corner, "post", "post", [sent[0]] + sent[:-1], start)
-    body_common += bit_source(corner, "strobe", "strobe", [(n + 1) % 2 for n in range(count)], start)
-    body_common += dq_channel() + strobe_channel()
-    body_common += aggressor_sources(first_ui, count + 16, edge_ps, True)
-    records = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
-    eyes = {}
-    for rails in ["package", "ideal"]:
-        body = body_common + supplies(corner, ideal_rails=(rails == "ideal"))
-        body += idle_conditions(corner, True, rails == "ideal")
-        body += f".tran 0.5p {stop:.6g} 0 1p uic\n"
-        body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
-        body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
-        deck = corner.head(f"DQ and strobe drivers on the byte's rails, {rails}, {corner.name}", LANE_SEED)
-        _, folder = simulate(corner, f"dr4_{rails}", deck + body, outputs=["wave.txt"])
-        t, wave = measure.read_wrdata(folder / "wave.txt", records)
-        window = t > start + 8 * UI
-        # the pad against the die's VSS, which is also the channel's return at the controller end
-        pad = wave["v(dq_pad)"] - wave["v(vss_die)"]
-        near = best_eye(t[window], pad[window], sent, first_ui)
-        far = best_eye(t[window], wave["v(dq_far)"][window], sent, first_ui + CHANNEL_DELAY)
-        eyes[rails] = (near, far)
-        if rails == "package":
-            rail = (wave["v(vddq_die)"] - wave["v(vss_die)"])[window]
-            print(f"dr4_rail_pp_mv = {1e3 * (rail.max() - rail.min()):.3f}")
-            bounce = wave["v(vss_die)"][window]
-            print(f"dr4_vss_bounce_pp_mv = {1e3 * (bounce.max() - bounce.min()):.3f}")
-    print(f"dr4_eye_pad_package_mv = {1e3 * eyes['package'][0]:.3f}")
-    print(f"dr4_eye_pad_ideal_mv = {1e3 * eyes['ideal'][0]:.3f}")
-    print(f"dr4_closure_mv = {1e3 * (eyes['ideal'][0] - eyes['package'][0]):.3f}")
-    print(f"dr4_eye_far_package_mv = {1e3 * eyes['package'][1]:.3f}")
-    print(f"dr4_closure_far_mv = {1e3 * (eyes['ideal'][1] - eyes['package'][1]):.3f}")
+# THE LANE
+
+def lane(corner):
+    """PRBS7 through the channel with the aggressors on the model's codes, and the model's eye beside it.
+
+    At the slow corner with the wire estimate as drawn, a second run with the aggressors quiet goes
+    beside the first, for the eye they cost.
+    """
+    codes, ctx, figures = train_lane(corner)
+    runs = {"lane": True}
+    if corner.name == AGGRESSOR_CORNER and corner.wire == 1:
+        runs["lane_quiet"] = False
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(prbs_run, corner, codes, name, ctx, LANE_WORDS, active, LANE_MAX_STEP)
+                   for name, active in runs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    result = results["lane"]
+    for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "strobe_offset_ps"]:
+        print(f"{name} = {result[name]:.6g}")
+    model = figures["model_eye_height_mv"][0]
+    print(f"model_eye_height_mv = {model:.6g}")
+    print(f"model_eye_error_pct = {100 * abs(model - result['eye_height_mv']) / result['eye_height_mv']:.4f}")
+    if "lane_quiet" in results:
+        quiet = results["lane_quiet"]
+        print(f"quiet_eye_height_mv = {quiet['eye_height_mv']:.6g}")
+        print(f"quiet_eye_width_ui = {quiet['eye_width_ui']:.6g}")
+        print(f"aggressor_eye_height_mv = {quiet['eye_height_mv'] - result['eye_height_mv']:.6g}")
+        print(f"aggressor_eye_width_ui = {quiet['eye_width_ui'] - result['eye_width_ui']:.6g}")
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("train", "lane", "dr4"):
-        sys.exit("usage: lane.py train|lane|dr4")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("train", "lane"):
+        sys.exit("usage: lane.py train|lane")
     corner = Corner()
-    if sys.argv[1] == "dr4":
-        review_supply(corner)
-        return
     if sys.argv[1] == "train":
         train(corner)
     else:
-        codes, ctx = train_lane(corner)
-        result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, aggressors_on=True, max_step=LANE_MAX_STEP)
-        for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
-                     "strobe_offset_ps"]:
-            print(f"{name} = {result[name]:.6g}")
-
+        lane(corner)
 
 if __name__ == "__main__":
     try:

@@ -366,6 +366,27 @@ def energy_per_bit_pj(t, power, t_start, t_stop, bits):
     return energy / bits * 1e12
 
 
+# DRIVER IMPEDANCE
+
+def driver_resistances(vddq, forced, pullup_current, pulldown_current):
+    """Return the pull-up and pull-down resistance in ohms of a driver whose pad is forced to a level.
+
+    The currents are those ngspice gives for the forcing source: positive where the pull-up
+    pushes current into the pad, negative where the pull-down draws it out. A current of the
+    other sign means the wrong leg is on, or the source is the wrong way round, and raises.
+    """
+    vddq = _positive(vddq, "VDDQ")
+    forced = _scalar(forced, "forced level")
+    if not 0 < forced < vddq:
+        raise MeasureError(f"the pad is forced to {forced} V, outside 0 to VDDQ ({vddq} V)")
+    pushed = _scalar(pullup_current, "pull-up current")
+    drawn = -_scalar(pulldown_current, "pull-down current")
+    if pushed <= 0 or drawn <= 0:
+        raise MeasureError(f"the pull-up pushes {pushed:.4g} A into the pad and the pull-down draws "
+                           f"{drawn:.4g} A out of it, both must be positive")
+    return (vddq - forced) / pushed, forced / drawn
+
+
 # WORST CASE
 
 def worst_deviation(values, target):

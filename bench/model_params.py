@@ -401,11 +401,14 @@ def parameter_text(values, origin, corner_name, seed):
 
 # GENERATION
 
-def measure_all(corner, seed, folder):
-    """Runs every deck and the transmitter pattern run; returns the parameters and each deck's CPU seconds."""
+def parameter_jobs(corner, seed, folder, clock_up=None):
+    """The block decks and the transmitter pattern run of one seed, as jobs named after the seed.
+
+    clock_up names a job whose result is the first CK2G rise; without it the seed runs its own.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     seeded = SeededCorner(corner, seed, folder)
-    codes = Codes()
+    tag = f"_seed{seed}"
 
     def deck(block, deck_seed=seed, params=None, outputs=()):
         def work(results):
@@ -413,31 +416,44 @@ def measure_all(corner, seed, folder):
         return work
 
     def edge_ramps(results):
-        rise, fall = ramps(results["driver"].figures)
+        rise, fall = ramps(results["driver" + tag].figures)
         return [("rise_ramp", rise), ("fall_ramp", fall), ("step_ramp", (rise + fall) / 2)]
 
     def fall_offset(results):
-        return [("fall_offset_mv", single(results["dram_rx"].figures, "slicer_fall_offset_mv", "dram_rx"))]
+        return [("fall_offset_mv", single(results["dram_rx" + tag].figures, "slicer_fall_offset_mv", "dram_rx"))]
+
+    first_ck2g = clock_up or "clock_up" + tag
 
     def pattern(results):
-        return lane.pattern_run(seeded, codes, "pattern", results["clock_up"], CHECK_PATTERNS, TX_PARTS)
+        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS)
 
-    jobs = [
-        Job("clock_up", lambda results: lane.clock_up(seeded, codes)),
-        Job("dcdl", deck("dcdl")),
-        Job("pattern", pattern, needs=("clock_up",)),
-        Job("dram_rx", deck("dram_rx")),
-        Job("monitor", deck("monitor", outputs=["filter_frames.txt"])),
-        Job("slicer_fall", deck("slicer_fall", params=fall_offset), needs=("dram_rx",)),
-        Job("zq_table", deck("zq_table", deck_seed=seed + ZQ_SEED_OFFSET)),
-        Job("driver", deck("driver")),
-        Job("channel_steps", deck("channel_steps", params=edge_ramps, outputs=["channel_steps.txt"]),
-            needs=("driver",)),
-        Job("driver_table", deck("driver_table")),
+    jobs = [] if clock_up else [Job(first_ck2g, lambda results: lane.clock_up(seeded, Codes()))]
+    jobs += [
+        Job("dcdl" + tag, deck("dcdl")),
+        Job("pattern" + tag, pattern, needs=(first_ck2g,)),
+        Job("dram_rx" + tag, deck("dram_rx")),
+        Job("monitor" + tag, deck("monitor", outputs=["filter_frames.txt"])),
+        Job("slicer_fall" + tag, deck("slicer_fall", params=fall_offset), needs=("dram_rx" + tag,)),
+        Job("zq_table" + tag, deck("zq_table", deck_seed=seed + ZQ_SEED_OFFSET)),
+        Job("driver" + tag, deck("driver")),
+        Job("channel_steps" + tag, deck("channel_steps", params=edge_ramps, outputs=["channel_steps.txt"]),
+            needs=("driver" + tag,)),
+        Job("driver_table" + tag, deck("driver_table")),
     ]
-    results = run_jobs(jobs)
+    return jobs
+
+
+def seed_results(results, seed):
+    """The results of one seed's parameter jobs under their plain deck names."""
+    tag = f"_seed{seed}"
+    return {name[:-len(tag)]: result for name, result in results.items() if name.endswith(tag)}
+
+
+def measure_all(corner, seed, folder):
+    """Runs every deck and the transmitter pattern run; returns the parameters and each deck's CPU seconds."""
+    results = seed_results(run_jobs(parameter_jobs(corner, seed, folder)), seed)
     cpu = {name: result.cpu for name, result in results.items() if isinstance(result, Run)}
-    return parameters(corner, results, codes), cpu
+    return parameters(corner, results, Codes()), cpu
 
 
 def ramps(driver):

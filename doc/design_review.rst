@@ -42,28 +42,35 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        about one seed in three.
      - ZQ is the difference of two conversions, the replica node against an on-die VDDQ/2 divider,
        through the same switch and comparator.
-     - The train bench prints ``zq_pullup_ohm`` and ``zq_pulldown_ohm`` for three seeds at every
-       corner. Its first-cut search compares the two node voltages directly. The logic bench
-       trains with +-30 mV of comparator offset and lands both replicas within 2 % of their
-       targets (passes). A transistor seed with more than 2 sigma of comparator offset waits for
-       the monitor in the loop (pending).
+     - The train bench prints ``zq_pullup_ohm`` and ``zq_pulldown_ohm`` at every corner for
+       seeds 1, 10 and 14, on the codes the logic finds converting through the model's monitor,
+       whose switch, filter, R-2R and comparator are measured on transistors under the same
+       seed. Seed 10's comparator offset is -35.2 mV at tt_25c, 2.9 sigma of the 11.3 mV spread
+       over seeds 1 to 40 (``make seed-scan``, ``doc/seeds.rst``). The logic bench trains with
+       +-30 mV of comparator offset and lands both replicas within 2 % of their targets
+       (passes).
    * - DR4
      - fatal
      - 0.3 nH per rail with 100 pF on die rang at 650 MHz with Q near 10 and closed the DQ eye by
        83 to 97 mV with nine drivers switching.
      - Package network of at most 0.1 nH and 20 mohm per rail (six balls each) with 1.2 nF of
        on-die decoupling, 1 nF of it damped by 0.6 ohm; fixed aggressor PRBS phases.
-     - ``make dr4``: the DQ and strobe drivers with their predrivers and seven aggressors on the
-       byte's rails, against ideal rails, at three corners (plan: at most 5 mV at ss_105c). Runs;
-       the lane with aggressors on and off at ss_105c is not built (pending).
+     - ``make dr4`` (``bench/supply.py``): the DQ and strobe drivers with their predrivers and
+       seven aggressors on the byte's rails, against ideal rails, at three corners (plan: at most
+       5 mV at ss_105c; -2.45 mV, met). The lane bench at ss_105c also runs the transistor lane
+       with the aggressors quiet beside the run with them switching and prints the change in eye
+       height and width.
    * - DR5
      - serious
      - The vertical eye budget came to 79 mV against the 80 mV row, and 77 mV with ZQ at +10 %.
      - ZQ within +-2 %, supply noise and crosstalk budgeted separately, and the link budget run
        term by term before the transistor lane.
-     - The train bench prints a first link budget (``link_budget_eye_mv``) from the channel's
-       pulse response; the lane bench prints ``eye_height_mv`` and ``eye_width_ui``. The model's
-       term-by-term budget is not built (pending).
+     - The train bench runs the statistical link budget (``model/link_budget.py``) on each
+       seed's model at every corner and prints every term: main cursor, worst and rms ISI,
+       crosstalk, supply, the deterministic jitter of each boundary, slicer offsets and aperture,
+       sampling offset, 0.5 ps rms of random jitter and 1 mV rms of noise, and ``ber_log10`` of
+       the worst of the eight DQ. ``make long-run`` checks the estimate against errors counted on
+       the model at raised noise and jitter (``doc/long_run.rst``).
    * - DR6
      - serious
      - The strobe position is defined modulo one UI of an unknown delay; a 45 ps DCDL4 left a gap,
@@ -124,9 +131,12 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        with alternating sign (0.4 ps at the eye centre, 2.7 ps a quarter UI off).
      - The rows are checked with every code trained, DCDL4 included; the bounce is a budget line
        of 0.25 ps at the placed code.
-     - The supply deck's alternation over the DCDL4 range at three corners, and duty and
-       quad_error judged with the placed strobe, are not built (pending, dr10_strobe_bounce).
-       The train bench still checks duty and quadrature with DCDL4 at code 64.
+     - The train bench now checks duty and quad_error with every code trained, DCDL4 included.
+       ``make dr4`` moves the strobe over one UI in eight phases against a parked strobe and
+       prints the alternation of the DQ pad's rising and falling crossings: no phase meets
+       0.25 ps at tt_25c or ss_105c (least 0.32 and 0.62 ps, worst 1.98 and 1.61 ps) and one of
+       eight does at ff_0c (0.11 ps). Missed; the strobe driver is not yet changed and the lane
+       bench does not print the alternation at the placed code (pending, dr10_strobe_bounce).
    * - DR11
      - serious
      - W0 + W2 - A4 sees the rise-fall skew only at boundaries 0 and 2, so with the odd boundaries
@@ -134,17 +144,20 @@ revised, and a reviewer who had no part in the revision worked cases through it 
      - Δ0 + Δ2 and Δ1 + Δ3 are measured from equal-duty frames and DCC zeroes their sum; the
        even-odd difference is read back (EVEN_ODD).
      - The logic bench trains with Δ of +-3 and +-6 ps, even and odd boundaries 5 ps apart, and
-       checks EVEN_ODD against the model's skew (passes). The bench of the 4:1 and predriver
-       printing Δ0..3 at three corners and three seeds is not built (pending, dr11_delta_bench).
+       checks EVEN_ODD against the model's skew (passes). The train bench prints Δ0..3 of the
+       transmitter pattern run (the 4:1 and predriver on transistors) and their even-odd
+       difference for each of its three seeds at every corner (``dr11_delta_ps_b0..3``,
+       ``dr11_even_odd_ps``).
    * - DR12
      - serious
      - With FFE off during the strobe sweep the eye at the DRAM pad at ss_105c can be smaller than
        a slicer's 2-sigma offset, so no DCDL4 code passes.
      - FFE is off only while frames are converted and is set before the sweep.
      - The logic sets ffe_p in step 3, before the sweep, and the logic bench trains with slicer
-       offsets of +28 and -28 mV (2 sigma) and FFE from the first link budget (passes). A
-       transistor train seed with a 2-sigma slicer offset is not built (pending,
-       dr12_slicer_seed).
+       offsets of +28 and -28 mV and FFE from the first link budget (passes). The train bench's
+       seed 14 gives the rise slicer -13.8 mV at tt_25c, 2.4 sigma of the 6.2 mV spread over
+       seeds 1 to 40, and the logic must train it without train_fail at every corner, or the
+       bench fails.
    * - DR13
      - serious
      - A tap resistance that changes 3 % between the pad's levels made W0 + W2 - A4 read 4.7 LSB

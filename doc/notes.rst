@@ -293,6 +293,57 @@ ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell
   variables (``set``). Inside ``let``, ``<`` is read as a redirection; ``lt`` and ``le`` are used.
 
+Codes from the logic on the model
+---------------------------------
+
+ZQ check with FFE on
+  The first train run on the model's codes read a 474.6 ohm pull-up at tt_25c, seed 1. The check
+  held the trained codes, FFE_P 9 among them, and with the data inputs high the nine post legs
+  pulled down against the 31 main legs. The ZQ check now holds every calibrated unit in the main
+  legs with FFE off, as the product calibrates it.
+
+A 2 ps step in the pattern runs
+  At ss_105c on the same codes, a 2 ps step limit moved the 1100 duty by up to 0.18 % and a rising
+  edge spacing by up to 0.39 ps against a 1 ps limit, in about two thirds of the time. The pattern
+  runs keep the 1 ps limit, because the quadrature row is 2 ps wide and the model trains on what
+  they measure.
+
+Quadrature on the model's codes (open)
+  At tt_25c, seed 1, the logic trained the model to within 0.17 ps of quadrature error, and the
+  transistors on those codes gave 2.70 ps (1100 duty 48.95 to 50.66 %). Between the pattern run
+  at mid codes and the one at the trained codes the rising edges moved by -5.2, 6.2, -2.8 and
+  1.9 ps about their mean where the DCDL table predicts -4.6, 6.0, -1.8 and 0.4 ps, so the model
+  misses single boundaries by up to 1.5 ps. The strobe moved from DCDL4 code 64 to 106 between the
+  two runs, and the supply deck shows the strobe's switching moving the DQ crossings by 0.3 to
+  2 ps depending on its phase (DR10), which is of that size. Not fixed; the strobe driver or its
+  return path must change, or the model's pattern run must see the strobe at its mission phase.
+
+Strobe switching alternates the DQ crossings (open)
+  The supply deck moves the strobe over one UI in eight phases and compares each DQ pad crossing
+  with a run whose strobe is parked high. Even UIs come out longer or shorter than odd ones by
+  0.32 to 1.98 ps at tt_25c, 0.62 to 1.61 ps at ss_105c and 0.11 to 1.61 ps at ff_0c, against a
+  budget of 0.25 ps. Rising and falling crossings move with opposite signs. The strobe's current
+  returns through the byte's package balls and moves the die's VSS and VDDQ together by 57 to
+  82 mV peak to peak against board ground at tt_25c, while the rail across the die stays within
+  3 mV; measured against die VSS the alternation falls to about 60 %. The rest reaches the pad
+  through the driver's gate drive, since the predrivers run from rails on the board's ground in
+  that deck. Not fixed. A complementary strobe pair whose return currents cancel, more VSS and
+  VDDQ balls or a separate strobe return, and slower strobe edges are the options.
+
+Model eye above the transistors'
+  The model gave 124.7 mV at tt_25c where the transistor lane gave 98.9 mV. A sample-by-sample
+  comparison of a kept lane waveform with the model found three causes. The channel's return is
+  the die's VSS along its whole length, so the bounce reaches every DRAM pad at once, at about
+  0.44 of the die's VSS, on ones and zeros alike, where the model had applied it to zeros only and
+  one channel delay late. Five of the bench's aggressors ended in ideal lossless lines, whose
+  termination current arrives as a sharp step and bounced the die's VSS by 15 mV for 25 ps at each
+  turn-on, against 5 mV for a driver on the lossy ladder, and this cost 18 mV of eye because the
+  slicers sample 11 ps after the near end's UI boundaries. The model's aggressors also ran at other
+  PRBS phases than the bench's. Fix: the model applies the bounce at once to every lane and uses
+  the bench's aggressor phases and edge grid, and the five far aggressors run on the DQ ladder's
+  own line (``channel/far_load.sp``), as a real byte's lines do. At ss_105c the lane bench then
+  gave 106.6 mV against the model's 116.0 mV (8.7 %).
+
 Training logic
 --------------
 

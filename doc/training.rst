@@ -304,7 +304,7 @@ top module calls them in the order of the signal path.
    * - train_done
      - in
      - 1
-     - the logic's status; the eye figures cover the decisions made while it is asserted
+     - the logic's status; the eye figures cover the decisions made from 32 cycles after it rises
    * - cmp_out
      - out
      - 1
@@ -351,10 +351,13 @@ y2 > v_dac + cmp_offset_mv, with v_dac = dac_low_v + Σ over the set bits N of
 Byte and channel
 ~~~~~~~~~~~~~~~~
 
-The victim is the lane the logic drives. The seven aggressors send PRBS7 (x^7 + x^6 + 1 from seven
-ones) on the ideal UI grid, the aggressor with shift s sending bit u + s in UI u. The lanes lie
-across the byte in this order, so that the victim's neighbours are the aggressors of shifts 17 and
-34.
+The victim is the lane the logic drives. The aggressor of shift s sends the victim's own bit of
+127 − s UIs before, which in PRBS7 mission data is the victim's bit s UIs ahead. That is how the
+transistor lane bench drives its aggressors, so the model's mission run has the same aggressor
+phases. During training the aggressors echo whatever the victim sent. An aggressor's edge in UI u
+lies at u·UI after the victim's rising edge of boundary 0, on the grid where the lane bench
+centres its aggressors' ramps. The lanes lie across the byte in this order, so that the victim's
+neighbours are the aggressors of shifts 17 and 34.
 
 .. list-table::
    :header-rows: 1
@@ -381,12 +384,17 @@ across the byte in this order, so that the victim's neighbours are the aggressor
 The DRAM pad voltage of every lane is a superposition on its idle high of VDDQ. Each change ΔL of
 its own Thevenin level adds VDDQ·ΔL·dq_step, and each change of a neighbour's adds
 VDDQ·ΔL·xtalk_step, both started half a ramp (the mean of the two edge times) before the edge's
-middle. The rails add s∞·(1 − L(t − D))·V_SS(t − D), where s∞ is the final value of dq_step, D the
-channel delay (the half-swing time of dq_step less half a ramp), L the lane's Thevenin level and
-V_SS the die's VSS. V_SS is the sum of rail_step_mv over every pull-down that turns on (and less
-every one that turns off) among the eight DQ drivers and the strobe, counted from a start with every
-DQ high and the strobe low. The bounce reaches the DRAM pad through the channel's DC division and
-delay, because it is slow against the channel's bandwidth.
+middle. The rails add s∞·V_SS(t) to every lane, high or low, where s∞ is the final value of
+dq_step and V_SS the die's VSS against the board's. V_SS is the sum of rail_step_mv over every
+pull-down that turns on (and less every one that turns off) among the eight DQ drivers and the
+strobe, counted from a start with every DQ high and the strobe low.
+
+The bounce reaches the DRAM pad at once because the channel's return is the die's VSS along its
+whole length, while the DRAM termination and pad go to the board. The on-die decoupling holds VDDQ
+to VSS within a few mV, so a driver's output moves with the bounce whichever way it drives, and the
+far end sees the bounce divided as the DC swing is. In the tt_25c transistor runs under Agreement
+with the transistor lane, the far end followed 0.41 to 0.44 of the die's VSS through a 6 ps lag
+(the DRAM pad's capacitance), against s∞ = 0.50 here.
 
 Strobe and slicers
 ~~~~~~~~~~~~~~~~~~
@@ -428,8 +436,9 @@ Figures
 ~~~~~~~
 
 ``report()`` prints these model figures. The timing and resistance figures are taken at the codes
-held at the end of the run, and the eye figures over the decisions made while train_done is
-asserted.
+held at the end of the run. The eye figures are taken over the decisions made from 32 ck2g cycles
+(256 UI) after train_done rises, once every aggressor echoes mission data, and they are left out
+with a warning when fewer than 127 decisions (one PRBS7 period) were made.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +463,56 @@ asserted.
      - opening at vref_v around the sampling instants, as the lane bench measures it
    * - model_strobe_offset_ps
      - sampling instants less the victim's eye centre at the DRAM pad, within ±UI/2
+
+Agreement with the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We compared the model's eye height with transistor lane runs on the codes the logic found on the
+model, with the lane bench's PRBS7 words, aggressor phases and eye definition (287 bits, lowest one
+less highest zero at the slicers' instants). The transistor runs call the lane bench's functions
+with the waveforms kept and are not sign-off runs. Each corner ran once with the bench's far loads
+on aggressors 2 to 6 and once with those five on single lossy lines built from the DQ ladder's
+sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and codes (seed 1)
+     - Transistors, far loads
+     - Transistors, lossy lines
+     - Model
+   * - tt_25c: ZQ 40/40, DCDL0..3 33, 19, 49, 27, DCC 6, FFE_P 9, DCDL4 106 (model 107)
+     - 98.0 mV
+     - 115.4 mV
+     - 126.4 mV
+   * - ss_105c: ZQ 50/48, DCDL0..3 35, 19, 50, 23, DCC 7, FFE_P 10, DCDL4 24
+     - 90.7 mV
+     - 101.2 mV
+     - 109.8 mV
+
+A far load is an ideal lossless line, so its termination current arrives as a sharp step and
+bounces the die's VSS by 15.3 mV for about 25 ps at tt_25c, against a 5.0 mV peak for a driver on
+the lossy ladder, which is what rail_step_mv holds. The model applies rail_step_mv to every driver,
+so it does not see these spikes, and with the far loads it is 29 % (tt_25c) and 21 % (ss_105c)
+above the transistors. In the tt_25c run the spikes cost 18 mV of eye, because the DRAM pad
+follows the die's VSS at once and the slicers sample 11 ps after the near end's UI boundaries,
+on the tail of the spikes. With the lossy lines, the die's VSS bounce at the slicer instants
+agrees with the model's to 3.4 against 3.9 mV rms (correlation 0.89), and the model's eye is 9.5 %
+(tt_25c) and 8.5 % (ss_105c) above the transistors'. Of the remaining difference at tt_25c:
+
+- the strobe's far-end crossings move with the bounce (about 0.07 ps per mV of the die's VSS), so
+  the slicer instants carry 1.1 ps rms of jitter, which costs the transistor eye 2.9 mV and is not
+  in the model;
+- the lane's pad edges come 9 ps (DQ) and 6 ps (strobe) earlier than in the pattern run into local
+  terminations that the model's timing parameters come from, so the model samples about 2 ps
+  earlier against the DQ eye, where the eye height changes by about 2.5 mV/ps;
+- the transistor's far-end levels lie 3.9 mV (ones) and 3.0 mV (zeros) below the linear
+  superposition on average, with 1.5 mV rms about that. The driver's level dependence shows as at
+  most 1.4 mV between the four FFE states, and the crosstalk moves the eye by 0.3 mV.
+
+Aggressors 2 to 6 of the lane bench now run on those lossy lines (``channel/far_load.sp``, the
+DQ line of the coupled ladder without its neighbours), as every line of a real byte shares the
+victim's channel, and the lane bench prints ``model_eye_error_pct`` from its own run.
 
 Harness
 ~~~~~~~
@@ -499,6 +558,10 @@ figures. In mission mode
    * - +stop_after=N
      - 0
      - stop once step N has ended (0 runs on to mission mode)
+   * - +eye_dump=FILE
+     -
+     - one line for each decision in the eye figures: far-end slot, instant in ps, the victim's
+       DRAM pad voltage and V_SS in V, and the eight lanes' bits at that slot (lane 0 first)
 
 A training on ``tests/cases/model_synthetic.txt`` (512-point step responses) takes 16.7 µs of
 simulated time and about 2 s of one core. On the nominal parameters (2048-point step responses) a

@@ -9,6 +9,7 @@ package byte_channel_pkg;
   localparam int     HISTORY = 2048;          // slots held, a power of two
   localparam longint MASK = longint'(HISTORY) - 1;
   localparam int     RECEIVER_SLOTS = 512;    // slots the slicers may lag the newest slot
+  localparam longint PRBS_PERIOD = 127;
 
   class byte_channel;
     // Lanes in their order across the byte, the victim between the aggressors of shifts 17 and 34
@@ -35,9 +36,9 @@ package byte_channel_pkg;
     real    edge_middle[LANES][HISTORY];  // middle of the slot's edge
     bit     victim_bit[HISTORY];
     real    strobe_edge[HISTORY];
+    real    grid_edge[HISTORY];           // the aggressors' edge middles
     real    aggressor_turn_ons[HISTORY];  // aggressor pull-downs turning on less those turning off
     real    pull_downs[HISTORY];          // drivers with the pull-down on, strobe included
-    logic [6:0] prbs_state[LANES];
 
     function new();
       real samples[];
@@ -79,11 +80,6 @@ package byte_channel_pkg;
         else $fatal(1, "step responses of %0d slots do not fit the channel's history", span);
 
       newest = -1;
-      foreach (prbs_state[lane]) begin
-        prbs_state[lane] = 7'h7f;
-        repeat (prbs_shift[lane])
-          prbs_state[lane] = {prbs_state[lane][5:0], prbs_state[lane][6] ^ prbs_state[lane][5]};
-      end
     endfunction
 
     // A slot whose edges are older than this many slots adds only its settled value. The bound
@@ -120,8 +116,11 @@ package byte_channel_pkg;
     endfunction
 
     // SENDING
-    // Aggressor lanes send PRBS7 at their shifts.
-    function void send(longint slot, bit data, real data_share, real data_edge, real strobe_time);
+    // An aggressor of shift s sends the victim's bit of 127 - s slots before, which in PRBS7 is the
+    // victim's bit s slots ahead, as in the transistor lane. Its edges lie on the grid of the
+    // victim's boundary-0 rising edges, where the lane bench centres the aggressors' ramps.
+    function void send(longint slot, bit data, real data_share, real data_edge, real grid_time,
+                       real strobe_time);
       int  place = int'(slot & MASK);
       real turn_ons = 0.0;
       real drivers_low = (1.0 - data_share) + (slot % 2 == 1 ? 1.0 : 0.0);
@@ -130,19 +129,20 @@ package byte_channel_pkg;
       for (int lane = 0; lane < LANES; lane++) begin
         real level = data_share;
         if (lane != VICTIM) begin
-          level = prbs_state[lane][6] ^ prbs_state[lane][5];
-          prbs_state[lane] = {prbs_state[lane][5:0], prbs_state[lane][6] ^ prbs_state[lane][5]};
+          longint source = slot - PRBS_PERIOD + longint'(prbs_shift[lane]);
+          level = source < 0 ? 1.0 : real'(victim_bit[int'(source & MASK)]);
           turn_ons += share_of(lane, slot - 1) - level;
           drivers_low += 1.0 - level;
         end
         change[lane][place] = level - share_of(lane, slot - 1);
         share[lane][place] = level;
-        edge_middle[lane][place] = lane == VICTIM ? data_edge : real'(slot) * ui;
+        edge_middle[lane][place] = lane == VICTIM ? data_edge : grid_time;
       end
 
       newest = slot;
       victim_bit[place] = data;
       strobe_edge[place] = strobe_time;
+      grid_edge[place] = grid_time;
       aggressor_turn_ons[place] = turn_ons;
       pull_downs[place] = drivers_low;
     endfunction
@@ -169,7 +169,7 @@ package byte_channel_pkg;
       for (longint slot = first; slot <= last; slot++) begin
         int place = int'(slot & MASK);
         if (aggressor_turn_ons[place] != 0.0)
-          sum += aggressor_turn_ons[place] * rail.at(t - real'(slot) * ui + step_lead);
+          sum += aggressor_turn_ons[place] * rail.at(t - grid_edge[place] + step_lead);
         if (change[VICTIM][place] != 0.0)
           sum -= change[VICTIM][place] * rail.at(t - edge_middle[VICTIM][place] + step_lead);
         sum += (slot % 2 == 1 ? 1.0 : -1.0) * rail.at(t - strobe_edge[place] + step_lead);
@@ -177,25 +177,18 @@ package byte_channel_pkg;
       return sum;
     endfunction
 
-    function real share_at(int lane, real t);
-      longint slot = longint'($floor(t / ui + 0.5));
-      if (slot < 0) return 1.0;
-      return t >= edge_middle[lane][int'(slot & MASK)] ? share[lane][int'(slot & MASK)] : share_of(lane, slot - 1);
-    endfunction
-
-    // Mean over the aperture around t. A lane sees the rail bounce through its own pull-down,
-    // divided as its DC low level is and one channel delay later; the bounce is slow against
-    // the channel's bandwidth.
+    // Mean over the aperture around t. The channel's return is the die's VSS over its whole length
+    // and the on-die decoupling holds VDDQ to VSS, so the bounce reaches every DRAM pad at once,
+    // high or low, divided as the DC swing is.
     function real dram_mean(int lane, real t, real aperture);
-      real late = t - dq_delay;
       real level;
-      assert (ready(t + aperture / 2.0) && latest_slot(late) - rail_span > newest - longint'(HISTORY))
+      assert (ready(t + aperture / 2.0) && latest_slot(t) - rail_span > newest - longint'(HISTORY))
         else $fatal(1, "the channel holds slots %0d to %0d, not those for %.1f ps", newest - longint'(HISTORY) + 1,
                     newest, t);
       level = 1.0 + steps(lane, dq, dq_span, t, aperture);
       if (lane > 0) level += steps(lane - 1, xtalk, xtalk_span, t, aperture);
       if (lane < LANES - 1) level += steps(lane + 1, xtalk, xtalk_span, t, aperture);
-      return vddq * level + dq.final_value * (1.0 - share_at(lane, late)) * vss(late);
+      return vddq * level + dq.final_value * vss(t);
     endfunction
 
   endclass

@@ -97,6 +97,11 @@ package dq_transmitter_pkg;
       return real'(slot - longint'(k)) * ui + rise[k] + (falling ? delta[k] : 0.0);
     endfunction
 
+    // boundary 0's rising edges continued every UI
+    function real grid_time(longint slot);
+      return real'(slot) * ui + rise[0];
+    endfunction
+
     function real strobe_edge_time(longint slot);
       return edge_time(slot, 0) + strobe_pad_delay + strobe_shift;
     endfunction

@@ -19,6 +19,17 @@ package dram_slicers_pkg;
     real aperture;
     byte_channel channel;
 
+    // NOISE AND JITTER IN MISSION MODE
+    real    noise;             // V rms at each slicer input
+    real    jitter;            // ps rms on the sampling instants
+    int     seed;
+    longint unsigned random_state;
+    bit     spare_held;
+    real    spare;
+    bit     counting;          // decisions of every lane checked against their bits
+    longint counted_bits;
+    longint lane_errors[LANES];
+
     real    instant[HISTORY];  // sampling instant of each slot
     longint next_slot;
     bit     stream[$];         // decisions not yet sent in rx_word
@@ -38,8 +49,10 @@ package dram_slicers_pkg;
     real instant_cos;
     real instant_sin;
     int  crossings;
+    int  dump;                 // +eye_dump file of the measured samples, or 0
 
     function new(byte_channel lanes);
+      string dump_path;
       channel = lanes;
       ui = positive("ui_ps");
       vddq = positive("vddq_v");
@@ -52,6 +65,24 @@ package dram_slicers_pkg;
       assert (aperture >= 0.0 && aperture <= ui)
         else $fatal(1, "slicer_aperture_ps = %g must lie between 0 and one UI", aperture);
       assert (vref > 0.0 && vref < vddq) else $fatal(1, "vref_v = %g lies outside the rails", vref);
+
+      // Noise and jitter stay off unless asked for, so the model is otherwise unchanged.
+      noise = 0.0;
+      jitter = 0.0;
+      seed = 1;
+      void'($value$plusargs("noise_mv=%f", noise));
+      void'($value$plusargs("rj_ps=%f", jitter));
+      void'($value$plusargs("noise_seed=%d", seed));
+      noise /= 1000.0;
+      assert (noise >= 0.0 && noise < vddq / 4.0) else $fatal(1, "+noise_mv must lie between 0 and VDDQ/4");
+      // Eight sigmas of jitter stay within the half UI that the channel holds beyond an instant.
+      assert (jitter >= 0.0 && jitter <= ui / 16.0)
+        else $fatal(1, "+rj_ps = %g must lie between 0 and UI/16", jitter);
+      random_state = 64'h9E3779B97F4A7C15 * (64'(seed) + 64'd1);
+      spare_held = 0;
+      counting = noise > 0.0 || jitter > 0.0;
+      counted_bits = 0;
+      foreach (lane_errors[lane]) lane_errors[lane] = 0;
 
       next_slot = 0;
       sending = 0;
@@ -68,6 +99,35 @@ package dram_slicers_pkg;
         ones_seen[lane] = 0;
         zeros_seen[lane] = 0;
       end
+      dump = 0;
+      if ($value$plusargs("eye_dump=%s", dump_path)) begin
+        dump = $fopen(dump_path, "w");
+        if (dump == 0) $fatal(1, "cannot write the eye dump %s", dump_path);
+        $fdisplay(dump, "# slot instant_ps victim_v vss_v lane_bits");
+      end
+    endfunction
+
+    // RANDOM NUMBERS
+    // xorshift64* for uniform draws and Box-Muller pairs for Gaussian ones, seeded by +noise_seed
+    function real uniform();
+      random_state ^= random_state >> 12;
+      random_state ^= random_state << 25;
+      random_state ^= random_state >> 27;
+      return (real'((random_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function real gaussian();
+      real radius;
+      real angle;
+      if (spare_held) begin
+        spare_held = 0;
+        return spare;
+      end
+      radius = $sqrt(-2.0 * $ln(uniform()));
+      angle = 2.0 * PI * uniform();
+      spare = radius * $sin(angle);
+      spare_held = 1;
+      return radius * $cos(angle);
     endfunction
 
     // STROBE
@@ -78,19 +138,36 @@ package dram_slicers_pkg;
     endfunction
 
     // DECISIONS
-    // A slot is decided once the channel holds every edge within a UI after its instant.
+    // A slot is decided once the channel holds every edge within a UI after its instant. Noise
+    // and jitter apply in mission mode only, so that training finds the same codes with or without.
     function void decide(bit measuring);
       while (next_slot <= channel.newest && channel.ready(instant[int'(next_slot & MASK)] + ui)) begin
         real t = instant[int'(next_slot & MASK)];
-        real level = channel.dram_mean(VICTIM, t, aperture);
+        bit  noisy = measuring && counting;
+        real sample = noisy ? t + jitter * gaussian() : t;
+        real level = channel.dram_mean(VICTIM, sample, aperture);
         real offset = next_slot % 2 == 1 ? offset_fall : offset_rise;
         // Crosstalk and bounce take the pad a little past the rails, so a tenth of VDDQ is allowed.
         assert (level > -0.1 * vddq && level < 1.1 * vddq)
-          else $fatal(1, "DRAM pad at %g V at %.1f ps, outside the rails", level, t);
+          else $fatal(1, "DRAM pad at %g V at %.1f ps, outside the rails", level, sample);
+        if (noisy) level += noise * gaussian();
         stream.push_back(level > vref + offset);
+        if (noisy) count_errors(t, sample, level, vref + offset);
         if (measuring) measure(t);
         next_slot++;
       end
+    endfunction
+
+    // Each lane is decided at the victim's jittered instant with its own noise, and checked
+    // against the bit its DRAM pad shows at the nominal instant.
+    function void count_errors(real t, real sample, real victim_level, real threshold);
+      longint shown = channel.far_slot(t);
+      for (int lane = 0; lane < LANES; lane++) begin
+        real level = lane == VICTIM ? victim_level
+                                    : channel.dram_mean(lane, sample, aperture) + noise * gaussian();
+        if ((level > threshold) != channel.bit_of(lane, shown)) lane_errors[lane]++;
+      end
+      counted_bits++;
     endfunction
 
     function bit word_ready();
@@ -140,9 +217,11 @@ package dram_slicers_pkg;
     function void measure(real t);
       longint shown = channel.far_slot(t);
       bit     one = channel.bit_of(VICTIM, shown);
+      string  bits = "";
 
       for (int lane = 0; lane < LANES; lane++) begin
         real level = channel.dram_mean(lane, t, 0.0);
+        bits = {bits, channel.bit_of(lane, shown) ? "1" : "0"};
         if (channel.bit_of(lane, shown)) begin
           if (!ones_seen[lane] || level < ones_low[lane]) ones_low[lane] = level;
           ones_seen[lane] = 1;
@@ -163,6 +242,8 @@ package dram_slicers_pkg;
       instant_cos += $cos(2.0 * PI * t / ui);
       instant_sin += $sin(2.0 * PI * t / ui);
       eye_bits++;
+      if (dump != 0)
+        $fdisplay(dump, "%0d %.4f %.6f %.6f %s", shown, t, channel.dram_mean(VICTIM, t, 0.0), channel.vss(t), bits);
     endfunction
 
     // FIGURES
@@ -171,7 +252,20 @@ package dram_slicers_pkg;
       real centre;
       real offset;
       $display("model_eye_bits = %0d", eye_bits);
+      if (dump != 0) $fclose(dump);
+      if (counting) begin
+        $display("model_noise_mv = %.3f", 1000.0 * noise);
+        $display("model_rj_ps = %.3f", jitter);
+        $display("model_noise_seed = %0d", seed);
+        $display("model_error_bits = %0d", counted_bits);
+        foreach (lane_errors[lane]) $display("model_errors = %0d", lane_errors[lane]);
+      end
       if (!ones_seen[VICTIM] || !zeros_seen[VICTIM]) return;
+      // The eye figures need every pattern of PRBS7, so a shorter mission prints none.
+      if (longint'(eye_bits) < PRBS_PERIOD) begin
+        $warning("%0d decisions in mission mode, fewer than one PRBS7 period, give no eye figures", eye_bits);
+        return;
+      end
 
       $display("model_eye_height_mv = %.3f", 1000.0 * (ones_low[VICTIM] - zeros_high[VICTIM]));
       byte_height = ones_low[VICTIM] - zeros_high[VICTIM];

@@ -26,7 +26,12 @@ module lane_model
   byte_channel   channel;
   dram_slicers   slicers;
 
+  // The eye is taken once every aggressor echoes mission data: 127 slots and the logic's latency
+  // after train_done.
+  localparam longint ECHO_FRAMES = 32;
+
   longint frame;               // ck2g cycles since the start
+  longint mission_frames;      // ck2g cycles since train_done rose
   bit     bit_before;          // last bit sent; the lane idles high
   real    share_before;
   real    level_before;
@@ -39,6 +44,7 @@ module lane_model
     channel = new();
     slicers = new(channel);
     frame = 0;
+    mission_frames = 0;
     bit_before = 1;
     share_before = 1.0;
     level_before = transmitter.vddq;
@@ -62,7 +68,8 @@ module lane_model
       automatic real    share = transmitter.up_share(data, bit_before);
       levels[n + 1] = transmitter.pad_level(data, bit_before);
       edges[n] = transmitter.edge_time(slot, share < share_before);
-      channel.send(slot, data, share, edges[n], transmitter.strobe_edge_time(slot));
+      channel.send(slot, data, share, edges[n], transmitter.grid_time(slot),
+                   transmitter.strobe_edge_time(slot));
       slicers.strobe(slot, transmitter.edge_time(slot, 0), transmitter.strobe_shift);
       bit_before = data;
       share_before = share;
@@ -78,7 +85,8 @@ module lane_model
     endcase
     if (frame % 4 == 3) monitor.clock();
 
-    slicers.decide(train_done);
+    mission_frames = train_done ? mission_frames + 1 : 0;
+    slicers.decide(mission_frames > ECHO_FRAMES);
     frame++;
   end
 

@@ -24,22 +24,19 @@ from lane import (  # noqa: E402
     UI,
     ZERO,
     SimulationError,
-    best_eye,
     circular_mean,
     decisions,
     frame_figures,
     idle_conditions,
     inner_nodes,
     link_budget,
-    nearest_code,
     pad_timing,
-    place_strobe,
     rotate,
     strobe_offset,
     subcircuits,
-    table,
-    trim_step,
 )
+import measure  # noqa: E402
+from supply import best_eye  # noqa: E402
 from measure import MeasureError, prbs7  # noqa: E402
 
 PS = 1e-12
@@ -229,52 +226,6 @@ def test_pad_timing_duties_and_spacings(spacings, rise, fall):
     assert measured == approx(spacings, abs=0.01 * PS)
 
 
-def trim_blocks():
-    return {"dcdl": {f"dcdl_delay_ps_c{code:02d}": 0.35 * code for code in range(64)},
-            "driver": {f"dcc_skew_ps_c{code:02d}": code - 8.0 for code in range(16)}}
-
-
-def fake_pattern_runs(monkeypatch, spacings, rise, fall):
-    sent = []
-
-    def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
-        sent.append(patterns)
-        t, wave, windows = pattern_wave(patterns, spacings, rise, fall)
-        return t, wave, windows, 0.0
-
-    monkeypatch.setattr(lane, "pattern_run", pattern_run)
-    return sent
-
-
-def test_trim_sends_the_check_frames_only_in_its_last_run(monkeypatch):
-    sent = fake_pattern_runs(monkeypatch, ps([60, 65, 65, 60]), 0.0, 0.0)
-    codes = lane.Codes()
-    lane.trim_clocks(None, codes, trim_blocks(), 0.0, check_run=True)
-    assert sent == [PATTERNS, PATTERNS, CHECK_PATTERNS]
-    assert codes.dcdl != [32, 32, 32, 32]
-
-
-def test_trim_without_check_run_ends_on_its_last_correction(monkeypatch):
-    sent = fake_pattern_runs(monkeypatch, ps([60, 65, 65, 60]), 0.0, 0.0)
-    checked, unchecked = lane.Codes(), lane.Codes()
-    lane.trim_clocks(None, checked, trim_blocks(), 0.0, check_run=True)
-    sent.clear()
-    *_, frames, _ = lane.trim_clocks(None, unchecked, trim_blocks(), 0.0, check_run=False)
-    assert sent == [PATTERNS, PATTERNS]
-    assert unchecked.report() == checked.report()
-    assert "spacings" in frames
-
-
-@pytest.mark.parametrize("check_run", [True, False])
-def test_trim_stops_when_no_code_moves(monkeypatch, check_run):
-    sent = fake_pattern_runs(monkeypatch, ps([62.5] * 4), 3 * PS, 3 * PS)
-    codes = lane.Codes()
-    *_, frames, _ = lane.trim_clocks(None, codes, trim_blocks(), 0.0, check_run=check_run)
-    assert sent == [PATTERNS]
-    assert codes.dcdl == [32, 32, 32, 32] and codes.dcc == 8
-    assert frames["spacings"] == approx(ps([62.5] * 4), abs=0.01 * PS)
-
-
 def test_pad_timing_duty_below_and_above_half():
     t, wave, windows = pattern_wave(CHECK_PATTERNS, ps([60, 65, 65, 60]), 0.0, 0.0)
     duties, _ = pad_timing(t, wave, windows, frame_figures(t, wave, windows))
@@ -415,6 +366,183 @@ def test_strobe_offset_garbled_input_raises():
         strobe_offset(t, far, 0.575, np.array([]))
 
 
+# LANE FIGURES OF A PRBS RUN
+
+# VDDQ apart from VDD, so a term on the wrong supply shows
+LANE_CORNER = SimpleNamespace(name="tt_25c", vdd=0.70, vddq=0.72)
+LANE_CONTEXT = {"first_ck2g": 450 * PS, "latency": 180 * PS, "channel_delay": 168 * PS, "vref": 0.575,
+                "sample_offset": 12 * PS, "edge_ps": 20.0}
+LANE_WORDS = 12
+# far-end level of a bit after the bit before: a lone 1 or 0 falls short, for an eye of 660 less 480 mV
+FAR_LEVELS = {(1, 1): 0.70, (0, 1): 0.66, (1, 0): 0.48, (0, 0): 0.45}
+# rising crossings late and falling ones early, so 10 ps of the UI are closed
+CROSSING_SHIFT = {1: 5 * PS, 0: -5 * PS}
+SLICER_DELAY = 45 * PS
+# Constant draws in amperes as ngspice gives them: supply sources negative, the VDDQ ammeter positive.
+# The smallest term is 4.5 % of the total and the largest a third, so a dropped, doubled or reversed
+# term moves the sum by 4.5 % or more and leaves it a draw.
+LANE_CURRENTS = {"i(vvdd_clk)": -1.3e-3, "i(vvdd_ser)": -0.9e-3, "i(vvdd_pre)": -0.4e-3, "i(vvdd_drv)": -0.7e-3,
+                 "i(vam_dq)": 3.0e-3, "i(vterm_dq)": -2.5e-3}
+VDDQ_AT_DRIVER = 0.69          # v(vddq_dq), below the corner's VDDQ by the package drop
+# power of each term in watts
+LANE_POWERS = {"i(vvdd_clk)": 0.70 * 1.3e-3, "i(vvdd_ser)": 0.70 * 0.9e-3, "i(vvdd_pre)": 0.70 * 0.4e-3,
+               "i(vvdd_drv)": 0.70 * 0.7e-3, "i(vam_dq)": 0.69 * 3.0e-3, "i(vterm_dq)": 0.72 * 2.5e-3}
+
+
+def far_wave(t, bits, first_far, vref, ramp=20 * PS):
+    """DRAM pad with the bit levels of FAR_LEVELS, crossing vref exactly at each boundary plus its shift."""
+    levels = [FAR_LEVELS[pair] for pair in zip([bits[0]] + bits[:-1], bits)]
+    points = [(0.0, levels[0])]
+    for n in range(1, len(bits)):
+        boundary = first_far + n * UI
+        if bits[n] != bits[n - 1]:
+            cross = boundary + CROSSING_SHIFT[bits[n]]
+            points += [(cross - ramp / 2, levels[n - 1]), (cross, vref), (cross + ramp / 2, levels[n])]
+        elif levels[n] != levels[n - 1]:
+            points += [(boundary - ramp / 2, levels[n - 1]), (boundary + ramp / 2, levels[n])]
+    points.append((t[-1], levels[-1]))
+    return np.interp(t, *np.array(points).T)
+
+
+def pulses(t, rises, high, level, ramp):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, level), (rise + high - ramp / 2, level),
+                   (rise + high + ramp / 2, 0.0)]
+    points.append((t[-1], 0.0))
+    return np.interp(t, *np.array(points).T)
+
+
+def lane_run(shift, flips=(), words_count=LANE_WORDS, ctx=LANE_CONTEXT, corner=LANE_CORNER):
+    """Waveforms of a PRBS lane run whose slicers sample shift after the far-end eye centres.
+
+    Bit n reaches the DRAM pad at first_far + n UI and is decided on the edge of slicer n % 2;
+    the bits in flips are decided wrong.
+    """
+    sent = prbs7(8 * words_count)
+    launch = ctx["first_ck2g"] + FRAME / 4 + FRAME
+    first_far = launch + ctx["latency"] + ctx["channel_delay"]
+    t = np.arange(0.0, first_far + (words_count + 1) * FRAME, 0.25 * PS)
+    far = far_wave(t, sent, first_far, ctx["vref"])
+    wave = {"v(dq_far)": far,
+            # the near end, a channel delay earlier and with a wider eye
+            "v(dq_pad)": np.interp(t + ctx["channel_delay"], t, 0.40 + 1.3 * (far - 0.45)),
+            "v(ck2g)": pulses(t, np.arange(ctx["first_ck2g"], t[-1] - FRAME, FRAME), FRAME / 2, corner.vdd,
+                              10 * PS)}
+
+    decided = [bit ^ (n in flips) for n, bit in enumerate(sent)]
+    edges = first_far + (np.arange(len(sent)) + 0.5) * UI + shift - ctx["sample_offset"]
+    for slicer, (clock, output) in enumerate(zip(lane.SLICER_CLOCKS, lane.SLICER_OUTPUTS)):
+        wave[clock] = pulses(t, edges[slicer::2], 50 * PS, corner.vdd, 5 * PS)
+        points, level = [(0.0, 0.0)], 0.0
+        for edge, bit in zip(edges[slicer::2], decided[slicer::2]):
+            points += [(edge + SLICER_DELAY - 2.5 * PS, level), (edge + SLICER_DELAY + 2.5 * PS, corner.vdd * bit)]
+            level = corner.vdd * bit
+        points.append((t[-1], level))
+        wave[output] = np.interp(t, *np.array(points).T)
+
+    # the draws, with bursts before and after the energy window that must not count
+    window_start = launch + 2 * FRAME + ctx["latency"]
+    window_stop = launch + (words_count - 1) * FRAME + ctx["latency"]
+    for record, current in LANE_CURRENTS.items():
+        wave[record] = np.full_like(t, current)
+    wave["i(vvdd_drv)"] = wave["i(vvdd_drv)"] - 20e-3 * ((t > launch) & (t < launch + FRAME))
+    wave["i(vvdd_clk)"] = wave["i(vvdd_clk)"] - 20e-3 * ((t > window_stop + FRAME / 2) & (t < window_stop + FRAME))
+    wave["v(vddq_dq)"] = np.full_like(t, VDDQ_AT_DRIVER)
+    assert set(wave) == set(lane.PRBS_RECORDS)
+    assert t[0] < window_start and window_stop + FRAME < t[-1]
+    return t, wave, sent
+
+
+def figures_of(shift, flips=(), wave_change=None, words_count=LANE_WORDS):
+    t, wave, sent = lane_run(shift, flips, words_count)
+    if wave_change:
+        wave = wave_change(dict(wave))
+    return lane.lane_figures(LANE_CORNER, "lane", t, wave, LANE_CONTEXT, sent, words_count)
+
+
+@pytest.mark.parametrize("shift, bits", [(5 * PS, 78), (-7 * PS, 79)], ids=["late", "early"])
+def test_lane_figures_known_run(shift, bits):
+    # Decisions on bits 8 to 94; the compare starts 8 bits after the first decision's bit (9 when
+    # late, 8 when early) and ends with the decisions.
+    result = figures_of(shift, flips={40})
+    assert result["errors"] == 1
+    assert result["bits"] == bits
+    assert result["eye_height_mv"] == approx(180.0, abs=1e-6)
+    # 52.5 ps open, less under two steps of the scan
+    assert 52.5 / 62.5 - 0.01 < result["eye_width_ui"] <= 52.5 / 62.5
+    assert result["strobe_offset_ps"] == approx(shift / PS, abs=0.3)
+    assert result["energy_pj_per_bit"] == approx(sum(LANE_POWERS.values()) * UI * 1e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("flips, errors", [((), 0), ({30, 61}, 2), ({12}, 0)],
+                         ids=["none", "two", "one before the compare"])
+def test_lane_figures_counts_planted_errors(flips, errors):
+    assert figures_of(5 * PS, flips)["errors"] == errors
+
+
+@pytest.mark.parametrize("record", list(LANE_CURRENTS))
+def test_lane_figures_energy_term_by_term(record):
+    # each term alone, on its own supply level, counted once and as a draw
+    def alone(wave):
+        for other in LANE_CURRENTS:
+            if other != record:
+                wave[other] = np.zeros_like(wave[other])
+        return wave
+
+    energy = figures_of(5 * PS, wave_change=alone)["energy_pj_per_bit"]
+    assert energy == approx(LANE_POWERS[record] * UI * 1e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("record", list(LANE_CURRENTS))
+@pytest.mark.parametrize("factor", [0.0, -1.0, 2.0], ids=["dropped", "reversed", "doubled"])
+def test_lane_figures_energy_moves_with_every_term(record, factor):
+    def scaled(wave):
+        wave[record] = wave[record] * factor
+        return wave
+
+    expected = (sum(LANE_POWERS.values()) + (factor - 1) * LANE_POWERS[record]) * UI * 1e12
+    energy = figures_of(5 * PS, wave_change=scaled)["energy_pj_per_bit"]
+    assert energy == approx(expected, rel=1e-4)
+    assert abs(energy / (sum(LANE_POWERS.values()) * UI * 1e12) - 1) > 0.04
+
+
+def test_lane_figures_reversed_draws_raise():
+    def reversed_draws(wave):
+        for record in LANE_CURRENTS:
+            wave[record] = -wave[record]
+        return wave
+
+    with pytest.raises(MeasureError):
+        figures_of(5 * PS, wave_change=reversed_draws)
+
+
+def test_lane_figures_garbled_input_raises():
+    for record in ["v(dq_far)", "v(ck2g)", "v(q_rise)", "i(vterm_dq)", "v(vddq_dq)"]:
+        with pytest.raises(KeyError):
+            figures_of(5 * PS, wave_change=lambda wave: without(wave, record))
+
+    def broken_far(wave):
+        wave["v(dq_far)"] = wave["v(dq_far)"].copy()
+        wave["v(dq_far)"][len(wave["v(dq_far)"]) // 2] = np.nan
+        return wave
+
+    with pytest.raises(MeasureError):
+        figures_of(5 * PS, wave_change=broken_far)
+
+    # five words leave 31 decisions, one short of a compare
+    with pytest.raises(MeasureError, match="31"):
+        figures_of(5 * PS, words_count=5)
+
+    # CK2G a quarter frame away from where the data were launched
+    def late_clock(wave):
+        wave["v(ck2g)"] = np.roll(wave["v(ck2g)"], int(FRAME / 4 / (0.25 * PS)))
+        return wave
+
+    with pytest.raises(SimulationError):
+        figures_of(5 * PS, wave_change=late_clock)
+
+
 # EYE OF THE REVIEW RUN
 
 def bit_points(sent, first_ui, main, post, lag=0):
@@ -536,125 +664,6 @@ def test_link_budget_without_units_raises():
         link_budget(grid, step, 1, 0.7)
 
 
-# TRIM TABLES AND CODES
-
-def test_table_in_code_order_and_seconds():
-    figures = {"dcc_skew_ps_c02": -1.5, "dcc_skew_ps_c00": -6.0, "dcc_skew_ps_c01": -3.25, "edge_rise_ps": 9.0}
-    assert table(figures, "dcc_skew_ps_c", 3, 2) == approx(ps([-6.0, -3.25, -1.5]))
-
-
-def test_table_missing_code_raises():
-    figures = {f"dcdl_delay_ps_c{code:02d}": 10.0 + code for code in range(64) if code != 17}
-    with pytest.raises(SimulationError, match="c17"):
-        table(figures, "dcdl_delay_ps_c", 64, 2)
-    figures = {f"dcdl4_delay_ps_c{code:02d}": 10.0 + code for code in range(100)}
-    with pytest.raises(SimulationError):
-        table(figures, "dcdl4_delay_ps_c", 100, 3)
-
-
-@pytest.mark.parametrize("delays", [ps([10, 12, 15, 19, 24]), ps([24, 19, 15, 12, 10])],
-                         ids=["rising", "falling"])
-def test_nearest_code_either_side(delays):
-    delays = np.array(delays)
-    for target, nearest in [(14 * PS, 15 * PS), (12.9 * PS, 12 * PS), (21 * PS, 19 * PS), (22 * PS, 24 * PS),
-                            (-5 * PS, 10 * PS), (30 * PS, 24 * PS)]:
-        assert delays[nearest_code(delays, target)] == nearest
-
-
-# a DCDL table of 0.4 ps per code and a DCC table of 1 ps per code, rising pad edges later with the code
-DCDL_TABLE = np.arange(64) * 0.4 * PS
-DCC_TABLE = (np.arange(16) - 8) * 1.0 * PS
-
-
-def test_trim_step_moves_each_phase_against_its_error():
-    # spacing 0 is 2 ps long, so phase 1 moves 2 ps earlier (5 codes) and the rest are centred
-    frames = {"spacings": ps([64.5, 62.5, 62.5, 60.5]), "delta": 0.0}
-    dcdl, dcc = trim_step([32, 32, 32, 32], 8, frames, DCDL_TABLE, DCC_TABLE)
-    shifts = [0.0, -2.0, -2.0, -2.0]
-    centre = np.mean(shifts)
-    assert dcdl == [32 + round((shift - centre) / 0.4) for shift in shifts]
-    assert dcdl[1] < dcdl[0]
-    assert dcc == 8
-
-
-@pytest.mark.parametrize("delta, expected", [(3 * PS, 11), (-2 * PS, 6)])
-def test_trim_step_dcc_sign(delta, expected):
-    # falling edges 3 ps later than rising lengthen the high time; a higher code delays rising edges
-    frames = {"spacings": ps([62.5] * 4), "delta": delta}
-    dcdl, dcc = trim_step([20, 30, 40, 50], 8, frames, DCDL_TABLE, DCC_TABLE)
-    assert dcdl == [20, 30, 40, 50]
-    assert dcc == expected
-
-
-def test_trim_step_ignores_a_common_spacing_bias():
-    # a gain error that lengthens every spacing alike moves no code
-    frames = {"spacings": ps([63.8] * 4), "delta": 0.0}
-    assert trim_step([20, 30, 40, 50], 5, frames, DCDL_TABLE, DCC_TABLE) == ([20, 30, 40, 50], 5)
-    # the same errors with and without a 2 ps bias on every spacing give the same codes
-    biased = {"spacings": ps([66.5, 64.5, 64.5, 62.5]), "delta": 0.0}
-    plain = {"spacings": ps([64.5, 62.5, 62.5, 60.5]), "delta": 0.0}
-    assert (trim_step([30] * 4, 5, biased, DCDL_TABLE, DCC_TABLE)
-            == trim_step([30] * 4, 5, plain, DCDL_TABLE, DCC_TABLE))
-    assert trim_step([30] * 4, 5, plain, DCDL_TABLE, DCC_TABLE)[0] != [30] * 4
-
-
-def test_trim_step_stops_at_the_table_ends():
-    frames = {"spacings": ps([82.5, 62.5, 62.5, 42.5]), "delta": 40 * PS}
-    dcdl, dcc = trim_step([1, 1, 1, 1], 15, frames, DCDL_TABLE, DCC_TABLE)
-    assert min(dcdl) == 0 and max(dcdl) <= 63
-    assert dcc == 15
-
-
-def test_trim_step_garbled_input_raises():
-    with pytest.raises(KeyError):
-        trim_step([32] * 4, 8, {"delta": 0.0}, DCDL_TABLE, DCC_TABLE)
-    with pytest.raises(IndexError):
-        trim_step([32] * 4, 8, {"spacings": ps([62.5] * 4), "delta": 0.0}, DCDL_TABLE[:10], DCC_TABLE)
-
-
-def test_nearest_code_empty_table_raises():
-    with pytest.raises(ValueError):
-        nearest_code(np.array([]), 10 * PS)
-
-
-def strobe_blocks(first, step):
-    return {"dcdl": {f"dcdl4_delay_ps_c{code:03d}": first + step * code for code in range(128)}}
-
-
-@pytest.mark.parametrize("code, offset, expected", [
-    (64, 5 * PS, 54),
-    (64, -5 * PS, 74),
-    (20, 25 * PS, 95),
-    (110, -20 * PS, 25),
-], ids=["late", "early", "late past code 0", "early past the last code"])
-def test_place_strobe_moves_against_the_offset(code, offset, expected):
-    # 0.5 ps a code from 20 ps, so 63.5 ps of range
-    codes = SimpleNamespace(dcdl4=code)
-    assert place_strobe(codes, strobe_blocks(20.0, 0.5), offset) == expected
-
-
-@pytest.mark.parametrize("code, offset, expected", [
-    (100, 10 * PS, 90),
-    (20, -10.2 * PS, 93),
-    (60, 10.3 * PS, 50),
-    (120, -5.2 * PS, 63),
-], ids=["target over a UI earlier", "a UI later over target", "target over a UI later", "a UI earlier over target"])
-def test_place_strobe_prefers_the_middle_of_a_wide_range(code, offset, expected):
-    # 1 ps a code from 0.3 ps, so two candidates a UI apart fit and the one nearer 64.3 ps wins
-    assert place_strobe(SimpleNamespace(dcdl4=code), strobe_blocks(0.3, 1.0), offset) == expected
-
-
-def test_place_strobe_garbled_input_raises():
-    with pytest.raises(MeasureError):
-        place_strobe(SimpleNamespace(dcdl4=64), strobe_blocks(50.0, 0.01), 5 * PS)
-    blocks = strobe_blocks(20.0, 0.5)
-    del blocks["dcdl"]["dcdl4_delay_ps_c127"]
-    with pytest.raises(SimulationError):
-        place_strobe(SimpleNamespace(dcdl4=64), blocks, 5 * PS)
-    with pytest.raises(KeyError):
-        place_strobe(SimpleNamespace(dcdl4=64), {"driver": {}}, 5 * PS)
-
-
 # CHANNEL DECKS AND IDLE STATE
 
 @pytest.fixture(scope="module")
@@ -691,7 +700,10 @@ def test_inner_nodes_of_the_strobe_channel_and_far_load(library):
     assert {"xchan_dqs.line1", "xchan_dqs.line41", "xchan_dqs.x3.line_loss"} <= nodes
     assert len(nodes) == 41 + 42 * 3
     assert not {"xchan_dqs.near", "xchan_dqs.far", "xchan_dqs.ref", "xchan_dqs.x1.line_in"} & nodes
-    assert inner_nodes(library, "far_load", "xfar3") == {"xfar3.far"}
+    far = inner_nodes(library, "far_load", "xfar3")
+    assert {"xfar3.n1", "xfar3.n41", "xfar3.far", "xfar3.x42.loss", "xfar3.x1.outer"} <= far
+    assert len(far) == 41 + 1 + 42 * 3
+    assert not {"xfar3.near", "xfar3.ref", "xfar3.vddq_board", "xfar3.x1.line_in"} & far
 
 
 def test_inner_nodes_between_delay_lines():
@@ -782,3 +794,65 @@ def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
         lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
     fake_ngspice(monkeypatch, "done\n", writes=["wave.txt"])
     lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
+
+
+# ZQ CHECK AT 0.75 VDDQ
+
+@pytest.mark.parametrize("vddq, pullup, pulldown", [(0.70, 48.0, 45.0), (0.665, 44.0, 49.5)],
+                         ids=["pull-up higher", "pull-down higher"])
+def test_driver_resistances_known_ohms(vddq, pullup, pulldown):
+    forced = 0.75 * vddq
+    # the pull-up sees a quarter of VDDQ across it and the pull-down three quarters
+    currents = ((vddq - forced) / pullup, -forced / pulldown)
+    assert measure.driver_resistances(vddq, forced, *currents) == approx((pullup, pulldown), rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.70, 0.525, -0.175 / 48, -0.525 / 45),
+    (0.70, 0.525, 0.175 / 48, 0.525 / 45),
+    (0.70, 0.525, 0.0, -0.525 / 45),
+    (0.70, 0.525, float("nan"), -0.525 / 45),
+    (0.70, 0.525, 0.175 / 48, None),
+    (0.70, 0.70, 0.175 / 48, -0.525 / 45),
+    (0.70, 0.0, 0.175 / 48, -0.525 / 45),
+    (0.0, 0.525, 0.175 / 48, -0.525 / 45),
+], ids=["pull-up reversed", "pull-down reversed", "no pull-up current", "pull-up not a number",
+        "no pull-down figure", "forced at VDDQ", "forced at ground", "no VDDQ"])
+def test_driver_resistances_garbled_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        measure.driver_resistances(*arguments)
+
+
+class ZqCorner(SimpleNamespace):
+    def head(self, title, seed):
+        return f"{title}\n.option seed={seed}\n"
+
+
+def fake_zq_deck(monkeypatch, figures):
+    decks = []
+
+    def simulate(corner, name, deck, outputs=()):
+        decks.append(deck)
+        return dict(figures), Path("unused")
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    return decks
+
+
+def test_zq_check_forces_the_pad_and_returns_ohms(monkeypatch):
+    corner = ZqCorner(name="ss_105c", vdd=0.665, vddq=0.665)
+    forced = 0.75 * corner.vddq
+    decks = fake_zq_deck(monkeypatch, {"pullup_current": (corner.vddq - forced) / 47.0,
+                                       "pulldown_current": -forced / 49.0})
+    assert lane.zq_check(corner, lane.Codes(), 2) == approx((47.0, 49.0), rel=1e-12)
+    assert re.search(r"(?m)^vforce dq_pad 0 dc 0\.49875$", decks[0])
+
+
+@pytest.mark.parametrize("missing", ["pullup_current", "pulldown_current"])
+def test_zq_check_missing_figure_raises(monkeypatch, missing):
+    figures = {"pullup_current": 0.175 / 48, "pulldown_current": -0.525 / 45}
+    del figures[missing]
+    fake_zq_deck(monkeypatch, figures)
+    corner = ZqCorner(name="tt_25c", vdd=0.70, vddq=0.70)
+    with pytest.raises(SimulationError, match=missing):
+        lane.zq_check(corner, lane.Codes(), 1)

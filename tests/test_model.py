@@ -293,14 +293,57 @@ def test_neighbours_close_the_eye_by_their_crosstalk(harness, tmp_path):
     assert one(values, "model_eye_height_mv") == approx(height, abs=0.1)
 
 
+def eye_dump(path):
+    """Rows of a +eye_dump file: slot, instant in ps, victim level and VSS in V, and the bits of the
+    eight lanes at that slot."""
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        slot, instant, level, vss, bits = line.split()
+        assert len(bits) == 8 and set(bits) <= {"0", "1"}, line
+        rows.append((int(slot), float(instant), float(level), float(vss), [int(bit) for bit in bits]))
+    assert rows, f"{path} holds no samples"
+    return rows
+
+
 @pytest.mark.parametrize("bounce_mv", [2.0, -2.0])
-def test_rail_bounce_moves_the_low_level_by_whole_drivers(harness, tmp_path, bounce_mv):
+def test_rail_bounce_reaches_every_dram_pad_at_once(harness, tmp_path, bounce_mv):
     override = [f"rail_step_mv_t{point:04d} = {bounce_mv}" for point in range(256)]
-    values = figures(run(harness, tmp_path, override))
-    # a low victim sees every pull-down that is on, its own included, through its DC division
-    drivers = (1000 * VDDQ * DQ_SHARE - one(values, "model_eye_height_mv")) / (DQ_SHARE * bounce_mv)
-    assert drivers == approx(round(drivers), abs=0.01)
-    assert (2 if bounce_mv > 0 else 1) <= round(drivers) <= 9
+    dump = tmp_path / "eye.txt"
+    figures(run(harness, tmp_path, override, [f"+eye_dump={dump}"]))
+    rows = eye_dump(dump)
+    counts = {0: set(), 1: set()}
+    for _, _, level, vss, bits in rows:
+        # every pull-down that is on adds one step, the strobe's included
+        drivers = vss / (bounce_mv / 1000)
+        assert drivers == approx(round(drivers), abs=1e-6)
+        assert 0 <= round(drivers) <= 9
+        counts[bits[1]].add(round(drivers))
+        # the settled level of the bit, moved by the DC share of the bounce, high or low alike
+        settled = VDDQ * (1 - DQ_SHARE * (1 - bits[1]))
+        assert level - settled == approx(DQ_SHARE * vss, abs=2e-5)
+    assert len(counts[1]) > 1 and len(counts[0]) > 1
+
+
+def test_aggressors_send_the_victims_bits_ahead(harness, tmp_path):
+    dump = tmp_path / "eye.txt"
+    figures(run(harness, tmp_path, args=[f"+eye_dump={dump}"]))
+    victim = {slot: bits[1] for slot, _, _, _, bits in eye_dump(dump)}
+    compared = 0
+    for slot, _, _, _, bits in eye_dump(dump):
+        for lane, shift in enumerate([17, 0, 34, 51, 68, 85, 102, 119]):
+            if lane != 1 and slot + shift in victim:
+                assert bits[lane] == victim[slot + shift], f"lane {lane} at slot {slot}"
+                compared += 1
+    assert compared > 7 * 1000
+
+
+@pytest.mark.parametrize("cycles, printed", [(40, False), (64, True)])
+def test_eye_needs_a_prbs7_period_of_mission(harness, tmp_path, cycles, printed):
+    values = figures(run(harness, tmp_path, args=[f"+mission_cycles={cycles}"]))
+    assert (one(values, "model_eye_bits") >= 127) == printed
+    assert ("model_eye_height_mv" in values) == printed
 
 
 def test_post_cursor_takes_its_share_of_the_swing(harness, tmp_path):

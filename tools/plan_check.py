@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Hold the design review runs to the plan's figures; a miss is printed, a missing figure fails."""
 import re
 import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# A miss passes only while signoff/pending holds a row keyed by the figure's name.
+PENDING = ROOT / "signoff" / "pending"
 
 # (figure, bound kind, bound, corner or None for every corner)
 PLAN = {
@@ -39,8 +43,24 @@ def read_figures(text, bench):
     return corners
 
 
-def judge(bench, corners):
-    misses, lines = [], []
+def pending_keys(text):
+    """Keys of the project's own pending rows, those without a colon; signoff's keys hold one."""
+    keys = set()
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise PlanError(f"pending list, line {number}: the row {fields[0]} gives no reason")
+        if ":" not in fields[0]:
+            keys.add(fields[0])
+    return keys
+
+
+def judge(bench, corners, pending):
+    """Every miss as (figure, corner), the misses that no pending row covers, and a line for each figure."""
+    misses, failures, lines = [], [], []
     for corner, figures in sorted(corners.items()):
         for figure, kind, bound, only in PLAN[bench]:
             if only and corner != only:
@@ -49,11 +69,21 @@ def judge(bench, corners):
                 raise PlanError(f"{bench} {corner}: no figure {figure}")
             value = figures[figure]
             met = value >= bound if kind == "min" else value <= bound
-            word = "met " if met else "MISS"
-            lines.append(f"{word} {bench} {corner} {figure} = {value:g} (plan {kind} {bound:g})")
+            line = f"{'met ' if met else 'MISS'} {bench} {corner} {figure} = {value:g} (plan {kind} {bound:g})"
             if not met:
-                misses.append(lines[-1])
-    return misses, lines
+                misses.append((figure, corner))
+                if figure in pending:
+                    line += ", pending"
+                else:
+                    failures.append(f"{figure} at {corner}")
+            lines.append(line)
+    return misses, failures, lines
+
+
+def stale_rows(bench, misses, pending):
+    """Pending rows that name a figure of this bench's plan that no corner misses."""
+    planned = {figure for figure, *_ in PLAN[bench]}
+    return sorted((planned & pending) - {figure for figure, _ in misses})
 
 
 def main():
@@ -62,17 +92,26 @@ def main():
     bench = sys.argv[1]
     corners = {}
     try:
+        pending = pending_keys(PENDING.read_text())
         for path in sys.argv[2:]:
             with open(path) as log:
                 found = read_figures(log.read(), bench)
             if not found:
                 raise PlanError(f"{path}: no figures of {bench}")
             corners.update(found)
-        misses, lines = judge(bench, corners)
+        misses, failures, lines = judge(bench, corners, pending)
     except (OSError, PlanError) as failure:
         sys.exit(f"{bench}: {failure}")
     print("\n".join(lines))
-    print(f"{bench}: {len(misses)} plan figures missed" if misses else f"{bench}: every plan figure met")
+    for key in stale_rows(bench, misses, pending):
+        print(f"note: the pending row {key} covers no miss and should be removed")
+    if failures:
+        sys.exit(f"{bench}: plan figures missed and not pending: " + ", ".join(failures))
+    if misses:
+        print(f"{bench}: plan figures missed, every one pending: "
+              + ", ".join(f"{figure} at {corner}" for figure, corner in misses))
+    else:
+        print(f"{bench}: every plan figure met")
 
 
 if __name__ == "__main__":

@@ -72,7 +72,9 @@ rrail_term_a rail_a_far vterm 50
 rrail_term_b rail_b_far vterm 50
 
 * The strobe's far end takes about 20 ns to settle its mean level.
-.tran 0.5p 24.2n 0 1p
+* A 1.25 ps step bound moves the strobe channel's delays by 0.02 ps and the DQ step by 0.012 % of VDDQ
+* against 1 ps, at 83 % of the time points.
+.tran 0.5p 24.2n 0 1.25p
 .control
 set wr_singlescale
 save v(dq_pad) v(dq_far) v(xt_a_near) v(xt_dq_far) v(dqs_pad) v(dqs_far) v(rail_pad) v(rail_vss)

@@ -21,11 +21,19 @@ rdata data_source dq {dq_source_ohm}
 xdq_pad dq 0 pad_dram
 
 * RECEIVER AND ITS LOAD
-* The AC-coupled receiver sits on its balance point at DC. Source stepping alone fails there at
-* ss_105c, so the default gmin stepping stays on (it finds the point at every corner).
 xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
 crise q_rise 0 {1f*cscale}
 cfall q_fall 0 {1f*cscale}
+
+* OPERATING POINT
+* With the strobe at VREF the strobe receiver's output latch has two stable operating points and a
+* metastable one. Without a hold the solver picked among them run by run (gmin stepping fails after
+* about 4000 iterations at tt_25c, source stepping then finds a stable state, and at ss_105c gmin
+* stepping ends on the metastable point), and a run from another state moves the third clock edge
+* by up to 0.1 ps and the sampling instant by up to 0.25 ps. The latch is held in the state that a
+* rising first strobe edge expects (clock_rise low) while the operating point is solved, so every
+* run starts the same, and gmin stepping then needs about 300 iterations.
+.ic v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
 
 .control
 save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clock_fall)
@@ -33,7 +41,8 @@ save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clo
 * REFERENCE RUN
 * The strobe starts at VREF, so the receiver starts balanced. Its delay still drifts by about
 * 1 ps over the first five periods as the coupling capacitors settle, so it is taken later.
-tran 0.5p 1.2n
+* A 1 ps step moves the delay by 0.03 ps and the offsets by 0.03 mV against 0.5 ps.
+tran 1p 1.2n
 meas tran supply avg v(vdd) > /dev/null
 meas tran level avg v(vref) > /dev/null
 let half = supply/2
@@ -56,12 +65,16 @@ meas tran dq_min min v(dq) from=0.3n > /dev/null
 let slicer_kickback_mv = 1000*(dq_max - dq_min)
 
 * decisions below on the third edge of each slicer clock
+* The rise slicer's output latch holds its decision until the next edge, 125 ps on, so runs that
+* read only the rise slicer stop 61 ps after its edge.
 meas tran edge when v(xrx.clock_rise)=$&half rise=1 td=0.25n > /dev/null
 meas tran edge_fall when v(xrx.clock_fall)=$&half rise=1 td=$&edge > /dev/null
 set edge_value = "$&edge"
 set edge_fall_value = "$&edge_fall"
 let stop = edge_fall + 60p
 set stop_time = "$&stop"
+let stop = edge + 61p
+set rise_stop = "$&stop"
 print rx_delay_ps slicer_kickback_mv
 destroy all
 
@@ -83,7 +96,7 @@ repeat 7
   alterparam dq_before = $&level_rise
   alterparam dq_after = $&level_fall
   reset
-  tran 0.5p $stop_time
+  tran 1p $stop_time
   let read_rise = $edge_value + 110p
   let read_fall = $edge_fall_value + 58p
   unlet decision_rise decision_fall
@@ -114,6 +127,8 @@ print slicer_offset_mv slicer_fall_offset_mv
 * slicer's clock edge, flips the decision where the fraction high/(low + high) of the slicer's
 * sampling weight lies before the step. Equal parts give the sampling instant, 9:1 and 1:9 give
 * the 10 % and 90 % points of the aperture. A 1 ohm source keeps the pad edge near 1 ps.
+* Eight runs bracket the instant to 0.125 ps and the 10 % and 90 % points to 0.04 ps. The 10 % and
+* 90 % points take a 0.75 ps step: at 1 ps they move by 0.06 ps against 0.5 ps, at 0.75 ps by 0.02 ps.
 alterparam dq_source_ohm = 1
 set instants = ( )
 foreach point 50 10 90
@@ -125,27 +140,29 @@ foreach point 50 10 90
   if $point = 50
     set early = "-20p"
     set late = "12p"
+    set time_step = "1p"
   else
+    set time_step = "0.75p"
     if $point = 10
-      let bound = $middle - 16p
+      let bound = $middle - 10p
       set early = "$&bound"
       set late = "$middle"
     else
-      let bound = $middle + 16p
+      let bound = $middle + 10p
       set early = "$middle"
       set late = "$&bound"
     end
   end
   set first_early = "$early"
   set first_late = "$late"
-  repeat 6
+  repeat 8
     let try = ($early + $late)/2
     set try_value = "$&try"
     let step = $edge_value + try - 0.5p
     alterparam step_time = $&step
     reset
-    tran 0.5p $stop_time
-    let read_rise = $edge_value + 110p
+    tran $time_step $rise_stop
+    let read_rise = $edge_value + 60p
     unlet decision
     meas tran decision find v(q_rise) at=$&read_rise > /dev/null
     if decision > $half_value
@@ -183,7 +200,7 @@ foreach sign 1 -1
   alterparam dq_before = $&level_before
   alterparam dq_after = $&level_after
   reset
-  tran 0.5p $stop_time
+  tran 1p $rise_stop
   unlet output_edge
   meas tran output_edge when v(q_rise)=$half_value cross=1 td=$edge_value > /dev/null
   let delay = output_edge - $edge_value

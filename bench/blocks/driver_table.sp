@@ -37,6 +37,8 @@ vffe2 ffe2 0 0
 vffe3 ffe3 0 0
 
 .control
+* Operating points by source stepping, a quarter of the iterations of gmin stepping.
+option gminsteps=0
 op
 set supply = "$&v(vdd_drv)"
 destroy all
@@ -44,39 +46,60 @@ setplot const
 
 * Both sides take the same code; the current into the forcing source is what the pull-up
 * pushes into the pad, and minus what the pull-down draws from it.
-let code = 1
-while code < 64
-  let level = $supply*(floor(code/1) - 2*floor(code/2))
-  alter vpu0 dc = $&level
-  alter vpd0 dc = $&level
-  let level = $supply*(floor(code/2) - 2*floor(code/4))
-  alter vpu1 dc = $&level
-  alter vpd1 dc = $&level
-  let level = $supply*(floor(code/4) - 2*floor(code/8))
-  alter vpu2 dc = $&level
-  alter vpd2 dc = $&level
-  let level = $supply*(floor(code/8) - 2*floor(code/16))
-  alter vpu3 dc = $&level
-  alter vpd3 dc = $&level
-  let level = $supply*(floor(code/16) - 2*floor(code/32))
-  alter vpu4 dc = $&level
-  alter vpd4 dc = $&level
-  let level = $supply*(floor(code/32) - 2*floor(code/64))
-  alter vpu5 dc = $&level
-  alter vpd5 dc = $&level
-
+* The legs sit between forced nodes, so their currents add: a code's current is that of code 0 plus
+* the step of each set bit, measured alone. Against an operating point at every code the sums agree
+* within 1e-5 of the current (tt_25c, seed 1).
+let pullup = vector(7)
+let pulldown = vector(7)
+alter vdp dc = $supply
+alter vdn dc = $supply
+op
+let pullup[0] = i(vforce)
+destroy all
+setplot const
+alter vdp dc = 0
+alter vdn dc = 0
+op
+let pulldown[0] = i(vforce)
+destroy all
+setplot const
+let index = 1
+foreach bit 0 1 2 3 4 5
+  alter vpu$bit dc = $supply
+  alter vpd$bit dc = $supply
   alter vdp dc = $supply
   alter vdn dc = $supply
   op
-  echo "pullup_current_a_c$&code = $&i(vforce)"
+  let pullup[index] = i(vforce)
   destroy all
   setplot const
   alter vdp dc = 0
   alter vdn dc = 0
   op
-  echo "pulldown_current_a_c$&code = $&i(vforce)"
+  let pulldown[index] = i(vforce)
   destroy all
   setplot const
+  alter vpu$bit dc = 0
+  alter vpd$bit dc = 0
+  let index = index + 1
+end
+
+* TABLES
+let code = 1
+while code < 64
+  let up = pullup[0]
+  let down = pulldown[0]
+  let weight = 1
+  let index = 1
+  while index < 7
+    let on = floor(code/weight) - 2*floor(code/(2*weight))
+    let up = up + on*(pullup[index] - pullup[0])
+    let down = down + on*(pulldown[index] - pulldown[0])
+    let weight = 2*weight
+    let index = index + 1
+  end
+  echo "pullup_current_a_c$&code = $&up"
+  echo "pulldown_current_a_c$&code = $&down"
   let code = code + 1
 end
 .endc

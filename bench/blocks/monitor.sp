@@ -70,15 +70,61 @@ destroy $data
 echo "tg_ron_ohm = $&ronlow"
 echo "tg_ron_ohm = $&ronhigh"
 
-* REFERENCE, ONE CODE EVERY TCODE
+* REFERENCE, ONE CODE AT A TIME
+* A code is held for 1.7 ns and 0.2 ns more for every bit that changes into it, and read 0.1 ns
+* before the next. The ladder settles with a time constant of 0.26 ns at tt_25c and 0.37 ns at
+* ss_105c and its glitch grows with the bits that change, so every level is within 0.02 LSB of a
+* read 3.6 ns into a 4 ns code, and the sweep takes 1.07 us instead of 2.05 us.
+let start = vector(512)
+let reading = vector(512)
+let time_now = 0
+let code = 0
+while code < 512
+  let changed = 0
+  if code gt 0
+    let changed = 1
+    let rest = code
+    while rest - 2*floor(rest/2) eq 0
+      let rest = rest/2
+      let changed = changed + 1
+    end
+  end
+  let hold = 1.7n + 0.2n*changed
+  let start[code] = time_now
+  let reading[code] = time_now + hold - 0.1n
+  let time_now = time_now + hold
+  let code = code + 1
+end
+
+* One waveform a bit, with 20 ps edges where the code changes the bit
+compose weights values 1 2 4 8 16 32 64 128 256
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7 8
+  let weight = weights[index]
+  let toggles = floor(511/weight)
+  let wave = vector(4*toggles + 2)*0
+  let n = 1
+  while n le toggles
+    let code = n*weight
+    let before = supply*(floor((code - 1)/weight) - 2*floor((code - 1)/(2*weight)))
+    let wave[4*n - 2] = start[code]
+    let wave[4*n - 1] = before
+    let wave[4*n] = start[code] + 20p
+    let wave[4*n + 1] = supply - before
+    let n = n + 1
+  end
+  alter @vbit{$bit}[pwl] = wave
+  let index = index + 1
+end
+
 * Keep the 0.1 ns step limit: with 0.2 ns the run stops on a bit edge with a timestep too small at tt and ff.
-tran 0.4n 2048n 0 0.1n
+tran 0.1n $&time_now 0 0.1n
 linearize v(xmon.ref)
 set data = $curplot
 let sampled = vector(512)
 let code = 0
 while code < 512
-  let sampled[code] = v(xmon.ref)[10*code + 4]
+  let sampled[code] = v(xmon.ref)[floor(reading[code]/0.1n + 0.5)]
   let code = code + 1
 end
 setplot const
@@ -112,6 +158,7 @@ while code < 512
 end
 
 * FILTER, 0000 0000 THEN 1111 1100 FROM 1 NS
+* The model's time constants are fitted from 4 ns to 64 ns, so the pattern runs to 70 ns.
 let k = 0
 while k < 9
   alter vbit$&k pulse = [ 0 0 0 20p 20p 1 2 ]
@@ -121,17 +168,61 @@ alter vselref dc = 0
 alter vseldq dc = $&supply
 let podlow = supplyq*48/98
 alter vdriver pulse = [ $&podlow $&supplyq 1n 15p 15p 360p 500p ]
-tran 500p 300n 0 50p
-let late = time ge 295n
-let ripple = (vecmax(v(xmon.filter2)*late) - vecmin(v(xmon.filter2)*late + (1 - late)))/lsb
-set data = $curplot
+tran 500p 70n 0 50p
 linearize v(xmon.filter2)
-set frames = $curplot
 * one sample a frame at the same phase, for the model's time constants
 wrdata filter_frames.txt v(xmon.filter2)
+destroy all
+
+* FILTER SETTLING, A STEP TO THE PATTERN'S MEAN
+* The filter and its switch are linear over the POD swing, so the frames settle as after a step to
+* the pattern's mean, which needs no 15 ps edges every frame. The pattern is high for 360 ps and
+* half of each 15 ps edge in every 500 ps frame. With its single edge the run takes a 0.5 ns step
+* bound, which gives the settling time of a 0.1 ns bound at all three corners.
+let podmean = podlow + 0.75*(supplyq - podlow)
+alter vdriver pulse = [ $&podlow $&podmean 1n 15p 15p 1 2 ]
+tran 500p 300n 0 0.5n
+linearize v(xmon.filter2)
+set frames = $curplot
+setplot const
+let framed = {$frames}.v(xmon.filter2)
+destroy all
+
+* RIPPLE, 1111 1100 FROM THE MEAN
+* The pattern starts on a filter settled at its mean level. The start leaves a drift that decays with
+* the filter's slower time constant, so the ripple is read over the last of 30 frames with the drift
+* across that frame taken out as a straight line. It then agrees with 100 frames within 0.001 LSB.
+let frames = 30
+let wave = vector(8*frames + 4)
+let wave[0] = 0
+let wave[1] = podmean
+let wave[2] = 0.5n
+let wave[3] = podmean
+let k = 0
+while k < frames
+  let start = 0.5n + k*500p
+  let wave[8*k + 4] = start + 15p
+  let wave[8*k + 5] = supplyq
+  let wave[8*k + 6] = start + 375p
+  let wave[8*k + 7] = supplyq
+  let wave[8*k + 8] = start + 390p
+  let wave[8*k + 9] = podlow
+  let wave[8*k + 10] = start + 500p
+  let wave[8*k + 11] = podlow
+  let k = k + 1
+end
+alter @vdriver[pwl] = wave
+let stop = 0.5n + frames*500p
+let frame_start = stop - 500p
+tran 500p $&stop 0 50p
+meas tran frame_first find v(xmon.filter2) at=$&frame_start > /dev/null
+meas tran frame_last find v(xmon.filter2) at=$&stop > /dev/null
+let late = time ge frame_start
+let detrended = v(xmon.filter2) - (time - frame_start)/500p*(frame_last - frame_first)
+let ripple = (vecmax(detrended*late) - vecmin(detrended*late + 10*(1 - late)))/lsb
+set data = $curplot
 setplot const
 let ripple = {$data}.ripple
-let framed = {$frames}.v(xmon.filter2)
 destroy all
 
 * Settling is judged once a frame, at the same phase of the frame, so the ripple does not count.
@@ -159,7 +250,9 @@ alter vselref dc = $&supply
 alter vdriver pulse = [ $&podlow $&podlow 0 15p 15p 1 2 ]
 alter vbit1 pulse = [ $&supply $&supply 0 20p 20p 1 2 ]
 alter vbit7 pulse = [ $&supply $&supply 0 20p 20p 1 2 ]
-alter vclock pulse = [ 0 $&supply 0.2n 20p 20p 2n 4n ]
+* The operating point has settled both inputs, so the clock rises at 0.1 ns and the decision is read
+* 0.5 ns later.
+alter vclock pulse = [ 0 $&supply 0.1n 20p 20p 2n 4n ]
 let reference = level[130]
 let below = reference - 0.06
 let above = reference + 0.06
@@ -167,7 +260,7 @@ let k = 0
 while k < 12
   let input = (below + above)/2
   alter vzqref dc = $&input
-  tran 2p 1n
+  tran 2p 0.6n
   let decision = v(out)[length(v(out)) - 1]
   set data = $curplot
   setplot const
@@ -188,34 +281,35 @@ end
 echo "cmp_offset_mv = $&offset"
 
 * DECISION TIME, CODES 129 AND 131 AROUND THE TRIP POINT
-* Clock edges at 1, 5 and 9 ns: code 129 decides high, 131 low at 5 ns, 129 high again at 9 ns.
+* Clock edges at 0.5, 2.5 and 4.5 ns: code 129 decides high, 131 low at 2.5 ns, 129 high again at
+* 4.5 ns. Each code is set 0.4 ns after an edge, so the ladder has 1.6 ns to settle.
 alter vzqref dc = $&trip
 alter vbit0 pulse = [ $&supply $&supply 0 20p 20p 1 2 ]
-alter vbit1 pulse = [ 0 $&supply 3.5n 20p 20p 3.98n 8n ]
-alter vclock pulse = [ 0 $&supply 1n 20p 20p 1.98n 4n ]
-tran 2p 11n
+alter vbit1 pulse = [ 0 $&supply 0.9n 20p 20p 1.98n 4n ]
+alter vclock pulse = [ 0 $&supply 0.5n 20p 20p 0.98n 2n ]
+tran 2p 5.5n
 let index = vector(length(time))
 let half = supply/2
 let settledlow = 0.1*supply
 let settledhigh = 0.9*supply
 
-let mask = (v(clk) gt half)*(time gt 4n)
+let mask = (v(clk) gt half)*(time gt 2n)
 let at = vecmin(mask*index + (1 - mask)*1e9)
 let secondedge = time[at - 1] + (half - v(clk)[at - 1])*(time[at] - time[at - 1])/(v(clk)[at] - v(clk)[at - 1])
-let mask = (v(out) lt settledlow)*(time gt 4n)
+let mask = (v(out) lt settledlow)*(time gt 2n)
 let at = vecmin(mask*index + (1 - mask)*1e9)
 let outfall = time[at - 1] + (settledlow - v(out)[at - 1])*(time[at] - time[at - 1])/(v(out)[at] - v(out)[at - 1])
 
-let mask = (v(clk) gt half)*(time gt 8n)
+let mask = (v(clk) gt half)*(time gt 4n)
 let at = vecmin(mask*index + (1 - mask)*1e9)
 let thirdedge = time[at - 1] + (half - v(clk)[at - 1])*(time[at] - time[at - 1])/(v(clk)[at] - v(clk)[at - 1])
-let mask = (v(out) gt settledhigh)*(time gt 8n)
+let mask = (v(out) gt settledhigh)*(time gt 4n)
 let at = vecmin(mask*index + (1 - mask)*1e9)
 let outrise = time[at - 1] + (settledhigh - v(out)[at - 1])*(time[at] - time[at - 1])/(v(out)[at] - v(out)[at - 1])
 
-let window = (time gt 4.5n)*(time lt 4.9n)
+let window = (time gt 2.0n)*(time lt 2.4n)
 let highbefore = vecmin(v(out)*window + (1 - window)*supply)
-let window = (time gt 8.5n)*(time lt 8.9n)
+let window = (time gt 4.0n)*(time lt 4.4n)
 let lowbefore = vecmax(v(out)*window)
 if highbefore lt settledhigh
   echo "error: cmp_out was not high before the falling decision"

@@ -26,12 +26,16 @@ xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
 crise q_rise 0 {1f*cscale}
 cfall q_fall 0 {1f*cscale}
 
+* OPERATING POINT
+* The strobe receiver's latch is held as in the dram_rx deck while the operating point is solved.
+.ic v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
+
 .control
 save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clock_fall)
 
 * RECEIVER DELAY OF EACH STROBE EDGE
 * Taken after 0.6 ns, once the coupling capacitors have settled, over four periods
-tran 0.5p 1.2n
+tran 1p 1.2n
 meas tran supply avg v(vdd) > /dev/null
 meas tran level avg v(vref) > /dev/null
 let half = supply/2
@@ -65,7 +69,7 @@ destroy all
 * SAMPLING INSTANT AND APERTURE OF THE FALLING-EDGE SLICER
 * The search of the dram_rx deck, on this slicer's clock and output: a step from
 * VREF + offset - low to VREF + offset + high flips the decision where the fraction high/(low + high)
-* of the sampling weight lies before the step.
+* of the sampling weight lies before the step. The steps and brackets are those of the dram_rx deck.
 alterparam dq_source_ohm = 1
 set offset_value = "$&offset_fall_mv"
 set instants = ( )
@@ -78,26 +82,28 @@ foreach point 50 10 90
   if $point = 50
     set early = "-20p"
     set late = "12p"
+    set time_step = "1p"
   else
+    set time_step = "0.75p"
     if $point = 10
-      let bound = $middle - 16p
+      let bound = $middle - 10p
       set early = "$&bound"
       set late = "$middle"
     else
-      let bound = $middle + 16p
+      let bound = $middle + 10p
       set early = "$middle"
       set late = "$&bound"
     end
   end
   set first_early = "$early"
   set first_late = "$late"
-  repeat 6
+  repeat 8
     let try = ($early + $late)/2
     set try_value = "$&try"
     let step = $edge_fall_value + try - 0.5p
     alterparam step_time = $&step
     reset
-    tran 0.5p $stop_time
+    tran $time_step $stop_time
     let read_fall = $edge_fall_value + 58p
     unlet decision
     meas tran decision find v(q_fall) at=$&read_fall > /dev/null

@@ -33,60 +33,69 @@ vzqpd4 zqpd4 0 0
 vzqpd5 zqpd5 0 0
 
 .control
+* Operating points by source stepping: about 65 iterations each, where gmin stepping takes about 260.
+option gminsteps=0
 op
 set supply = "$&v(vdd)"
 destroy all
 setplot const
 
+* The legs sit between forced nodes, so their currents add: a code's current is that of code 0 plus
+* the step of each set bit, measured alone. Against an operating point at every code the sums agree
+* within 3e-5 of the current (tt_25c, seed 1001).
+let pullup = vector(7)
+let pulldown = vector(7)
+
 * PULL-UP ARRAY, PULL-DOWN ARRAY OFF
 * The current into the pin's source is what the pull-up array pushes into the pin.
-let code = 1
-while code < 64
-  let level = $supply*(floor(code/1) - 2*floor(code/2))
-  alter vzqpu0 dc = $&level
-  let level = $supply*(floor(code/2) - 2*floor(code/4))
-  alter vzqpu1 dc = $&level
-  let level = $supply*(floor(code/4) - 2*floor(code/8))
-  alter vzqpu2 dc = $&level
-  let level = $supply*(floor(code/8) - 2*floor(code/16))
-  alter vzqpu3 dc = $&level
-  let level = $supply*(floor(code/16) - 2*floor(code/32))
-  alter vzqpu4 dc = $&level
-  let level = $supply*(floor(code/32) - 2*floor(code/64))
-  alter vzqpu5 dc = $&level
+op
+let pullup[0] = i(vpin)
+destroy all
+setplot const
+let index = 1
+foreach bit 0 1 2 3 4 5
+  alter vzqpu$bit dc = $supply
   op
-  echo "replica_pullup_current_a_c$&code = $&i(vpin)"
+  let pullup[index] = i(vpin)
   destroy all
   setplot const
-  let code = code + 1
+  alter vzqpu$bit dc = 0
+  let index = index + 1
 end
 
 * PULL-DOWN ARRAY, PULL-UP ARRAY AND ITS COPY OFF
 * The pull-down array draws its current out of the node's source.
-alter vzqpu0 dc = 0
-alter vzqpu1 dc = 0
-alter vzqpu2 dc = 0
-alter vzqpu3 dc = 0
-alter vzqpu4 dc = 0
-alter vzqpu5 dc = 0
-let code = 1
-while code < 64
-  let level = $supply*(floor(code/1) - 2*floor(code/2))
-  alter vzqpd0 dc = $&level
-  let level = $supply*(floor(code/2) - 2*floor(code/4))
-  alter vzqpd1 dc = $&level
-  let level = $supply*(floor(code/4) - 2*floor(code/8))
-  alter vzqpd2 dc = $&level
-  let level = $supply*(floor(code/8) - 2*floor(code/16))
-  alter vzqpd3 dc = $&level
-  let level = $supply*(floor(code/16) - 2*floor(code/32))
-  alter vzqpd4 dc = $&level
-  let level = $supply*(floor(code/32) - 2*floor(code/64))
-  alter vzqpd5 dc = $&level
+op
+let pulldown[0] = i(vnode)
+destroy all
+setplot const
+let index = 1
+foreach bit 0 1 2 3 4 5
+  alter vzqpd$bit dc = $supply
   op
-  echo "replica_pulldown_current_a_c$&code = $&i(vnode)"
+  let pulldown[index] = i(vnode)
   destroy all
   setplot const
+  alter vzqpd$bit dc = 0
+  let index = index + 1
+end
+
+* TABLES
+let code = 1
+while code < 64
+  let up = pullup[0]
+  let down = pulldown[0]
+  let weight = 1
+  let index = 1
+  while index < 7
+    let on = floor(code/weight) - 2*floor(code/(2*weight))
+    let up = up + on*(pullup[index] - pullup[0])
+    let down = down + on*(pulldown[index] - pulldown[0])
+    let weight = 2*weight
+    let index = index + 1
+  end
+  echo "replica_pullup_current_a_c$&code = $&up"
+  echo "replica_pulldown_current_a_c$&code = $&down"
   let code = code + 1
 end
 .endc

@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from lane import (  # noqa: E402
+    CHANNEL_DELAY,
+    DATA_EDGE,
+    DATA_SOURCE_OHM,
+    LANE_SEED,
+    UI,
+    Codes,
+    Corner,
+    SimulationError,
+    aggressor_sources,
+    bus,
+    circular_mean,
+    code_sources,
+    dq_channel,
+    idle_conditions,
+    instance,
+    part_instances,
+    pwl,
+    run_block_deck,
+    simulate,
+    strobe_channel,
+    supplies,
+    zq_search,
+)
+from measure import MeasureError  # noqa: E402
+
+START = 200e-12
+# 1 ps steps: with 2 ps the closure moved by 1.0 mV at tt_25c and 1.8 mV at ff_0c.
+DR4_MAX_STEP = 1e-12
+# DQ pattern of the strobe runs. Every UI boundary but two in sixteen crosses, and each parity holds
+# rising and falling crossings, each in the first and the second half of the pattern.
+BALANCED = [1, 0, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1]
+WARM_UP = 16                  # UIs before crossings count; the first pattern period read 0.1 ps off
+MEASURED = 16                 # one period of the pattern
+# Strobe phases over one UI. A strobe one UI later gave the same alternation with the other sign
+# (within 0.04 ps at tt_25c), so one UI covers every phase that DCDL4 places.
+PHASES = 8
+MINIMUM_CROSSINGS = 3         # of each parity and polarity
+# 1 ps steps: against 0.5 ps the alternation moved by 0.03 ps, with 2 ps by 0.14 ps.
+STROBE_MAX_STEP = 1e-12
+
+
+# DECK PARTS
+
+def best_eye(t, v, sent, first_ui):
+    """Vertical eye at its best phase and alignment, sampling v once per UI from first_ui on."""
+    best = -np.inf
+    count = len(sent) - 32
+    for lag in range(-12, 13):
+        bits = sent[16:16 + count]
+        for phase in np.arange(0.0, 1.0, 1 / 32):
+            times = first_ui + (np.arange(16, 16 + count) + lag + phase) * UI
+            if times[0] < t[0] or times[-1] > t[-1]:
+                continue
+            best = max(best, measure.eye_height(measure.sample(t, v, times), bits))
+    if best == -np.inf:
+        raise MeasureError("no sampling phase fits inside the run")
+    return best
+
+
+def bit_source(corner, name, node, bits, start):
+    level = bits[0]
+    points = [(0.0, corner.vdd * level)]
+    for n, bit in enumerate(bits):
+        if bit != level:
+            edge = start + n * UI
+            points += [(edge, corner.vdd * level), (edge + DATA_EDGE, corner.vdd * bit)]
+            level = bit
+    return f"v{name} b{node} 0 {pwl(points)}\nr{name} b{node} {node} {DATA_SOURCE_OHM}\n"
+
+
+def drivers(corner, codes, dq_bits, strobe_bits, strobe_start):
+    """DQ and strobe drivers with their predrivers, fed by ideal bit sources, on their channels.
+
+    strobe_bits None parks the strobe high, its idle level, where its driver draws no current.
+    """
+    text = part_instances(["driver"])
+    text += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
+    text += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
+    text += "xpre_dqs strobe dcc0 dcc1 dcc2 dcc3 sdp sdn vdd_dqs 0 predrv_main\n"
+    text += instance("xdrv_dqs", ["sdp", "sdn", "0", "vdd_dqs"] + bus("spu", 6) + bus("spd", 6)
+                     + ["0", "0", "0", "0", "dqs_pad", "vddq_die", "vss_die", "vdd_dqs", "0"], "dq_driver")
+    text += code_sources(corner, codes)
+    text += bit_source(corner, "main", "main", dq_bits, START)
+    text += bit_source(corner, "post", "post", [dq_bits[0]] + dq_bits[:-1], START)
+    if strobe_bits is None:
+        text += f"vstrobe bstrobe 0 dc {corner.vdd:.6g}\nrstrobe bstrobe strobe 1000\n"
+    else:
+        text += bit_source(corner, "strobe", "strobe", strobe_bits, strobe_start)
+    return text + dq_channel() + strobe_channel()
+
+
+def run_deck(corner, name, title, body, stop, records, max_step):
+    body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
+    body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
+    body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
+    deck = corner.head(f"{title}, {corner.name}", LANE_SEED) + body
+    _, folder = simulate(corner, name, deck, outputs=["wave.txt"])
+    return measure.read_wrdata(folder / "wave.txt", records)
+
+
+# DR4: THE NINE DRIVERS ON THE BYTE'S RAILS
+
+def review_supply(corner, codes):
+    """The DQ and strobe drivers with their predrivers and seven aggressors, on the package and on ideal rails."""
+    driver = run_block_deck(corner, "driver")
+    count = 160
+    sent = measure.prbs7(count)
+    # the predriver and leg delay puts the pad's first UI about one UI after the bench edge
+    first_ui = START + UI
+    stop = START + (count + 4) * UI
+    edge_ps = (driver["edge_rise_ps"] + driver["edge_fall_ps"]) / 2
+    body_common = drivers(corner, codes, sent, [(n + 1) % 2 for n in range(count)], START)
+    body_common += aggressor_sources(first_ui, count + 16, edge_ps, True)
+    records = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
+    eyes = {}
+    for rails in ["package", "ideal"]:
+        ideal = rails == "ideal"
+        body = body_common + supplies(corner, ideal_rails=ideal) + idle_conditions(corner, True, ideal)
+        t, wave = run_deck(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
+                           body, stop, records, DR4_MAX_STEP)
+        window = t > START + 8 * UI
+        # the pad against the die's VSS, which is also the channel's return at the controller end
+        pad = wave["v(dq_pad)"] - wave["v(vss_die)"]
+        near = best_eye(t[window], pad[window], sent, first_ui)
+        far = best_eye(t[window], wave["v(dq_far)"][window], sent, first_ui + CHANNEL_DELAY)
+        eyes[rails] = (near, far)
+        if rails == "package":
+            rail = (wave["v(vddq_die)"] - wave["v(vss_die)"])[window]
+            print(f"dr4_rail_pp_mv = {1e3 * (rail.max() - rail.min()):.3f}")
+            bounce = wave["v(vss_die)"][window]
+            print(f"dr4_vss_bounce_pp_mv = {1e3 * (bounce.max() - bounce.min()):.3f}")
+    print(f"dr4_eye_pad_package_mv = {1e3 * eyes['package'][0]:.3f}")
+    print(f"dr4_eye_pad_ideal_mv = {1e3 * eyes['ideal'][0]:.3f}")
+    print(f"dr4_closure_mv = {1e3 * (eyes['ideal'][0] - eyes['package'][0]):.3f}")
+    print(f"dr4_eye_far_package_mv = {1e3 * eyes['package'][1]:.3f}")
+    print(f"dr4_closure_far_mv = {1e3 * (eyes['ideal'][1] - eyes['package'][1]):.3f}")
+
+
+# DR10: EVEN-ODD ALTERNATION OF THE DQ CROSSINGS FROM THE STROBE
+
+def transitions(bits):
+    """UI boundaries where the bits change, and whether each is a rise."""
+    return [(n, bits[n] > bits[n - 1]) for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
+
+
+def label_crossings(rises, falls, expected):
+    """Pair the pad's crossings in time order with the expected boundary transitions.
+
+    Returns the crossing times, their boundary numbers and whether each rises. A missing or extra
+    crossing, or one of the wrong polarity, fails, because it would move every later label.
+    """
+    times = np.concatenate((np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)))
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("crossing times must be finite numbers")
+    rising = np.concatenate((np.ones(np.size(rises), bool), np.zeros(np.size(falls), bool)))
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+    if len(times) != len(expected):
+        raise MeasureError(f"{len(times)} crossings for {len(expected)} transitions sent")
+    boundaries = np.array([n for n, _ in expected], dtype=int)
+    wrong = np.flatnonzero(rising != np.array([rise for _, rise in expected], dtype=bool))
+    if len(wrong):
+        raise MeasureError(f"the crossing at boundary {boundaries[wrong[0]]} has the wrong polarity")
+    return times, boundaries, rising
+
+
+def alternation(boundaries, rising, reference, shifted, minimum=MINIMUM_CROSSINGS):
+    """Length of the even UIs less that of the odd UIs, from each crossing's shift against the reference run.
+
+    A crossing's shift is its time in the strobe run less its time in the parked run. The lengths are
+    taken between crossings of one polarity, as the rising edges of the 1100 frames give quadrature,
+    so the result holds one figure for rising and one for falling crossings.
+    """
+    boundaries, rising = np.asarray(boundaries), np.asarray(rising)
+    reference, shifted = np.asarray(reference, dtype=float), np.asarray(shifted, dtype=float)
+    if not (boundaries.shape == rising.shape == reference.shape == shifted.shape) or boundaries.ndim != 1:
+        raise MeasureError("boundaries, polarities and both runs' crossing times must match one to one")
+    shifts = shifted - reference
+    if boundaries.dtype.kind not in "iu" or rising.dtype.kind != "b":
+        raise MeasureError("boundaries must be whole numbers and polarities true or false")
+    if not np.all(np.isfinite(shifts)):
+        raise MeasureError("crossing times must be finite numbers")
+    if np.any(np.abs(shifts) > UI / 4):
+        raise MeasureError("a crossing moved by more than a quarter UI, so the runs are not paired")
+    result = {}
+    for name, polarity in [("rise", True), ("fall", False)]:
+        even = shifts[(rising == polarity) & (boundaries % 2 == 0)]
+        odd = shifts[(rising == polarity) & (boundaries % 2 == 1)]
+        if min(len(even), len(odd)) < minimum:
+            raise MeasureError(f"{len(even)} even and {len(odd)} odd {name} crossings, fewer than {minimum} of each")
+        # an even UI runs from an even boundary to the odd one after it
+        result[name] = float(2 * (odd.mean() - even.mean()))
+    return result
+
+
+def strobe_phase(rises, even_boundary):
+    """Mean time of the strobe's rising crossings after an even DQ boundary, within the strobe's 2-UI period."""
+    return circular_mean(np.asarray(rises, dtype=float) - even_boundary, 2 * UI)
+
+
+def strobe_run(corner, codes, name, delay, level=None):
+    """DQ on the balanced pattern with the strobe's rising edges delay after DQ's even boundaries.
+
+    delay None parks the strobe. Returns the settled crossings (times, boundaries, rising), the
+    crossing level, which the parked run sets for the runs after it, and the DQ latency.
+    """
+    count = WARM_UP + MEASURED
+    dq_bits = (BALANCED * (count // len(BALANCED) + 1))[:count]
+    # the pad crosses about 1.1 UI after its bit source
+    stop = START + (count + 2) * UI
+    strobe_bits = None if delay is None else [(n + 1) % 2 for n in range(count + 2)]
+    # the strobe source starts high, so it rises on its even bits, delay after DQ's even boundaries
+    strobe_start = None if delay is None else START + delay - 2 * UI
+    body = drivers(corner, codes, dq_bits, strobe_bits, strobe_start)
+    body += aggressor_sources(0.0, 0, 0.0, active=False)
+    body += supplies(corner) + idle_conditions(corner, True)
+    title = "DQ pad crossings with the strobe " + ("parked" if delay is None else f"{1e12 * delay:.1f} ps late")
+    t, wave = run_deck(corner, name, title, body, stop, ["v(dq_pad)", "v(dqs_pad)"], STROBE_MAX_STEP)
+
+    pad = wave["v(dq_pad)"]
+    settled = t > START + WARM_UP * UI
+    if level is None:
+        level = (pad[settled].max() + pad[settled].min()) / 2
+    # the pad dips while the rails ramp in, before the first bit
+    rises, falls = (measure.crossings(t, pad, level, edge) for edge in ("rise", "fall"))
+    times, boundaries, rising = label_crossings(rises[rises > START], falls[falls > START],
+                                                transitions(dq_bits))
+    latency = float(np.mean(times - START - boundaries * UI))
+    kept = (boundaries >= WARM_UP) & (boundaries < count)
+    crossings = (times[kept], boundaries[kept], rising[kept])
+    if delay is None:
+        return crossings, level, latency, None
+    strobe = wave["v(dqs_pad)"]
+    middle = (strobe[settled].max() + strobe[settled].min()) / 2
+    strobe_rises = measure.crossings(t, strobe, middle, "rise")
+    return crossings, level, latency, strobe_rises[strobe_rises > START + WARM_UP * UI]
+
+
+def strobe_alternation(corner, codes, delays):
+    """Alternation that the strobe adds to the DQ pad's crossings at each delay, against the parked strobe.
+
+    A delay is the strobe pad's rising crossing after an even DQ crossing, as strobe_phase measures it
+    in the lane. The strobe and DQ paths here are the same cells from the same kind of source, so the
+    pad phase lands near the delay; the measured phase is returned with each result, as a pair
+    (phase, {"rise": seconds, "fall": seconds}).
+    """
+    (reference, boundaries, rising), level, latency, _ = strobe_run(corner, codes, "dr10_parked", None)
+    results = []
+    for index, delay in enumerate(delays):
+        (times, labels, _), _, _, strobe_rises = strobe_run(corner, codes, f"dr10_phase{index}", delay, level)
+        if not np.array_equal(labels, boundaries):
+            raise MeasureError(f"the strobe run at {1e12 * delay:.1f} ps crossed at other boundaries")
+        phase = strobe_phase(strobe_rises, START + latency)
+        results.append((phase, alternation(boundaries, rising, reference, times)))
+    return results
+
+
+def worst_alternation(results):
+    """Largest magnitude of either polarity's alternation over the strobe phases."""
+    if not results:
+        raise MeasureError("no strobe phase to judge")
+    return max(abs(value) for _, values in results for value in values.values())
+
+
+def least_alternation(results):
+    """The strobe phase whose worse polarity alternates least, and that magnitude."""
+    if not results:
+        raise MeasureError("no strobe phase to judge")
+    phase, values = min(results, key=lambda result: max(abs(value) for value in result[1].values()))
+    return phase, max(abs(value) for value in values.values())
+
+
+def review_strobe(corner, codes):
+    delays = [UI * k / PHASES for k in range(PHASES)]
+    results = strobe_alternation(corner, codes, delays)
+    # signoff's summary line holds 30 figures, so the measured phases go out as notes
+    for index, (phase, values) in enumerate(results):
+        print(f"# phase {index}: strobe pad rises {1e12 * phase:.2f} ps after the DQ pad's even crossings")
+        print(f"dr10_alternation_rise_ps_p{index} = {1e12 * values['rise']:.4f}")
+        print(f"dr10_alternation_fall_ps_p{index} = {1e12 * values['fall']:.4f}")
+    phase, least = least_alternation(results)
+    print(f"# least alternation at {1e12 * phase:.2f} ps")
+    print(f"dr10_alternation_least_ps = {1e12 * least:.4f}")
+    print(f"dr10_alternation_worst_ps = {1e12 * worst_alternation(results):.4f}")
+
+
+def main():
+    parts = sys.argv[1:] or ["dr4", "dr10"]
+    if not set(parts) <= {"dr4", "dr10"}:
+        sys.exit("usage: supply.py [dr4] [dr10]")
+    corner = Corner()
+    codes = Codes()
+    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
+    print(f"# ZQ_PU {codes.zq_pu}, ZQ_PD {codes.zq_pd}")
+    if "dr4" in parts:
+        review_supply(corner, codes)
+    if "dr10" in parts:
+        review_strobe(corner, codes)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, KeyError, OSError) as failure:
+        print(f"supply bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
