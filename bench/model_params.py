@@ -268,6 +268,23 @@ def boundary_offsets(t, v, level, edge, origin, windows, shift=0.0):
     return {k: float(offsets[index % 4 == k].mean()) for k in range(4) if np.any(index % 4 == k)}
 
 
+def centred_offsets(t, v, level, edge, origin, windows, shift):
+    """boundary_offsets counted from origin + shift, for an edge whose own delay from there is known
+    only to half a UI: the quarter-UI check is made about the crossings' mean phase.
+
+    The strobe's pad edges follow DQ by a path difference that grows with the wire load, so its
+    crossings may sit more than a quarter UI from origin + shift while lying close together.
+    """
+    crossings = measure.crossings(t, v, level, edge)
+    crossings = crossings[np.any([(crossings >= start) & (crossings < stop) for start, stop in windows], axis=0)]
+    if not len(crossings):
+        raise MeasureError(f"no {edge} crossing of {level:.4g} V in the windows")
+    residual = lane.circular_mean(crossings - origin - shift, UI)
+    residual = residual - UI if residual > UI / 2 else residual
+    offsets = boundary_offsets(t, v, level, edge, origin, windows, shift + residual)
+    return {k: value + residual for k, value in offsets.items()}
+
+
 def tx_timing(rises, falls, skews):
     """Each boundary's rising-edge offset less the mean of the four, less the bench clock's own skew
     against the mean skew, and its falling-minus-rising time."""
@@ -496,8 +513,8 @@ def parameters(corner, results, codes):
     values.update(zip(indexed("tx_rise_offset_ps_b", 4), offsets * 1e12))
     values.update(zip(indexed("tx_delta_ps_b", 4), deltas * 1e12))
     shift = dcdl4[codes.dcdl4] * 1e-12
-    strobe_rises = boundary_offsets(t, strobe, middle, "rise", origin, frames, shift)
-    strobe_falls = boundary_offsets(t, strobe, middle, "fall", origin, frames, shift)
+    strobe_rises = centred_offsets(t, strobe, middle, "rise", origin, frames, shift)
+    strobe_falls = centred_offsets(t, strobe, middle, "fall", origin, frames, shift)
     leads = strobe_leads(dq_rises, strobe_rises, strobe_falls, shift)
 
     # DRIVER AND ZQ REPLICA TABLES

@@ -308,6 +308,15 @@ A 2 ps step in the pattern runs
   runs keep the 1 ps limit, because the quadrature row is 2 ps wide and the model trains on what
   they measure.
 
+Strobe edges a quarter UI from their boundary at doubled wire loads
+  In the CI run of the lane at ss_105c with wire loads doubled, the parameter step stopped with
+  "a rise crossing lies 20.7 ps off its UI boundary". The strobe's pad edges follow DQ by a path
+  difference that grows with the wire load, and the check that catches a stray edge took them
+  against the DQ boundaries plus the DCDL4 delay alone. The strobe's edges are now checked about
+  their own mean phase, still counted from the same origin, so a strobe that sits off by up to
+  half a UI is measured, and one whose edges are spread is still refused. The same step then
+  trained at ss_105c with doubled wire loads (DCDL4 101).
+
 Quadrature on the model's codes (open)
   At tt_25c, seed 1, the logic trained the model to within 0.17 ps of quadrature error, and the
   transistors on those codes gave 2.70 ps (1100 duty 48.95 to 50.66 %). Between the pattern run

@@ -504,3 +504,28 @@ def test_seeded_corner_draws_its_own_seed(tmp_path):
     seeded = mp.SeededCorner(Base(), 7, tmp_path)
     assert seeded.head("pattern run", 1) == "pattern run seed 7"
     assert seeded.folder == tmp_path and seeded.vdd == 0.7
+
+
+@pytest.mark.parametrize("late", [20.7 * PS, -20.7 * PS, 0.0])
+def test_centred_offsets_take_a_strobe_beyond_a_quarter_ui(late):
+    strobe_rises = [late, 0.0, late + 0.8 * PS, 0.0]
+    strobe_falls = [0.0, late + 1.5 * PS, 0.0, late - 0.5 * PS]
+    bits = [1 if (n % 2 == 0) else 0 for n in range(8 * len(CHECK_PATTERNS))]
+    t, v = nrz(bits, ORIGIN, strobe_rises, strobe_falls)
+    _, _, windows = pattern_pad()
+    rises = mp.centred_offsets(t, v, 0.525, "rise", ORIGIN, windows, 0.0)
+    falls = mp.centred_offsets(t, v, 0.525, "fall", ORIGIN, windows, 0.0)
+    assert sorted(rises) == [0, 2] and sorted(falls) == [1, 3]
+    assert [rises[0], rises[2]] == approx([late, late + 0.8 * PS], abs=1e-15)
+    assert [falls[1], falls[3]] == approx([late + 1.5 * PS, late - 0.5 * PS], abs=1e-15)
+    if late:
+        with pytest.raises(MeasureError):
+            mp.boundary_offsets(t, v, 0.525, "rise", ORIGIN, windows)
+
+
+def test_centred_offsets_keep_the_shift_they_count_from():
+    bits = [1 if (n % 2 == 0) else 0 for n in range(8 * len(CHECK_PATTERNS))]
+    t, v = nrz(bits, ORIGIN + 40 * PS, [20.7 * PS] * 4, [20.7 * PS] * 4)
+    _, _, windows = pattern_pad()
+    rises = mp.centred_offsets(t, v, 0.525, "rise", ORIGIN, windows, 40 * PS)
+    assert [rises[0], rises[2]] == approx([20.7 * PS] * 2, abs=1e-15)
