@@ -99,7 +99,7 @@ signoff: all harness
 # keep the ngspice processes within the eight cores. The review runs fit beside the long lane and
 # train runs, which take seven cores for most of the sign-off run.
 check: all test lint synth
-	$(MAKE) -j2 review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 1"
+	$(MAKE) -j2 review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 3"
 
 clean:
 	rm -rf build

@@ -25,42 +25,43 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 5fc439d (2026-12-21): `signoff run
-signoff/lane.toml` (`train`, `lane` and `ffe` benches) and `make review` (DR1, DR4, DR7) on the
-same cells. All are from the schematic netlists.
+Figures from the clean-clone CI run of commit f7e3259 (2026-12-21): `signoff run
+signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches). The transistor figures are from
+the schematic netlists on the codes the logic found on the model at the same corner and seed; the
+model and link-budget figures are marked model.
 
-| figure | tt_25c | ss_105c | ff_0c | specification row or plan figure |
+| figure | tt_25c | ss_105c | ff_0c | specification row |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared, aggressors switching (`lane`) | 0 / 287 | 0 / 287 | 0 / 287 | prbs_tt, prbs: 0; at least 254 bits |
-| eye height at the DRAM pad (`lane`) | 98.9 mV | 89.9 mV | 116.5 mV | eye_height: at least 80 mV at ss_105c |
-| eye width at VREF (`lane`) | 0.772 UI | 0.716 UI | 0.748 UI | eye_width: at least 0.50 UI at ss_105c |
-| energy per bit (`lane`) | 0.281 pJ | 0.246 pJ | 0.313 pJ | energy: at most 0.8 pJ/bit at tt_25c |
-| strobe offset from the eye centre (`lane`) | -0.2 ps | 1.1 ps | 3.8 ps | none |
-| same at ss_105c with wire loads doubled | | 0 / 287, 92.1 mV, 0.744 UI | | stretch rows prbs_wire2, eye_*_wire2 |
-| ZQ pull-up, seeds 1 to 3 (`train`) | 47.7, 47.7, 47.8 ohm | 48.2, 48.2, 47.3 ohm | 47.1, 47.2, 47.2 ohm | zq_pullup: 43.2 to 52.8 ohm |
-| ZQ pull-down, seeds 1 to 3 (`train`) | 48.0, 47.9, 47.8 ohm | 49.1, 49.0, 48.0 ohm | 47.9, 47.8, 47.8 ohm | zq_pulldown: 43.2 to 52.8 ohm |
-| 1100 duty, four alignments (`train`) | 49.6 to 50.1 % | 48.3 to 51.3 % | 48.5 to 51.3 % | duty: 48.5 to 51.5 % (missed at ss_105c, pending) |
-| quadrature error, worst UI (`train`) | 0.33 ps | 3.78 ps | 3.28 ps | quad_error: at most 2 ps (missed at ss_105c and ff_0c, pending) |
-| FFE de-emphasis, codes 0 and 15, steps (`ffe`) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
-| FFE code from the first link budget (`lane`) | 9 | 11 | 7 | none |
-| DCDL0..3 range, largest step (`train`) | 22.3 ps, 0.40 ps | 22.9 ps, 0.41 ps | 22.6 ps, 0.41 ps | none |
-| DCDL4 range, largest step (`train`) | 72.6 ps, 0.64 ps | 79.3 ps, 0.74 ps | 72.6 ps, 0.67 ps | at least 1.1 UI (68.75 ps) at ff_0c, step at most 1 ps at ss_105c |
-| DCC trim range (`train`) | -7.7 to +6.8 ps | -10.5 to +9.7 ps | -5.4 to +4.8 ps | none |
-| DR1 serializer: worst setup, hold or window margin; PRBS7 errors at both 4:1 outputs | 26.4 ps; 0, 0 | 22.6 ps; 0, 0 | 21.9 ps; 0, 0 | at least 20 ps; 0 |
-| DR4 nine drivers on the package: near-end eye closure against ideal rails | 2.0 mV | -2.5 mV | 1.6 mV | at most 5 mV at ss_105c |
-| DR7 strobe receiver on the channel's strobe: duty, swing, delay | 50.8 %, 103 %, 30.9 ps | 51.5 %, 102 %, 41.2 ps | 50.8 %, 103 %, 23.4 ps | duty 45 to 55 %, swing at least 90 % |
+| PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 287 | 0 / 287 | 0 / 287 | prbs_tt, prbs: 0; at least 254 bits |
+| eye height at the DRAM pad (`lane`, schematic) | 117.0 mV | 106.6 mV | 124.2 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`, schematic) | 0.800 UI | 0.812 UI | 0.772 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit (`lane`, schematic) | 0.281 pJ | 0.246 pJ | 0.312 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| model's eye on the same codes and words (`lane`, model) | 126.4 mV, 8.1 % | 116.0 mV, 8.7 % | 130.3 mV, 4.9 % | model_agreement: at most 20 % |
+| strobe from the eye centre on transistors (`lane`) | 0.5 ps | 5.0 ps | 0.8 ps | none |
+| aggressors quiet against switching (`lane`, schematic) | | eye -1.4 mV, width +0.068 UI | | none (DR4) |
+| training time, seeds 1, 10, 14 (`train`, model) | 20.8, 20.8, 16.9 µs | 20.8, 20.8, 20.8 µs | 24.8, 20.8, 16.9 µs | training_time: at most 40 µs |
+| error rate of the worst DQ, 0.5 ps rms RJ, 1 mV rms noise (`train`, model estimate) | below 1e-40 | below 1e-40 | below 1e-40 | ber: at most 1e-12 |
+| ZQ pull-up, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
+| ZQ pull-down, seeds 1, 10, 14 (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
+| 1100 duty, four alignments, three seeds (`train`, schematic) | 48.7 to 51.1 % | 49.0 to 52.4 % | 47.1 to 52.1 % | duty: 48.5 to 51.5 % (missed, pending) |
+| quadrature error, worst UI of each seed (`train`, schematic) | 2.34, 1.61, 2.42 ps | 5.63, 4.32, 4.04 ps | 3.78, 4.33, 4.26 ps | quad_error: at most 2 ps (missed, pending) |
+| FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
-The CI run took 69 minutes on 8 cores. In it a lane bench took 59 to 67 minutes at a corner (each
-full trim pattern run about 13, the PRBS transient 22 to 26), a train bench 44 to 48 (its check
-run about 9), the logic bench 5 and the ffe deck under 1. The eyes at the DRAM pad at tt_25c and
-ss_105c in `doc/eye_tt.png` and `doc/eye_ss.png` are from the lane runs of commit b051450
-(`tools/plot_eye.py`; 98.9 and 92.0 mV), and the channel's loss in `doc/channel_loss.png` is from
-`tools/channel_fit.py` on a run of the channel block deck.
+The error-rate figure is a statistical estimate from the model's measured responses with the
+stated random jitter and noise; it holds at 1e-12 up to about 8 mV rms of noise at ss_105c
+(`doc/long_run.rst`), where a million-bit model run at raised noise counted errors within 10 % of
+the estimate. A transistor run of 287 bits shows only that those bits were received. Duty and
+quadrature miss because the model's DCDL moves differ from the transistors' by up to 2.9 ps at a
+boundary once the strobe sits at its placed code (`doc/notes.rst`, DR10). The lane at ss_105c
+with doubled wire loads did not run in that CI run (its parameter step stopped on the strobe's
+phase, mended in the next commit). Nothing here is from an extracted layout, and no layout exists
+yet.
 
-Every figure above is from the schematic (pre-layout, with estimated junction areas and
-0.15 fF of wire on every local net); none is from the model or an extracted layout, and no layout
-exists yet. A transistor run of a few hundred bits shows that those bits were received, and
-nothing about a low error rate.
+The signoff run took 61 minutes on 8 cores beside the design review runs, which then ran on one
+core for a further half hour; they now take three. A train bench runs three seeds'
+block decks (about 4 CPU minutes each), two pattern runs each (about 8 CPU minutes each) and the
+link budget; a lane bench about 12 CPU minutes of decks and pattern run and 23 to 25 of PRBS
+transient. The CI time is over the 45 minutes aimed at.
 
 ## Training logic
 
