@@ -32,33 +32,23 @@ class BenchError(Exception):
 # PARAMETERS AND RUNS
 
 def read_parameters(path):
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.split("#")[0].strip()
-        if not text:
-            continue
-        match = lane.FIGURE.match(text)
-        if not match:
-            raise BenchError(f"{path}:{number}: cannot read '{line}'")
-        values[match.group(1)] = float(match.group(2))
-    return values
+    try:
+        return lane.read_parameters(path)
+    except lane.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def table(values, prefix, digits):
-    entries = []
-    while f"{prefix}{len(entries):0{digits}d}" in values:
-        entries.append(values[f"{prefix}{len(entries):0{digits}d}"])
-    if not entries:
-        raise BenchError(f"the parameters hold no {prefix} table")
-    return entries
+    try:
+        return list(lane.parameter_table(values, prefix, digits))
+    except lane.MeasureError as error:
+        raise BenchError(str(error)) from error
 
 
 def ffe_setting(parameters):
     """FFE_P from the first link budget on the model's own channel step, for 40 enabled units."""
-    step = table(parameters, "dq_step_t", 4)
-    grid = [k * parameters["ui_ps"] * 1e-12 / 16 for k in range(len(step))]
     try:
-        return lane.best_taps(lane.link_budget(grid, step, 40, parameters["vddq_v"]))
+        return lane.ffe_setting(parameters, 40)
     except lane.MeasureError as error:
         raise BenchError(f"link budget: {error}") from error
 
