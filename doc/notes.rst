@@ -179,6 +179,15 @@ Slow operating points in the receiver deck
   stepping alone could not find the point (NaN at the strobe pad), the deck stopped, and the train
   and lane benches with it. Fix: gmin stepping is back on; the deck then runs at ss_105c (76 s).
 
+Receiver latch starting in either state
+  With the strobe at VREF the strobe receiver's output latch has two stable operating points and a
+  metastable one, and runs of one deck started from different states: gmin stepping found one
+  state at tt_25c, ended on the metastable point at ss_105c, and at seed 10 failed outright at
+  tt_25c. That moved the third clock edge by up to 0.1 ps, the sampling instant by about 0.25 ps
+  and the ss_105c offset by one bracket step. Fix: a ``.ic`` on the latch's two middle nodes holds
+  it in the state a rising first strobe edge expects while the operating point is solved, and
+  every run converges by gmin stepping in about 300 iterations (dram_rx and slicer_fall decks).
+
 Channel and package
 -------------------
 
@@ -292,6 +301,11 @@ Figure lines split by ngspice's notes
 ngspice control language
   ``let`` vectors vanish from view after the next analysis, so searches carry their state in shell
   variables (``set``). Inside ``let``, ``<`` is read as a redirection; ``lt`` and ``le`` are used.
+  Four more gave wrong figures with no error while the block decks were shortened:
+  ``vector(n)`` holds 0 to n-1, not zeros; a ``let`` on a name already in the const plot
+  overwrites it; ``repeat $var`` inside ``foreach`` takes the variable's value when the block is
+  read; an ``if`` on an unquoted word reads the word as a vector. A before-and-after comparison of
+  every printed value caught them, and the decks' tables and bit sums now have tests.
 
 Codes from the logic on the model
 ---------------------------------
