@@ -133,10 +133,12 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        of 0.25 ps at the placed code.
      - The train bench now checks duty and quad_error with every code trained, DCDL4 included.
        ``make dr4`` moves the strobe over one UI in eight phases against a parked strobe and
-       prints the alternation of the DQ pad's rising and falling crossings: no phase meets
-       0.25 ps at tt_25c or ss_105c (least 0.32 and 0.62 ps, worst 1.98 and 1.61 ps) and one of
-       eight does at ff_0c (0.11 ps). Missed; the strobe driver is not yet changed and the lane
-       bench does not print the alternation at the placed code (pending, dr10_strobe_bounce).
+       prints the alternation of the DQ pad's rising and falling crossings. In the review runs
+       of the CI run of commit f7e3259 one phase of eight meets 0.25 ps at tt_25c (0.22 ps) and
+       at ff_0c (0.11 ps), and the worst phases reach 2.08 and 1.66 ps; at ss_105c no phase met it
+       in an earlier run (least 0.62 ps, worst 1.61 ps). Missed; the strobe driver is not yet
+       changed and the lane bench does not print the alternation at the placed code (pending,
+       dr10_strobe_bounce).
    * - DR11
      - serious
      - W0 + W2 - A4 sees the rise-fall skew only at boundaries 0 and 2, so with the odd boundaries
