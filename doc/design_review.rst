@@ -135,8 +135,8 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        ``make dr4`` moves the strobe over one UI in eight phases against a parked strobe and
        prints the alternation of the DQ pad's rising and falling crossings. In the review runs
        of the CI run of commit f7e3259 one phase of eight meets 0.25 ps at tt_25c (0.22 ps) and
-       at ff_0c (0.11 ps), and the worst phases reach 2.08 and 1.66 ps; at ss_105c no phase met it
-       in an earlier run (least 0.62 ps, worst 1.61 ps). Missed; the strobe driver is not yet
+       at ff_0c (0.11 ps), and the worst phases reach 2.08 and 1.66 ps; at ss_105c no phase meets
+       it (least 0.60 ps, worst 1.81 ps). Missed; the strobe driver is not yet
        changed and the lane bench does not print the alternation at the placed code (pending,
        dr10_strobe_bounce).
    * - DR11

@@ -57,8 +57,10 @@ with doubled wire loads did not run in that CI run (its parameter step stopped o
 phase, mended in the next commit). Nothing here is from an extracted layout, and no layout exists
 yet.
 
-The signoff run took 61 minutes on 8 cores beside the design review runs, which then ran on one
-core for a further half hour; they now take three. A train bench runs three seeds'
+The whole CI run took 82 minutes and 426 CPU minutes on 8 cores: the signoff run 61 minutes
+beside the design review runs, which then ran on one core for a further 20 minutes (they now take
+three). The review runs met every plan figure (DR1 worst margin 21.9 ps, DR4 closure -3.0 mV at
+ss_105c, DR7 duty 50.8 to 51.5 %). A train bench runs three seeds'
 block decks (about 4 CPU minutes each), two pattern runs each (about 8 CPU minutes each) and the
 link budget; a lane bench about 12 CPU minutes of decks and pattern run and 23 to 25 of PRBS
 transient. The CI time is over the 45 minutes aimed at.
