@@ -404,10 +404,15 @@ def transient(corner, name, parts, codes, words, launch, stop, records, vref=Non
     # Gear integration: with the trapezoidal rule the tt_25c lane run stopped at 10.2 ns on a time step
     # too small at a slicer decision; Gear runs the same deck through at the same 2 ps limit.
     body += ".options method=gear\n"
+    return transient_run(corner, name, f"DQ write lane, {name}", body, stop, records, max_step)
+
+
+def transient_run(corner, name, title, body, stop, records, max_step):
+    """A transient of body from rest (uic), its records written and read back."""
     body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
     body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
     body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
-    deck = corner.head(f"DQ write lane, {name}, {corner.name}", LANE_SEED) + body
+    deck = corner.head(f"{title}, {corner.name}", LANE_SEED) + body
     _, folder = simulate(corner, name, deck, outputs=["wave.txt"])
     return measure.read_wrdata(folder / "wave.txt", records)
 
@@ -789,11 +794,8 @@ def harness_run(folder, params_path, ffe):
     (folder / f"harness_ffe{ffe}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"the harness exited with {result.returncode}; see {folder}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    import model_params
+    figures = model_params.log_figures(result.stdout)
     missing = [name for name in HARNESS_FIGURES if len(figures.get(name, [])) != 1]
     if missing:
         raise SimulationError(f"the harness printed no single {', '.join(missing)}; see {folder}")

@@ -25,9 +25,9 @@ from lane import (  # noqa: E402
     part_instances,
     pwl,
     run_block_deck,
-    simulate,
     strobe_channel,
     supplies,
+    transient_run,
     zq_search,
 )
 from measure import MeasureError  # noqa: E402
@@ -98,13 +98,6 @@ def drivers(corner, codes, dq_bits, strobe_bits, strobe_start):
     return text + dq_channel() + strobe_channel()
 
 
-def run_deck(corner, name, title, body, stop, records, max_step):
-    body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
-    body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
-    body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
-    deck = corner.head(f"{title}, {corner.name}", LANE_SEED) + body
-    _, folder = simulate(corner, name, deck, outputs=["wave.txt"])
-    return measure.read_wrdata(folder / "wave.txt", records)
 
 
 # DR4: THE NINE DRIVERS ON THE BYTE'S RAILS
@@ -125,7 +118,7 @@ def review_supply(corner, codes):
     for rails in ["package", "ideal"]:
         ideal = rails == "ideal"
         body = body_common + supplies(corner, ideal_rails=ideal) + idle_conditions(corner, True, ideal)
-        t, wave = run_deck(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
+        t, wave = transient_run(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
                            body, stop, records, DR4_MAX_STEP)
         window = t > START + 8 * UI
         # the pad against the die's VSS, which is also the channel's return at the controller end
@@ -224,7 +217,7 @@ def strobe_run(corner, codes, name, delay, level=None):
     body += aggressor_sources(0.0, 0, 0.0, active=False)
     body += supplies(corner) + idle_conditions(corner, True)
     title = "DQ pad crossings with the strobe " + ("parked" if delay is None else f"{1e12 * delay:.1f} ps late")
-    t, wave = run_deck(corner, name, title, body, stop, ["v(dq_pad)", "v(dqs_pad)"], STROBE_MAX_STEP)
+    t, wave = transient_run(corner, name, title, body, stop, ["v(dq_pad)", "v(dqs_pad)"], STROBE_MAX_STEP)
 
     pad = wave["v(dq_pad)"]
     settled = t > START + WARM_UP * UI
