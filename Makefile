@@ -9,8 +9,9 @@ CELL_SCH := $(wildcard cells/*.sch)
 cell_params = $(if $(wildcard cells/$(1).sym),$(filter-out name=%,$(shell sed -n 's/^template="\(.*\)"$$/\1/p' cells/$(1).sym)))
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SCH))
 LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(wildcard spice/*.sp))
-REVIEW_RUNS := dr1 dr4 dr7
+REVIEW_RUNS := dr1 dr4 dr7 dr10
 SIGNOFF_JOBS ?=
+SIGNOFF_REVIEW ?= $(SIGNOFF)
 REVIEW_JOBS ?=
 
 .PHONY: all cells levels test params train-model logic-bench dr8 lane review $(REVIEW_RUNS) signoff check clean
@@ -72,12 +73,19 @@ dr8: build/harness/Vharness
 lane: all harness
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt_25c
 
-# design review runs at the three corners; a plan figure that misses fails unless signoff/pending lists it
+# Design review runs. A plan figure that misses fails unless signoff/pending lists it. DR1 and DR7
+# run at the three corners and DR4 at ss_105c, where its plan figure is set; the DR10 sweep of the
+# strobe's phase (about 13 CPU min a corner) runs by hand with make dr10, and the lane bench prints
+# the alternation at the placed strobe code in CI.
+REVIEW_LOG := build/review/review.log
 review: all
 	@mkdir -p build/review
-	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $(REVIEW_RUNS) > build/review/review.log 2>&1 \
-		|| { cat build/review/review.log; exit 1; }
-	for run in $(REVIEW_RUNS); do $(PYTHON) tools/plan_check.py $$run build/review/review.log || exit 1; done
+	$(SIGNOFF_REVIEW) sim $(REVIEW_JOBS) signoff/lane.toml dr1 dr7 > build/review/dr1_dr7.log 2>&1 \
+		|| { cat build/review/dr1_dr7.log; exit 1; }
+	$(SIGNOFF_REVIEW) sim signoff/lane.toml dr4 --corner ss_105c > build/review/dr4.log 2>&1 \
+		|| { cat build/review/dr4.log; exit 1; }
+	cat build/review/dr1_dr7.log build/review/dr4.log > $(REVIEW_LOG)
+	for run in dr1 dr4 dr7; do $(PYTHON) tools/plan_check.py $$run $(REVIEW_LOG) || exit 1; done
 
 $(REVIEW_RUNS): all
 	@mkdir -p build/review
@@ -95,11 +103,12 @@ seed-scan: all
 signoff: all harness
 	$(SIGNOFF) run $(SIGNOFF_JOBS) signoff/lane.toml
 
-# Every bench script runs one ngspice process at a time, so seven sign-off runs and one review run
-# keep the ngspice processes within the eight cores. The review runs fit beside the long lane and
-# train runs, which take seven cores for most of the sign-off run.
-check: all test lint synth
-	$(MAKE) -j2 review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 3"
+# The unit tests, lint and synthesis run beside the sign-off and review runs, which take the cores
+# for most of the time. The review runs yield to sign-off (nice), whose lane benches end in the
+# longest single transients.
+check: all harness
+	$(MAKE) -j4 test lint synth review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 2" \
+		SIGNOFF_REVIEW="nice -n 10 $(SIGNOFF)"
 
 clean:
 	rm -rf build

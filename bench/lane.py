@@ -2,6 +2,7 @@
 import copy
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+import frame_agreement  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -27,11 +29,12 @@ CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.s
 # an eye 1.9 mV lower, in two thirds of the time.
 LANE_MAX_STEP = 2e-12
 PATTERN_MAX_STEP = 1e-12
+PATTERN_TAIL = 1.75          # frames after the last one sent: the latency (about 1.3) and half a UI
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
-CLOCK_EDGE = 15e-12          # 0-100 % ramp of a 12 ps 10-90 % edge
-CLOCK_START = 50e-12
+CLOCK_EDGE = 12e-12          # 10-90 % at the crossing
+CLOCK_START = 57.5e-12       # CK0's first rising crossing
 RESET_RELEASE = 400e-12
 DATA_EDGE = 15e-12
 RAIL_RAMP = 40e-12
@@ -45,7 +48,8 @@ HARNESS_FIGURES = ["zq_pu", "zq_pd", "dcdl0", "dcdl1", "dcdl2", "dcdl3", "dcdl4"
 AGGRESSOR_CORNER = "ss_105c"     # the lane also runs with its aggressors quiet here
 UNITS_GUESS = 40               # ZQ units assumed for the first FFE setting
 EDGE_SHARE = 0.6               # 20 to 80 % of a linear ramp
-LANE_WORDS = 38               # 304 bits of PRBS7
+LANE_WORDS = 35               # 280 bits of PRBS7, about 263 compared
+QUIET_WORDS = 20              # the aggressors' cost is judged on the first 20 words
 AGGRESSOR_SHIFTS = [17, 34, 51, 68, 85, 102, 119]
 CHANNEL_DELAY = 168e-12        # the DQ ladder's delay, a first guess where no step response is run
 
@@ -248,13 +252,21 @@ def supplies(corner, ideal_rails=False):
 
 
 def clock_sources(corner):
+    """The four quarter-rate phases with their duty and skew errors, and the reset.
+
+    Each phase is a tanh of a cosine rather than a pulse, because a pulse's corners are breakpoints
+    that cut ngspice's step four times a UI and cost about an eighth of a lane run's time.
+    """
     text = ""
     for phase, (duty, skew) in enumerate(CLOCK_ERRORS):
-        delay = CLOCK_START + phase * UI + skew
-        width = duty * PERIOD - CLOCK_EDGE
+        rise = CLOCK_START + phase * UI + skew
+        centre = rise + duty * PERIOD / 2
+        level = np.cos(np.pi * duty)
+        # tanh(k x) spans 10 to 90 % over 2 atanh(0.8) / k, and x moves sin(pi duty) 2 pi / PERIOD a second
+        sharpness = 2 * np.arctanh(0.8) / (CLOCK_EDGE * 2 * np.pi / PERIOD * np.sin(np.pi * duty))
         name = QUADRATURE[phase]
-        text += (f"vb{name} b{name} 0 pulse(0 {corner.vdd:.6g} {delay:.6g} {CLOCK_EDGE:.6g} "
-                 f"{CLOCK_EDGE:.6g} {width:.6g} {PERIOD:.6g})\n")
+        text += (f"bb{name} b{name} 0 v={{{corner.vdd / 2:.6g}*(1+tanh({sharpness:.6g}*"
+                 f"(cos(2*pi*(time-{centre:.6g})/{PERIOD:.6g})-({level:.6g}))))}}\n")
         text += f"rb{name} b{name} {name}_in 100\n"
     text += (f"vbrst brst 0 pwl(0 {corner.vdd:.6g} {RESET_RELEASE:.6g} {corner.vdd:.6g} "
              f"{RESET_RELEASE + DATA_EDGE:.6g} 0)\n")
@@ -418,9 +430,9 @@ def transient_run(corner, name, title, body, stop, records, max_step):
 
 
 def clock_up(corner, codes):
-    stop = RESET_RELEASE + 1.6 * FRAME
-    t, wave = transient(corner, "clock_up", ["driver", "tx"], codes, [[0] * 8] * 2, RESET_RELEASE, stop,
-                        ["v(ck2g)"])
+    # the divider's first CK2G comes about 0.3 ns after reset at every corner
+    stop = RESET_RELEASE + 0.9 * FRAME
+    t, wave = transient(corner, "clock_up", ["tx"], codes, [[0] * 8] * 2, RESET_RELEASE, stop, ["v(ck2g)"])
     rises = measure.crossings(t, wave["v(ck2g)"], corner.vdd / 2, "rise")
     rises = rises[rises > RESET_RELEASE]
     if not len(rises):
@@ -444,24 +456,29 @@ def frame_sequence(patterns):
     A frame is read from half a UI before it to half a UI before its end. A pattern is sent once
     where the frame before ends in the same HISTORY bits as the pattern itself, because the read
     frame then has exactly the edges and the recent past of the pattern repeated, and twice
-    otherwise. Patterns of one ending follow each other, those of the ending of 11111111 first.
-    00000000 and 11111111 go twice, because the second pair's first rise gives the latency and
-    their levels give the crossing level.
+    otherwise. Two 00000000 frames lead, then the patterns that end like them, then 11111111 and
+    those that end like it, then the rest grouped by their ending.
     """
     if patterns[:2] != [ZERO, ONES]:
         raise SimulationError("a pattern run starts with 00000000 and 11111111 to find its latency")
-    endings = [ONES[-HISTORY:]]
+    endings = [ZERO[-HISTORY:], ONES[-HISTORY:]]
     for pattern in patterns[2:]:
         if pattern[-HISTORY:] not in endings:
             endings.append(pattern[-HISTORY:])
-    frames, read = [ZERO, ZERO, ONES, ONES], {ZERO: 1, ONES: 3}
+    frames, read = [ZERO, ZERO], {ZERO: 1}
     for ending in endings:
-        for pattern in [p for p in patterns[2:] if p[-HISTORY:] == ending]:
+        for pattern in [p for p in patterns[1:] if p[-HISTORY:] == ending]:
             if frames[-1][-HISTORY:] != ending:
                 frames.append(pattern)
             frames.append(pattern)
             read[pattern] = len(frames) - 1
     return frames, read
+
+
+def first_one(frames):
+    """UI index of the first 1 sent, which follows at least two frames of 0."""
+    bits = "".join(frames)
+    return bits.index("1")
 
 
 def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=None):
@@ -473,23 +490,27 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=None)
     frames, read = frame_sequence(patterns)
     words = [[int(bit) for bit in frame] for frame in frames]
     launch = first_ck2g + FRAME / 4 + FRAME
-    stop = launch + (len(words) + 2.5) * FRAME
+    stop = launch + (len(words) + PATTERN_TAIL) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
     t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False,
                         max_step=max_step or PATTERN_MAX_STEP)
     check_launch(t, wave["v(ck2g)"], launch, corner)
 
+    # the first 1 after the 0 frames gives the latency
     pad = wave["v(dq_pad)"]
     middle = (pad.max() + pad.min()) / 2
-    ones_start = launch + 2 * FRAME
+    first_rise = launch + first_one(frames) * UI
     rises = measure.crossings(t, pad, middle, "rise")
-    rises = rises[rises > ones_start]
+    rises = rises[rises > first_rise]
     if not len(rises):
-        raise SimulationError(f"{name}: the pad never rose for the 11111111 frames")
-    latency = rises[0] - ones_start
+        raise SimulationError(f"{name}: the pad never rose after the 00000000 frames")
+    latency = rises[0] - first_rise
     # Each window is one frame long and starts half a UI before its frame, so both its ends fall in
     # the middle of a bit and no edge of the next frame is cut.
     windows = {pattern: launch + index * FRAME + latency - UI / 2 for pattern, index in read.items()}
+    if max(windows.values()) + FRAME > t[-1]:
+        raise SimulationError(f"{name}: the run stops before its last frame is read (latency "
+                              f"{1e12 * latency:.0f} ps)")
     return t, wave, windows, latency
 
 
@@ -690,7 +711,8 @@ def prbs_words(count):
     return bits, [bits[8 * w:8 * w + 8] for w in range(count)]
 
 
-def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-12):
+def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-12, first_words=None):
+    """A PRBS run's figures, and with first_words those of its first words alone beside them."""
     sent, words = prbs_words(words_count)
     launch = ctx["first_ck2g"] + FRAME / 4 + FRAME
     first_far = launch + ctx["latency"] + ctx["channel_delay"]
@@ -699,7 +721,10 @@ def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-1
     aggressors = aggressor_sources(first_ui, 8 * words_count + 16, ctx["edge_ps"], aggressors_on)
     t, wave = transient(corner, name, PARTS, codes, words, launch, stop, PRBS_RECORDS, ctx["vref"], aggressors,
                         max_step=max_step)
-    return lane_figures(corner, name, t, wave, ctx, sent, words_count)
+    result = lane_figures(corner, name, t, wave, ctx, sent, words_count)
+    if first_words:
+        result["first_words"] = lane_figures(corner, name, t, wave, ctx, sent, first_words)
+    return result
 
 
 def lane_figures(corner, name, t, wave, ctx, sent, words_count):
@@ -789,7 +814,7 @@ def harness_run(folder, params_path, ffe):
     """The logic trained on the model by the Verilator harness; every printed figure, in order."""
     if not HARNESS.is_file():
         raise SimulationError(f"no harness at {HARNESS}; run make harness")
-    command = [str(HARNESS), f"+params={params_path}", f"+ffe={ffe}"]
+    command = [str(HARNESS), f"+params={params_path}", f"+ffe={ffe}", "+frame_report"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (folder / f"harness_ffe{ffe}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -884,7 +909,42 @@ def check_pattern_run(corner, seed, codes, first_ck2g):
                                       ["driver", "tx", "strobe", "tap"])
     frames = frame_figures(t, wave, windows)
     duties, spacings = pad_timing(t, wave, windows, frames)
-    return duties, spacings, frames, rise_offsets(t, wave, windows, frames)
+    return (duties, spacings, frames, rise_offsets(t, wave, windows, frames),
+            placed_strobe_delay(t, wave, windows, frames))
+
+
+def placed_strobe_delay(t, wave, windows, frames):
+    """The strobe pad's rising crossings after the DQ pad's even crossings, within the strobe's 2 UI.
+
+    Both are taken in the 1100 frames, whose first boundary is even, and the DQ crossings of both
+    polarities are averaged over a UI, as the supply deck's delay is measured.
+    """
+    origin = windows[ZERO] + UI / 2
+    spans = [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
+
+    def inside(times):
+        return times[np.any([(times >= start) & (times < stop) for start, stop in spans], axis=0)]
+
+    pad, strobe = wave["v(dq_pad)"], wave["v(dqs_pad)"]
+    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
+    crossings = inside(np.concatenate([measure.crossings(t, pad, middle, edge) for edge in ("rise", "fall")]))
+    dq = circular_mean(crossings - origin, UI)
+    settled = t > spans[0][0]
+    strobe_middle = (strobe[settled].max() + strobe[settled].min()) / 2
+    rises = inside(measure.crossings(t, strobe, strobe_middle, "rise"))
+    if len(rises) < 8:
+        raise MeasureError(f"{len(rises)} strobe rises in the 1100 frames, fewer than 8")
+    return (circular_mean(rises - origin, 2 * UI) - dq) % (2 * UI)
+
+
+def alternation_prints(delay, results):
+    """The supply deck's even-odd alternation of the DQ pad's crossings with the strobe at its placed phase."""
+    (phase, values), = results
+    print(f"# strobe placed {1e12 * delay:.2f} ps after the DQ pad's even crossings in the check run, "
+          f"{1e12 * phase:.2f} ps in the supply deck")
+    print(f"dr10_alternation_placed_rise_ps = {1e12 * values['rise']:.4f}")
+    print(f"dr10_alternation_placed_fall_ps = {1e12 * values['fall']:.4f}")
+    print(f"dr10_alternation_placed_ps = {1e12 * max(abs(value) for value in values.values()):.4f}")
 
 
 def rise_offsets(t, wave, windows, frames):
@@ -946,8 +1006,15 @@ def train_checks(corner, seed):
     def pattern(results):
         trained = results[model]
         return check_pattern_run(corner, seed, trained["codes"], trained["results"]["clock_up"])
-    return [model_params.Job(f"zq_seed{seed}", zq, needs=(model,)),
+    jobs = [model_params.Job(f"zq_seed{seed}", zq, needs=(model,)),
             model_params.Job(f"check_seed{seed}", pattern, needs=(model,))]
+    if seed == LANE_SEED:
+        def strobe(results):
+            import supply
+            delay = results[f"check_seed{seed}"][4]
+            return delay, supply.strobe_alternation(corner, results[model]["codes"], [delay])
+        jobs.append(model_params.Job("placed_strobe", strobe, needs=(f"check_seed{seed}",)))
+    return jobs
 
 
 def train(corner):
@@ -965,7 +1032,10 @@ def train(corner):
         print(f"zq_pullup_ohm = {pullup:.4f}")
         print(f"zq_pulldown_ohm = {pulldown:.4f}")
 
-        duties, spacings, frames, offsets = results[f"check_seed{seed}"]
+        duties, spacings, frames, offsets, _ = results[f"check_seed{seed}"]
+        model_frames = {name: numbers[0] for name, numbers in figures.items()
+                        if name.startswith("model_frame_") and len(numbers) == 1}
+        frame_agreement.print_agreement(frame_agreement.frame_agreement(frames["near"], model_frames, values))
         boundary_error_prints(seed, values, codes, trained["results"], offsets)
         for duty in duties:
             print(f"duty_pct = {duty:.4f}")
@@ -973,6 +1043,8 @@ def train(corner):
             print(f"quad_error_ps = {1e12 * abs(spacing - UI):.4f}")
         print(f"# seed {seed}: model duty " + " ".join(f"{d:.2f}" for d in figures["model_duty_pct"])
               + " %, quadrature error " + " ".join(f"{e:.2f}" for e in figures["model_quad_error_ps"]) + " ps")
+        if seed == LANE_SEED:
+            alternation_prints(*results["placed_strobe"])
 
 
 def train_lane(corner):
@@ -1023,12 +1095,13 @@ def lane(corner):
     beside the first, for the eye they cost.
     """
     codes, ctx, figures = train_lane(corner)
-    runs = {"lane": True}
-    if corner.name == AGGRESSOR_CORNER and corner.wire == 1:
-        runs["lane_quiet"] = False
+    quiet = corner.name == AGGRESSOR_CORNER and corner.wire == 1
+    runs = {"lane": (True, LANE_WORDS, QUIET_WORDS if quiet else None)}
+    if quiet:
+        runs["lane_quiet"] = (False, QUIET_WORDS, None)
     with ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(prbs_run, corner, codes, name, ctx, LANE_WORDS, active, LANE_MAX_STEP)
-                   for name, active in runs.items()}
+        futures = {name: pool.submit(prbs_run, corner, codes, name, ctx, words, active, LANE_MAX_STEP, first)
+                   for name, (active, words, first) in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
     result = results["lane"]
     for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "strobe_offset_ps"]:
@@ -1036,12 +1109,15 @@ def lane(corner):
     model = figures["model_eye_height_mv"][0]
     print(f"model_eye_height_mv = {model:.6g}")
     print(f"model_eye_error_pct = {100 * abs(model - result['eye_height_mv']) / result['eye_height_mv']:.4f}")
-    if "lane_quiet" in results:
-        quiet = results["lane_quiet"]
-        print(f"quiet_eye_height_mv = {quiet['eye_height_mv']:.6g}")
-        print(f"quiet_eye_width_ui = {quiet['eye_width_ui']:.6g}")
-        print(f"aggressor_eye_height_mv = {quiet['eye_height_mv'] - result['eye_height_mv']:.6g}")
-        print(f"aggressor_eye_width_ui = {quiet['eye_width_ui'] - result['eye_width_ui']:.6g}")
+    if quiet:
+        # both on the same first words, so the difference is the aggressors' alone
+        switching, still = result["first_words"], results["lane_quiet"]
+        print(f"# aggressors on and off over the first {QUIET_WORDS} words, {still['bits']} bits compared")
+        print(f"quiet_errors = {still['errors']}")
+        print(f"quiet_eye_height_mv = {still['eye_height_mv']:.6g}")
+        print(f"quiet_eye_width_ui = {still['eye_width_ui']:.6g}")
+        print(f"aggressor_eye_height_mv = {still['eye_height_mv'] - switching['eye_height_mv']:.6g}")
+        print(f"aggressor_eye_width_ui = {still['eye_width_ui'] - switching['eye_width_ui']:.6g}")
 
 
 def main():
@@ -1052,6 +1128,8 @@ def main():
         train(corner)
     else:
         lane(corner)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 if __name__ == "__main__":
     try:

@@ -132,7 +132,8 @@ package dq_transmitter_pkg;
     function real pad_level(bit now, bit previous);
       real up = up_conductance(now, previous) + 1.0 / term_ohm;
       real pad = vddq * up / (up + down_conductance(now, previous));
-      assert (pad >= 0.0 && pad <= vddq) else $fatal(1, "pad level %g V outside the rails", pad);
+      // a rounding unit over VDDQ where no pull-down conducts
+      assert (pad >= 0.0 && pad <= vddq * (1.0 + 1e-12)) else $fatal(1, "pad level %g V outside the rails", pad);
       return pad;
     endfunction
 

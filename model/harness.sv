@@ -185,6 +185,7 @@ module harness;
     read_register(4'd8, value);
     $display("status = %0d", value);
     model.report();
+    if ($test$plusargs("frame_report")) model.frame_report();
     $finish;
   end
 

@@ -112,4 +112,35 @@ module lane_model
     slicers.report();
   endtask
 
+  // FRAME AVERAGES AT THE PRESENT CODES
+  // Each check frame is its pattern repeated, so the level before bit 0 and the edge of bit 0
+  // follow the pattern's own last two bits, as in the transistor pattern runs.
+  task automatic frame_report();
+    string patterns[6] = '{"00000000", "11111111", "11001100", "01100110", "00110011", "10011001"};
+    transmitter.set_codes(dcdl_code, dcc_code, zq_pu, zq_pd, ffe_p);
+    foreach (patterns[p]) begin
+      bit  bits[8];
+      real levels[9];
+      real edges[8];
+      real share_last;
+      foreach (bits[n]) bits[n] = patterns[p][n] == "1";
+
+      levels[0] = transmitter.pad_level(bits[7], bits[6]);
+      share_last = transmitter.up_share(bits[7], bits[6]);
+      for (int n = 0; n < 8; n++) begin
+        automatic bit  previous = bits[n == 0 ? 7 : n - 1];
+        automatic real share = transmitter.up_share(bits[n], previous);
+        levels[n + 1] = transmitter.pad_level(bits[n], previous);
+        edges[n] = transmitter.edge_time(longint'(n), share < share_last);
+        share_last = share;
+      end
+
+      $display("model_frame_v_%s = %.6f", patterns[p],
+               monitor.frame_mean(levels, edges, -0.5 * transmitter.ui));
+      $display("model_frame_lsb_%s = %.4f", patterns[p],
+               monitor.reading(monitor.frame_input(levels, edges, -0.5 * transmitter.ui,
+                                                   transmitter.low_level())));
+    end
+  endtask
+
 endmodule

@@ -106,6 +106,52 @@ package pad_monitor_pkg;
       return y2 >= reference(9'd0) && y2 <= reference(9'h1ff);
     endfunction
 
+    // FRAME FIGURES
+    // These repeat the sums of take_frame apart from the filter's own, so a report after training
+    // leaves the filter as it was.
+    function real frame_mean(real levels[9], real edges[8], real start);
+      real from = start;
+      real area = 0.0;
+      for (int n = 0; n <= 8; n++) begin
+        real to = n < 8 ? edges[n] : start + 8.0 * ui;
+        area += levels[n] * (to - from);
+        from = to;
+      end
+      return area / (8.0 * ui);
+    endfunction
+
+    function real frame_input(real levels[9], real edges[8], real start, real low);
+      real from = start;
+      real frame_charge = 0.0;
+      real frame_conductance = 0.0;
+      for (int n = 0; n <= 8; n++) begin
+        real to = n < 8 ? edges[n] : start + 8.0 * ui;
+        real weight = (to - from) / path_ohm(levels[n], low);
+        frame_charge += levels[n] * weight;
+        frame_conductance += weight;
+        from = to;
+      end
+      return frame_charge / frame_conductance;
+    endfunction
+
+    // Reading of a settled input in LSB: the SAR's code, then the fraction of the next step.
+    // Beyond either end of the R-2R the reading goes on at the mean step, so that a frame at the
+    // full pad level still has a figure to compare.
+    function real reading(real level);
+      real        target = level - offset;
+      logic [8:0] code = '0;
+      real        step;
+      for (int n = 8; n >= 0; n--)
+        if (target > reference(code | (9'd1 << n))) code = code | (9'd1 << n);
+      if (code == 9'd0 && target <= reference(9'd0)) return (target - reference(9'd0)) / dac_lsb;
+      if (code == 9'h1ff) return 511.0 + (target - reference(9'h1ff)) / dac_lsb;
+      step = reference(code + 9'd1) - reference(code);
+      assert (step > 0.0)
+        else $fatal(1, "the R-2R falls from code %0d to %0d, so a reading has no single code", code,
+                    code + 9'd1);
+      return real'(code) + (target - reference(code)) / step;
+    endfunction
+
   endclass
 
 endpackage

@@ -99,23 +99,58 @@ def test_rotate_moves_bits_later():
 
 def test_frame_sequence_reads_each_pattern_after_its_own_last_bits():
     assert lane.HISTORY == 2
-    for patterns, count in [(PATTERNS, 18), (CHECK_PATTERNS, 11)]:
+    for patterns, count in [(PATTERNS, 17), (CHECK_PATTERNS, 10)]:
         frames, read = lane.frame_sequence(patterns)
         assert len(frames) == count
         assert set(read) == set(patterns)
-        assert frames[:4] == [ZERO, ZERO, ONES, ONES] and read[ZERO] == 1 and read[ONES] == 3
+        assert frames[:2] == [ZERO, ZERO] and read[ZERO] == 1
         for pattern, index in read.items():
             assert frames[index] == pattern
             assert frames[index - 1][-2:] == pattern[-2:]
 
 
-def test_frame_sequence_sends_a_pattern_twice_after_another_last_bit():
+def test_frame_sequence_sends_a_pattern_once_after_its_own_last_bits():
+    # 11001100 ends like the 0 frames, 00110011 like 11111111
     frames, read = lane.frame_sequence([ZERO, ONES, PAIR, rotate(PAIR, 2)])
-    assert frames == [ZERO, ZERO, ONES, ONES, rotate(PAIR, 2), PAIR, PAIR]
-    assert read == {ZERO: 1, ONES: 3, rotate(PAIR, 2): 4, PAIR: 6}
+    assert frames == [ZERO, ZERO, PAIR, ONES, ONES, rotate(PAIR, 2)]
+    assert read == {ZERO: 1, PAIR: 2, ONES: 4, rotate(PAIR, 2): 5}
     # 10011001 ends in 1 like 11111111 but not in 11, so it goes twice; 00000011 goes once
     frames, read = lane.frame_sequence([ZERO, ONES, rotate(PAIR, 3), LATE])
     assert frames == [ZERO, ZERO, ONES, ONES, LATE, rotate(PAIR, 3), rotate(PAIR, 3)]
+
+
+def test_first_one_is_the_latency_reference():
+    assert lane.first_one([ZERO, ZERO, PAIR, ONES]) == 16
+    assert lane.first_one([ZERO, ZERO, EARLY]) == 20
+    with pytest.raises(ValueError):
+        lane.first_one([ZERO, ZERO])
+
+
+def clock_wave(corner, phase):
+    """The clock source of one phase evaluated from its own B-source expression."""
+    line = next(row for row in lane.clock_sources(corner).splitlines()
+                if row.startswith(f"bb{lane.QUADRATURE[phase]} "))
+    expression = line.split("v={", 1)[1].rsplit("}", 1)[0]
+    t = np.arange(0.0, 3e-9, 0.05e-12)
+    return t, eval(expression.replace("^", "**"), {"tanh": np.tanh, "cos": np.cos, "pi": np.pi, "time": t})
+
+
+@pytest.mark.parametrize("phase", range(4))
+def test_clock_sources_give_the_stated_duty_skew_and_edge(phase):
+    duty, skew = lane.CLOCK_ERRORS[phase]
+    t, v = clock_wave(TT, phase)
+    rises = measure.crossings(t, v, TT.vdd / 2, "rise")
+    falls = measure.crossings(t, v, TT.vdd / 2, "fall")
+    rises = rises[rises > 1e-9][:4]
+    falls = falls[falls > rises[0]][:4]
+    assert np.diff(rises) == approx([PERIOD] * 3, abs=0.01 * PS)
+    assert np.mean(falls - rises) / PERIOD == approx(duty, abs=1e-4)
+    expected = lane.CLOCK_START + phase * UI + skew
+    assert (rises[0] - expected + PERIOD / 2) % PERIOD - PERIOD / 2 == approx(0.0, abs=0.01 * PS)
+    low, high = (measure.crossings(t, v, level * TT.vdd, "rise") for level in (0.1, 0.9))
+    edge = high[high > rises[0] - UI][0] - low[low > rises[0] - UI][0]
+    assert edge == approx(lane.CLOCK_EDGE, rel=0.05)
+    assert v.min() == approx(0.0, abs=1e-3) and v.max() == approx(TT.vdd, abs=1e-3)
 
 
 def test_frame_sequence_needs_the_level_frames_first():
@@ -856,3 +891,49 @@ def test_zq_check_missing_figure_raises(monkeypatch, missing):
     corner = ZqCorner(name="tt_25c", vdd=0.70, vddq=0.70)
     with pytest.raises(SimulationError, match=missing):
         lane.zq_check(corner, lane.Codes(), 1)
+
+
+# PLACED STROBE
+
+def placed_case(delay, spacings=ps([60, 65, 65, 60]), edge=5 * PS, ramp=8 * PS):
+    """Check-run waves whose strobe rises delay after the DQ pad's mean even crossing.
+
+    With equal rise and fall delays every DQ crossing lies 1 ps plus the edge delay after its
+    boundary on average over the four boundaries, so the mean even crossing is known.
+    """
+    base_t, base_wave, windows = pattern_wave(CHECK_PATTERNS, spacings, edge, edge)
+    t = np.linspace(base_t[0], base_t[-1], 200000)
+    origin = windows[ZERO] + UI / 2
+    first = origin + 1 * PS + edge + delay - 8 * UI
+    points = []
+    for n in range(int((t[-1] - first) / (2 * UI)) + 2):
+        rise = first + 2 * n * UI
+        points += [(rise - ramp / 2, 0.2), (rise + ramp / 2, 0.7), (rise + UI - ramp / 2, 0.7),
+                   (rise + UI + ramp / 2, 0.2)]
+    times, levels = np.array(points).T
+    wave = {"v(dq_pad)": np.interp(t, base_t, base_wave["v(dq_pad)"]), "v(dqs_pad)": np.interp(t, times, levels)}
+    return t, wave, windows
+
+
+@pytest.mark.parametrize("delay", [31 * PS, 70 * PS, 120 * PS])
+def test_placed_strobe_delay_known_answer(delay):
+    t, wave, windows = placed_case(delay)
+    assert lane.placed_strobe_delay(t, wave, windows, frame_figures(t, wave, windows)) == approx(delay, abs=0.2 * PS)
+
+
+def test_placed_strobe_delay_tells_even_from_odd():
+    found = []
+    for delay in [20 * PS, 20 * PS + UI]:
+        t, wave, windows = placed_case(delay)
+        found.append(lane.placed_strobe_delay(t, wave, windows, frame_figures(t, wave, windows)))
+    assert found[1] - found[0] == approx(UI, abs=0.2 * PS)
+
+
+def test_placed_strobe_delay_needs_strobe_edges():
+    t, wave, windows = placed_case(31 * PS)
+    wave["v(dqs_pad)"] = np.where(t < windows[ZERO], 0.2, 0.7)
+    with pytest.raises(MeasureError):
+        lane.placed_strobe_delay(t, wave, windows, frame_figures(t, wave, windows))
+    del wave["v(dqs_pad)"]
+    with pytest.raises(KeyError):
+        lane.placed_strobe_delay(t, wave, windows, frame_figures(t, wave, windows))
