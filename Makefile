@@ -11,7 +11,6 @@ CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SCH))
 LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(wildcard spice/*.sp))
 REVIEW_RUNS := dr1 dr4 dr7 dr10
 SIGNOFF_JOBS ?=
-SIGNOFF_REVIEW ?= $(SIGNOFF)
 REVIEW_JOBS ?=
 
 .PHONY: all cells levels test params train-model logic-bench dr8 lane review $(REVIEW_RUNS) signoff check clean
@@ -80,9 +79,9 @@ lane: all harness
 REVIEW_LOG := build/review/review.log
 review: all
 	@mkdir -p build/review
-	$(SIGNOFF_REVIEW) sim $(REVIEW_JOBS) signoff/lane.toml dr1 dr7 > build/review/dr1_dr7.log 2>&1 \
+	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml dr1 dr7 > build/review/dr1_dr7.log 2>&1 \
 		|| { cat build/review/dr1_dr7.log; exit 1; }
-	$(SIGNOFF_REVIEW) sim signoff/lane.toml dr4 --corner ss_105c > build/review/dr4.log 2>&1 \
+	$(SIGNOFF) sim signoff/lane.toml dr4 --corner ss_105c > build/review/dr4.log 2>&1 \
 		|| { cat build/review/dr4.log; exit 1; }
 	cat build/review/dr1_dr7.log build/review/dr4.log > $(REVIEW_LOG)
 	for run in dr1 dr4 dr7; do $(PYTHON) tools/plan_check.py $$run $(REVIEW_LOG) || exit 1; done
@@ -104,11 +103,9 @@ signoff: all harness
 	$(SIGNOFF) run $(SIGNOFF_JOBS) signoff/lane.toml
 
 # The unit tests, lint and synthesis run beside the sign-off and review runs, which take the cores
-# for most of the time. The review runs yield to sign-off (nice), whose lane benches end in the
-# longest single transients.
+# for most of the time.
 check: all harness
-	$(MAKE) -j4 test lint synth review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 2" \
-		SIGNOFF_REVIEW="nice -n 10 $(SIGNOFF)"
+	$(MAKE) -j4 test lint synth review signoff SIGNOFF_JOBS="-j 7" REVIEW_JOBS="-j 2"
 
 clean:
 	rm -rf build

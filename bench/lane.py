@@ -210,7 +210,7 @@ def part_instances(parts):
                          "lane_tx")
     if "strobe" in parts:
         text += instance("xdqs", QUADRATURE + bus("s4c", 7) + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
-                         + ["dqs_pad", "vdd_ser", "vdd_clk", "vdd_dqs", "vddq_die", "vss_die", "0"],
+                         + ["dqs_pad", "vdd_ser", "vdd_clk", "vdd_dqs", "vddq_die", "vss_die", "0", "dqs_c_pad"],
                          "strobe_tx")
     if "dram" in parts:
         text += "xdram dq_far dqs_far vref q_rise q_fall vdd_dram 0 dram_rx\n"
@@ -334,12 +334,17 @@ def local_loads(strobe):
     text = "xpad_dq dq_pad vss_die pad_ctrl\nxpad_dq_load dq_pad 0 pad_dram\nrterm_dq dq_pad vterm_dq 50\n"
     if strobe:
         text += "xpad_dqs dqs_pad vss_die pad_ctrl\nxpad_dqs_load dqs_pad 0 pad_dram\nrterm_dqs dqs_pad vterm 50\n"
+        text += ("xpad_dqs_c dqs_c_pad vss_die pad_ctrl\nxpad_dqs_c_load dqs_c_pad 0 pad_dram\n"
+                 "rterm_dqs_c dqs_c_pad vterm 50\n")
     return text
 
 
 def strobe_channel():
+    # DQS_c has its own line and termination, but the DRAM's strobe receiver reads DQS_t alone.
     return ("xpad_dqs dqs_pad vss_die pad_ctrl\nxchan_dqs dqs_pad dqs_far vss_die strobe_channel\n"
-            "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n")
+            "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n"
+            "xpad_dqs_c dqs_c_pad vss_die pad_ctrl\nxchan_dqs_c dqs_c_pad dqs_c_far vss_die strobe_channel\n"
+            "xpad_dqs_c_far dqs_c_far 0 pad_dram\nrterm_dqs_c dqs_c_far vterm 50\n")
 
 
 # IDLE STATE OF THE CHANNELS
@@ -389,6 +394,7 @@ def idle_conditions(corner, strobe, ideal_rails=False):
         nodes |= {f"agg_pad{index}"} | inner_nodes(library, "far_load", f"xfar{index}")
     if strobe:
         nodes |= {"dqs_pad", "dqs_far"} | inner_nodes(library, "strobe_channel", "xchan_dqs")
+        nodes |= {"dqs_c_pad", "dqs_c_far"} | inner_nodes(library, "strobe_channel", "xchan_dqs_c")
     if not ideal_rails:
         nodes |= {"vddq_die", "xpackage.decap", "xpackage.vddq_ball"}
     return "".join(f".ic v({node})={corner.vddq:.6g}\n" for node in sorted(nodes))
@@ -875,8 +881,9 @@ def seed_jobs(corner, seeds, checks=None):
     """Every seed's block decks and pattern run, its parameter file and training on the model, and
     then the transistor checks that checks(corner, seed, trained) gives as jobs.
 
-    A seed's jobs follow one another in the list, so its checks start as soon as its training is
-    done rather than after the decks of later seeds.
+    The clock-up and every seed's pattern run, the longest runs, lead the list, so they start on
+    the first free workers. The rest of a seed's jobs follow one another, so its checks start as
+    soon as its training is done rather than after the decks of later seeds.
     """
     import model_params
     first = seeds[0]
@@ -896,7 +903,8 @@ def seed_jobs(corner, seeds, checks=None):
             return {"values": values, "results": own, "codes": codes, "figures": figures}
         jobs += decks + [model_params.Job(f"model_seed{seed}", trained, needs=names)]
         jobs += checks(corner, seed) if checks else []
-    return model_params.run_jobs(jobs)
+    leading = [job for job in jobs if job.name.startswith(("clock_up", "pattern_seed"))]
+    return model_params.run_jobs(leading + [job for job in jobs if job not in leading])
 
 
 # TRANSISTOR CHECKS ON THE MODEL'S CODES

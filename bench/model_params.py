@@ -43,6 +43,8 @@ STROBE_SETTLED = (20e-9, 24e-9)
 FILTER_START = 1e-9            # the monitor deck's first frame
 FILTER_FIT = (FILTER_START + 3e-9, FILTER_START + 63e-9)
 TX_PARTS = ["driver", "tx", "strobe", "tap"]
+# 1.5 ps moved the check run's spacings by at most 0.17 ps against 1 ps at ss_105c, in 0.7 of the time
+PATTERN_MAX_STEP = 1.5e-12
 # The dram_rx and slicer_fall decks share a mismatch draw, so their receivers' rising-edge delays
 # agree to within this.
 SAME_RECEIVER = 0.05e-12
@@ -442,7 +444,8 @@ def parameter_jobs(corner, seed, folder, clock_up=None):
     first_ck2g = clock_up or "clock_up" + tag
 
     def pattern(results):
-        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS)
+        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS,
+                                PATTERN_MAX_STEP)
 
     jobs = [] if clock_up else [Job(first_ck2g, lambda results: lane.clock_up(seeded, Codes()))]
     jobs += [

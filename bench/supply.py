@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -80,21 +81,23 @@ def bit_source(corner, name, node, bits, start):
 def drivers(corner, codes, dq_bits, strobe_bits, strobe_start):
     """DQ and strobe drivers with their predrivers, fed by ideal bit sources, on their channels.
 
-    strobe_bits None parks the strobe high, its idle level, where its driver draws no current.
+    DQS_c gets the complement of strobe_bits with the same edges. strobe_bits None parks both strobe
+    pads high, their idle level, where their drivers draw no current.
     """
     text = part_instances(["driver"])
     text += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
     text += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
-    text += "xpre_dqs strobe dcc0 dcc1 dcc2 dcc3 sdp sdn vdd_dqs 0 predrv_main\n"
-    text += instance("xdrv_dqs", ["sdp", "sdn", "0", "vdd_dqs"] + bus("spu", 6) + bus("spd", 6)
-                     + ["0", "0", "0", "0", "dqs_pad", "vddq_die", "vss_die", "vdd_dqs", "0"], "dq_driver")
+    text += instance("xdqs_out", ["strobe", "strobe_c"] + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
+                     + ["dqs_pad", "dqs_c_pad", "vdd_dqs", "vddq_die", "vss_die", "0"], "strobe_driver")
     text += code_sources(corner, codes)
     text += bit_source(corner, "main", "main", dq_bits, START)
     text += bit_source(corner, "post", "post", [dq_bits[0]] + dq_bits[:-1], START)
     if strobe_bits is None:
-        text += f"vstrobe bstrobe 0 dc {corner.vdd:.6g}\nrstrobe bstrobe strobe 1000\n"
+        for node in ["strobe", "strobe_c"]:
+            text += f"v{node} b{node} 0 dc {corner.vdd:.6g}\nr{node} b{node} {node} {DATA_SOURCE_OHM}\n"
     else:
         text += bit_source(corner, "strobe", "strobe", strobe_bits, strobe_start)
+        text += bit_source(corner, "strobe_c", "strobe_c", [1 - bit for bit in strobe_bits], strobe_start)
     return text + dq_channel() + strobe_channel()
 
 
@@ -238,14 +241,31 @@ def strobe_run(corner, codes, name, delay, level=None):
     return crossings, level, latency, strobe_rises[strobe_rises > START + WARM_UP * UI]
 
 
+def check_delays(delays):
+    """The strobe delays as floats; an empty list, or a delay that is not finite or not within the
+    strobe's period, fails before anything is simulated."""
+    try:
+        values = [float(delay) for delay in delays]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"strobe delays must be numbers in seconds ({error})") from error
+    if not values:
+        raise MeasureError("no strobe delay given")
+    for value in values:
+        if not (np.isfinite(value) and 0 <= value < 2 * UI):
+            raise MeasureError(f"strobe delay {value!r} s is not within one strobe period (0 to {2 * UI:.4g} s)")
+    return values
+
+
 def strobe_alternation(corner, codes, delays):
     """Alternation that the strobe adds to the DQ pad's crossings at each delay, against the parked strobe.
 
     A delay is the strobe pad's rising crossing after an even DQ crossing, as strobe_phase measures it
     in the lane. The strobe and DQ paths here are the same cells from the same kind of source, so the
     pad phase lands near the delay; the measured phase is returned with each result, as a pair
-    (phase, {"rise": seconds, "fall": seconds}).
+    (phase, {"rise": seconds, "fall": seconds}). Everything the runs use comes from the arguments, so
+    a list of one delay gives the figure at one placed code.
     """
+    delays = check_delays(delays)
     (reference, boundaries, rising), level, latency, _ = strobe_run(corner, codes, "dr10_parked", None)
     results = []
     for index, delay in enumerate(delays):
@@ -272,6 +292,19 @@ def least_alternation(results):
     return phase, max(abs(value) for value in values.values())
 
 
+def alternation_report(phase, values):
+    """Figure lines of the alternation at one strobe phase: each polarity and the worse magnitude."""
+    return (f"# strobe pad rises {1e12 * phase:.2f} ps after the DQ pad's even crossings\n"
+            f"dr10_alternation_rise_ps = {1e12 * values['rise']:.4f}\n"
+            f"dr10_alternation_fall_ps = {1e12 * values['fall']:.4f}\n"
+            f"dr10_alternation_ps = {1e12 * worst_alternation([(phase, values)]):.4f}\n")
+
+
+def review_strobe_at(corner, codes, delay):
+    [(phase, values)] = strobe_alternation(corner, codes, [delay])
+    print(alternation_report(phase, values), end="")
+
+
 def review_strobe(corner, codes):
     delays = [UI * k / PHASES for k in range(PHASES)]
     results = strobe_alternation(corner, codes, delays)
@@ -286,17 +319,38 @@ def review_strobe(corner, codes):
     print(f"dr10_alternation_worst_ps = {1e12 * worst_alternation(results):.4f}")
 
 
-def main():
-    parts = sys.argv[1:] or ["dr4", "dr10"]
+def parse_arguments(argv):
+    """Reviews to run and the one strobe delay in seconds (None for the eight phases)."""
+    parser = argparse.ArgumentParser(prog="supply.py")
+    parser.add_argument("parts", nargs="*", metavar="dr4|dr10")
+    parser.add_argument("--strobe-delay-ps", type=float, metavar="PS",
+                        help="DR10 at this one strobe delay after the DQ pad's even crossings")
+    arguments = parser.parse_args(argv)
+    parts = arguments.parts or (["dr10"] if arguments.strobe_delay_ps is not None else ["dr4", "dr10"])
     if not set(parts) <= {"dr4", "dr10"}:
-        sys.exit("usage: supply.py [dr4] [dr10]")
+        parser.error(f"no such review: {' '.join(sorted(set(parts) - {'dr4', 'dr10'}))}")
+    if arguments.strobe_delay_ps is None:
+        return parts, None
+    if "dr10" not in parts:
+        parser.error("--strobe-delay-ps sets the DR10 strobe, so dr10 must run")
+    try:
+        [delay] = check_delays([arguments.strobe_delay_ps * 1e-12])
+    except MeasureError as error:
+        parser.error(str(error))
+    return parts, delay
+
+
+def main():
+    parts, delay = parse_arguments(sys.argv[1:])
     corner = Corner()
     codes = Codes()
     codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
     print(f"# ZQ_PU {codes.zq_pu}, ZQ_PD {codes.zq_pd}")
     if "dr4" in parts:
         review_supply(corner, codes)
-    if "dr10" in parts:
+    if "dr10" in parts and delay is not None:
+        review_strobe_at(corner, codes, delay)
+    elif "dr10" in parts:
         review_strobe(corner, codes)
 
 

@@ -341,17 +341,50 @@ Quadrature on the model's codes (open)
   2 ps depending on its phase (DR10), which is of that size. Not fixed; the strobe driver or its
   return path must change, or the model's pattern run must see the strobe at its mission phase.
 
-Strobe switching alternates the DQ crossings (open)
-  The supply deck moves the strobe over one UI in eight phases and compares each DQ pad crossing
-  with a run whose strobe is parked high. Even UIs come out longer or shorter than odd ones by
-  0.32 to 1.98 ps at tt_25c, 0.62 to 1.61 ps at ss_105c and 0.11 to 1.61 ps at ff_0c, against a
-  budget of 0.25 ps. Rising and falling crossings move with opposite signs. The strobe's current
-  returns through the byte's package balls and moves the die's VSS and VDDQ together by 57 to
-  82 mV peak to peak against board ground at tt_25c, while the rail across the die stays within
-  3 mV; measured against die VSS the alternation falls to about 60 %. The rest reaches the pad
-  through the driver's gate drive, since the predrivers run from rails on the board's ground in
-  that deck. Not fixed. A complementary strobe pair whose return currents cancel, more VSS and
-  VDDQ balls or a separate strobe return, and slower strobe edges are the options.
+Strobe switching alternates the DQ crossings (fixed)
+  A single-ended strobe sinks VDDQ/(48 + 50 ohm) through the byte's VSS balls in every other UI,
+  and the package's bounce moved the DQ crossings by up to 2.08 ps between even and odd UIs
+  (0.42 ps at the eye centre, tt_25c; 1.50 ps at the phase where training placed the strobe, whose
+  rising edges at the controller's pad sit about 5 ps before the DQ crossings because the DRAM
+  samples one receiver delay after them). Fix: a complementary strobe whose DQS_c comes from the
+  same 4:1 windows as DQS_t, through its own delay line, predriver and legs
+  (``doc/strobe.rst``). The supply deck now gives at most 0.21 ps over eight phases and 0.003 to
+  0.073 ps at the eye centre, three corners. A first try that made DQS_c with inverters on the
+  strobe predriver's outputs left DQS_c 8 to 12 ps behind DQS_t, slowed DQS_t by 1.5 to 1.8 ps,
+  and still gave 0.21 ps at the eye centre at ff_0c. An inverter anywhere after the mux left 3.5
+  to 7 ps and up to 1 ps at the worst phase. The pair must come from the same clock edge; one
+  stage of difference is too much. Giving the strobe its own ball pair with split die rails gave
+  0.001 ps, but only because the split rails share nothing, and it moved DQS_t's duty to 51.5 %.
+
+CI over its time
+  The clean-clone CI run of f7e3259 took 82 minutes against 45. ngspice's statistics (``rusage
+  all``) on a pattern run at tt_25c (8.1 ns, about 1150 BSIM-CMG devices) gave 9520 time points
+  at the 1 ps step limit, 3.5 Newton iterations a point and 92 % of the time in device
+  evaluation, about 11 to 14 µs a device; the lane's PRBS run (21.6 ns, about 1260 devices and the
+  coupled channel) gave 20254 accepted and 2582 rejected points, 4.1 iterations a point, about
+  3.5 CPU s a UI against the 1 s a bit the plan assumed. The four bench clocks were pulse
+  sources, whose corners are breakpoints that cut the step four times a UI; as a tanh of a
+  cosine they took 15 % fewer iterations on a lane run and 12 % on a pattern run. Looser
+  tolerances (reltol 2e-3, abstol 1e-10, vntol 1e-5) saved 4 to 8 % of the iterations and were
+  not taken. Fix: smooth clock sources; pattern runs of 10 frames and a 1.75-frame tail instead
+  of 11 and 2.5 (the patterns that end in 00 follow the zero frames at once); the clock-up run on
+  the serializer alone to 0.85 ns; 280 PRBS bits; the quiet-aggressor run over the first 20 words;
+  the parameter step's pattern run at a 1.5 ps step (below); the pattern runs of every seed at the
+  head of a bench's job list; DR4 at ss_105c only and the DR10 sweep out of CI; the train bench
+  niced under the lane bench, whose PRBS runs are the longest single transients.
+
+A 1.5 ps step in the parameter step's pattern run
+  On the check run of ss_105c, seed 1, a 1.5 ps step limit moved the 1100 duty by at most 0.13 %,
+  a rising-edge spacing by at most 0.17 ps and a boundary's rising edge by at most 0.17 ps against
+  1 ps, in 0.67 of the time points; 2 ps moved them by 0.28 %, 0.32 ps and 0.35 ps. The parameter
+  step's pattern run, which sets the model's edge offsets, now runs at 1.5 ps, well inside the
+  model's own error at a boundary (up to 2.9 ps); the check run, which the duty and quadrature
+  rows judge, stays at 1 ps.
+
+A review run starved by its priority
+  With the review runs niced to 10 beside sign-off, the DR1 deck at tt_25c got so little of the
+  cores that signoff stopped it after its default 30 minutes, and the review failed. The review
+  runs now run at normal priority, and the DR1 bench has 60 minutes.
 
 Model eye above the transistors'
   The model gave 124.7 mV at tt_25c where the transistor lane gave 98.9 mV. A sample-by-sample

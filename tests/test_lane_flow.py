@@ -2,6 +2,7 @@ import re
 import stat
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -217,3 +218,21 @@ def test_boundary_errors_take_out_the_common_move_and_the_table(monkeypatch, cap
     printed = dict(re.findall(r"(?m)^model_boundary_error_ps_b(\d) = ([-0-9.]+)$", capsys.readouterr().out))
     errors = [float(printed[str(k)]) for k in range(4)]
     assert errors == pytest.approx([-0.25, -0.25, -0.25, 0.75], abs=1e-4)
+
+
+def test_seed_jobs_put_the_clock_up_and_pattern_runs_first(monkeypatch, tmp_path):
+    import model_params
+    listed = []
+
+    def fake_jobs(corner, seed, folder, clock_up=None):
+        tag = f"_seed{seed}"
+        jobs = [] if clock_up else [model_params.Job("clock_up" + tag, None)]
+        return jobs + [model_params.Job(name + tag, None) for name in ("dcdl", "pattern", "monitor")]
+
+    monkeypatch.setattr(model_params, "parameter_jobs", fake_jobs)
+    monkeypatch.setattr(model_params, "run_jobs", lambda jobs: listed.extend(job.name for job in jobs))
+    corner = SimpleNamespace(folder=tmp_path)
+    lane.seed_jobs(corner, [1, 10], lambda corner, seed: [model_params.Job(f"check_seed{seed}", None)])
+    assert listed[:3] == ["clock_up_seed1", "pattern_seed1", "pattern_seed10"]
+    assert listed[3:] == ["dcdl_seed1", "monitor_seed1", "model_seed1", "check_seed1",
+                          "dcdl_seed10", "monitor_seed10", "model_seed10", "check_seed10"]

@@ -1,5 +1,7 @@
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -7,19 +9,33 @@ from pytest import approx
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-from lane import UI  # noqa: E402
+from lane import (  # noqa: E402
+    FIGURE,
+    UI,
+    Codes,
+    idle_conditions,
+    local_loads,
+    part_instances,
+    strobe_channel,
+)
 from measure import MeasureError  # noqa: E402
 from supply import (  # noqa: E402
     BALANCED,
     alternation,
+    alternation_report,
+    check_delays,
+    drivers,
     label_crossings,
     least_alternation,
+    parse_arguments,
+    strobe_alternation,
     strobe_phase,
     transitions,
     worst_alternation,
 )
 
 PS = 1e-12
+ROOT = Path(__file__).resolve().parents[1]
 START = 200 * PS
 LATENCY = 68 * PS
 
@@ -178,3 +194,125 @@ def test_worst_and_least_alternation_either_order():
     for judge in (worst_alternation, least_alternation):
         with pytest.raises(MeasureError):
             judge([])
+
+
+# THE COMPLEMENTARY STROBE IN THE DECKS
+
+TT = SimpleNamespace(vdd=0.7, vddq=0.7)
+
+
+def element(text, name):
+    """Tokens of one element line of a deck, with its continuation lines joined."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    tokens = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        tokens += line[1:].split()
+    return tokens
+
+
+def pwl_points(text, name):
+    tokens = " ".join(element(text, name)[3:])
+    values = [float(value) for value in re.findall(r"[-+0-9.e]+", tokens[tokens.index("(") + 1:tokens.index(")")])]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def ports(cell):
+    """Port names of a subcircuit of the strobe level, its continuation lines joined."""
+    for line in (ROOT / "spice" / "strobe_tx.sp").read_text().replace("\n+", " ").splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", cell]:
+            return tokens[2:]
+    raise AssertionError(f"no subcircuit {cell}")
+
+
+def test_dqs_c_gets_the_complement_on_the_same_edges():
+    strobe_bits = [1, 0, 1, 0, 0, 1]
+    text = drivers(TT, Codes(), BALANCED, strobe_bits, 31 * PS)
+    times, levels = pwl_points(text, "vstrobe")
+    times_c, levels_c = pwl_points(text, "vstrobe_c")
+    assert times_c == approx(times)
+    assert levels + levels_c == approx(np.full(len(levels), 0.7))
+    # the first edge falls at the start plus one UI, DQS_t falling and DQS_c rising
+    assert times[1] == approx(31 * PS + UI) and levels[2] == 0.0 and levels_c[2] == 0.7
+
+
+def test_parked_strobe_holds_both_pads_high():
+    text = drivers(TT, Codes(), BALANCED, None, None)
+    assert element(text, "vstrobe")[3:] == ["dc", "0.7"]
+    assert element(text, "vstrobe_c")[3:] == ["dc", "0.7"]
+
+
+def test_strobe_driver_pins_land_on_their_ports():
+    pins = element(drivers(TT, Codes(), BALANCED, None, None), "xdqs_out")[1:-1]
+    wiring = dict(zip(ports("strobe_driver"), pins))
+    assert len(pins) == len(ports("strobe_driver"))
+    assert (wiring["in"], wiring["in_c"]) == ("strobe", "strobe_c")
+    assert (wiring["pad"], wiring["pad_c"]) == ("dqs_pad", "dqs_c_pad")
+    assert (wiring["vddq"], wiring["vssq"]) == ("vddq_die", "vss_die")
+
+
+def test_lane_strobe_instance_keeps_the_old_ports_and_adds_dqs_c_last():
+    pins = element(part_instances(["strobe"]), "xdqs")[1:-1]
+    names = ports("strobe_tx")
+    assert len(pins) == len(names) and names[-1] == "dqs_c_pad"
+    wiring = dict(zip(names, pins))
+    assert (wiring["dqs_pad"], wiring["dqs_c_pad"], wiring["vss"]) == ("dqs_pad", "dqs_c_pad", "0")
+    assert names.index("dqs_pad") < names.index("vdd_ser") < names.index("vss") < names.index("dqs_c_pad")
+
+
+def test_dqs_c_line_is_terminated_and_starts_idle():
+    channel = strobe_channel()
+    assert element(channel, "xchan_dqs_c")[1:3] == ["dqs_c_pad", "dqs_c_far"]
+    assert element(channel, "rterm_dqs_c")[1:] == ["dqs_c_far", "vterm", "50"]
+    assert element(local_loads(True), "rterm_dqs_c")[1:] == ["dqs_c_pad", "vterm", "50"]
+    assert "dqs_c" not in local_loads(False)
+    initial = idle_conditions(TT, True)
+    for node in ["dqs_c_pad", "dqs_c_far", "xchan_dqs_c.line1", "xchan_dqs_c.line41"]:
+        assert f".ic v({node})=0.7\n" in initial
+    assert "dqs_c" not in idle_conditions(TT, False)
+
+
+# ONE STROBE DELAY
+
+def test_check_delays_keeps_good_delays():
+    assert check_delays([0, 31 * PS, np.float64(124 * PS)]) == approx([0.0, 31 * PS, 124 * PS])
+
+
+@pytest.mark.parametrize("delays", [[], [np.nan], [2 * UI], [-1 * PS], [31.0], ["31 ps"], [None]])
+def test_check_delays_refuses_garbled_delays(delays):
+    with pytest.raises(MeasureError):
+        check_delays(delays)
+
+
+def test_strobe_alternation_checks_delays_before_simulating():
+    # without a corner any simulation would fail otherwise than with MeasureError
+    with pytest.raises(MeasureError):
+        strobe_alternation(None, None, [31.0])
+
+
+@pytest.mark.parametrize("rise, fall, worse", [(0.3, -0.9, 0.9), (-0.7, 0.2, 0.7)])
+def test_alternation_report_figures(rise, fall, worse):
+    text = alternation_report(31 * PS, {"rise": rise * PS, "fall": fall * PS})
+    figures = dict(FIGURE.match(line).groups() for line in text.splitlines() if not line.startswith("#"))
+    assert {name: float(value) for name, value in figures.items()} == {
+        "dr10_alternation_rise_ps": rise, "dr10_alternation_fall_ps": fall, "dr10_alternation_ps": worse}
+    assert "31.00 ps" in text.splitlines()[0]
+
+
+def test_parse_arguments_defaults_and_one_delay():
+    assert parse_arguments([]) == (["dr4", "dr10"], None)
+    assert parse_arguments(["dr4"]) == (["dr4"], None)
+    parts, delay = parse_arguments(["--strobe-delay-ps", "31"])
+    assert parts == ["dr10"] and delay == approx(31 * PS)
+    parts, delay = parse_arguments(["dr4", "dr10", "--strobe-delay-ps", "0"])
+    assert parts == ["dr4", "dr10"] and delay == 0.0
+
+
+@pytest.mark.parametrize("argv", [["dr5"], ["--strobe-delay-ps", "x"], ["--strobe-delay-ps", "125"],
+                                  ["--strobe-delay-ps", "nan"], ["dr4", "--strobe-delay-ps", "31"]])
+def test_parse_arguments_refuses_garbled_input(argv):
+    with pytest.raises(SystemExit):
+        parse_arguments(argv)

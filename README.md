@@ -13,13 +13,13 @@ monitor offset are corrected where they close the eye.
  8 bits @ 2 GHz ──► 8:4 (CK2G) ──► 4 retimers (CK270, CK90) ─┬► 4:1 main ─► predriver + DCC ─┐
  CK0..CK270 ─► DCDL0..3 ─► trimmed phases ──┬────────────────┘└► 4:1 post ─► predriver ──────┤
                                             ├► ÷2 ─► CK2G                                    ▼
-                                            └► 4:1 (1010) ─► DCDL4 ─► predriver ─► driver    DQ driver (POD SST, ZQ, FFE)
+                                            └► 4:1 (1010, 0101) ─► 2x DCDL4 ─► 2x predriver ─► 2x driver    DQ driver (POD SST, ZQ, FFE)
                                                                          │                    │
-                                                                      strobe pad           DQ pad ─► monitor switch ─► R, RC ─► StrongARM ◄─ R-2R 9b
+                                                               DQS_t, DQS_c pads           DQ pad ─► monitor switch ─► R, RC ─► StrongARM ◄─ R-2R 9b
                                                                          │                    │
-                                                                 strobe channel      coupled DQ channel (9 dB at 8 GHz)
+                                                             two strobe channels      coupled DQ channel (9 dB at 8 GHz)
                                                                          │                    │
-   DRAM ball:                                          strobe receiver ─► slicer clocks ─► two StrongARM slicers ◄─ DQ, VREF
+   DRAM ball:                                  strobe receiver (DQS_t) ─► slicer clocks ─► two StrongARM slicers ◄─ DQ, VREF
    ZQ: replica (5x unit resistance) against the off-chip 240 ohm, and the pull-down replica against it
 ```
 
@@ -157,7 +157,8 @@ C++ compiler and Python 3 with the packages in `requirements.txt` (`.ci/run` ins
 |---|---|
 | `all` | netlists every xschem cell into `build/cells` and every SPICE level into `build/spice`, adding junction areas and wire loads |
 | `test` | unit tests of the measurement code and the build tools |
-| `dr1`, `dr4`, `dr7` | design review runs at the three corners, each held to the plan's figure |
+| `dr1`, `dr4`, `dr7`, `dr10` | design review runs at the three corners, each held to the plan's figure; `dr10` moves the strobe over one UI in eight phases |
+| `review` | the review runs CI makes: `dr1` and `dr7` at the three corners and `dr4` at ss_105c, where its plan figure is set |
 | `params` | the block decks at tt_25c and seed 1, writing `model/params/nominal.txt` |
 | `harness` | the Verilator build of the logic, the model and the harness (`build/harness/Vharness`) |
 | `train-model` | the logic trained on the model from the nominal parameters, printing its codes and `training_us` |
@@ -182,7 +183,7 @@ C++ compiler and Python 3 with the packages in `requirements.txt` (`.ci/run` ins
 | `tb/` | the self-checking logic bench, the DR8 sweep and the Icarus reset test |
 | `tools/` | netlist post-processing (junction areas, wire loads), the channel fit, the plan check of the review runs |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here |
-| `doc/` | design review table, design failure notes, plots |
+| `doc/` | design review table, design failure notes, the training logic, the complementary strobe, plots |
 
 No behavioural stand-in is kept: every block of the lane deck is transistors, and the only
 behavioural elements are the bench's own sources (clocks, data, VREF, aggressors).
@@ -204,12 +205,15 @@ them, in three steps, and the transistors never search for a code:
 3. Transistors on those codes. The `train` bench measures the DQ driver at 0.75·VDDQ with FFE off
    (`zq_pullup_ohm`, `zq_pulldown_ohm`) and sends the pre-coded frames once more with every code
    trained, DCDL4 included, for the 1100 duty of each alignment and the quadrature error of each
-   UI from the pad's crossings. The `lane` bench sets VREF halfway between the DRAM pad's DC levels
-   under long runs of ones and of zeros from the trained driver, runs the whole transistor lane
-   with PRBS7 and all seven aggressors switching, and prints errors, bits, the eye at the DRAM pad,
-   the energy per bit and `model_eye_error_pct` against the model's eye on the same words,
-   aggressor phases and codes. At ss_105c a second PRBS run with the aggressors quiet goes beside
-   it and the change in eye height and width is printed.
+   UI from the pad's crossings. For seed 1 it takes the strobe's phase against the DQ crossings
+   from that run and prints the supply deck's even-odd alternation of the DQ crossings at that
+   phase (`dr10_alternation_placed_ps`, DR10). The `lane` bench sets VREF halfway between the DRAM
+   pad's DC levels under long runs of ones and of zeros from the trained driver, runs the whole
+   transistor lane with 280 bits of PRBS7 and all seven aggressors switching, and prints errors,
+   bits, the eye at the DRAM pad, the energy per bit and `model_eye_error_pct` against the model's
+   eye on the same words, aggressor phases and codes. At ss_105c a second PRBS run of the first 20
+   words with the aggressors quiet goes beside it, and the change in eye height and width over
+   those words is printed.
 
 The scripts set ngspice's seed themselves, whatever seed signoff's header carries, so that the
 mismatch draws stay fixed: the `train` bench loops over mismatch seeds 1, 10 and 14 (the ZQ
@@ -220,7 +224,15 @@ gives the monitor's comparator an offset beyond 2 sigma and seed 14 a DRAM slice
 The `train` bench also prints, for each seed, the comparator and DRAM slicer offsets of its model,
 the rise-fall skew of each boundary at mid codes (DR11), and how far the model's DCDL table misses
 each boundary's move between the mid codes and the trained codes (`model_boundary_error_ps_b0..3`),
-which is the model's error in the quadrature it trains.
+which is the model's error in the quadrature it trains. It prints the model's average of each
+check frame against the transistors' at the same codes, both read through the monitor's measured
+transfer, in LSB (`dr13_frame_error_lsb_*`, DR13).
+
+A pattern run sends two frames of zeros, then the patterns that end in 00, then 11111111 twice and
+the patterns that end in 11, then the rest grouped by their last two bits, each sent twice unless
+the frame before ends as it does; the check run sends 10 frames. The bench's four clock phases are
+smooth (a tanh of a cosine with the stated duty, skew and 12 ps edge), because a pulse source's
+corners are breakpoints that cut ngspice's step four times a UI.
 
 ## Listed misses
 
