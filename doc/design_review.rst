@@ -131,14 +131,15 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        with alternating sign (0.4 ps at the eye centre, 2.7 ps a quarter UI off).
      - The rows are checked with every code trained, DCDL4 included; the bounce is a budget line
        of 0.25 ps at the placed code.
-     - The train bench now checks duty and quad_error with every code trained, DCDL4 included.
-       ``make dr4`` moves the strobe over one UI in eight phases against a parked strobe and
-       prints the alternation of the DQ pad's rising and falling crossings. In the review runs
-       of the CI run of commit f7e3259 one phase of eight meets 0.25 ps at tt_25c (0.22 ps) and
-       at ff_0c (0.11 ps), and the worst phases reach 2.08 and 1.66 ps; at ss_105c no phase meets
-       it (least 0.60 ps, worst 1.81 ps). Missed; the strobe driver is not yet
-       changed and the lane bench does not print the alternation at the placed code (pending,
-       dr10_strobe_bounce).
+     - The train bench checks duty and quad_error with every code trained, DCDL4 included. The
+       strobe is now a complementary pair (``doc/strobe.rst``): with the single-ended strobe the
+       supply deck gave up to 2.08 ps over one UI and 1.50 ps at the phase where training placed
+       it at tt_25c; with the pair the supply deck (hand runs, ``make dr10``) gives at most
+       0.21 ps over eight phases at three corners, and the train bench prints the alternation at
+       the placed code of seed 1 (CI run of ef35bed: 0.02, 0.02 and 0.13 ps at tt_25c, ss_105c and
+       ff_0c). Duty and quadrature then missed only for one seed each. Open: the supply deck's
+       DQS_c has ideal edges, so the pair's own skew from the two DCDL4 copies is not in the
+       figure (fourth review, SR1 and SR2; pending, dr10_strobe_bounce).
    * - DR11
      - serious
      - W0 + W2 - A4 sees the rise-fall skew only at boundaries 0 and 2, so with the odd boundaries
@@ -167,9 +168,12 @@ revised, and a reviewer who had no part in the revision worked cases through it 
      - Δ comes from frames of equal duty, and the model takes the monitor's transfer at the
        frames' levels.
      - The logic converts only equal-duty Δ frames, and the model weights each level by its tap
-       resistance. The logic bench trains with a 3 % level dependence (passes). The model's frame
-       averages against the transistors' at every corner are not built (pending,
-       dr13_frame_agreement).
+       resistance. The logic bench trains with a 3 % level dependence (passes). The train bench
+       prints, for every seed and corner, the model's average of each of the six check frames
+       against the transistors' at the same codes, both through the monitor's measured transfer,
+       in LSB (``dr13_frame_error_lsb_*``, ``bench/frame_agreement.py`` and the harness's
+       ``+frame_report``). CI run of ef35bed: worst of six frames 0.8 to 3.4 LSB over three seeds
+       and three corners, the 1100 frames the largest and 00000000 and 11111111 within 0.9 LSB.
    * - DR14
      - serious
      - Joining DCDL4 code 127 to code 0 jumps by the whole range, not one UI, and placed the strobe
@@ -185,9 +189,15 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        rerunning the train bench at three corners added about 96.
      - Block decks within 8 CPU minutes a corner and seed, at most three workers a bench, the
        model-row fault a command fault at one corner.
-     - Every bench's CPU minutes and the CI time are in the closing notes. The train and lane
-       benches now run only the decks and ZQ seeds their rows read, and the parameter generator
-       takes 24 CPU minutes at tt_25c (the DCDL deck 6.3 of them), over the 8-minute budget.
+     - Every bench's CPU minutes and the CI time are in the closing notes. ngspice spends about
+       12 µs a BSIM-CMG device evaluation and takes about one point a picosecond, so a transient
+       of the lane costs 3.5 to 4 CPU s a UI, not the 1 s a bit the plan assumed
+       (``doc/notes.rst``, CI over its time). With smooth bench clocks, shorter pattern runs,
+       280 PRBS bits and the DR10 sweep out of CI, a clean-clone run of 828802a took 56 minutes and
+       310 CPU minutes with two other ngspice processes beside it (its DR1 review run stopped on a
+       time-out, mended); the complementary strobe then added about 30 % to every transient that
+       carries the strobe, and the CI run of ef35bed took 59.5 minutes and 380 CPU minutes (train 59 to
+       65, lane 39 to 48 CPU minutes a corner). Missed.
 
 Third review: the training logic
 --------------------------------
@@ -233,3 +243,85 @@ worst training time (six passes, 32.7 µs), comparators stuck at 0 and 1, and tr
 instants and reset at 10. Not run by the review: the Icarus reset test, synthesis, and anything
 on transistors. Whether 125 cycles of SETTLE cover the transistor monitor's settling was not
 checked.
+
+Fourth review: the complementary strobe
+---------------------------------------
+
+The strobe became a complementary pair (``doc/strobe.rst``). A reviewer who had no part in the
+change worked cases through it by hand and with about 42 CPU minutes of runs (a deck of
+strobe_tx alone over seeds 2 to 16 at DCDL4 codes 0, 64 and 127 at tt_25c and six seeds at
+ss_105c, and the supply deck with DQS_c's edges moved by +-2 ps). The seeds of that deck sample the
+mismatch distribution and do not reproduce the lane's seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - SR1
+     - serious
+     - The supply deck drives both strobe predrivers from ideal complementary sources, so the
+       alternation it prints carries only the drivers' own pair skew (0.45 to 0.87 ps). The two
+       DCDL4 copies, the predrivers and the mux give 1.07, 1.43 and 1.77 ps sigma of mean pair
+       skew at codes 0, 64 and 127 (tt_25c), most of it from the delay lines.
+     - Record DQS_c in the check run, print the pair's skew at the placed code for every seed,
+       and move the supply deck's DQS_c edges by it or run the deck with the whole strobe_tx.
+     - A unit test that a given skew moves DQS_c's source edges by that amount and sign; the train
+       bench printing the pair skew and the placed alternation for three seeds at three corners.
+       Open (pending, dr10_strobe_bounce).
+   * - SR2
+     - moderate
+     - The budget holds only where the strobe is placed. Moving DQS_c by 1 ps changed the
+       alternation by 0.024 ps at the placed phase and by 0.35 to 0.37 ps 8 ps after an even DQ
+       crossing (tt_25c), where a 1-sigma seed gives 0.53 ps. At the placed phase 3 sigma at code
+       127 gives about 0.14 ps.
+     - One DCDL4 ahead of a matched splitter, so that the delay lines' mismatch is common to both
+       pads, or a stated reliance on the placed phase.
+     - The pair-skew deck over at least 20 seeds at three corners and codes 0, 64 and 127. Open.
+   * - SR3
+     - moderate
+     - The model and the link budget still add a single-ended strobe's rail bounce (8.5 mV peak to
+       peak on the model's die VSS with the nominal parameters), about 2.4 mV off the model's eye
+       and +-1.2 mV on the slicers' thresholds, which the transistors no longer have.
+     - Count the pair as one pull-down always on and drop the strobe's edge terms.
+     - The model's die VSS flat with DQ and aggressors idle; model_eye_error_pct at three corners.
+       Open.
+   * - SR4
+     - moderate
+     - Every transient that carries the strobe gains 312 transistors and about 30 % of its time.
+     - Count it in the CPU arithmetic; the single-DCDL4 topology of SR2 saves 128 of them.
+     - The CI run of ef35bed took 59.5 minutes against 45 (DR15). Open.
+   * - SR5
+     - minor
+     - DQS_c's termination (about 7.1 mA half the time, 2.5 mW at tt_25c) was left out of the
+       pair's stated cost. The energy row as defined includes the second DCDL4 and mux stage.
+     - State the full cost.
+     - ``doc/strobe.rst`` now states it; the lane's energy at tt_25c went from 0.280 to
+       0.304 pJ/bit in CI. Done.
+   * - SR6
+     - minor
+     - Nothing reads DQS_c: the DRAM's strobe receiver reads DQS_t alone, and board coupling
+       between the pair is not modelled.
+     - Say in the datasheet that the DRAM model's receiver is single-ended and DQS_c a balancing
+       line, or make that receiver differential.
+     - DR7 and the strobe parameters on the pair. Open, for the datasheet.
+   * - SR7
+     - minor
+     - strobe_mux is a leaf block of 68 transistors written in SPICE inside ``spice/strobe_tx.sp``
+       rather than an xschem cell.
+     - Draw it as ``cells/strobe_mux.sch`` and list it in the benches' cells.
+     - Open.
+   * - SR8
+     - minor
+     - Stale status text and a mislabelled phase in the strobe's documentation.
+     - Correct them.
+     - This table, DR10 above and ``doc/strobe.rst``. Done.
+
+Cases that held: strobe_mux matches mux41 device for device and one clock edge drives both
+outputs, the mux adding 0.24 ps sigma; training's sweep and the DR14 wrap-around see only DQS_t;
+the die's VSS bounce in DR4 at tt_25c fell from 84.0 to 57.1 mV peak to peak; the parked reference
+of the supply deck holds, since the pair's level current shifts even and odd crossings alike.

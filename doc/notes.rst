@@ -331,15 +331,16 @@ Strobe edges a quarter UI from their boundary at doubled wire loads
   half a UI is measured, and one whose edges are spread is still refused. The same step then
   trained at ss_105c with doubled wire loads (DCDL4 101).
 
-Quadrature on the model's codes (open)
+Quadrature on the model's codes (open, one seed)
   At tt_25c, seed 1, the logic trained the model to within 0.17 ps of quadrature error, and the
   transistors on those codes gave 2.70 ps (1100 duty 48.95 to 50.66 %). Between the pattern run
   at mid codes and the one at the trained codes the rising edges moved by -5.2, 6.2, -2.8 and
   1.9 ps about their mean where the DCDL table predicts -4.6, 6.0, -1.8 and 0.4 ps, so the model
   misses single boundaries by up to 1.5 ps. The strobe moved from DCDL4 code 64 to 106 between the
   two runs, and the supply deck shows the strobe's switching moving the DQ crossings by 0.3 to
-  2 ps depending on its phase (DR10), which is of that size. Not fixed; the strobe driver or its
-  return path must change, or the model's pattern run must see the strobe at its mission phase.
+  2 ps depending on its phase (DR10), which is of that size. With the complementary strobe (CI
+  run of ef35bed) the misses fell to at most 1.4 ps at a boundary and the quadrature error to
+  0.03 to 2.81 ps over three seeds and three corners, seed 10 at tt_25c alone above 2 ps.
 
 Strobe switching alternates the DQ crossings (fixed)
   A single-ended strobe sinks VDDQ/(48 + 50 ohm) through the byte's VSS balls in every other UI,
@@ -355,6 +356,18 @@ Strobe switching alternates the DQ crossings (fixed)
   to 7 ps and up to 1 ps at the worst phase. The pair must come from the same clock edge; one
   stage of difference is too much. Giving the strobe its own ball pair with split die rails gave
   0.001 ps, but only because the split rails share nothing, and it moved DQS_t's duty to 51.5 %.
+
+Pair skew of the complementary strobe (open)
+  The supply deck judged the complementary strobe with both predrivers fed by ideal complementary
+  sources, so its DR10 figures held only the drivers' own mismatch (0.45 to 0.87 ps of mean pair
+  skew). A deck of strobe_tx alone at tt_25c (seeds 2 to 16, schematic) gave 1.07, 1.43 and
+  1.77 ps sigma at DCDL4 codes 0, 64 and 127, most of it from the two DCDL4 copies, and six seeds
+  at ss_105c gave 1.4 times their tt_25c skews. Moving DQS_c's edges in the supply deck changed the
+  alternation by 0.37 ps per ps 8 ps after an even DQ crossing and by 0.024 ps per ps at the placed
+  phase. The budget therefore holds at the placed phase to 3 sigma (about 0.14 ps) and is missed
+  at the worst phase by a 1-sigma seed (0.53 ps). Cause: two delay lines of 124 to 197 ps with
+  independent mismatch between the common clock edge and the pads. Not fixed. The options are one
+  DCDL4 ahead of a matched splitter, and a DR10 check that uses the check run's measured pair skew.
 
 CI over its time
   The clean-clone CI run of f7e3259 took 82 minutes against 45. ngspice's statistics (``rusage

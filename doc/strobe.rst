@@ -41,7 +41,7 @@ change):
    :header-rows: 1
 
    * - Corner
-     - Eye centre, before / after (ps)
+     - 29.5 ps after the DQ crossing, before / after (ps)
      - Worst of eight phases, before / after (ps)
      - DQS_t duty at the DRAM pad after (%)
    * - tt_25c
@@ -57,10 +57,17 @@ change):
      - 1.659 / 0.177
      - 48.5
 
-What is left follows the pair's mean skew, about 0.05 ps per ps at the eye centre and 0.18 ps
-per ps at the worst phase at ss_105c. The supply deck gives both predrivers ideal edges, and its
+What is left follows the pair's mean skew, about 0.05 ps per ps 29.5 ps after the DQ crossing and
+0.18 ps per ps at the worst phase at ss_105c (0.35 to 0.37 ps per ps at tt_25c, 0.024 ps per ps at
+the phase where training places the strobe, about 120 ps after an even crossing at tt_25c). The supply deck gives both predrivers ideal edges, and its
 pads still differ by 0.6 to 0.9 ps on average from the drivers' own mismatch. In the lane's
 pattern run at tt_25c the mux and the two delay lines left a mean skew of 0.7 ps. The train bench
 prints the alternation at the phase where training placed the strobe (``dr10_alternation_placed_ps``).
 The pair costs a second DCDL4, predriver and leg array, a ball and a line: 0.33 mW more on vdd_clk
-and vdd_ser (about 0.02 pJ/bit) and 0.46 mW on vdd_dqs.
+and vdd_ser (about 0.02 pJ/bit, in the energy row) and 0.46 mW on vdd_dqs, and DQS_c's termination
+sinks about 7.1 mA half the time (2.5 mW at tt_25c), as DQS_t's does.
+
+The supply deck gives DQS_c ideal edges, so these figures leave out the pair's own skew from the
+two DCDL4 copies, about 1.4 ps sigma at code 64 (fourth design review, SR1 and SR2). At the placed
+phase 3 sigma stays near 0.14 ps; at the worst phase of the UI a 1-sigma seed misses 0.25 ps.
+The DRAM model's strobe receiver reads DQS_t alone.

@@ -25,45 +25,45 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit f7e3259 (2026-12-21): `signoff run
+Figures from the clean-clone CI run of commit ef35bed (2026-12-21): `signoff run
 signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches). The transistor figures are from
 the schematic netlists on the codes the logic found on the model at the same corner and seed; the
 model and link-budget figures are marked model.
 
 | figure | tt_25c | ss_105c | ff_0c | specification row |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 287 | 0 / 287 | 0 / 287 | prbs_tt, prbs: 0; at least 254 bits |
-| eye height at the DRAM pad (`lane`, schematic) | 117.0 mV | 106.6 mV | 124.2 mV | eye_height: at least 80 mV at ss_105c |
-| eye width at VREF (`lane`, schematic) | 0.800 UI | 0.812 UI | 0.772 UI | eye_width: at least 0.50 UI at ss_105c |
-| energy per bit (`lane`, schematic) | 0.281 pJ | 0.246 pJ | 0.312 pJ | energy: at most 0.8 pJ/bit at tt_25c |
-| model's eye on the same codes and words (`lane`, model) | 126.4 mV, 8.1 % | 116.0 mV, 8.7 % | 130.3 mV, 4.9 % | model_agreement: at most 20 % |
-| strobe from the eye centre on transistors (`lane`) | 0.5 ps | 5.0 ps | 0.8 ps | none |
-| aggressors quiet against switching (`lane`, schematic) | | eye -1.4 mV, width +0.068 UI | | none (DR4) |
-| training time, seeds 1, 10, 14 (`train`, model) | 20.8, 20.8, 16.9 µs | 20.8, 20.8, 20.8 µs | 24.8, 20.8, 16.9 µs | training_time: at most 40 µs |
+| PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 263 | 0 / 263 | 0 / 263 | prbs_tt, prbs: 0; at least 254 bits |
+| eye height at the DRAM pad (`lane`, schematic) | 117.3 mV | 100.4 mV | 132.0 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`, schematic) | 0.804 UI | 0.728 UI | 0.800 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit (`lane`, schematic) | 0.304 pJ | 0.261 pJ | 0.338 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| model's eye on the same codes and words (`lane`, model) | 123.4 mV, 5.1 % | 116.5 mV, 16.1 % | 141.1 mV, 6.9 % | model_agreement: at most 20 % |
+| strobe from the eye centre on transistors (`lane`) | 1.0 ps | 5.9 ps | 2.9 ps | none |
+| aggressors quiet against switching, first 20 words (`lane`, schematic) | | eye +0.6 mV, width +0.028 UI | | none (DR4) |
+| training time, seeds 1, 10, 14 (`train`, model) | 20.8, 24.8, 20.8 µs | 24.8, 20.8, 20.8 µs | 16.9, 16.9, 16.9 µs | training_time: at most 40 µs |
 | error rate of the worst DQ, 0.5 ps rms RJ, 1 mV rms noise (`train`, model estimate) | below 1e-40 | below 1e-40 | below 1e-40 | ber: at most 1e-12 |
 | ZQ pull-up, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
 | ZQ pull-down, seeds 1, 10, 14 (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
-| 1100 duty, four alignments, three seeds (`train`, schematic) | 48.7 to 51.1 % | 49.0 to 52.4 % | 47.1 to 52.1 % | duty: 48.5 to 51.5 % (missed, pending) |
-| quadrature error, worst UI of each seed (`train`, schematic) | 2.34, 1.61, 2.42 ps | 5.63, 4.32, 4.04 ps | 3.78, 4.33, 4.26 ps | quad_error: at most 2 ps (missed, pending) |
+| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.9 to 50.8, 49.4 to 50.7, 48.3 to 49.3 % | 50.3 to 51.5, 50.1 to 51.3, 47.9 to 50.9 % | 49.2 to 49.4, 49.0 to 50.0, 49.4 to 50.6 % | duty: 48.5 to 51.5 % (missed by seed 14, pending) |
+| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.71, 2.81, 1.48 ps | 1.13, 1.14, 0.85 ps | 0.37, 0.17, 1.71 ps | quad_error: at most 2 ps (missed by seed 10 at tt_25c, pending) |
+| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.02 ps | 0.02 ps | 0.13 ps | none (DR10 budget 0.25 ps) |
+| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.8, 3.2 LSB | 1.6, 2.1, 2.9 LSB | 1.5, 3.2, 3.4 LSB | none (DR13) |
 | FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
 The error-rate figure is a statistical estimate from the model's measured responses with the
 stated random jitter and noise; it holds at 1e-12 up to about 8 mV rms of noise at ss_105c
 (`doc/long_run.rst`), where a million-bit model run at raised noise counted errors within 10 % of
-the estimate. A transistor run of 287 bits shows only that those bits were received. Duty and
-quadrature miss because the model's DCDL moves differ from the transistors' by up to 2.9 ps at a
-boundary once the strobe sits at its placed code (`doc/notes.rst`, DR10). The lane at ss_105c
-with doubled wire loads did not run in that CI run (its parameter step stopped on the strobe's
-phase, mended in the next commit). Nothing here is from an extracted layout, and no layout exists
-yet.
+the estimate. A transistor run of 263 bits shows only that those bits were received. The lane at
+ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits, 97.2 mV and 0.784 UI.
+With the complementary strobe (`doc/strobe.rst`) the duty and quadrature figures moved from 47.1 to
+52.4 % and up to 5.6 ps (CI run of f7e3259) to one missing seed each; the model still misses single boundaries by up to 1.4 ps.
+Nothing here is from an extracted layout, and no layout exists yet.
 
-The whole CI run took 82 minutes and 426 CPU minutes on 8 cores: the signoff run 61 minutes
-beside the design review runs, which then ran on one core for a further 20 minutes (they now take
-three). The review runs met every plan figure (DR1 worst margin 21.9 ps, DR4 closure -3.0 mV at
-ss_105c, DR7 duty 50.8 to 51.5 %). A train bench runs three seeds'
-block decks (about 4 CPU minutes each), two pattern runs each (about 8 CPU minutes each) and the
-link budget; a lane bench about 12 CPU minutes of decks and pattern run and 23 to 25 of PRBS
-transient. The CI time is over the 45 minutes aimed at.
+The whole CI run took 59.5 minutes and 380 CPU minutes on 8 cores, over the 45 minutes asked.
+Bench CPU minutes: `train` 62.9, 59.4 and 64.9 (tt_25c, ss_105c, ff_0c), `lane` 39.3, 47.7 (with
+the quiet-aggressor run) and 43.2, the lane at ss_105c with doubled wire loads 33.9. The
+complementary strobe added about 30 % to every transient that carries the strobe. The review runs
+met every plan figure (DR1 worst margin 21.9 ps, DR4 closure -3.6 mV at ss_105c, DR7 duty 50.8 to
+51.5 %).
 
 ## Training logic
 
