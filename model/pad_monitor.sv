@@ -53,15 +53,25 @@ package pad_monitor_pkg;
     endfunction
 
     // levels[n] holds from edges[n - 1] to edges[n]; the frame runs from start for 8 UI
-    function void take_frame(real levels[9], real edges[8], real start, real low);
+    function void frame_sums(real levels[9], real edges[8], real start, real low,
+                             output real frame_charge, output real frame_conductance);
       real from = start;
+      frame_charge = 0.0;
+      frame_conductance = 0.0;
       for (int n = 0; n <= 8; n++) begin
         real to = n < 8 ? edges[n] : start + 8.0 * ui;
         real weight = (to - from) / path_ohm(levels[n], low);
-        charge += levels[n] * weight;
-        conductance += weight;
+        frame_charge += levels[n] * weight;
+        frame_conductance += weight;
         from = to;
       end
+    endfunction
+
+    function void take_frame(real levels[9], real edges[8], real start, real low);
+      real frame_charge, frame_conductance;
+      frame_sums(levels, edges, start, low, frame_charge, frame_conductance);
+      charge += frame_charge;
+      conductance += frame_conductance;
     endfunction
 
     function void take_node(real level);
@@ -107,8 +117,7 @@ package pad_monitor_pkg;
     endfunction
 
     // FRAME FIGURES
-    // These repeat the sums of take_frame apart from the filter's own, so a report after training
-    // leaves the filter as it was.
+    // A report after training takes the same sums without adding them to the filter.
     function real frame_mean(real levels[9], real edges[8], real start);
       real from = start;
       real area = 0.0;
@@ -121,16 +130,8 @@ package pad_monitor_pkg;
     endfunction
 
     function real frame_input(real levels[9], real edges[8], real start, real low);
-      real from = start;
-      real frame_charge = 0.0;
-      real frame_conductance = 0.0;
-      for (int n = 0; n <= 8; n++) begin
-        real to = n < 8 ? edges[n] : start + 8.0 * ui;
-        real weight = (to - from) / path_ohm(levels[n], low);
-        frame_charge += levels[n] * weight;
-        frame_conductance += weight;
-        from = to;
-      end
+      real frame_charge, frame_conductance;
+      frame_sums(levels, edges, start, low, frame_charge, frame_conductance);
       return frame_charge / frame_conductance;
     endfunction
 
