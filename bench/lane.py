@@ -28,7 +28,10 @@ CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.s
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
 # an eye 1.9 mV lower, in two thirds of the time.
 LANE_MAX_STEP = 2e-12
-PATTERN_MAX_STEP = 1e-12
+# Pattern runs at 1.5 ps: against 0.5 ps at tt_25c (seed 1, trained codes) the four 1100 duties moved
+# by at most 0.09 % and the spacings by 0.15 ps (1 ps: 0.04 % and 0.07 ps), in 0.68 of the
+# Newton iterations of a 1 ps run. At ss_105c 1.5 ps moved spacings by at most 0.17 ps against 1 ps.
+PATTERN_MAX_STEP = 1.5e-12
 PATTERN_TAIL = 1.75          # frames after the last one sent: the latency (about 1.3) and half a UI
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
@@ -45,11 +48,10 @@ LANE_SEED = 1
 HARNESS = ROOT / "build" / "harness" / "Vharness"
 HARNESS_FIGURES = ["zq_pu", "zq_pd", "dcdl0", "dcdl1", "dcdl2", "dcdl3", "dcdl4", "dcc", "ffe_p", "training_us",
                    "train_done", "train_fail", "fail_step", "status", "model_eye_height_mv"]
-AGGRESSOR_CORNER = "ss_105c"     # the lane also runs with its aggressors quiet here
 UNITS_GUESS = 40               # ZQ units assumed for the first FFE setting
 EDGE_SHARE = 0.6               # 20 to 80 % of a linear ramp
 LANE_WORDS = 35               # 280 bits of PRBS7, about 263 compared
-QUIET_WORDS = 20              # the aggressors' cost is judged on the first 20 words
+AGGRESSOR_WORDS = 20          # each run of the aggressors' review bench
 AGGRESSOR_SHIFTS = [17, 34, 51, 68, 85, 102, 119]
 CHANNEL_DELAY = 168e-12        # the DQ ladder's delay, a first guess where no step response is run
 
@@ -113,8 +115,11 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s
                      r"transient solution failed")
 
 
-def simulate(corner, name, deck, outputs=()):
-    folder = corner.folder / name
+def ngspice(folder, deck, outputs=()):
+    """One batch run of deck in folder; returns the log's text and the run's own CPU seconds.
+
+    Every run prints its CPU time as a note, so a bench's cost can be read run by run.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     # A file of an earlier run must not stand in for one this run failed to write.
@@ -123,15 +128,31 @@ def simulate(corner, name, deck, outputs=()):
     # ngspice's notes on stderr are unbuffered and can land inside a buffered figure line of
     # stdout, so the two streams go to their own files and figures are read from stdout only.
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err)
+        # wait4 gives this run's own CPU time; Popen is told the exit code it reaped
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    name = f"{folder.parent.name}/{folder.name}"
     text = (folder / "run.log").read_text(errors="replace")
-    problem = FAILURE.search(text + "\n" + (folder / "run.err").read_text(errors="replace"))
-    if result.returncode != 0 or problem:
-        reason = problem.group(0) if problem else f"exit code {result.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / 'run.log'} and run.err")
+    # a transient's Newton iterations, unlike its CPU time, do not depend on the machine's load
+    iterations = re.search(r"(?m)^Transient iterations\s*=\s*(\d+)", text)
+    print(f"# ngspice {name}: {cpu / 60:.2f} CPU min"
+          + (f", {iterations.group(1)} transient iterations" if iterations else ""), flush=True)
+    for path in ["run.log", "run.err"]:
+        problem = FAILURE.search((folder / path).read_text(errors="replace"))
+        if process.returncode != 0 or problem:
+            reason = problem.group(0) if problem else f"exit code {process.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / path}")
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError(f"{name}: ngspice wrote no {output}; see {folder / 'run.log'}")
+    return text, cpu
+
+
+def simulate(corner, name, deck, outputs=()):
+    folder = corner.folder / name
+    text, _ = ngspice(folder, deck, outputs)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -279,6 +300,19 @@ def pwl(points):
     return f"pwl({pairs})"
 
 
+def bench_wave(name, node, points):
+    """A bench source to ground that follows points, linear between them, for the aggressors.
+
+    It is a B source: a V source's PWL makes every corner a breakpoint that cuts ngspice's step, and
+    the seven aggressors' corners added about a seventh of a lane run's time points and a
+    fifteenth of its Newton iterations. A B source's pwl carries its last segment's slope on past
+    its last point, so that value is held to a point a second later.
+    """
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points)
+    return f"b{name} {node} 0 v=pwl(time, {pairs})\n"
+
+
 def data_sources(corner, words, launch):
     """words: 8-bit lists in UI order; word w is launched at launch + w frames."""
     text = ""
@@ -309,7 +343,7 @@ def aggressor_sources(first_ui, bits_total, edge_ps, active):
                     start = first_ui + n * UI - ramp / 2
                     points += [(start, float(level)), (start + ramp, float(bit))]
                     level = bit
-            text += f"vagg{index} agg_ctl{index} 0 {pwl(points)}\n"
+            text += bench_wave(f"agg{index}", f"agg_ctl{index}", points)
         else:
             text += f"vagg{index} agg_ctl{index} 0 dc 1\n"
     text += "xagg0 agg_ctl0 a_near vddq_die vss_die aggressor\n"
@@ -428,7 +462,7 @@ def transient(corner, name, parts, codes, words, launch, stop, records, vref=Non
 def transient_run(corner, name, title, body, stop, records, max_step):
     """A transient of body from rest (uic), its records written and read back."""
     body += f".tran 0.5p {stop:.6g} 0 {max_step:.6g} uic\n"
-    body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\n"
+    body += ".control\nset wr_singlescale\nsave " + " ".join(records) + "\nrun\nrusage traniter tranpoints\n"
     body += "wrdata wave.txt " + " ".join(records) + "\n.endc\n.end\n"
     deck = corner.head(f"{title}, {corner.name}", LANE_SEED) + body
     _, folder = simulate(corner, name, deck, outputs=["wave.txt"])
@@ -487,7 +521,7 @@ def first_one(frames):
     return bits.index("1")
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=None):
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
     """Pre-coded frames into the pads' own terminations; returns each pattern's window.
 
     The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
@@ -499,7 +533,7 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=None)
     stop = launch + (len(words) + PATTERN_TAIL) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
     t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False,
-                        max_step=max_step or PATTERN_MAX_STEP)
+                        max_step=PATTERN_MAX_STEP)
     check_launch(t, wave["v(ck2g)"], launch, corner)
 
     # the first 1 after the 0 frames gives the latency
@@ -717,8 +751,8 @@ def prbs_words(count):
     return bits, [bits[8 * w:8 * w + 8] for w in range(count)]
 
 
-def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-12, first_words=None):
-    """A PRBS run's figures, and with first_words those of its first words alone beside them."""
+def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-12):
+    """Errors, bits, eye and energy of a PRBS run through the channel."""
     sent, words = prbs_words(words_count)
     launch = ctx["first_ck2g"] + FRAME / 4 + FRAME
     first_far = launch + ctx["latency"] + ctx["channel_delay"]
@@ -727,10 +761,7 @@ def prbs_run(corner, codes, name, ctx, words_count, aggressors_on, max_step=1e-1
     aggressors = aggressor_sources(first_ui, 8 * words_count + 16, ctx["edge_ps"], aggressors_on)
     t, wave = transient(corner, name, PARTS, codes, words, launch, stop, PRBS_RECORDS, ctx["vref"], aggressors,
                         max_step=max_step)
-    result = lane_figures(corner, name, t, wave, ctx, sent, words_count)
-    if first_words:
-        result["first_words"] = lane_figures(corner, name, t, wave, ctx, sent, first_words)
-    return result
+    return lane_figures(corner, name, t, wave, ctx, sent, words_count)
 
 
 def lane_figures(corner, name, t, wave, ctx, sent, words_count):
@@ -1097,47 +1128,44 @@ def dram_vref(corner, codes):
 # THE LANE
 
 def lane(corner):
-    """PRBS7 through the channel with the aggressors on the model's codes, and the model's eye beside it.
-
-    At the slow corner with the wire estimate as drawn, a second run with the aggressors quiet goes
-    beside the first, for the eye they cost.
-    """
+    """PRBS7 through the channel with the aggressors on the model's codes, and the model's eye beside it."""
     codes, ctx, figures = train_lane(corner)
-    quiet = corner.name == AGGRESSOR_CORNER and corner.wire == 1
-    runs = {"lane": (True, LANE_WORDS, QUIET_WORDS if quiet else None)}
-    if quiet:
-        runs["lane_quiet"] = (False, QUIET_WORDS, None)
-    with ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(prbs_run, corner, codes, name, ctx, words, active, LANE_MAX_STEP, first)
-                   for name, (active, words, first) in runs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    result = results["lane"]
+    result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, True, LANE_MAX_STEP)
     for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "strobe_offset_ps"]:
         print(f"{name} = {result[name]:.6g}")
     model = figures["model_eye_height_mv"][0]
     print(f"model_eye_height_mv = {model:.6g}")
     print(f"model_eye_error_pct = {100 * abs(model - result['eye_height_mv']) / result['eye_height_mv']:.4f}")
-    if quiet:
-        # both on the same first words, so the difference is the aggressors' alone
-        switching, still = result["first_words"], results["lane_quiet"]
-        print(f"# aggressors on and off over the first {QUIET_WORDS} words, {still['bits']} bits compared")
-        print(f"quiet_errors = {still['errors']}")
-        print(f"quiet_eye_height_mv = {still['eye_height_mv']:.6g}")
-        print(f"quiet_eye_width_ui = {still['eye_width_ui']:.6g}")
-        print(f"aggressor_eye_height_mv = {still['eye_height_mv'] - switching['eye_height_mv']:.6g}")
-        print(f"aggressor_eye_width_ui = {still['eye_width_ui'] - switching['eye_width_ui']:.6g}")
+
+
+def aggressors(corner):
+    """The eye that the aggressors cost: two lane runs on the same words and codes, aggressors
+    switching and quiet, side by side."""
+    codes, ctx, _ = train_lane(corner)
+    with ThreadPoolExecutor(2) as pool:
+        futures = {active: pool.submit(prbs_run, corner, codes, "lane_" + ("switching" if active else "quiet"),
+                                       ctx, AGGRESSOR_WORDS, active, LANE_MAX_STEP)
+                   for active in (True, False)}
+        switching, quiet = (futures[active].result() for active in (True, False))
+    print(f"# aggressors on and off over {AGGRESSOR_WORDS} words, {quiet['bits']} bits compared")
+    for name, result in [("switching", switching), ("quiet", quiet)]:
+        print(f"{name}_errors = {result['errors']}")
+        print(f"{name}_eye_height_mv = {result['eye_height_mv']:.6g}")
+        print(f"{name}_eye_width_ui = {result['eye_width_ui']:.6g}")
+    print(f"aggressor_eye_height_mv = {quiet['eye_height_mv'] - switching['eye_height_mv']:.6g}")
+    print(f"aggressor_eye_width_ui = {quiet['eye_width_ui'] - switching['eye_width_ui']:.6g}")
+
+
+BENCHES = {"train": train, "lane": lane, "aggressors": aggressors}
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("train", "lane"):
-        sys.exit("usage: lane.py train|lane")
-    corner = Corner()
-    if sys.argv[1] == "train":
-        train(corner)
-    else:
-        lane(corner)
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: lane.py {'|'.join(BENCHES)}")
+    BENCHES[sys.argv[1]](Corner())
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
+
 
 if __name__ == "__main__":
     try:

@@ -2,7 +2,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -43,8 +42,6 @@ STROBE_SETTLED = (20e-9, 24e-9)
 FILTER_START = 1e-9            # the monitor deck's first frame
 FILTER_FIT = (FILTER_START + 3e-9, FILTER_START + 63e-9)
 TX_PARTS = ["driver", "tx", "strobe", "tap"]
-# 1.5 ps moved the check run's spacings by at most 0.17 ps against 1 ps at ss_105c, in 0.7 of the time
-PATTERN_MAX_STEP = 1.5e-12
 # The dram_rx and slicer_fall decks share a mismatch draw, so their receivers' rising-edge delays
 # agree to within this.
 SAME_RECEIVER = 0.05e-12
@@ -126,26 +123,8 @@ def run_deck(corner, folder, block, seed, params=(), outputs=()):
     settings = "".join(f".param {name}={value:.9g}\n" for name, value in params)
     deck = corner.head(source[0], seed) + settings + "\n".join(source[1:]) + "\n"
     run_folder = folder / block
-    run_folder.mkdir(parents=True, exist_ok=True)
-    for output in outputs:
-        (run_folder / output).unlink(missing_ok=True)
-    (run_folder / "deck.sp").write_text(deck)
-    # Notes go to stderr unbuffered and would split the buffered figure lines of a shared log.
-    with open(run_folder / "run.log", "w") as log, open(run_folder / "run.err", "w") as notes:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log, stderr=notes)
-        # wait4 gives this run's own CPU time; Popen is told the exit code it reaped
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = (run_folder / "run.log").read_text(errors="replace")
-    for path in ["run.log", "run.err"]:
-        problem = lane.FAILURE.search((run_folder / path).read_text(errors="replace"))
-        if process.returncode != 0 or problem:
-            reason = problem.group(0) if problem else f"exit code {process.returncode}"
-            raise SimulationError(f"{block}: ngspice failed ({reason}); see {run_folder / path}")
-    for output in outputs:
-        if not (run_folder / output).is_file():
-            raise SimulationError(f"{block}: ngspice wrote no {output}; see {run_folder / 'run.log'}")
-    return Run(log_figures(text), run_folder, usage.ru_utime + usage.ru_stime)
+    text, cpu = lane.ngspice(run_folder, deck, outputs)
+    return Run(log_figures(text), run_folder, cpu)
 
 
 class SeededCorner:
@@ -444,8 +423,7 @@ def parameter_jobs(corner, seed, folder, clock_up=None):
     first_ck2g = clock_up or "clock_up" + tag
 
     def pattern(results):
-        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS,
-                                PATTERN_MAX_STEP)
+        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS)
 
     jobs = [] if clock_up else [Job(first_ck2g, lambda results: lane.clock_up(seeded, Codes()))]
     jobs += [
@@ -470,10 +448,8 @@ def seed_results(results, seed):
 
 
 def measure_all(corner, seed, folder):
-    """Runs every deck and the transmitter pattern run; returns the parameters and each deck's CPU seconds."""
-    results = seed_results(run_jobs(parameter_jobs(corner, seed, folder)), seed)
-    cpu = {name: result.cpu for name, result in results.items() if isinstance(result, Run)}
-    return parameters(corner, results, Codes()), cpu
+    """Runs every deck and the transmitter pattern run; returns the parameters."""
+    return parameters(corner, seed_results(run_jobs(parameter_jobs(corner, seed, folder)), seed), Codes())
 
 
 def ramps(driver):
@@ -604,26 +580,21 @@ def parameters(corner, results, codes):
 def write_parameters(corner, seed, path, origin="bench/model_params.py"):
     """Measure the model's parameters at the corner and seed and write them to path.
 
-    The runs go to their own folder under the corner's, one for each seed. Returns the parameters
-    and the CPU seconds of each block deck.
+    The runs go to their own folder under the corner's, one for each seed, and each prints its CPU time.
     """
-    values, cpu = measure_all(corner, seed, corner.folder / f"params_seed{seed}")
+    values = measure_all(corner, seed, corner.folder / f"params_seed{seed}")
     Path(path).write_text(parameter_text(values, origin, corner.name, seed))
-    return values, cpu
+    return values
 
 
 def main():
     corner = Corner()
     path = corner.folder / "model.params"
-    values, cpu = write_parameters(corner, LANE_SEED, path, "bench/model_params.py, the signoff bench params")
+    values = write_parameters(corner, LANE_SEED, path, "bench/model_params.py, the signoff bench params")
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = total.ru_utime + total.ru_stime
-    for name, seconds in sorted(cpu.items(), key=lambda item: -item[1]):
-        print(f"# {name} deck: {seconds / 60:.2f} CPU min")
-    print(f"# clock-up and pattern runs: {(total - sum(cpu.values())) / 60:.2f} CPU min")
     print(f"# {len(values)} parameters written to {path}")
     print(f"parameters = {len(values)}")
-    print(f"cpu_min = {total / 60:.2f}")
+    print(f"cpu_min = {(total.ru_utime + total.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

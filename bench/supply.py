@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -117,12 +118,17 @@ def review_supply(corner, codes):
     body_common = drivers(corner, codes, sent, [(n + 1) % 2 for n in range(count)], START)
     body_common += aggressor_sources(first_ui, count + 16, edge_ps, True)
     records = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
-    eyes = {}
-    for rails in ["package", "ideal"]:
+
+    def run(rails):
         ideal = rails == "ideal"
         body = body_common + supplies(corner, ideal_rails=ideal) + idle_conditions(corner, True, ideal)
-        t, wave = transient_run(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
-                           body, stop, records, DR4_MAX_STEP)
+        return transient_run(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
+                             body, stop, records, DR4_MAX_STEP)
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = dict(zip(["package", "ideal"], pool.map(run, ["package", "ideal"])))
+    eyes = {}
+    for rails, (t, wave) in runs.items():
         window = t > START + 8 * UI
         # the pad against the die's VSS, which is also the channel's return at the controller end
         pad = wave["v(dq_pad)"] - wave["v(vss_die)"]

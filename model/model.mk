@@ -34,7 +34,7 @@ LONG_RUN_UNITS ?= 40
 LONG_RUN_RATIO ?= 3
 LONG_RUN_DIR := build/long_run
 
-long-run: build/harness/Vharness $(LONG_RUN_PARAMS) model/link_budget.py
+long-run: $(PACKAGES) build/harness/Vharness $(LONG_RUN_PARAMS) model/link_budget.py
 	@mkdir -p $(LONG_RUN_DIR)
 	ffe=$$($(PYTHON) model/link_budget.py $(LONG_RUN_PARAMS) --best-ffe $(LONG_RUN_UNITS) \
 		| sed -n 's/^ffe_p = \([0-9]*\)$$/\1/p'); \

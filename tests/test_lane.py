@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -796,27 +799,28 @@ def test_deck_helpers_missing_input_raises(library):
 
 # NGSPICE RUNS
 
-def fake_ngspice(monkeypatch, stdout, stderr="", writes=(), code=0):
-    def run(command, cwd, stdout=None, stderr=None):
-        stdout.write(fake_stdout)
-        stderr.write(fake_stderr)
-        for name in writes:
-            (Path(cwd) / name).write_text("0 0\n")
-        return SimpleNamespace(returncode=code)
-
-    fake_stdout, fake_stderr = stdout, stderr
-    monkeypatch.setattr(lane.subprocess, "run", run)
+def fake_ngspice(monkeypatch, folder, stdout, stderr="", writes=(), code=0):
+    """An ngspice on PATH that prints the given streams, writes the given files and exits with code."""
+    folder.mkdir(exist_ok=True)
+    (folder / "stdout").write_text(stdout)
+    (folder / "stderr").write_text(stderr)
+    script = folder / "ngspice"
+    lines = ["#!/bin/sh", f"cat '{folder / 'stdout'}'", f"cat '{folder / 'stderr'}' >&2"]
+    lines += [f"echo '0 0' > {name}" for name in writes] + [f"exit {code}"]
+    script.write_text("\n".join(lines) + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 def test_simulate_reads_figures_from_stdout_only(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, "delay_ps = 12.5\nnoise\n", "gain = 3\n")
+    fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\nnoise\n", "gain = 3\n")
     figures, folder = lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
     assert figures == {"delay_ps": 12.5}
     assert (folder / "run.err").read_text() == "gain = 3\n"
 
 
 def test_simulate_fails_on_an_error_in_stderr(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, "delay_ps = 12.5\n", "Error: no such vector\n")
+    fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n", "Error: no such vector\n")
     with pytest.raises(SimulationError, match="Error"):
         lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
 
@@ -824,11 +828,45 @@ def test_simulate_fails_on_an_error_in_stderr(monkeypatch, tmp_path):
 def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "wave.txt").write_text("old\n")
-    fake_ngspice(monkeypatch, "done\n")
+    fake_ngspice(monkeypatch, tmp_path / "bin", "done\n")
     with pytest.raises(SimulationError, match="wave.txt"):
         lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
-    fake_ngspice(monkeypatch, "done\n", writes=["wave.txt"])
+    fake_ngspice(monkeypatch, tmp_path / "bin", "done\n", writes=["wave.txt"])
     lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
+
+
+def test_simulate_fails_on_a_nonzero_exit(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n", code=1)
+    with pytest.raises(SimulationError, match="exit code 1"):
+        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+
+
+def test_every_run_prints_its_cpu_time(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n")
+    text, cpu = lane.ngspice(tmp_path / "seed1" / "check", "deck\n")
+    assert "delay_ps = 12.5" in text and cpu >= 0
+    assert re.search(r"^# ngspice seed1/check: \d+\.\d\d CPU min$", capsys.readouterr().out, re.M)
+    fake_ngspice(monkeypatch, tmp_path / "bin", "Transient iterations = 28420\nTransient timepoints = 7264\n")
+    lane.ngspice(tmp_path / "seed1" / "check", "deck\n")
+    assert re.search(r"^# ngspice seed1/check: \d+\.\d\d CPU min, 28420 transient iterations$",
+                     capsys.readouterr().out, re.M)
+
+
+def test_bench_wave_follows_its_points_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.7), (2e-9, 0.7), (2.2e-9, 0.1)]
+    source = lane.bench_wave("data", "node", points)
+    assert source.startswith("bdata node 0 v=pwl(time, ")
+    deck = ("bench wave\n" + source + "rload node 0 1k\n.tran 1p 3n\n.control\nrun\n"
+            + "".join(f"meas tran at{index} find v(node) at={time}\n" for index, time in enumerate(
+                [0.5e-9, 1.05e-9, 1.5e-9, 2.1e-9, 2.9e-9]))
+            + ".endc\n.end\n")
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = dict(re.findall(r"(?m)^at(\d)\s*=\s*(\S+)", done.stdout))
+    # halfway up the rise, flat, halfway down the fall, and held after the last point
+    assert [float(found[str(k)]) for k in range(5)] == approx([0.0, 0.35, 0.7, 0.4, 0.1], abs=1e-6)
 
 
 # ZQ CHECK AT 0.75 VDDQ
