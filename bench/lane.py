@@ -554,6 +554,16 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
     return t, wave, windows, latency
 
 
+def crossing_level(near):
+    """Halfway between the pad's 11111111 and 00000000 frame averages, where its edges are timed."""
+    return (near[ONES] + near[ZERO]) / 2
+
+
+def pair_frames(windows):
+    """(start, stop) of the four 1100 frames' windows, in alignment order."""
+    return [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
+
+
 def frame_figures(t, wave, windows):
     near = {p: measure.frame_average(t, wave["v(dq_pad)"], start, FRAME, 1) for p, start in windows.items()}
     figures = {"near": near}
@@ -571,7 +581,7 @@ def frame_figures(t, wave, windows):
 
 def pad_timing(t, wave, windows, frames):
     pad = wave["v(dq_pad)"]
-    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
+    middle = crossing_level(frames["near"])
     duties, positions = [], []
     for k in range(4):
         start = windows[rotate(PAIR, k)]
@@ -959,18 +969,15 @@ def placed_strobe_delay(t, wave, windows, frames):
     polarities are averaged over a UI, as the supply deck's delay is measured.
     """
     origin = windows[ZERO] + UI / 2
-    spans = [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
-
-    def inside(times):
-        return times[np.any([(times >= start) & (times < stop) for start, stop in spans], axis=0)]
-
+    spans = pair_frames(windows)
     pad, strobe = wave["v(dq_pad)"], wave["v(dqs_pad)"]
-    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
-    crossings = inside(np.concatenate([measure.crossings(t, pad, middle, edge) for edge in ("rise", "fall")]))
+    middle = crossing_level(frames["near"])
+    crossings = measure.within(np.concatenate([measure.crossings(t, pad, middle, edge) for edge in ("rise", "fall")]),
+                               spans)
     dq = circular_mean(crossings - origin, UI)
     settled = t > spans[0][0]
     strobe_middle = (strobe[settled].max() + strobe[settled].min()) / 2
-    rises = inside(measure.crossings(t, strobe, strobe_middle, "rise"))
+    rises = measure.within(measure.crossings(t, strobe, strobe_middle, "rise"), spans)
     if len(rises) < 8:
         raise MeasureError(f"{len(rises)} strobe rises in the 1100 frames, fewer than 8")
     return (circular_mean(rises - origin, 2 * UI) - dq) % (2 * UI)
@@ -989,9 +996,8 @@ def alternation_prints(delay, results):
 def rise_offsets(t, wave, windows, frames):
     """Mean rising pad edge of each UI boundary in the 1100 frames, from the first frame's start."""
     import model_params
-    middle = (frames["near"][ONES] + frames["near"][ZERO]) / 2
-    pairs = [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
-    offsets = model_params.boundary_offsets(t, wave["v(dq_pad)"], middle, "rise", windows[ZERO] + UI / 2, pairs)
+    offsets = model_params.boundary_offsets(t, wave["v(dq_pad)"], crossing_level(frames["near"]), "rise",
+                                            windows[ZERO] + UI / 2, pair_frames(windows))
     if len(offsets) != 4:
         raise MeasureError("the 1100 frames leave a UI boundary without a rising edge")
     return np.array([offsets[k] for k in range(4)])

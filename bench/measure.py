@@ -231,6 +231,15 @@ def crossings(t, v, level, edge):
     return t[change] + (level - before) / (after - before) * (t[change + 1] - t[change])
 
 
+def within(times, windows):
+    """The times that fall in any of the (start, stop) windows, each window holding its start."""
+    times = _array(times, "times", any_shape=True).ravel()
+    windows = [(_scalar(start, "window start"), _scalar(stop, "window stop")) for start, stop in windows]
+    if not windows or any(stop <= start for start, stop in windows):
+        raise MeasureError(f"windows must be a list of (start, stop) with stop after start, got {windows}")
+    return times[np.any([(times >= start) & (times < stop) for start, stop in windows], axis=0)]
+
+
 # EYE
 
 def eye_height(values, bits):

@@ -14,17 +14,13 @@ import measure  # noqa: E402
 from lane import (  # noqa: E402
     CHECK_PATTERNS,
     CLOCK_ERRORS,
-    FRAME,
     LANE_SEED,
-    ONES,
-    PAIR,
     UI,
     ZERO,
     ZQ_SEED_OFFSET,
     Codes,
     Corner,
     SimulationError,
-    rotate,
 )
 from measure import MeasureError  # noqa: E402
 
@@ -238,8 +234,7 @@ def boundary_offsets(t, v, level, edge, origin, windows, shift=0.0):
     Boundary k holds the crossings nearest origin + shift + n UI with n = k mod 4; a crossing more
     than a quarter UI from its boundary means a stray edge or a wrong origin.
     """
-    crossings = measure.crossings(t, v, level, edge)
-    crossings = crossings[np.any([(crossings >= start) & (crossings < stop) for start, stop in windows], axis=0)]
+    crossings = measure.within(measure.crossings(t, v, level, edge), windows)
     if not len(crossings):
         raise MeasureError(f"no {edge} crossing of {level:.4g} V in the windows")
     index = np.rint((crossings - origin - shift) / UI).astype(int)
@@ -256,8 +251,7 @@ def centred_offsets(t, v, level, edge, origin, windows, shift):
     The strobe's pad edges follow DQ by a path difference that grows with the wire load, so its
     crossings may sit more than a quarter UI from origin + shift while lying close together.
     """
-    crossings = measure.crossings(t, v, level, edge)
-    crossings = crossings[np.any([(crossings >= start) & (crossings < stop) for start, stop in windows], axis=0)]
+    crossings = measure.within(measure.crossings(t, v, level, edge), windows)
     if not len(crossings):
         raise MeasureError(f"no {edge} crossing of {level:.4g} V in the windows")
     residual = lane.circular_mean(crossings - origin - shift, UI)
@@ -480,11 +474,10 @@ def parameters(corner, results, codes):
 
     # TRANSMITTER PATTERN RUN
     t, wave, windows, _ = results["pattern"]
-    near = lane.frame_figures(t, wave, windows)["near"]
-    middle = (near[ONES] + near[ZERO]) / 2
+    middle = lane.crossing_level(lane.frame_figures(t, wave, windows)["near"])
     # A window starts half a UI before its frame, and every frame starts at boundary 0.
     origin = windows[ZERO] + UI / 2
-    frames = [(windows[rotate(PAIR, k)], windows[rotate(PAIR, k)] + FRAME) for k in range(4)]
+    frames = lane.pair_frames(windows)
     pad, strobe = wave["v(dq_pad)"], wave["v(dqs_pad)"]
     dq_rises = boundary_offsets(t, pad, middle, "rise", origin, frames)
     dq_falls = boundary_offsets(t, pad, middle, "fall", origin, frames)

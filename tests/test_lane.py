@@ -211,6 +211,17 @@ def test_frame_figures_pad_levels():
     assert figures["near"][PAIR] == approx((0.70 + 0.43) / 2, abs=1e-6)
 
 
+def test_crossing_level_is_halfway_between_the_level_frames():
+    assert lane.crossing_level({ONES: 0.70, ZERO: 0.43, PAIR: 0.1}) == approx(0.565)
+    with pytest.raises(KeyError):
+        lane.crossing_level({ONES: 0.70})
+
+
+def test_pair_frames_are_the_1100_windows_in_alignment_order():
+    windows = {rotate(PAIR, k): 10.0 * (4 - k) for k in range(4)}
+    assert lane.pair_frames(windows) == [(10.0 * (4 - k), 10.0 * (4 - k) + FRAME) for k in range(4)]
+
+
 def test_frame_figures_check_run_has_levels_only():
     t, wave, windows = pattern_wave(CHECK_PATTERNS, ps([62.5] * 4), 0.0, 0.0)
     figures = frame_figures(t, wave, windows)

@@ -20,6 +20,7 @@ from measure import (  # noqa: E402
     prbs7,
     read_wrdata,
     sample,
+    within,
     worst_deviation,
 )
 
@@ -232,6 +233,20 @@ def test_crossings_of_ramp_count_a_sample_on_the_level_once():
 def test_crossings_unknown_edge_raises(edge):
     with pytest.raises(MeasureError):
         crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge)
+
+
+def test_within_keeps_the_times_of_every_window_start_included():
+    times = [5.0, 1.0, 2.0, 3.0, 4.0, 6.0]
+    assert list(within(times, [(1.0, 2.0), (4.0, 6.0)])) == [5.0, 1.0, 4.0]
+    assert list(within(times, [(4.0, 6.0), (1.0, 2.0)])) == [5.0, 1.0, 4.0]
+    assert len(within(times, [(6.5, 7.0)])) == 0
+
+
+@pytest.mark.parametrize("windows", [[], [(2.0, 1.0)], [(1.0, 1.0)], [(0.0, "x")]],
+                         ids=["none", "backwards", "empty", "garbled"])
+def test_within_rejects_windows_it_cannot_use(windows):
+    with pytest.raises(MeasureError):
+        within([1.0, 2.0], windows)
 
 
 def test_duty_cycles_known_square_wave():

@@ -149,9 +149,9 @@ Build, run the unit tests, lint and synthesise the logic, run the design review 
     make check
 
 Both need ngspice 45, xschem 3.4, Verilator 5, Icarus Verilog 13, Yosys, `signoff`, GNU make, a
-C++ compiler and Python 3 with the packages in `requirements.txt` (`.ci/run` installs them into
-`build/venv`). The kit is read from
-`$PDK_ROOT/asap7`.
+C++ compiler and Python 3 with its venv module. Each makes `build/venv` with the packages of
+`requirements.txt` the first time it runs and puts it first on the benches' PATH. The kit is read
+from `$PDK_ROOT/asap7`.
 
 | make target | what it does |
 |---|---|
@@ -159,6 +159,7 @@ C++ compiler and Python 3 with the packages in `requirements.txt` (`.ci/run` ins
 | `test` | unit tests of the measurement code and the build tools |
 | `dr1`, `dr4`, `dr7`, `dr10` | design review runs at the three corners, each held to the plan's figure; `dr10` moves the strobe over one UI in eight phases |
 | `review` | the review runs CI makes: `dr1` and `dr7` at the three corners and `dr4` at ss_105c, where its plan figure is set |
+| `dr4-lane` | the lane at ss_105c with its aggressors switching and quiet on the same 20 words and codes, printing the eye they cost (DR4) |
 | `params` | the block decks at tt_25c and seed 1, writing `model/params/nominal.txt` |
 | `harness` | the Verilator build of the logic, the model and the harness (`build/harness/Vharness`) |
 | `train-model` | the logic trained on the model from the nominal parameters, printing its codes and `training_us` |
@@ -211,9 +212,9 @@ them, in three steps, and the transistors never search for a code:
    pad's DC levels under long runs of ones and of zeros from the trained driver, runs the whole
    transistor lane with 280 bits of PRBS7 and all seven aggressors switching, and prints errors,
    bits, the eye at the DRAM pad, the energy per bit and `model_eye_error_pct` against the model's
-   eye on the same words, aggressor phases and codes. At ss_105c a second PRBS run of the first 20
-   words with the aggressors quiet goes beside it, and the change in eye height and width over
-   those words is printed.
+   eye on the same words, aggressor phases and codes. The eye that the aggressors cost is measured
+   outside CI by `make dr4-lane`: the same lane at ss_105c, run twice over 20 words with the
+   aggressors switching and quiet.
 
 The scripts set ngspice's seed themselves, whatever seed signoff's header carries, so that the
 mismatch draws stay fixed: the `train` bench loops over mismatch seeds 1, 10 and 14 (the ZQ
@@ -230,9 +231,12 @@ transfer, in LSB (`dr13_frame_error_lsb_*`, DR13).
 
 A pattern run sends two frames of zeros, then the patterns that end in 00, then 11111111 twice and
 the patterns that end in 11, then the rest grouped by their last two bits, each sent twice unless
-the frame before ends as it does; the check run sends 10 frames. The bench's four clock phases are
-smooth (a tanh of a cosine with the stated duty, skew and 12 ps edge), because a pulse source's
-corners are breakpoints that cut ngspice's step four times a UI.
+the frame before ends as it does; the check run sends 10 frames. Pattern runs take a 1.5 ps step
+limit and PRBS runs 2 ps (the accuracy of each is given beside its constant in `bench/lane.py`).
+The bench's four clock phases are smooth (a tanh of a cosine with the stated duty, skew and 12 ps
+edge) and the aggressors' controls are B sources, because a pulse or PWL source's corners are
+breakpoints that cut ngspice's step. Every ngspice run prints its CPU time and, for a transient,
+its Newton iterations, which do not depend on the machine's load, as a note in the bench's log.
 
 ## Listed misses
 
