@@ -1,5 +1,3 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,12 +15,10 @@ from frame_agreement import (  # noqa: E402
     print_agreement,
     worst_error,
 )
+from harness_run import figures  # noqa: E402
+from harness_run import run as run_harness  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-HARNESS = ROOT / "build" / "harness" / "Vharness"
-SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.txt"
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 
 UI = 62.5
 VDDQ = 0.7
@@ -191,25 +187,8 @@ def test_no_rows_fail():
 
 # THE MODEL'S FRAME AVERAGES
 
-@pytest.fixture(scope="module")
-def harness():
-    build = subprocess.run(["make", "-j2", "harness"], cwd=ROOT, capture_output=True, text=True)
-    assert build.returncode == 0, f"make harness failed:\n{build.stdout[-3000:]}\n{build.stderr[-3000:]}"
-    assert HARNESS.exists()
-    return HARNESS
-
-
 def run(harness, tmp_path, override, args):
-    path = tmp_path / "override.txt"
-    path.write_text("\n".join(override) + "\n")
-    result = subprocess.run([str(harness), f"+params={SYNTHETIC}", f"+override={path}"] + args,
-                            cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values.setdefault(match[1], []).append(float(match[2]))
+    values = figures(run_harness(harness, tmp_path, override, args))
     # the duty and quadrature figures come once a boundary, every other figure once
     return {name: numbers[0] if len(numbers) == 1 else numbers for name, numbers in values.items()}
 
