@@ -300,19 +300,6 @@ def pwl(points):
     return f"pwl({pairs})"
 
 
-def bench_wave(name, node, points):
-    """A bench source to ground that follows points, linear between them, for the aggressors.
-
-    It is a B source: a V source's PWL makes every corner a breakpoint that cuts ngspice's step, and
-    the seven aggressors' corners added about a seventh of a lane run's time points and a
-    fifteenth of its Newton iterations. A B source's pwl carries its last segment's slope on past
-    its last point, so that value is held to a point a second later.
-    """
-    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
-    pairs = ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points)
-    return f"b{name} {node} 0 v=pwl(time, {pairs})\n"
-
-
 def data_sources(corner, words, launch):
     """words: 8-bit lists in UI order; word w is launched at launch + w frames."""
     text = ""
@@ -343,7 +330,7 @@ def aggressor_sources(first_ui, bits_total, edge_ps, active):
                     start = first_ui + n * UI - ramp / 2
                     points += [(start, float(level)), (start + ramp, float(bit))]
                     level = bit
-            text += bench_wave(f"agg{index}", f"agg_ctl{index}", points)
+            text += f"vagg{index} agg_ctl{index} 0 {pwl(points)}\n"
         else:
             text += f"vagg{index} agg_ctl{index} 0 dc 1\n"
     text += "xagg0 agg_ctl0 a_near vddq_die vss_die aggressor\n"

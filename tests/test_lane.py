@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -861,23 +859,6 @@ def test_every_run_prints_its_cpu_time(monkeypatch, tmp_path, capsys):
     lane.ngspice(tmp_path / "seed1" / "check", "deck\n")
     assert re.search(r"^# ngspice seed1/check: \d+\.\d\d CPU min, 28420 transient iterations$",
                      capsys.readouterr().out, re.M)
-
-
-def test_bench_wave_follows_its_points_in_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    points = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.7), (2e-9, 0.7), (2.2e-9, 0.1)]
-    source = lane.bench_wave("data", "node", points)
-    assert source.startswith("bdata node 0 v=pwl(time, ")
-    deck = ("bench wave\n" + source + "rload node 0 1k\n.tran 1p 3n\n.control\nrun\n"
-            + "".join(f"meas tran at{index} find v(node) at={time}\n" for index, time in enumerate(
-                [0.5e-9, 1.05e-9, 1.5e-9, 2.1e-9, 2.9e-9]))
-            + ".endc\n.end\n")
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    found = dict(re.findall(r"(?m)^at(\d)\s*=\s*(\S+)", done.stdout))
-    # halfway up the rise, flat, halfway down the fall, and held after the last point
-    assert [float(found[str(k)]) for k in range(5)] == approx([0.0, 0.35, 0.7, 0.4, 0.1], abs=1e-6)
 
 
 # ZQ CHECK AT 0.75 VDDQ

@@ -234,8 +234,7 @@ the patterns that end in 11, then the rest grouped by their last two bits, each 
 the frame before ends as it does; the check run sends 10 frames. Pattern runs take a 1.5 ps step
 limit and PRBS runs 2 ps (the accuracy of each is given beside its constant in `bench/lane.py`).
 The bench's four clock phases are smooth (a tanh of a cosine with the stated duty, skew and 12 ps
-edge) and the aggressors' controls are B sources, because a pulse or PWL source's corners are
-breakpoints that cut ngspice's step. Every ngspice run prints its CPU time and, for a transient,
+edge), because a pulse source's corners are breakpoints that cut ngspice's step four times a UI. Every ngspice run prints its CPU time and, for a transient,
 its Newton iterations, which do not depend on the machine's load, as a note in the bench's log.
 
 ## Listed misses
