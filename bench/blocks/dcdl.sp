@@ -62,9 +62,10 @@ let delay4 = vector(128)*0 + missing
 let duty6 = vector(runs)*0 + missing
 let edge6 = vector(runs)*0 + missing
 let high4 = vector(2)*0 + missing
-let window = 700p
+* 500 ps holds the strobe line's second falling edge at code 127 with 110 ps to spare at ss_105c
+* (seed 1).
+let window = 500p
 let clock_window = 0
-let delay6_max = 0
 let delay = 0
 let run = 0
 let code = 0
@@ -106,9 +107,11 @@ repeat $&runs
   alter vs5 dc = $&level
   let level = supply*(floor(code/64) - 2*floor(code/128))
   alter vs6 dc = $&level
+  * Later windows end 15 ps after the output edge that the straight line between the end codes
+  * predicts. At seed 1 every timed edge lies 11.9 ps or more inside its window, the least at ff_0c.
   if run ge 2
-    let window = 80p + 1e-12*(delay4[0] + (delay4[127] - delay4[0])*code/127) + 25p
-    let clock_window = 32.5p + width + delay6_max + 25p
+    let window = 80p + 1e-12*(delay4[0] + (delay4[127] - delay4[0])*code/127) + 15p
+    let clock_window = 32.5p + width + 1e-12*(delay6[0] + (delay6[63] - delay6[0])*code6/63) + 15p
     if clock_window gt window
       let window = clock_window
     end
@@ -130,9 +133,6 @@ repeat $&runs
   end
 
   let delay = clock_out_rise - clock_in_rise
-  if run eq 1
-    let delay6_max = delay
-  end
   if run lt runs/2
     let delay6[code6] = delay*1e12
   end

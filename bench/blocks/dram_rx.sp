@@ -32,8 +32,10 @@ cfall q_fall 0 {1f*cscale}
 * stepping ends on the metastable point), and a run from another state moves the third clock edge
 * by up to 0.1 ps and the sampling instant by up to 0.25 ps. The latch is held in the state that a
 * rising first strobe edge expects (clock_rise low) while the operating point is solved, so every
-* run starts the same, and gmin stepping then needs about 300 iterations.
+* run starts the same. The plain Newton pass fails on every run's operating point after 100
+* iterations, so it is skipped, and gmin stepping alone then takes about 60.
 .ic v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
+.option noopiter
 
 .control
 save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clock_fall)
@@ -127,8 +129,11 @@ print slicer_offset_mv slicer_fall_offset_mv
 * slicer's clock edge, flips the decision where the fraction high/(low + high) of the slicer's
 * sampling weight lies before the step. Equal parts give the sampling instant, 9:1 and 1:9 give
 * the 10 % and 90 % points of the aperture. A 1 ohm source keeps the pad edge near 1 ps.
-* Eight runs bracket the instant to 0.125 ps and the 10 % and 90 % points to 0.04 ps. The 10 % and
-* 90 % points take a 0.75 ps step: at 1 ps they move by 0.06 ps against 0.5 ps, at 0.75 ps by 0.02 ps.
+* Seven runs bracket the instant to 0.125 ps from -4 to 12 ps after the clock edge, and the 10 % and
+* 90 % points to 0.04 ps within 5 ps of the instant. The 10 % and 90 % points take a 0.75 ps step:
+* at 1 ps they move by 0.06 ps against 0.5 ps, at 0.75 ps by 0.02 ps.
+* Seed 1 at the three corners and seeds 10 and 14 at ss_105c put the instant 2.8 to 5.4 ps after
+* the edge and both points within 3.3 ps of it. A point outside its bracket is reported as an error.
 alterparam dq_source_ohm = 1
 set instants = ( )
 foreach point 50 10 90
@@ -138,24 +143,24 @@ foreach point 50 10 90
   alterparam dq_before = $&level_before
   alterparam dq_after = $&level_after
   if $point = 50
-    set early = "-20p"
+    set early = "-4p"
     set late = "12p"
     set time_step = "1p"
   else
     set time_step = "0.75p"
     if $point = 10
-      let bound = $middle - 10p
+      let bound = $middle - 5p
       set early = "$&bound"
       set late = "$middle"
     else
-      let bound = $middle + 10p
+      let bound = $middle + 5p
       set early = "$middle"
       set late = "$&bound"
     end
   end
   set first_early = "$early"
   set first_late = "$late"
-  repeat 8
+  repeat 7
     let try = ($early + $late)/2
     set try_value = "$&try"
     let step = $edge_value + try - 0.5p

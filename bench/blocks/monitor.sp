@@ -158,7 +158,7 @@ while code < 512
 end
 
 * FILTER, 0000 0000 THEN 1111 1100 FROM 1 NS
-* The model's time constants are fitted from 4 ns to 64 ns, so the pattern runs to 70 ns.
+* The model's time constants are fitted from 4 ns to 64 ns, so the pattern runs to 64.5 ns.
 let k = 0
 while k < 9
   alter vbit$&k pulse = [ 0 0 0 20p 20p 1 2 ]
@@ -168,7 +168,7 @@ alter vselref dc = 0
 alter vseldq dc = $&supply
 let podlow = supplyq*48/98
 alter vdriver pulse = [ $&podlow $&supplyq 1n 15p 15p 360p 500p ]
-tran 500p 70n 0 50p
+tran 500p 64.5n 0 50p
 linearize v(xmon.filter2)
 * one sample a frame at the same phase, for the model's time constants
 wrdata filter_frames.txt v(xmon.filter2)
@@ -282,12 +282,13 @@ echo "cmp_offset_mv = $&offset"
 
 * DECISION TIME, CODES 129 AND 131 AROUND THE TRIP POINT
 * Clock edges at 0.5, 2.5 and 4.5 ns: code 129 decides high, 131 low at 2.5 ns, 129 high again at
-* 4.5 ns. Each code is set 0.4 ns after an edge, so the ladder has 1.6 ns to settle.
+* 4.5 ns. Each code is set 0.4 ns after an edge, so the ladder has 1.6 ns to settle. The run ends
+* 0.5 ns after the third edge, over twice the decision time at ss_105c.
 alter vzqref dc = $&trip
 alter vbit0 pulse = [ $&supply $&supply 0 20p 20p 1 2 ]
 alter vbit1 pulse = [ 0 $&supply 0.9n 20p 20p 1.98n 4n ]
 alter vclock pulse = [ 0 $&supply 0.5n 20p 20p 0.98n 2n ]
-tran 2p 5.5n
+tran 2p 5n
 let index = vector(length(time))
 let half = supply/2
 let settledlow = 0.1*supply

@@ -27,8 +27,10 @@ crise q_rise 0 {1f*cscale}
 cfall q_fall 0 {1f*cscale}
 
 * OPERATING POINT
-* The strobe receiver's latch is held as in the dram_rx deck while the operating point is solved.
+* The strobe receiver's latch is held as in the dram_rx deck while the operating point is solved,
+* and gmin stepping starts at once.
 .ic v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
+.option noopiter
 
 .control
 save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clock_fall)
@@ -80,24 +82,24 @@ foreach point 50 10 90
   alterparam dq_before = $&level_before
   alterparam dq_after = $&level_after
   if $point = 50
-    set early = "-20p"
+    set early = "-4p"
     set late = "12p"
     set time_step = "1p"
   else
     set time_step = "0.75p"
     if $point = 10
-      let bound = $middle - 10p
+      let bound = $middle - 5p
       set early = "$&bound"
       set late = "$middle"
     else
-      let bound = $middle + 10p
+      let bound = $middle + 5p
       set early = "$middle"
       set late = "$&bound"
     end
   end
   set first_early = "$early"
   set first_late = "$late"
-  repeat 8
+  repeat 7
     let try = ($early + $late)/2
     set try_value = "$&try"
     let step = $edge_fall_value + try - 0.5p
