@@ -386,13 +386,17 @@ CI over its time
   head of a bench's job list; DR4 at ss_105c only and the DR10 sweep out of CI; the train bench
   niced under the lane bench, whose PRBS runs are the longest single transients.
 
-A 1.5 ps step in the parameter step's pattern run
+A 1.5 ps step in the pattern runs
   On the check run of ss_105c, seed 1, a 1.5 ps step limit moved the 1100 duty by at most 0.13 %,
   a rising-edge spacing by at most 0.17 ps and a boundary's rising edge by at most 0.17 ps against
   1 ps, in 0.67 of the time points; 2 ps moved them by 0.28 %, 0.32 ps and 0.35 ps. The parameter
-  step's pattern run, which sets the model's edge offsets, now runs at 1.5 ps, well inside the
-  model's own error at a boundary (up to 2.9 ps); the check run, which the duty and quadrature
-  rows judge, stays at 1 ps.
+  step's pattern run, which sets the model's edge offsets, runs at 1.5 ps, well inside the
+  model's own error at a boundary (up to 2.9 ps). The check run, which the duty and quadrature
+  rows judge, ran at 1 ps until CI had to come under 45 minutes. Against a 0.5 ps reference on the
+  check run of tt_25c, seed 1, at its trained codes, 1.5 ps moved the four 1100 duties by at most
+  0.09 % and the spacings by at most 0.15 ps, and 1 ps by 0.04 % and 0.07 ps, while 1.5 ps took
+  19442 Newton iterations against 28420 (0.68). The check run now runs at 1.5 ps too, so the
+  judged duty and quadrature figures carry up to about 0.1 % and 0.15 ps of step error.
 
 A review run starved by its priority
   With the review runs niced to 10 beside sign-off, the DR1 deck at tt_25c got so little of the
