@@ -57,9 +57,11 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
        on-die decoupling, 1 nF of it damped by 0.6 ohm; fixed aggressor PRBS phases.
      - ``make dr4`` (``bench/supply.py``): the DQ and strobe drivers with their predrivers and
        seven aggressors on the byte's rails, against ideal rails, at three corners (plan: at most
-       5 mV at ss_105c; -2.45 mV, met). The lane bench at ss_105c also runs the transistor lane
-       with the aggressors quiet beside the run with them switching and prints the change in eye
-       height and width.
+       5 mV at ss_105c; -2.45 mV, met). ``make dr4-lane`` runs the transistor lane at ss_105c
+       twice on the same 20 words and codes, aggressors switching and quiet, and prints the
+       change: 0 errors in 143 bits each, 103.9 against 104.5 mV and 0.752 against 0.780 UI, so
+       the aggressors cost 0.6 mV and 0.028 UI (schematic, run of commit 2060fc2, 17 CPU min). It
+       runs by hand, because inside the lane bench the quiet run added 8.5 CPU min to CI.
    * - DR5
      - serious
      - The vertical eye budget came to 79 mV against the 80 mV row, and 77 mV with ZQ at +10 %.
