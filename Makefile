@@ -30,11 +30,13 @@ all: cells levels
 cells: $(CELLS)
 levels: $(LEVELS)
 
-# xschem wants a writable ~/.xschem; give it one inside build so an empty HOME works
+# xschem wants a writable ~/.xschem; give it one inside build so an empty HOME works. Runs that
+# start together can fail on their undo files, so undo is kept in memory.
 .SECONDEXPANSION:
 build/cells/%.spice: cells/%.sch $$(wildcard cells/$$*.sym) xschemrc $(wildcard cells/asap7/*.sym) tools/parasitics.py
 	@mkdir -p build/xschem build/cells $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc -o build/xschem --netlist_filename $*.spice $<
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o build/xschem \
+		--netlist_filename $*.spice $<
 	$(PYTHON) tools/parasitics.py build/xschem/$*.spice $@ $(call cell_params,$*)
 
 build/spice/%.sp: spice/%.sp tools/parasitics.py
@@ -130,8 +132,7 @@ signoff: $(PACKAGES) all harness
 # for most of the time. Every bench run of sign-off starts at once (11 of them), so that the four
 # lane runs, whose PRBS transients are the longest single jobs, start first; the train bench runs
 # niced under them.
-check: $(PACKAGES)
-	$(MAKE) -j8 all harness
+check: $(PACKAGES) all harness
 	$(MAKE) -j8 test lint synth review signoff SIGNOFF_JOBS="-j 11" REVIEW_JOBS="-j 2"
 
 clean:
