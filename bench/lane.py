@@ -28,10 +28,12 @@ CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.s
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
 # an eye 1.9 mV lower, in two thirds of the time.
 LANE_MAX_STEP = 2e-12
-# Pattern runs at 1.5 ps: against 0.5 ps at tt_25c (seed 1, trained codes) the four 1100 duties moved
-# by at most 0.09 % and the spacings by 0.15 ps (1 ps: 0.04 % and 0.07 ps), in 0.68 of the
-# Newton iterations of a 1 ps run. At ss_105c 1.5 ps moved spacings by at most 0.17 ps against 1 ps.
+# The parameter step's pattern run at 1.5 ps and the judged check run at 1 ps: against 0.5 ps at
+# tt_25c (seed 1, trained codes) the four 1100 duties moved by at most 0.09 % and the spacings by
+# 0.15 ps at 1.5 ps, and by 0.04 % and 0.07 ps at 1 ps, in 0.68 and 1.0 of the Newton iterations of
+# a 1 ps run. A CI run with the check at 1.5 ps put seed 1's duty at ss_105c 0.04 % over its row.
 PATTERN_MAX_STEP = 1.5e-12
+CHECK_MAX_STEP = 1e-12
 PATTERN_TAIL = 1.75          # frames after the last one sent: the latency (about 1.3) and half a UI
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
@@ -508,7 +510,7 @@ def first_one(frames):
     return bits.index("1")
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=PATTERN_MAX_STEP):
     """Pre-coded frames into the pads' own terminations; returns each pattern's window.
 
     The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
@@ -524,7 +526,7 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts):
     stop = launch + (len(words) + PATTERN_TAIL) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
     t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False,
-                        max_step=PATTERN_MAX_STEP)
+                        max_step=max_step)
     check_launch(t, wave["v(ck2g)"], launch, corner)
 
     # the first 1 after the 0 frames gives the latency
@@ -946,7 +948,7 @@ def check_pattern_run(corner, seed, codes, first_ck2g):
     import model_params
     seeded = model_params.SeededCorner(corner, seed, corner.folder / f"seed{seed}")
     t, wave, windows, _ = pattern_run(seeded, codes, "check", first_ck2g, CHECK_PATTERNS,
-                                      ["driver", "tx", "strobe", "tap"])
+                                      ["driver", "tx", "strobe", "tap"], CHECK_MAX_STEP)
     frames = frame_figures(t, wave, windows)
     duties, spacings = pad_timing(t, wave, windows, frames)
     return (duties, spacings, frames, rise_offsets(t, wave, windows, frames),

@@ -395,8 +395,10 @@ A 1.5 ps step in the pattern runs
   rows judge, ran at 1 ps until CI had to come under 45 minutes. Against a 0.5 ps reference on the
   check run of tt_25c, seed 1, at its trained codes, 1.5 ps moved the four 1100 duties by at most
   0.09 % and the spacings by at most 0.15 ps, and 1 ps by 0.04 % and 0.07 ps, while 1.5 ps took
-  19442 Newton iterations against 28420 (0.68). The check run now runs at 1.5 ps too, so the
-  judged duty and quadrature figures carry up to about 0.1 % and 0.15 ps of step error.
+  19442 Newton iterations against 28420 (0.68). With the check run at 1.5 ps, the clean-clone CI
+  run of 5d2816c put seed 1's 1100 duty at ss_105c at 50.31 to 51.54 %, 0.04 % over the row, where
+  the 1 ps check of the CI run of ef35bed had kept it within 50.3 to 51.5 %. The judged check run
+  therefore stays at 1 ps, and the 10 CPU min that 1.5 ps saved in CI are not taken.
 
 A review run starved by its priority
   With the review runs niced to 10 beside sign-off, the DR1 deck at tt_25c got so little of the

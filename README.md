@@ -231,8 +231,9 @@ transfer, in LSB (`dr13_frame_error_lsb_*`, DR13).
 
 A pattern run sends two frames of zeros, then the patterns that end in 00, then 11111111 twice and
 the patterns that end in 11, then the rest grouped by their last two bits, each sent twice unless
-the frame before ends as it does; the check run sends 10 frames. Pattern runs take a 1.5 ps step
-limit and PRBS runs 2 ps (the accuracy of each is given beside its constant in `bench/lane.py`).
+the frame before ends as it does; the check run sends 10 frames. The parameter step's pattern
+runs take a 1.5 ps step limit, the check run 1 ps and the PRBS runs 2 ps (the accuracy of each is
+given beside its constant in `bench/lane.py`).
 The bench's four clock phases are smooth (a tanh of a cosine with the stated duty, skew and 12 ps
 edge), because a pulse source's corners are breakpoints that cut ngspice's step four times a UI. Every ngspice run prints its CPU time and, for a transient,
 its Newton iterations, which do not depend on the machine's load, as a note in the bench's log.
