@@ -575,13 +575,13 @@ def frame_figures(t, wave, windows):
 def pad_timing(t, wave, windows, frames):
     pad = wave["v(dq_pad)"]
     middle = crossing_level(frames["near"])
+    every_rise = measure.crossings(t, pad, middle, "rise")
     duties, positions = [], []
     for k in range(4):
         start = windows[rotate(PAIR, k)]
         stop = start + FRAME - 5e-12
         duties.append(float(np.mean(measure.duty_cycles(t, pad, middle, start, stop))))
-        rises = measure.crossings(t, pad, middle, "rise")
-        rises = rises[(rises >= start) & (rises < stop)]
+        rises = measure.within(every_rise, [(start, stop)])
         if not len(rises):
             raise MeasureError(f"no rising edge in the alignment {k} frame")
         angle = 2 * np.pi * rises / PERIOD
