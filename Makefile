@@ -104,7 +104,7 @@ build/review/dr4.log: $(PACKAGES) all
 	$(SIGNOFF) sim signoff/lane.toml dr4 --corner ss_105c > $@ 2>&1 || { cat $@; exit 1; }
 
 # The lane at ss_105c with its aggressors switching and quiet on the same words and codes (DR4),
-# about 20 CPU min; its figures are recorded in doc/design_review.rst.
+# about 17 CPU min; its figures are recorded in doc/design_review.rst.
 .PHONY: dr4-lane
 dr4-lane: $(PACKAGES) all harness
 	@mkdir -p build/review
@@ -129,8 +129,8 @@ signoff: $(PACKAGES) all harness
 	$(SIGNOFF) run $(SIGNOFF_JOBS) signoff/lane.toml
 
 # The unit tests, lint, synthesis and review runs go beside the sign-off run, which takes the cores
-# for most of the time. Every bench run of sign-off starts at once (11 of them), so that the four
-# lane runs, whose PRBS transients are the longest single jobs, start first; the train bench runs
+# for most of the time. Every bench run of sign-off starts at once (11 of them), so the four lane
+# runs, whose PRBS transients are the longest single jobs, wait behind none; the train bench runs
 # niced under them.
 check: $(PACKAGES) all harness
 	$(MAKE) -j8 test lint synth review signoff SIGNOFF_JOBS="-j 11" REVIEW_JOBS="-j 2"
