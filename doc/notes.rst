@@ -386,6 +386,20 @@ CI over its time
   head of a bench's job list; DR4 at ss_105c only and the DR10 sweep out of CI; the train bench
   niced under the lane bench, whose PRBS runs are the longest single transients.
 
+CI over its time, second step
+  The clean-clone CI run of ef35bed took 59.5 minutes and 380 CPU minutes. The clean-clone run of
+  4374b4d took 27.3 minutes and 194 CPU minutes, on a machine where the block decks of one seed
+  at tt_25c took 2.6 CPU min against 4.3 in the make params run of f7e3259 on the earlier
+  machine, so most of the drop is the machine. The changes of this step, counted by ngspice's Newton iterations where a CPU time
+  would depend on the load: the quiet-aggressor lane run left CI for ``make dr4-lane`` (one
+  20-word PRBS run, 8.5 CPU min); pattern runs launch their frames a frame earlier (7 % fewer
+  iterations, duties and spacings unchanged within 0.002 % and 0.001 ps); the dram_rx,
+  slicer_fall, dcdl and monitor decks lost 2 to 16 % of their iterations with every printed
+  figure unchanged; DR4's two supply runs go side by side; every bench run of sign-off starts at
+  once, so no lane run waits behind shorter ones. Tried and not taken: the aggressors' controls as
+  B sources without breakpoints (6 % fewer iterations in a lane run, but the eye at ss_105c moved
+  by 1 to 1.5 mV), and the check run at 1.5 ps (below).
+
 A 1.5 ps step in the pattern runs
   On the check run of ss_105c, seed 1, a 1.5 ps step limit moved the 1100 duty by at most 0.13 %,
   a rising-edge spacing by at most 0.17 ps and a boundary's rising edge by at most 0.17 ps against

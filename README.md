@@ -25,8 +25,8 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit ef35bed (2026-12-21): `signoff run
-signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches). The transistor figures are from
+Figures from the clean-clone CI run of commit 4374b4d (2026-12-21): `signoff run
+signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches), except where a row names another run. The transistor figures are from
 the schematic netlists on the codes the logic found on the model at the same corner and seed; the
 model and link-budget figures are marked model.
 
@@ -38,7 +38,7 @@ model and link-budget figures are marked model.
 | energy per bit (`lane`, schematic) | 0.304 pJ | 0.261 pJ | 0.338 pJ | energy: at most 0.8 pJ/bit at tt_25c |
 | model's eye on the same codes and words (`lane`, model) | 123.4 mV, 5.1 % | 116.5 mV, 16.1 % | 141.1 mV, 6.9 % | model_agreement: at most 20 % |
 | strobe from the eye centre on transistors (`lane`) | 1.0 ps | 5.9 ps | 2.9 ps | none |
-| aggressors quiet against switching, first 20 words (`lane`, schematic) | | eye +0.6 mV, width +0.028 UI | | none (DR4) |
+| aggressors quiet against switching, 20 words (`make dr4-lane`, run of 2060fc2, schematic) | | eye +0.6 mV, width +0.028 UI | | none (DR4) |
 | training time, seeds 1, 10, 14 (`train`, model) | 20.8, 24.8, 20.8 µs | 24.8, 20.8, 20.8 µs | 16.9, 16.9, 16.9 µs | training_time: at most 40 µs |
 | error rate of the worst DQ, 0.5 ps rms RJ, 1 mV rms noise (`train`, model estimate) | below 1e-40 | below 1e-40 | below 1e-40 | ber: at most 1e-12 |
 | ZQ pull-up, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
@@ -46,24 +46,25 @@ model and link-budget figures are marked model.
 | 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.9 to 50.8, 49.4 to 50.7, 48.3 to 49.3 % | 50.3 to 51.5, 50.1 to 51.3, 47.9 to 50.9 % | 49.2 to 49.4, 49.0 to 50.0, 49.4 to 50.6 % | duty: 48.5 to 51.5 % (missed by seed 14, pending) |
 | quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.71, 2.81, 1.48 ps | 1.13, 1.14, 0.85 ps | 0.37, 0.17, 1.71 ps | quad_error: at most 2 ps (missed by seed 10 at tt_25c, pending) |
 | strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.02 ps | 0.02 ps | 0.13 ps | none (DR10 budget 0.25 ps) |
-| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.8, 3.2 LSB | 1.6, 2.1, 2.9 LSB | 1.5, 3.2, 3.4 LSB | none (DR13) |
+| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.8, 3.2 LSB | 1.6, 2.1, 2.9 LSB | 1.5, 3.2, 3.5 LSB | none (DR13) |
 | FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
 The error-rate figure is a statistical estimate from the model's measured responses with the
 stated random jitter and noise; it holds at 1e-12 up to about 8 mV rms of noise at ss_105c
 (`doc/long_run.rst`), where a million-bit model run at raised noise counted errors within 10 % of
 the estimate. A transistor run of 263 bits shows only that those bits were received. The lane at
-ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits, 97.2 mV and 0.784 UI.
+ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits, 97.2 mV and 0.780 UI.
 With the complementary strobe (`doc/strobe.rst`) the duty and quadrature figures moved from 47.1 to
 52.4 % and up to 5.6 ps (CI run of f7e3259) to one missing seed each; the model still misses single boundaries by up to 1.4 ps.
 Nothing here is from an extracted layout, and no layout exists yet.
 
-The whole CI run took 59.5 minutes and 380 CPU minutes on 8 cores, over the 45 minutes asked.
-Bench CPU minutes: `train` 62.9, 59.4 and 64.9 (tt_25c, ss_105c, ff_0c), `lane` 39.3, 47.7 (with
-the quiet-aggressor run) and 43.2, the lane at ss_105c with doubled wire loads 33.9. The
-complementary strobe added about 30 % to every transient that carries the strobe. The review runs
-met every plan figure (DR1 worst margin 21.9 ps, DR4 closure -3.6 mV at ss_105c, DR7 duty 50.8 to
-51.5 %).
+The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 27.3 minutes and 194 CPU
+minutes. Bench CPU minutes, as the benches print them under that load: `train` 31.4, 29.1 and 32.5
+(tt_25c, ss_105c, ff_0c), `lane` 21.7, 19.5 and 23.7, the lane at ss_105c with doubled wire loads
+19.1. The PRBS runs are the longest single jobs (12.6 to 16.7 CPU min each), then the check runs
+(3.2 to 4.5) and the parameter step's pattern runs (2.8 to 3.3). Every ngspice run prints its CPU
+time and Newton iterations in the bench's log. The review runs met every plan figure (DR1 worst
+margin 21.9 ps, DR4 closure -3.6 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
 
 ## Training logic
 
