@@ -199,7 +199,13 @@ revised, and a reviewer who had no part in the revision worked cases through it 
        310 CPU minutes with two other ngspice processes beside it (its DR1 review run stopped on a
        time-out, mended); the complementary strobe then added about 30 % to every transient that
        carries the strobe, and the CI run of ef35bed took 59.5 minutes and 380 CPU minutes (train 59 to
-       65, lane 39 to 48 CPU minutes a corner). Missed.
+       65, lane 39 to 48 CPU minutes a corner). With the quiet-aggressor run out of CI, pattern runs
+       launched a frame earlier, cheaper block decks and every sign-off bench run started at once, the
+       clean-clone CI run of 4374b4d took 27.3 minutes and 194 CPU minutes (train 29 to 33, lane 19 to
+       24 CPU minutes a corner), on a machine that runs a deck about 1.6 times as fast. Met on that
+       machine. The 8-minute budget for a seed's block decks and pattern run holds (about 5.8 CPU
+       minutes); the 10-minute budget for the train bench's transistor checks at a corner does not
+       (three check runs of 3.2 to 4.5 CPU minutes).
 
 Third review: the training logic
 --------------------------------
@@ -296,7 +302,9 @@ mismatch distribution and do not reproduce the lane's seeds.
      - moderate
      - Every transient that carries the strobe gains 312 transistors and about 30 % of its time.
      - Count it in the CPU arithmetic; the single-DCDL4 topology of SR2 saves 128 of them.
-     - The CI run of ef35bed took 59.5 minutes against 45 (DR15). Open.
+     - The CI run of ef35bed took 59.5 minutes against 45 (DR15); the run of 4374b4d took 27.3
+       minutes on a faster machine with the strobe pair unchanged. The single DCDL4 comes with
+       DR22. Open.
    * - SR5
      - minor
      - DQS_c's termination (about 7.1 mA half the time, 2.5 mW at tt_25c) was left out of the
