@@ -1141,11 +1141,11 @@ def aggressors(corner):
     """The eye that the aggressors cost: two lane runs on the same words and codes, aggressors
     switching and quiet, side by side."""
     codes, ctx, _ = train_lane(corner)
+    def run(name, active):
+        return prbs_run(corner, codes, name, ctx, AGGRESSOR_WORDS, active, LANE_MAX_STEP)
+
     with ThreadPoolExecutor(2) as pool:
-        futures = {active: pool.submit(prbs_run, corner, codes, "lane_" + ("switching" if active else "quiet"),
-                                       ctx, AGGRESSOR_WORDS, active, LANE_MAX_STEP)
-                   for active in (True, False)}
-        switching, quiet = (futures[active].result() for active in (True, False))
+        switching, quiet = pool.map(run, ["lane_switching", "lane_quiet"], [True, False])
     print(f"# aggressors on and off over {AGGRESSOR_WORDS} words, {quiet['bits']} bits compared")
     for name, result in [("switching", switching), ("quiet", quiet)]:
         print(f"{name}_errors = {result['errors']}")
