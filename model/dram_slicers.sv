@@ -51,6 +51,14 @@ package dram_slicers_pkg;
     int  crossings;
     int  dump;                 // +eye_dump file of the measured samples, or 0
 
+    // EACH INSTANT FROM ITS OWN EYE CENTRE
+    // Sums of the crossings either side of the instants of boundary k (slot modulo 4)
+    real edge_left[4];
+    real edge_right[4];
+    int  lefts[4];
+    int  rights[4];
+    int  sampled_ui[4];        // UI (slot modulo 4) that those instants decide
+
     function new(byte_channel lanes);
       string dump_path;
       channel = lanes;
@@ -98,6 +106,13 @@ package dram_slicers_pkg;
       foreach (ones_seen[lane]) begin
         ones_seen[lane] = 0;
         zeros_seen[lane] = 0;
+      end
+      foreach (lefts[k]) begin
+        edge_left[k] = 0.0;
+        edge_right[k] = 0.0;
+        lefts[k] = 0;
+        rights[k] = 0;
+        sampled_ui[k] = -1;
       end
       dump = 0;
       if ($value$plusargs("eye_dump=%s", dump_path)) begin
@@ -238,12 +253,38 @@ package dram_slicers_pkg;
         real right = closing(t, one, 1.0);
         if (left > open_left) open_left = left;
         if (right < open_right) open_right = right;
+        take_edges(left, right, shown);
       end
       instant_cos += $cos(2.0 * PI * t / ui);
       instant_sin += $sin(2.0 * PI * t / ui);
       eye_bits++;
       if (dump != 0)
         $fdisplay(dump, "%0d %.4f %.6f %.6f %s", shown, t, channel.dram_mean(VICTIM, t, 0.0), channel.vss(t), bits);
+    endfunction
+
+    // A side without a crossing within a UI (a run of equal bits) is left out.
+    function void take_edges(real left, real right, longint shown);
+      int k = int'(next_slot % 4);
+      if (sampled_ui[k] < 0) sampled_ui[k] = int'(shown % 4);
+      assert (sampled_ui[k] == int'(shown % 4))
+        else $fatal(1, "the instants of boundary %0d decide UIs %0d and %0d", k, sampled_ui[k], shown % 4);
+      if (left > -ui) begin
+        edge_left[k] += left;
+        lefts[k]++;
+      end
+      if (right < ui) begin
+        edge_right[k] += right;
+        rights[k]++;
+      end
+    endfunction
+
+    function void report_instants();
+      foreach (lefts[k])
+        if (lefts[k] == 0 || rights[k] == 0) return;
+      for (int k = 0; k < 4; k++)
+        $display("model_sampling_offset_ps = %.3f",
+                 -(edge_left[k] / lefts[k] + edge_right[k] / rights[k]) / 2.0);
+      for (int k = 0; k < 4; k++) $display("model_sampled_ui = %0d", sampled_ui[k]);
     endfunction
 
     // FIGURES
@@ -281,6 +322,7 @@ package dram_slicers_pkg;
       offset = $atan2(instant_sin, instant_cos) / (2.0 * PI) * ui - centre;
       offset -= ui * $floor(offset / ui + 0.5);
       $display("model_strobe_offset_ps = %.3f", offset);
+      report_instants();
     endfunction
 
   endclass
