@@ -6,21 +6,32 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import special
+from scipy import optimize, special
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 LANES = 8
 VICTIM = 1                     # position of the lane the logic drives
 PER_UI = 16                    # step response points a UI
-RJ_PS = 0.5                    # random jitter of the sampling instant, rms
-NOISE_MV = 1.0                 # random noise at the slicer input, rms
+RJ_PS = 0.5                    # least random jitter of the sampling instant, rms
+NOISE_MV = 1.0                 # least random noise at the slicer input, rms
 BER_FLOOR_LOG10 = -40.0
+TARGET_LOG10 = -12.0           # the margins are taken where the worst DQ reaches this rate
 DRIVER_OHM = 48.0              # driver target when no trained codes are given
 BINS_PER_SIGMA = 20            # voltage grid of the spreads against the noise
 RJ_REACH = 14.0                # jitter sigmas integrated each side; beyond, the weight is under 1e-42
+COARSE_STEP_PS = 1.0           # phase step away from the instants, out to EYE_REACH UI either side
+EYE_REACH = 0.75
+SEARCH_STEPS = 40              # bracket widenings, and root iterations, of a margin search
+WIDEN = 1.5
 FFE_MAX = 15
 LEAST_BITS = 1_000_000         # bits a DQ of a counted run
+
+NOISE_TERMS = ("noise_slicer_mv", "noise_termination_mv", "noise_vref_mv")
+JITTER_TERMS = ("jitter_dcdl_ps", "jitter_serializer_ps", "jitter_predriver_ps", "jitter_strobe_ps",
+                "jitter_supply_ps")
+TERM = re.compile(r"^(noise_[a-z0-9]+(_[a-z0-9]+)*_mv|jitter_[a-z0-9]+(_[a-z0-9]+)*_ps)$")
+STATED = ("supply_noise_rms_mv", "supply_sensitivity_ps_per_mv_")   # printed, not summed
 
 SCALARS = ["ui_ps", "vddq_v", "edge_rise_ps", "edge_fall_ps", "strobe_pad_delay_ps", "strobe_delay_ps",
            "strobe_delta_ps", "slicer_offset_mv_rise", "slicer_offset_mv_fall", "slicer_aperture_ps",
@@ -97,12 +108,11 @@ def single(figures, name):
 def trained_from_figures(figures):
     """The trained state from a harness log's figures (a dict of name to list of values)."""
     trained = {}
-    for name in ("model_duty_pct", "model_quad_error_ps"):
+    for name in ("model_duty_pct", "model_quad_error_ps", "model_sampling_offset_ps", "model_sampled_ui"):
         found = figures.get(name, [])
         if len(found) != 4 or not all(math.isfinite(value) for value in found):
             raise BudgetError(f"the trained figures give {len(found)} values of {name}, not four")
         trained[name] = list(found)
-    trained["model_strobe_offset_ps"] = single(figures, "model_strobe_offset_ps")
     trained["zq_pu"] = single(figures, "zq_pu")
     trained["zq_pd"] = single(figures, "zq_pd")
     if single(figures, "train_done") != 1:
@@ -286,11 +296,6 @@ def point(value=0.0, weight=1.0, width=1.0):
     return (round(value / width), np.array([weight]), np.array([weight * value]))
 
 
-def shifted(spread, value, weight, width):
-    start, probability, moment = spread
-    return (start + round(value / width), probability * weight, (moment + probability * value) * weight)
-
-
 def merged(spreads):
     spreads = [spread for spread in spreads if spread is not None]
     low = min(spread[0] for spread in spreads)
@@ -325,6 +330,8 @@ def trellis(weights, level, width, forced=None):
     for bit in (0, 1):
         if forced.get(before, bit) == bit:
             states[bit] = point(weight=1.0 if before in forced else 0.5, width=width)
+    # Each step is written out rather than built from merged(), because this loop sets the
+    # budget's run time.
     for index in range(active[0], active[-1] + 1):
         weight = weights[index]
         following = [None, None]
@@ -332,30 +339,87 @@ def trellis(weights, level, width, forced=None):
             if forced.get(index, now) != now:
                 continue
             share = 1.0 if index in forced else 0.5
-            following[now] = merged([shifted(state, level[previous, now] * weight, share, width)
-                                     for previous, state in enumerate(states) if state is not None])
+            parts = []
+            for previous, state in enumerate(states):
+                if state is not None:
+                    value = level[previous, now] * weight
+                    parts.append((state[0] + round(value / width), state[1], state[2] + state[1] * value))
+            if len(parts) == 1:
+                start, probability, moment = parts[0]
+                following[now] = (start, probability * share, moment * share)
+                continue
+            low = min(part[0] for part in parts)
+            size = max(part[0] + len(part[1]) for part in parts) - low
+            probability, moment = np.zeros(size), np.zeros(size)
+            for start, p, m in parts:
+                probability[start - low:start - low + len(p)] += p
+                moment[start - low:start - low + len(m)] += m
+            following[now] = (low, probability * share, moment * share)
         states = following
     return merged(states)
 
 
-def log_error(spread, threshold, sigma, one):
-    """log of the chance that the sum plus Gaussian noise lands on the wrong side of threshold."""
-    _, probability, moment = spread
-    held = probability > 0
-    mean = moment[held] / probability[held]
-    z = (threshold - mean) / sigma if one else (mean - threshold) / sigma
-    return special.logsumexp(np.log(probability[held]) + special.log_ndtr(z))
+# RANDOM NOISE AND JITTER
+
+def measured_terms(values):
+    """Every noise_<term>_mv and jitter_<term>_ps line of the parameters, as two dicts."""
+    noise, jitter = {}, {}
+    for name, value in values.items():
+        if not name.startswith(("noise_", "jitter_")):
+            continue
+        if not TERM.match(name):
+            raise BudgetError(f"{name} is neither a noise_<term>_mv nor a jitter_<term>_ps line")
+        if not (math.isfinite(value) and value >= 0.0):
+            raise BudgetError(f"{name} = {value:g} is not an rms value")
+        (noise if name.startswith("noise_") else jitter)[name] = value
+    missing = [name for name in NOISE_TERMS + JITTER_TERMS if name not in noise and name not in jitter]
+    if missing:
+        raise BudgetError(f"the parameters give no {', '.join(missing)}")
+    return noise, jitter
+
+
+def quadrature(terms):
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
+def random_terms(values, rj_ps=None, noise_mv=None):
+    """The jitter and noise the budget assumes, with every term behind them.
+
+    Each is the larger of its sum and the least value. A stated value (a long run's, a test's)
+    takes the place of the parameter file's sum.
+    """
+    figures = {}
+    if rj_ps is None or noise_mv is None:
+        noise, jitter = measured_terms(values)
+        figures.update(noise)
+        figures.update(jitter)
+        for name in sorted(values):
+            if name.startswith(STATED):
+                figures[name] = values[name]
+        figures["noise_measured_mv"] = quadrature(noise)
+        figures["rj_measured_ps"] = quadrature(jitter)
+    for name, stated in (("noise_stated_mv", noise_mv), ("rj_stated_ps", rj_ps)):
+        if stated is not None:
+            if not (math.isfinite(stated) and stated > 0.0):
+                raise BudgetError(f"{name} = {stated} is not above zero")
+            figures[name] = stated
+    noise_sum = figures.get("noise_stated_mv", figures.get("noise_measured_mv"))
+    rj_sum = figures.get("rj_stated_ps", figures.get("rj_measured_ps"))
+    figures["noise_rms_mv"] = max(noise_sum, NOISE_MV)
+    figures["rj_rms_ps"] = max(rj_sum, RJ_PS)
+    return figures
 
 
 # BIT ERROR RATE AT ONE INSTANT
+# The sums over slots do not depend on the noise, so they are kept and any noise is applied later.
 
-def log_ber_at(lane, t, neighbours, noise, strobe_shift):
-    """log BER of the rise and fall slicers for a DQ sampled t after slot 0's edge.
+def sums_at(lane, t, neighbours, width, strobe_shift):
+    """Every (log weight, log probabilities, means, decided bit, thresholds of both slicers) of a
+    DQ sampled t after slot 0's edge.
 
     strobe_shift places the strobe's edges (DCDL4's delay, from the nominal instant), because
     the strobe's own rail bounce does not move with the sampling jitter.
     """
-    width = noise / BINS_PER_SIGMA
     first, dq = lane.pulses(lane.dq, t, lane.aperture)
     xfirst, xtalk = lane.pulses(lane.xtalk, t, lane.aperture)
     late = t - lane.dq_delay
@@ -385,7 +449,9 @@ def log_ber_at(lane, t, neighbours, noise, strobe_shift):
         pulse = lane.rail.at(tau) - lane.rail.at(tau - lane.ui)
         strobe.append(float(np.sum(((slots + parity) % 2) * pulse)))
 
-    results = [[], []]
+    # the other lanes' spreads depend on the bounce's scale alone, so each is built once
+    lanes = {}
+    sums = []
     for decided in (0, 1):
         # the own pull-down's share at the late instant scales the whole bounce
         free = sorted({shown - 1, shown} - {0})
@@ -396,21 +462,39 @@ def log_ber_at(lane, t, neighbours, noise, strobe_shift):
             scale = lane.dq.final * (1 - lane.level[forced[shown - 1], forced[shown]])
             indexed = {slot - oldest: bit for slot, bit in forced.items()}
             victim = trellis(dq - scale * rail, lane.level, width, indexed)
-            near = power(trellis(xtalk - scale * rail, lane.level, width), neighbours, width)
-            others = power(trellis(-scale * rail, lane.level, width), quiet, width)
-            total = convolved(convolved(victim, near), others)
+            if scale not in lanes:
+                near = power(trellis(xtalk - scale * rail, lane.level, width), neighbours, width)
+                others = power(trellis(-scale * rail, lane.level, width), quiet, width)
+                lanes[scale] = convolved(near, others)
+            _, probability, moment = convolved(victim, lanes[scale])
+            held = probability > 0
             base = constant + scale * LANES * np.sum(rail)
-            for slicer in (0, 1):
-                threshold = lane.vref + lane.offsets[slicer] - base - scale * strobe[slicer]
-                results[slicer].append(math.log(weight / 2) + log_error(total, threshold, noise, decided))
+            thresholds = [lane.vref + lane.offsets[slicer] - base - scale * strobe[slicer] for slicer in (0, 1)]
+            sums.append((math.log(weight / 2), np.log(probability[held]), moment[held] / probability[held],
+                         decided, thresholds))
+    return sums
+
+
+def log_ber_of(sums, sigma):
+    """log BER of the rise and fall slicers from sums_at's terms with Gaussian noise of sigma (V)."""
+    results = [[], []]
+    for log_weight, log_probability, mean, decided, thresholds in sums:
+        for slicer in (0, 1):
+            z = (thresholds[slicer] - mean) / sigma if decided else (mean - thresholds[slicer]) / sigma
+            results[slicer].append(log_weight + special.logsumexp(log_probability + special.log_ndtr(z)))
     return [special.logsumexp(result) for result in results]
+
+
+def log_ber_at(lane, t, neighbours, noise, strobe_shift):
+    """log BER of the rise and fall slicers for a DQ sampled t after slot 0's edge, noise in V."""
+    return log_ber_of(sums_at(lane, t, neighbours, noise / BINS_PER_SIGMA, strobe_shift), noise)
 
 
 # JITTER
 
 def log_ber_jittered(phases, log_ber, instant, deterministic, rj):
     """log BER at instant with a dual-Dirac of the given peak-to-peak width and Gaussian jitter,
-    from log BER against sampling phase (linear in between)."""
+    from log BER against sampling phase (linear in between, held beyond the ends)."""
     jitter = np.linspace(-RJ_REACH * rj, RJ_REACH * rj, 561)
     density = -jitter ** 2 / (2 * rj ** 2) - math.log(rj * math.sqrt(2 * math.pi))
     step = np.full(len(jitter), jitter[1] - jitter[0])
@@ -422,10 +506,28 @@ def log_ber_jittered(phases, log_ber, instant, deterministic, rj):
     return special.logsumexp(terms)
 
 
-# EVALUATION
+# SAMPLING INSTANTS
+# Boundary k's strobe edge clocks the rise slicer for even k and the fall slicer for odd k. Each
+# of the four instants sits at its own offset from the centre of the eye it decides.
+
+def sampling_instants(lane, trained):
+    """(the four instants from slot 0's edge, their mean, the UI each decides)."""
+    offsets = np.array(trained["model_sampling_offset_ps"], dtype=float)
+    decided = [int(value) for value in trained["model_sampled_ui"]]
+    if len(offsets) != 4 or not np.all(np.isfinite(offsets)):
+        raise BudgetError("model_sampling_offset_ps must hold four finite values")
+    if np.any(np.abs(offsets) > lane.ui / 2):
+        raise BudgetError(f"a sampling offset of {offsets[np.argmax(np.abs(offsets))]:g} ps lies beyond half a UI")
+    if any(decided[k] != (decided[0] + k) % 4 for k in range(4)) or list(trained["model_sampled_ui"]) != decided:
+        raise BudgetError(f"model_sampled_ui {trained['model_sampled_ui']} is not boundary order moved by a "
+                          "whole number of UIs")
+    centre = lane.eye_centre()
+    instant = lane.in_window(centre + offsets.mean())
+    return instant + offsets - offsets.mean(), instant, decided
+
 
 def worst(bers):
-    """Position of the highest of the DQ's bit error rates (the first on a tie)."""
+    """Position of the highest of the bit error rates (the first on a tie)."""
     if not len(bers):
         raise BudgetError("no DQ to pick from")
     return int(np.argmax(bers))
@@ -435,84 +537,165 @@ def neighbour_count(position):
     return (position > 0) + (position < LANES - 1)
 
 
-def evaluate(values, ffe_p, trained, rj_ps=RJ_PS, noise_mv=NOISE_MV):
-    if not (math.isfinite(rj_ps) and rj_ps >= RJ_PS):
-        raise BudgetError(f"random jitter {rj_ps} ps rms is under the budget's least, {RJ_PS} ps")
-    if not (math.isfinite(noise_mv) and noise_mv >= NOISE_MV):
-        raise BudgetError(f"random noise {noise_mv} mV rms is under the budget's least, {NOISE_MV} mV")
-    for name, count in (("model_duty_pct", 4), ("model_quad_error_ps", 4)):
-        found = trained.get(name)
-        if found is None or len(found) != count or not all(math.isfinite(value) for value in found):
-            raise BudgetError(f"trained {name} must hold {count} finite values")
-    for name in ("model_strobe_offset_ps", "zq_pu", "zq_pd"):
-        if name not in trained or not math.isfinite(trained[name]):
-            raise BudgetError(f"trained {name} is missing or not finite")
-    if trained["zq_pu"] != int(trained["zq_pu"]) or trained["zq_pd"] != int(trained["zq_pd"]):
-        raise BudgetError("trained ZQ codes must be whole numbers")
+# BUDGET
 
-    lane = Lane(values, ffe_p, trained["zq_pu"], trained["zq_pd"])
-    offset = trained["model_strobe_offset_ps"]
-    if abs(offset) > lane.ui / 2:
-        raise BudgetError(f"model_strobe_offset_ps = {offset:g} lies beyond half a UI")
-    noise = noise_mv / 1000
+class Budget:
+    """The byte's BER at any noise and jitter around its trained state."""
 
-    # sampling instants of the rise and fall slicers
-    centre = lane.eye_centre()
-    instant = lane.in_window(centre + offset)
-    instants = (instant - lane.strobe_delta / 2, instant + lane.strobe_delta / 2)
-    strobe_shift = instant - lane.strobe_delay - lane.strobe_delta / 2
+    def __init__(self, values, ffe_p, trained, rj_ps, noise_mv):
+        for name in ("model_duty_pct", "model_quad_error_ps", "model_sampling_offset_ps", "model_sampled_ui"):
+            found = trained.get(name)
+            if found is None or len(found) != 4 or not all(math.isfinite(value) for value in found):
+                raise BudgetError(f"trained {name} must hold four finite values")
+        for name in ("zq_pu", "zq_pd"):
+            if name not in trained or not math.isfinite(trained[name]):
+                raise BudgetError(f"trained {name} is missing or not finite")
+        if trained["zq_pu"] != int(trained["zq_pu"]) or trained["zq_pd"] != int(trained["zq_pd"]):
+            raise BudgetError("trained ZQ codes must be whole numbers")
 
-    # Each boundary's edges move by its quadrature error and by its 1100 pulse's duty error over
-    # the 4-UI period; the sign of neither is known, so each is a dual Dirac of that width.
-    deterministic = [quad + abs(duty - 50) / 100 * 4 * lane.ui
-                     for duty, quad in zip(trained["model_duty_pct"], trained["model_quad_error_ps"])]
-    if min(deterministic) < 0:
-        raise BudgetError("a quadrature error below zero")
-    reach = RJ_REACH * rj_ps + max(deterministic) / 2
-    step = min(rj_ps / 2, 1.0)
-    phases = np.arange(min(instants) - reach - step, max(instants) + reach + 2 * step, step)
+        self.lane = lane = Lane(values, ffe_p, trained["zq_pu"], trained["zq_pd"])
+        self.rj, self.noise = rj_ps, noise_mv
+        self.instants, self.instant, self.decided = sampling_instants(lane, trained)
+        self.centre = lane.eye_centre()
+        self.offsets = list(trained["model_sampling_offset_ps"])
+        self.strobe_shift = self.instant - lane.strobe_delay - lane.strobe_delta / 2
 
-    by_neighbours = {}
-    dq_log_ber = []
-    for position in range(LANES):
-        neighbours = neighbour_count(position)
-        if neighbours not in by_neighbours:
-            curves = np.array([log_ber_at(lane, t, neighbours, noise, strobe_shift) for t in phases])
-            total = []
-            for k in range(4):
-                slicer = k % 2        # the rise slicer takes boundaries 0 and 2
-                total.append(log_ber_jittered(phases, curves[:, slicer], instants[slicer], deterministic[k],
-                                              rj_ps) - math.log(4))
-            by_neighbours[neighbours] = special.logsumexp(total) / math.log(10)
-        dq_log_ber.append(by_neighbours[neighbours])
+        # Each UI's edges move by its quadrature error and by its 1100 pulse's duty error over
+        # the 4-UI period; the sign of neither is known, so each is a dual Dirac of that width.
+        by_ui = [quad + abs(duty - 50) / 100 * 4 * lane.ui
+                 for duty, quad in zip(trained["model_duty_pct"], trained["model_quad_error_ps"])]
+        if min(by_ui) < 0:
+            raise BudgetError("a quadrature error below zero")
+        self.by_ui = by_ui
+        self.deterministic = [by_ui[ui] for ui in self.decided]
+
+        # Fine phases cover the assumed jitter, and are kept for any noise; coarse ones reach past
+        # the eye's edges for a wider jitter and are held at the assumed noise.
+        reach = RJ_REACH * rj_ps + max(by_ui) / 2
+        step = min(rj_ps / 2, COARSE_STEP_PS)
+        self.fine = np.arange(min(self.instants) - reach - step, max(self.instants) + reach + 2 * step, step)
+        span = EYE_REACH * lane.ui
+        coarse = np.arange(min(self.instants) - span, max(self.instants) + span, COARSE_STEP_PS)
+        coarse = coarse[(coarse < self.fine[0]) | (coarse > self.fine[-1])]
+        sigma = noise_mv / 1000
+        self.sums, self.curves = {}, {}
+        for neighbours in sorted({neighbour_count(position) for position in range(LANES)}):
+            self.sums[neighbours] = [sums_at(lane, t, neighbours, sigma / BINS_PER_SIGMA, self.strobe_shift)
+                                     for t in self.fine]
+            outer = [log_ber_at(lane, t, neighbours, sigma, self.strobe_shift) for t in coarse]
+            inner = [log_ber_of(sums, sigma) for sums in self.sums[neighbours]]
+            order = np.argsort(np.concatenate([self.fine, coarse]))
+            self.curves[neighbours] = (np.concatenate([self.fine, coarse])[order],
+                                       np.array(inner + outer).reshape(-1, 2)[order])
+
+    def fine_curves(self, noise_mv):
+        sigma = noise_mv / 1000
+        return {neighbours: (self.fine, np.array([log_ber_of(sums, sigma) for sums in rows]))
+                for neighbours, rows in self.sums.items()}
+
+    def rates(self, curves, rj_ps, shift=0.0):
+        """log10 BER of each DQ position, and of each instant for every neighbour count, with every
+        instant moved by shift (ps)."""
+        by_neighbours, instants = {}, {}
+        for neighbours, (phases, curve) in curves.items():
+            each = [log_ber_jittered(phases, curve[:, k % 2], self.instants[k] + shift, self.deterministic[k], rj_ps)
+                    - math.log(4) for k in range(4)]
+            by_neighbours[neighbours] = special.logsumexp(each) / math.log(10)
+            instants[neighbours] = [(value + math.log(4)) / math.log(10) for value in each]
+        return [by_neighbours[neighbour_count(position)] for position in range(LANES)], instants
+
+    def worst_at(self, noise_mv=None, rj_ps=None):
+        """log10 BER of the worst DQ; the noise may move within the fine phases only."""
+        curves = self.curves if noise_mv is None else self.fine_curves(noise_mv)
+        return max(self.rates(curves, self.rj if rj_ps is None else rj_ps)[0])
+
+    def margin_noise(self):
+        """The noise (mV rms) at which the worst DQ reaches the target rate with the assumed jitter."""
+        return search(lambda noise: self.worst_at(noise_mv=noise) - TARGET_LOG10, self.noise,
+                      self.noise / 4, 1000 * self.lane.vddq / 4, "noise")
+
+    def margin_jitter(self):
+        """The jitter (ps rms) at which the worst DQ reaches the target rate with the assumed noise."""
+        return search(lambda rj: self.worst_at(rj_ps=rj) - TARGET_LOG10, self.rj, self.rj / 8,
+                      self.lane.ui / 4, "jitter")
+
+
+def search(function, start, lowest, highest, what):
+    """Root of an increasing function, bracketed by widening from start within [lowest, highest]."""
+    value = function(start)
+    low, high = start, start
+    low_value = high_value = value
+    for _ in range(SEARCH_STEPS):
+        if low_value <= 0.0 <= high_value and low != high:
+            break
+        if value < 0.0:
+            if high >= highest:
+                raise BudgetError(f"the worst DQ stays under 1e{TARGET_LOG10:.0f} up to {what} {highest:g}")
+            low, low_value = high, high_value
+            high = min(high * WIDEN, highest)
+            high_value = function(high)
+        else:
+            if low <= lowest:
+                raise BudgetError(f"the worst DQ stays over 1e{TARGET_LOG10:.0f} down to {what} {lowest:g}")
+            high, high_value = low, low_value
+            low = max(low / WIDEN, lowest)
+            low_value = function(low)
+    else:
+        raise BudgetError(f"no bracket of the {what} margin in {SEARCH_STEPS} steps")
+    if low_value == 0.0:
+        return low
+    root, result = optimize.brentq(function, low, high, xtol=1e-4 * start, maxiter=SEARCH_STEPS,
+                                   full_output=True, disp=False)
+    if not result.converged:
+        raise BudgetError(f"the {what} margin search is undecided after {SEARCH_STEPS} iterations")
+    return root
+
+
+# EVALUATION
+
+def evaluate(values, ffe_p, trained, rj_ps=None, noise_mv=None, margins=True):
+    """Every figure of the budget. Without stated values, the noise and jitter are the parameter
+    file's measured terms, which must be there."""
+    figures = random_terms(values, rj_ps, noise_mv)
+    budget = Budget(values, ffe_p, trained, figures["rj_rms_ps"], figures["noise_rms_mv"])
+    lane = budget.lane
+    dq_log_ber, instants = budget.rates(budget.curves, budget.rj)
 
     position = worst(dq_log_ber)
-    figures = {
+    each = instants[neighbour_count(position)]
+    figures.update({
         "ber_log10": max(dq_log_ber[position], BER_FLOOR_LOG10),
         "ber_floored": int(dq_log_ber[position] < BER_FLOOR_LOG10),
         "ber_log10_unfloored": dq_log_ber[position],
         "worst_dq": position,
         "dq_ber_log10": [max(value, BER_FLOOR_LOG10) for value in dq_log_ber],
         "dq_ber_log10_unfloored": dq_log_ber,
-        "rj_rms_ps": rj_ps,
-        "noise_rms_mv": noise_mv,
+        "instant_ber_log10": [max(value, BER_FLOOR_LOG10) for value in each],
+        "instant_ber_log10_unfloored": each,
+        "worst_instant": worst(each),
+    })
+    if margins:
+        figures["margin_noise_rms_mv"] = budget.margin_noise()
+        figures["margin_rj_rms_ps"] = budget.margin_jitter()
+    figures.update({
         "ffe_p": lane.ffe_p,
         "zq_pu": lane.up_units,
         "zq_pd": lane.down_units,
-        "eye_centre_ps": centre,
-        "sampling_offset_ps": offset,
+        "eye_centre_ps": budget.centre,
+        "sampling_offset_ps": budget.offsets,
+        "sampled_ui": budget.decided,
         "strobe_delta_ps": lane.strobe_delta,
-        "dj_pp_ps": deterministic,
+        "dj_pp_ps": budget.by_ui,
         "slicer_offset_mv_rise": lane.offsets[0] * 1000,
         "slicer_offset_mv_fall": lane.offsets[1] * 1000,
         "slicer_aperture_ps": lane.aperture,
-    }
-    figures.update(terms(lane, instant, neighbour_count(position)))
+    })
+    figures.update(terms(lane, budget.instant, neighbour_count(position)))
     return figures
 
 
 def terms(lane, t, neighbours):
-    """Budget terms at the nominal instant, from the linearised cursors."""
+    """Budget terms at the mean instant, from the linearised cursors."""
     own, next_slot = lane.linear_taps()
     first, dq = lane.pulses(lane.dq, t, lane.aperture)
     cursors = own * dq + next_slot * np.append(dq[1:], 0.0)
@@ -537,21 +720,9 @@ def untrained(values):
     for name, prefix in (("zq_pu", "drv_pu_ohm_c"), ("zq_pd", "drv_pd_ohm_c")):
         ohms = table(values, prefix, 2)
         codes[name] = int(np.argmin(np.abs(ohms[1:] - DRIVER_OHM)) + 1)
-    return {"model_duty_pct": [50.0] * 4, "model_quad_error_ps": [0.0] * 4, "model_strobe_offset_ps": 0.0,
-            **codes}
-
-
-def best_ffe(values, units, noise_mv=NOISE_MV):
-    """FFE setting of the lowest BER with `units` enabled each side, ranked on an inner DQ sampled at
-    its eye centre without jitter; of settings within a tenth of a decade, the fewest taps."""
-    settings = [0] + [taps for taps in range(1, FFE_MAX + 1) if 2 * taps < units]
-    scores = {}
-    for taps in settings:
-        lane = Lane(values, taps, units, units)
-        centre = lane.eye_centre()
-        rise, fall = log_ber_at(lane, centre, 2, noise_mv / 1000, centre - lane.strobe_delay)
-        scores[taps] = special.logsumexp([rise, fall]) / math.log(10)
-    return min(settings, key=lambda taps: (round(scores[taps], 1), taps))
+    half = scalar(values, "strobe_delta_ps") / 2
+    return {"model_duty_pct": [50.0] * 4, "model_quad_error_ps": [0.0] * 4,
+            "model_sampling_offset_ps": [-half, half, -half, half], "model_sampled_ui": [0, 1, 2, 3], **codes}
 
 
 # REPORT
@@ -588,28 +759,34 @@ def compare(figures, counted):
     return result
 
 
+def with_terms(values, path):
+    """The parameters with the noise and jitter lines of a second file added."""
+    extra = read_parameters(path)
+    stray = [name for name in extra if not name.startswith(("noise_", "jitter_") + STATED)]
+    if stray:
+        raise BudgetError(f"{path} gives {stray[0]}, which is no noise or jitter term")
+    repeated = sorted(set(extra) & set(values))
+    if repeated:
+        raise BudgetError(f"{path} gives {repeated[0]} again")
+    return {**values, **extra}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Statistical BER of the byte's worst DQ on the model's parameters")
     parser.add_argument("params")
-    parser.add_argument("--ffe", type=int, help="FFE_P in units")
+    parser.add_argument("--ffe", type=int, required=True, help="FFE_P in units")
     parser.add_argument("--trained", help="harness log whose figures give the trained state")
-    parser.add_argument("--rj-ps", type=float, default=RJ_PS)
-    parser.add_argument("--noise-mv", type=float, default=NOISE_MV)
-    parser.add_argument("--best-ffe", type=int, metavar="UNITS", help="print the best FFE_P for UNITS and stop")
+    parser.add_argument("--terms", help="file of noise_<term>_mv and jitter_<term>_ps lines to add")
+    parser.add_argument("--rj-ps", type=float, help="stated jitter in place of the measured sum")
+    parser.add_argument("--noise-mv", type=float, help="stated noise in place of the measured sum")
     parser.add_argument("--counted", help="harness log of a noisy run whose victim errors are compared")
-    parser.add_argument("--ratio-limit", type=float, default=3.0)
+    parser.add_argument("--ratio-limit", type=float, help="fail when counted and estimated differ by more")
     args = parser.parse_args(argv)
     try:
         values = read_parameters(args.params)
-        if args.best_ffe is not None:
-            print(f"ffe_p = {best_ffe(values, args.best_ffe, args.noise_mv)}")
-            return 0
-        if args.ffe is None:
-            raise BudgetError("--ffe is needed")
-        if args.trained:
-            trained = trained_from_figures(read_figures(args.trained))
-        else:
-            trained = untrained(values)
+        if args.terms:
+            values = with_terms(values, args.terms)
+        trained = trained_from_figures(read_figures(args.trained)) if args.trained else untrained(values)
         figures = evaluate(values, args.ffe, trained, args.rj_ps, args.noise_mv)
         figures["trained"] = int(bool(args.trained))
         print(report(figures), end="")
@@ -619,7 +796,7 @@ def main(argv=None):
             if result["counted_bits"] < LEAST_BITS:
                 raise BudgetError(f"the run counted {result['counted_bits']} bits a DQ, under {LEAST_BITS}")
             ratio = result.get("ratio", 0.0)
-            if not 1 / args.ratio_limit <= ratio <= args.ratio_limit:
+            if args.ratio_limit and not 1 / args.ratio_limit <= ratio <= args.ratio_limit:
                 print(f"counted and estimated BER differ by more than a factor of {args.ratio_limit:g}",
                       file=sys.stderr)
                 return 1
