@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -55,9 +56,9 @@ def main(argv=None):
         return 2
 
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=110)
-    for (level, curve), style in zip(curves, ("-", "--")):
+    for (level, curve), style, name in zip(curves, ("-", "--"), ("assumed", "noise margin")):
         axes.plot(shifts, curve, style, color="tab:blue", linewidth=1.0,
-                  label=f"{level:.2f} mV, {rj:.2f} ps rms")
+                  label=f"{name}: {level:.2f} mV, {rj:.2f} ps rms")
     axes.axhline(link_budget.TARGET_LOG10, color="tab:red", linewidth=0.8, label="1e-12")
     axes.axvline(0.0, color="black", linewidth=0.8, linestyle=":", label="trained instants")
     axes.set_ylim(-40, 0)
@@ -65,8 +66,8 @@ def main(argv=None):
     axes.set_xlabel("shift of all four sampling instants (ps)")
     axes.set_ylabel("log10 BER, worst DQ")
     axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.01, 0.01, args.caption + f", FFE_P {codes.ffe}", fontsize=6)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, textwrap.fill(args.caption + f", FFE_P {codes.ffe}", 100), fontsize=6)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(args.output, dpi=90)
     for shift, (low, high) in zip(shifts, zip(curves[0][1], curves[1][1])):
         print(f"# {shift:8.3f} ps  {low:10.3f}  {high:10.3f}")
