@@ -2,9 +2,10 @@ Link budget and long run on the model
 =====================================
 
 The link budget (``model/link_budget.py``) estimates the bit error rate of every DQ of the byte at
-the DRAM slicers from the model's parameter file and the trained state that the harness prints. A
-long run of the Verilator model at ss_105c, with noise and jitter raised until errors can be
-counted, checks the estimate against counted errors.
+the DRAM slicers from the model's parameter file and the trained state that the harness prints. It
+takes its random noise and jitter from the terms that the block decks measure, and prints how far
+each can grow before the worst DQ reaches 1e-12. A long run of the Verilator model at ss_105c
+counts errors where they can be counted and checks the estimate against them.
 
 Link budget
 -----------
@@ -25,115 +26,109 @@ real-number model, sections Transmitter, Byte and channel, and Strobe and slicer
 - Each sum is held on a voltage grid of a twentieth of the noise sigma, with the mean of the
   values in every bin kept beside its probability, and the chance of a wrong decision is the sum
   over bins of the Gaussian tail beyond the slicer threshold (VREF plus that slicer's offset).
-- The sampling instant is the eye centre (half a UI from the circular mean of the PRBS7
-  waveform's crossings of VREF, as the model finds it) plus model_strobe_offset_ps, less or plus
-  half of strobe_delta_ps for the rise and fall slicers.
-- Boundary k is given a dual-Dirac jitter of model_quad_error_ps k plus its duty error over the
-  4-UI period (|model_duty_pct k - 50 %| of 250 ps). It is convolved with the Gaussian random
-  jitter over ±14 sigma, and the rise slicer takes boundaries 0 and 2, the fall slicer 1 and 3.
+  The sums do not depend on the noise, so they are built once and any noise is applied to them.
+- Each of the four sampling instants is placed at its own offset from the eye centre and
+  decided by its own slicer (below).
+- Each UI is given a dual-Dirac jitter of its model_quad_error_ps plus its duty error over the
+  4-UI period (|model_duty_pct - 50 %| of 250 ps). An instant takes the dual Dirac of the UI it
+  decides, convolved with the Gaussian random jitter over ±14 sigma.
 - Each DQ sees its own neighbours, so positions 0 and 7 have one aggressor and 1 to 6 have two.
-  The budget reports the worst of the eight.
+  The budget reports the worst of the eight, and the BER of a DQ is the mean over its four
+  instants.
 
-The budget's least random jitter is 0.5 ps rms and its least noise 1 mV rms, and these are its
-defaults. A rate below 1e-40 is printed as -40 with ber_floored = 1. ``--best-ffe UNITS`` ranks
-the FFE settings on an inner DQ sampled at its eye centre without jitter.
+A rate below 1e-40 is printed as -40 with ber_floored = 1, and ber_log10_unfloored keeps the
+value.
 
-.. list-table::
-   :header-rows: 1
+Random noise and jitter
+-----------------------
 
-   * - Figure
-     - Meaning
-   * - ber_log10, ber_floored, worst_dq
-     - log10 of the worst DQ's BER, whether it was floored, and its position
-   * - dq_ber_log10
-     - one line a DQ, positions 0 to 7 (the victim is position 1)
-   * - rj_rms_ps, noise_rms_mv
-     - the random jitter and noise assumed
-   * - main_cursor_mv
-     - the decided bit's step at the instant, with FFE
-   * - isi_worst_mv, isi_rms_mv
-     - sum of the other cursors' magnitudes, and their rms for random bits
-   * - crosstalk_worst_mv, supply_worst_mv
-     - the same sums for the worst DQ's neighbours and for the rail bounce of all eight drivers
-   * - dj_pp_ps
-     - dual-Dirac width of boundaries 0 to 3
-   * - eye_centre_ps, sampling_offset_ps, strobe_delta_ps
-     - the centre from the DQ edge, the trained offset from it, and the fall slicer's shift
-   * - slicer_offset_mv_rise, slicer_offset_mv_fall, slicer_aperture_ps
-     - the DRAM slicers, from the parameter file
-
-Noise and jitter in the model
------------------------------
-
-The DRAM slicers (``model/dram_slicers.sv``) take three plusargs. They act only while train_done
-is asserted, so training finds the same codes with or without them, and with the defaults the model
-is unchanged.
+The block decks write the measured terms into the parameter file as independent rms values. The
+budget sums every ``noise_<term>_mv`` line in quadrature, and every ``jitter_<term>_ps`` line, and
+assumes the larger of each sum and the specification's least value (1 mV and 0.5 ps). Both are
+printed. The terms below must be there, and a parameter file without one, a line whose name
+fits neither pattern, or a value that is negative or not finite fails the budget, so the
+``train`` bench fails rather than falling back to the least values.
 
 .. list-table::
    :header-rows: 1
 
-   * - Plusarg
-     - Default
+   * - Line
      - Meaning
-   * - +noise_mv=X
-     - 0
-     - Gaussian noise at each slicer input, rms (below VDDQ/4)
-   * - +rj_ps=X
-     - 0
-     - Gaussian jitter of each sampling instant, rms (at most UI/16, so that eight sigmas stay
-       within the half UI that the channel holds beyond an instant)
-   * - +noise_seed=N
-     - 1
-     - seed of the xorshift64* generator behind both
+   * - noise_slicer_mv
+     - input-referred noise of a DRAM slicer
+   * - noise_termination_mv, noise_vref_mv
+     - termination and VREF noise at the slicer input
+   * - jitter_dcdl_ps, jitter_serializer_ps, jitter_predriver_ps, jitter_strobe_ps
+     - path jitter of the sampling instant against the data edge
+   * - jitter_supply_ps
+     - supply-induced jitter from the stated random supply noise
+   * - supply_noise_rms_mv, supply_sensitivity_ps_per_mv_<path>
+     - printed with the terms, not summed
 
-With either set, every lane is decided at the victim's jittered instant with its own noise draw
-and compared with the bit its DRAM pad shows at the nominal instant. The report then adds
-model_noise_mv, model_rj_ps, model_noise_seed, model_error_bits and model_errors (eight lines, in
-position order). The victim's count matches the logic's mission_prbs_errors, except for errors in
-the 63 cycles before the checker aligns, which only the model counts. The eye figures stay
-noise-free.
+The long run and the unit tests may state the noise and jitter instead (``--noise-mv`` and
+``--rj-ps``), and ``--terms FILE`` adds the term lines of a second file to a parameter file
+that has none. ``tests/cases/budget_terms.txt`` holds such test terms, which nothing measured:
+1.29 mV and 0.66 ps rms in sum.
+
+Margins
+-------
+
+The noise margin is the noise at which the worst DQ reaches 1e-12 with the assumed jitter, and
+the jitter margin is the jitter at which it does with the assumed noise. Each search starts at
+the assumed value and widens by 1.5 times until the rate crosses 1e-12, then closes with Brent's
+method, each part limited to 40 steps. A search that finds no crossing (the noise between a
+quarter of the assumed value and VDDQ/4, the jitter between an eighth and UI/4) or does not
+converge fails the budget.
+
+The noise search reuses the sums at the assumed noise, whose bins are then finer than a twentieth
+of the searched noise. The jitter search reuses the BER against phase at the assumed noise, which
+is computed on 1 ps steps out to 0.75 UI either side of the instants, so the jitter margin
+carries about 1 % of error from that grid. The unit tests hold the noise margin to the Gaussian
+tail's own crossing within 1 % and the jitter margin within 5 %.
+
+Four sampling instants
+----------------------
+
+The model places the instant of slot s at the rising pad edge of boundary s modulo 4, plus
+strobe_delay_ps and DCDL4's delay, plus strobe_delta_ps for the odd boundaries, which clock the
+fall slicer. Each boundary's instants therefore sit at their own place in their own eye. Over the
+mission's eye bits the model takes the VREF crossings either side of each instant of boundary k,
+and prints minus the mean of the two sides as ``model_sampling_offset_ps`` (four lines, boundary
+order) with the UI those instants decide as ``model_sampled_ui``. At ss_105c the mean of the four
+was model_strobe_offset_ps within 0.01 ps.
+
+The budget places instant k at the eye centre plus offset k, decides it with the rise slicer for
+even k and the fall slicer for odd k, and prints the four offsets, the UI each decides, the rate
+of each (``instant_ber_log10``) and the worst one (``worst_instant``).
+
+The model's strobe edges follow the DQ's own trimmed boundaries, and strobe_delta_ps is the only
+term of the strobe path's own timing. At ss_105c the transistor lane's strobe UIs were 128.3 and
+121.7 ps with its four instants +8.4, +7.3, +5.6 and +2.8 ps from their eye centres (third design
+review, DR25), while the model puts them at -0.25, +0.60, -0.47 and +1.70 ps (long run below). The budget takes the model's four, so it
+does not see that spread.
 
 Long run
 --------
 
-``make long-run`` picks FFE_P with ``--best-ffe 40`` (40 enabled units, as the logic bench
-assumes before ZQ), trains the logic on
-``model/params/ss_105c.txt``, runs 126000 cycles of mission mode (1008032 PRBS7 bits a DQ) at
-18 mV and 2 ps rms, seed 1, and passes the log to the budget with ``--counted``. The target fails
-when the victim's count and the estimate differ by more than a factor of 3, or when fewer than
-10^6 bits were counted. Each run takes about 19 CPU minutes.
+``make long-run`` trains the logic on ``model/params/ss_105c.txt`` as the ``train`` bench does:
+FFE_P for 40 units first, then again for the smaller of the ZQ codes found and a second training
+where that changes FFE_P. At ss_105c ZQ enables 50 and 48 units and FFE_P is 12. Three runs of
+126000 mission cycles (1007776 counted PRBS7 bits a DQ, seed 1) then go two at a time:
 
-The parameter file was generated by ``signoff sim signoff/lane.toml params --corner ss_105c``
-(bench/model_params.py, mismatch seed 1, 20.2 CPU minutes on three workers) from the block decks
-before the block decks were shortened. The shortened decks give the same values at tt_25c
-within 0.2 LSB of a DCDL code, 0.5 mV of a slicer offset and 0.25 ps of the strobe timing, so the
-comparison stands, but the file is not what the present decks would write at ss_105c.
+- 18 mV and 2 ps rms, and 16 mV and 2 ps rms, where errors can be counted. The target fails when
+  the victim's count and the estimate differ by more than a factor of 3, or when fewer than 10^6
+  bits were counted.
+- The measured noise and jitter, whose count is printed beside the estimate.
 
-All three runs trained to the same state (model figures, ss_105c):
+A parameter file without measured terms needs ``LONG_RUN_TERMS`` (a file of term lines). The
+target prints every run's CPU time and their sum. The whole target costs about 27 CPU minutes,
+so it is not part of CI.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - zq_pu, zq_pd
-     - 50, 48 (48.15 and 49.07 ohm)
-   * - dcdl0 to dcdl3, dcdl4, dcc, ffe_p
-     - 35, 19, 50, 23, 23, 7, 10
-   * - training_us
-     - 20.813
-   * - model_duty_pct
-     - 49.62, 48.84, 50.35, 49.82
-   * - model_quad_error_ps
-     - 0.302, 0.161, 0.258, 0.399
-   * - model_eye_height_mv, model_byte_eye_height_mv
-     - 107.6, 71.5
-   * - model_eye_width_ui
-     - 0.846
-   * - model_strobe_offset_ps
-     - -0.718
-
-Victim (position 1), model against budget:
+The figures below are from ``make long-run LONG_RUN_TERMS=tests/cases/budget_terms.txt`` on the
+committed ``model/params/ss_105c.txt`` (model, seed 1, the model and budget of b20530a; the run
+began before that commit's faster trellis, which gives the same figures to four decimals). The
+measured level is the test terms' sum, not a measurement. The harness runs took
+8.3, 8.5 and 8.8 CPU minutes, 25.5 in all, and the target 21 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -141,100 +136,104 @@ Victim (position 1), model against budget:
    * - Run
      - Noise (mV rms)
      - Jitter (ps rms)
-     - Seed
      - Bits
-     - Counted (checker)
+     - Victim errors (checker)
      - Estimated
      - Ratio
-   * - ``make long-run``
+   * - raised level 1
      - 18
      - 2
-     - 1
-     - 1008032
-     - 124 (124)
-     - 113.7
-     - 1.09
-   * - harness, same settings
-     - 18
+     - 1007776
+     - 114 (114)
+     - 115.3
+     - 0.99
+   * - raised level 2
+     - 16
      - 2
-     - 2
-     - 1008032
-     - 112 (112)
-     - 113.7
-     - 0.98
-   * - harness
-     - 20
-     - 3
-     - 3
-     - 1008032
-     - 462 (462)
-     - 433.3
-     - 1.07
+     - 1007776
+     - 25 (25)
+     - 19.9
+     - 1.25
+   * - test terms
+     - 1.29
+     - 0.66
+     - 1007776
+     - 0 (0)
+     - 7e-182
+     -
 
-Every run is within the factor of 3, and no run missed.
+Both raised levels are within the factor of 3. A million bits at the test terms shows only that
+those bits were received. All three runs trained to the same codes (zq_pu 50, zq_pd 48, DCDL0 to
+DCDL3 35, 19, 50, 23, DCDL4 24, DCC 7, FFE_P 12).
 
-The model's seven aggressors send PRBS7 without FFE on the ideal UI grid, so their counts (1458 to
-1624 at 18 mV, 3022 to 3294 at 20 mV) are not the budget's figure for a DQ with FFE. As a further
-check we called the budget's evaluate() on each log with FFE_P at 0, no duty error, the instant
-moved by the victim's mean edge offset from the grid (0.36 ps, so -4.10 ps from the FFE-off eye
-centre) and twice each boundary's distance from that mean as its quadrature error. It estimates
-1494 to 1497 errors at 18 mV and 2994 to 2999 at 20 mV, within 10 % of every aggressor's count.
+The model's seven aggressors send PRBS7 without FFE on the ideal UI grid, so their counts are not
+the budget's figure for a DQ with FFE.
 
-Budget at the stated noise and jitter
--------------------------------------
+Budget at ss_105c
+-----------------
 
-At ss_105c with FFE_P 10 and the trained state above, every term below is from the model's
-parameters (not the transistor lane):
+The budget below is the measured level of the long run above, on the same trained state with the
+test terms (model). Every term is from the model's parameters, not the transistor lane.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - main_cursor_mv
-     - 145.7
-   * - isi_worst_mv, isi_rms_mv
-     - 50.6, 7.8
-   * - crosstalk_worst_mv
-     - 5.1
-   * - supply_worst_mv
-     - 12.3
-   * - dj_pp_ps
+   * - noise_measured_mv, noise_rms_mv
+     - 1.29, 1.29 (test terms)
+   * - rj_measured_ps, rj_rms_ps
+     - 0.66, 0.66 (test terms)
+   * - ber_log10
+     - -40 (floored, -187.2 before the floor), worst DQ position 1
+   * - margin_noise_rms_mv
+     - 8.90
+   * - margin_rj_rms_ps
+     - 3.94
+   * - sampling_offset_ps, boundaries 0 to 3
+     - -0.25, +0.60, -0.47, +1.70
+   * - sampled_ui
+     - 3, 0, 1, 2
+   * - worst_instant
+     - 2
+   * - dj_pp_ps, UIs 0 to 3
      - 1.26, 3.05, 1.13, 0.85
-   * - slicer_offset_mv_rise, slicer_offset_mv_fall
-     - -0.70, 3.05
-   * - slicer_aperture_ps
-     - 6.25
-   * - eye_centre_ps, sampling_offset_ps
-     - 206.5, -0.72
+   * - main_cursor_mv
+     - 137.9
+   * - isi_worst_mv, isi_rms_mv
+     - 31.3, 4.1
+   * - crosstalk_worst_mv, supply_worst_mv
+     - 5.0, 12.3
+   * - slicer_offset_mv_rise, slicer_offset_mv_fall, slicer_aperture_ps
+     - -0.70, 3.05, 6.25
+   * - eye_centre_ps
+     - 205.6
 
-With 0.5 ps rms of jitter the worst DQ (an inner one) estimates:
+With FFE_P 12 for the trained 50 and 48 units, the worst DQ holds 1e-12 up to 8.9 mV of noise
+with 0.66 ps of jitter, or up to 3.9 ps of jitter with 1.29 mV of noise. One budget with its
+margins takes about 20 CPU seconds.
 
-.. list-table::
-   :header-rows: 1
+Bathtub
+-------
 
-   * - Noise (mV rms)
-     - ber_log10
-   * - 1
-     - -40 (floored, -276.8 before the floor)
-   * - 4
-     - -38.0
-   * - 6
-     - -20.1
-   * - 8
-     - -13.0
+.. image:: bathtub_ss.png
 
-The specification's estimated rate of at most 1e-12 for the byte holds at 0.5 ps and up to 8 mV
-rms of noise at ss_105c on these parameters.
+The plot is made by ``make bathtub BATHTUB_TERMS=tests/cases/budget_terms.txt``
+(``tools/bathtub.py``, model, run of 6e15730 on ``model/params/ss_105c.txt``, 1.1 CPU minutes).
+It moves all four instants together from their trained places and plots the worst DQ's rate at
+the assumed noise and at the noise margin, both with the assumed jitter. At the test terms the
+rate stays under 1e-12 from -19.8 to +18.3 ps, 0.61 UI. The margin curve touches 1e-12 at the
+trained instants (-12.07 there, from its own finer noise grid) and is lowest 0.2 ps later.
 
 Limits of the comparison
 ------------------------
 
 - The budget assumes random bits, while the model sends PRBS7. At noise well above the ISI spread,
-  as in these runs, the two agree, but a budget at 1 mV says nothing that a run could count.
+  as in the counted runs, the two agree, but a budget at 1 mV says nothing that a run could count.
 - Every DQ in the budget carries the victim's FFE, while the model's aggressors carry none. Their
   crosstalk (5 mV worst case) and bounce differ a little between the two.
 - The budget puts every lane's edges on one UI grid and treats duty and quadrature error as jitter
-  of unknown sign. This is pessimistic, most of all at boundary 1 (3.05 ps).
+  of unknown sign, which is pessimistic where an instant's own offset already holds part of it.
 - Supply noise is that of the rail step in the parameter file, the die's VSS for the eight DQ and
-  the strobe. The other rails of the lane are not in the model.
+  the strobe. The other rails of the lane are not in the model, and random supply noise enters
+  only through jitter_supply_ps.

@@ -25,8 +25,8 @@ build/harness/Vharness: $(RTL_SOURCES) $(MODEL_SOURCES) model/harness.sv model/m
 # The logic trains on the model at ss_105c with FFE_P for the units ZQ enables, then three runs of
 # a million PRBS7 bits a DQ pass the slicers with noise and jitter: two raised levels, whose victim
 # counts must lie within a factor of LONG_RUN_RATIO of the link budget's estimates, and the measured
-# level, whose count is printed beside the estimate. The three runs cost about an hour of CPU, two
-# at a time, so the target stays outside CI. LONG_RUN_TERMS adds noise and jitter lines to a
+# level, whose count is printed beside the estimate. The three runs take about 26 CPU minutes in
+# all, two at a time, so the target stays outside CI. LONG_RUN_TERMS adds noise and jitter lines to a
 # parameter file that has none.
 LONG_RUN_PARAMS ?= model/params/ss_105c.txt
 LONG_RUN_TERMS ?=
