@@ -121,14 +121,14 @@ where that changes FFE_P. At ss_105c ZQ enables 50 and 48 units and FFE_P is 12.
 - The measured noise and jitter, whose count is printed beside the estimate.
 
 A parameter file without measured terms needs ``LONG_RUN_TERMS`` (a file of term lines). The
-target prints every run's CPU time and their sum. The whole target costs about 27 CPU minutes,
+target prints every run's CPU time and their sum. The whole target costs about 26 CPU minutes,
 so it is not part of CI.
 
 The figures below are from ``make long-run LONG_RUN_TERMS=tests/cases/budget_terms.txt`` on the
 committed ``model/params/ss_105c.txt`` (model, seed 1, the model and budget of b20530a; the run
 began before that commit's faster trellis, which gives the same figures to four decimals). The
 measured level is the test terms' sum, not a measurement. The harness runs took
-8.3, 8.5 and 8.8 CPU minutes, 25.5 in all, and the target 21 minutes on two cores.
+8.3, 8.5 and 8.8 CPU minutes, 25.5 in all, and the target 19 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
