@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,10 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_params  # noqa: E402
 from lane import (  # noqa: E402
     CHANNEL_DELAY,
     DATA_EDGE,
     DATA_SOURCE_OHM,
+    HARNESS,
     LANE_SEED,
     UI,
     Codes,
@@ -26,15 +29,15 @@ from lane import (  # noqa: E402
     instance,
     part_instances,
     pwl,
-    run_block_deck,
     strobe_channel,
     supplies,
+    train_on_model,
     transient_run,
-    zq_search,
 )
 from measure import MeasureError  # noqa: E402
 
 START = 200e-12
+BLOCK_WORKERS = 2             # block decks at once, as many as the two DR4 runs
 # 1 ps steps: with 2 ps the closure moved by 1.0 mV at tt_25c and 1.8 mV at ff_0c.
 DR4_MAX_STEP = 1e-12
 # DQ pattern of the strobe runs. Every UI boundary but two in sixteen crosses, and each parity holds
@@ -54,6 +57,8 @@ STROBE_MAX_STEP = 1e-12
 
 def best_eye(t, v, sent, first_ui):
     """Vertical eye at its best phase and alignment, sampling v once per UI from first_ui on."""
+    if len(t) < 2:
+        raise MeasureError(f"{len(t)} samples of the waveform, too few for an eye")
     best = -np.inf
     count = len(sent) - 32
     for lag in range(-12, 13):
@@ -102,49 +107,98 @@ def drivers(corner, codes, dq_bits, strobe_bits, strobe_start):
     return text + dq_channel() + strobe_channel()
 
 
+# CODES FROM THE LOGIC ON THE MODEL
+
+def model_trained_codes(corner, seed=LANE_SEED):
+    """The codes the logic finds on the model of this corner and seed, and the model's parameters.
+
+    The block decks and the pattern run are this bench's own, since benches share no results.
+    """
+    # the harness is checked first, because the decks ahead of it take minutes
+    if not HARNESS.is_file():
+        raise SimulationError(f"no harness at {HARNESS}; run make harness")
+    folder = corner.folder / f"seed{seed}"
+    jobs = model_params.parameter_jobs(corner, seed, folder)
+    results = model_params.seed_results(model_params.run_jobs(jobs, BLOCK_WORKERS), seed)
+    values = model_params.parameters(corner, results, Codes())
+    path = folder / "model.params"
+    path.write_text(model_params.parameter_text(values, "bench/supply.py", corner.name, seed))
+    codes, figures = train_on_model(folder, seed, values, path)
+    return codes, values, figures["training_us"][0]
+
+
+def code_report(codes, seed, training_us):
+    """Figure lines of the codes the decks run on. The delay-line codes go in the note alone, because
+    the decks here drive the predrivers from ideal bit sources."""
+    return (f"# seed {seed}: codes from the logic on the model: {codes.report()}, training {training_us:.3f} us\n"
+            f"code_zq_pu = {codes.zq_pu}\ncode_zq_pd = {codes.zq_pd}\n"
+            f"code_ffe_p = {codes.ffe}\ncode_dcc = {codes.dcc}\n")
 
 
 # DR4: THE NINE DRIVERS ON THE BYTE'S RAILS
 
-def review_supply(corner, codes):
+SUPPLY_RECORDS = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
+
+
+def supply_figures(runs, sent, first_ui, channel, settled):
+    """DR4's eyes, closures and rail swings from the package and ideal runs, each a (t, wave) pair.
+
+    The closure is taken at the DRAM pad, against the ground of the DRAM's termination. The near
+    closure, the controller pad against the die's VSS, is printed beside it, though it leaves out
+    the bounce that both nodes share.
+    """
+    eyes = {}
+    for rails in ["package", "ideal"]:
+        if rails not in runs:
+            raise MeasureError(f"no {rails} run")
+        t, wave = runs[rails]
+        missing = [record for record in SUPPLY_RECORDS if record not in wave]
+        if missing:
+            raise MeasureError(f"the {rails} run holds no {', '.join(missing)}")
+        t = np.asarray(t, dtype=float)
+        window = t > settled
+        far = best_eye(t[window], np.asarray(wave["v(dq_far)"])[window], sent, first_ui + channel)
+        pad = np.asarray(wave["v(dq_pad)"]) - np.asarray(wave["v(vss_die)"])
+        eyes[rails] = far, best_eye(t[window], pad[window], sent, first_ui)
+
+    t, wave = runs["package"]
+    window = np.asarray(t) > settled
+    rail = (np.asarray(wave["v(vddq_die)"]) - np.asarray(wave["v(vss_die)"]))[window]
+    bounce = np.asarray(wave["v(vss_die)"])[window]
+    return {
+        "dr4_eye_far_package_mv": 1e3 * eyes["package"][0],
+        "dr4_eye_far_ideal_mv": 1e3 * eyes["ideal"][0],
+        "dr4_closure_mv": 1e3 * (eyes["ideal"][0] - eyes["package"][0]),
+        "dr4_eye_near_package_mv": 1e3 * eyes["package"][1],
+        "dr4_eye_near_ideal_mv": 1e3 * eyes["ideal"][1],
+        "dr4_closure_near_mv": 1e3 * (eyes["ideal"][1] - eyes["package"][1]),
+        "dr4_rail_pp_mv": 1e3 * (rail.max() - rail.min()),
+        "dr4_vss_bounce_pp_mv": 1e3 * (bounce.max() - bounce.min()),
+    }
+
+
+def review_supply(corner, codes, values):
     """The DQ and strobe drivers with their predrivers and seven aggressors, on the package and on ideal rails."""
-    driver = run_block_deck(corner, "driver")
     count = 160
     sent = measure.prbs7(count)
     # the predriver and leg delay puts the pad's first UI about one UI after the bench edge
     first_ui = START + UI
     stop = START + (count + 4) * UI
-    edge_ps = (driver["edge_rise_ps"] + driver["edge_fall_ps"]) / 2
+    edge_ps = (values["edge_rise_ps"] + values["edge_fall_ps"]) / 2
     body_common = drivers(corner, codes, sent, [(n + 1) % 2 for n in range(count)], START)
     body_common += aggressor_sources(first_ui, count + 16, edge_ps, True)
-    records = ["v(dq_pad)", "v(dq_far)", "v(vddq_die)", "v(vss_die)"]
 
     def run(rails):
         ideal = rails == "ideal"
         body = body_common + supplies(corner, ideal_rails=ideal) + idle_conditions(corner, True, ideal)
         return transient_run(corner, f"dr4_{rails}", f"DQ and strobe drivers on the byte's rails, {rails}",
-                             body, stop, records, DR4_MAX_STEP)
+                             body, stop, SUPPLY_RECORDS, DR4_MAX_STEP)
 
     with ThreadPoolExecutor(2) as pool:
         runs = dict(zip(["package", "ideal"], pool.map(run, ["package", "ideal"])))
-    eyes = {}
-    for rails, (t, wave) in runs.items():
-        window = t > START + 8 * UI
-        # the pad against the die's VSS, which is also the channel's return at the controller end
-        pad = wave["v(dq_pad)"] - wave["v(vss_die)"]
-        near = best_eye(t[window], pad[window], sent, first_ui)
-        far = best_eye(t[window], wave["v(dq_far)"][window], sent, first_ui + CHANNEL_DELAY)
-        eyes[rails] = (near, far)
-        if rails == "package":
-            rail = (wave["v(vddq_die)"] - wave["v(vss_die)"])[window]
-            print(f"dr4_rail_pp_mv = {1e3 * (rail.max() - rail.min()):.3f}")
-            bounce = wave["v(vss_die)"][window]
-            print(f"dr4_vss_bounce_pp_mv = {1e3 * (bounce.max() - bounce.min()):.3f}")
-    print(f"dr4_eye_pad_package_mv = {1e3 * eyes['package'][0]:.3f}")
-    print(f"dr4_eye_pad_ideal_mv = {1e3 * eyes['ideal'][0]:.3f}")
-    print(f"dr4_closure_mv = {1e3 * (eyes['ideal'][0] - eyes['package'][0]):.3f}")
-    print(f"dr4_eye_far_package_mv = {1e3 * eyes['package'][1]:.3f}")
-    print(f"dr4_closure_far_mv = {1e3 * (eyes['ideal'][1] - eyes['package'][1]):.3f}")
+    figures = supply_figures(runs, sent, first_ui, CHANNEL_DELAY, START + 8 * UI)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
 
 
 # DR10: EVEN-ODD ALTERNATION OF THE DQ CROSSINGS FROM THE STROBE
@@ -349,15 +403,16 @@ def parse_arguments(argv):
 def main():
     parts, delay = parse_arguments(sys.argv[1:])
     corner = Corner()
-    codes = Codes()
-    codes.zq_pu, codes.zq_pd = zq_search(corner, LANE_SEED)
-    print(f"# ZQ_PU {codes.zq_pu}, ZQ_PD {codes.zq_pd}")
+    codes, values, training_us = model_trained_codes(corner)
+    print(code_report(codes, LANE_SEED, training_us), end="")
     if "dr4" in parts:
-        review_supply(corner, codes)
+        review_supply(corner, codes, values)
     if "dr10" in parts and delay is not None:
         review_strobe_at(corner, codes, delay)
     elif "dr10" in parts:
         review_strobe(corner, codes)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

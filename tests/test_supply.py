@@ -9,27 +9,32 @@ from pytest import approx
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
+import supply  # noqa: E402
 from lane import (  # noqa: E402
     FIGURE,
     UI,
     Codes,
+    SimulationError,
+    bus,
     idle_conditions,
     local_loads,
     part_instances,
     strobe_channel,
 )
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, prbs7  # noqa: E402
 from supply import (  # noqa: E402
     BALANCED,
     alternation,
     alternation_report,
     check_delays,
+    code_report,
     drivers,
     label_crossings,
     least_alternation,
     parse_arguments,
     strobe_alternation,
     strobe_phase,
+    supply_figures,
     transitions,
     worst_alternation,
 )
@@ -316,3 +321,108 @@ def test_parse_arguments_defaults_and_one_delay():
 def test_parse_arguments_refuses_garbled_input(argv):
     with pytest.raises(SystemExit):
         parse_arguments(argv)
+
+
+# DR4: CLOSURE AT THE DRAM PAD
+
+def flat_bits(bits, first_ui, levels, ramp=4 * PS):
+    """A waveform that holds each bit's level over its UI, with short linear edges."""
+    t, v = [first_ui - 20 * UI], [levels[0]]
+    for n, level in enumerate(levels):
+        t += [first_ui + n * UI + ramp, first_ui + (n + 1) * UI - ramp]
+        v += [level, level]
+    t.append(first_ui + (len(bits) + 20) * UI)
+    v.append(levels[-1])
+    return np.array(t), np.array(v)
+
+
+def supply_runs(sent, first_ui, channel, far_closing, near_closing, bounce=0.030):
+    """Ideal and package runs on one grid of UI/64. The package run's die VSS bounces with the bits, its
+    controller pad moves with it plus near_closing, and its DRAM pad, channel later, closes by far_closing."""
+    bits = np.array(sent)
+    sign = np.where(bits == 1, -0.5, 0.5)
+    t = first_ui + np.arange(-20 * 64, (len(sent) + 20) * 64) * UI / 64
+
+    def near(levels):
+        return np.interp(t, *flat_bits(sent, first_ui, levels))
+
+    def far(levels):
+        return np.interp(t, *flat_bits(sent, first_ui + channel, levels))
+    ideal = {"v(dq_pad)": near(0.45 + 0.20 * bits), "v(dq_far)": far(0.50 + 0.15 * bits),
+             "v(vddq_die)": np.full(len(t), 0.665), "v(vss_die)": np.zeros(len(t))}
+    vss = near(bounce * sign)
+    package = {"v(dq_pad)": ideal["v(dq_pad)"] + vss + near(near_closing * sign), "v(vss_die)": vss,
+               "v(vddq_die)": 0.665 + 0.2 * vss, "v(dq_far)": far(0.50 + 0.15 * bits + far_closing * sign)}
+    return {"ideal": (t, ideal), "package": (t, package)}
+
+
+@pytest.mark.parametrize("far_closing, near_closing", [(0.004, 0.0), (0.0015, 0.003), (-0.002, 0.001)])
+def test_supply_figures_known_closures(far_closing, near_closing):
+    sent = prbs7(160)
+    runs = supply_runs(sent, START, 170 * PS, far_closing, near_closing)
+    figures = supply_figures(runs, sent, START, 168 * PS, START + 7 * UI)
+    assert figures["dr4_eye_far_ideal_mv"] == approx(150.0, abs=1e-6)
+    assert figures["dr4_eye_far_package_mv"] == approx(150.0 - 1e3 * far_closing, abs=1e-6)
+    assert figures["dr4_closure_mv"] == approx(1e3 * far_closing, abs=1e-6)
+    # the die's VSS bounce moves the controller pad with it, so the near figure sees only near_closing
+    assert figures["dr4_eye_near_ideal_mv"] == approx(200.0, abs=1e-6)
+    assert figures["dr4_closure_near_mv"] == approx(1e3 * near_closing, abs=1e-6)
+    assert figures["dr4_vss_bounce_pp_mv"] == approx(30.0, abs=1e-6)
+    assert figures["dr4_rail_pp_mv"] == approx(24.0, abs=1e-6)
+
+
+def test_supply_figures_swapped_runs_change_the_sign():
+    sent = prbs7(160)
+    runs = supply_runs(sent, START, 170 * PS, 0.004, 0.0)
+    swapped = {"ideal": runs["package"], "package": runs["ideal"]}
+    figures = supply_figures(swapped, sent, START, 168 * PS, START + 7 * UI)
+    assert figures["dr4_closure_mv"] == approx(-4.0, abs=1e-6)
+    assert figures["dr4_vss_bounce_pp_mv"] == approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["no_ideal", "no_far", "nan", "short_wave", "early_settle"])
+def test_supply_figures_garbled_runs_raise(case):
+    sent = prbs7(160)
+    runs = supply_runs(sent, START, 170 * PS, 0.004, 0.0)
+    settled = START + 7 * UI
+    t, wave = runs["package"]
+    if case == "no_ideal":
+        del runs["ideal"]
+    elif case == "no_far":
+        del wave["v(dq_far)"]
+    elif case == "nan":
+        wave["v(dq_far)"][len(t) // 2] = np.nan
+    elif case == "short_wave":
+        half = len(t) // 2
+        runs["package"] = (t[:half], {name: values[:half] for name, values in wave.items()})
+    else:
+        settled = t[-1]
+    with pytest.raises(MeasureError):
+        supply_figures(runs, sent, START, 168 * PS, settled)
+
+
+# CODES FROM THE MODEL
+
+def test_model_codes_need_the_harness_before_any_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(supply, "HARNESS", tmp_path / "Vharness")
+    # without a corner any deck would fail otherwise than with SimulationError
+    with pytest.raises(SimulationError, match="make harness"):
+        supply.model_trained_codes(None)
+
+
+@pytest.mark.parametrize("ffe, dcc", [(12, 6), (3, 11)])
+def test_code_report_and_deck_take_the_trained_codes(ffe, dcc):
+    codes = Codes()
+    codes.zq_pu, codes.zq_pd, codes.ffe, codes.dcc = 43, 41, ffe, dcc
+    text = code_report(codes, 1, 20.8)
+    figures = dict(FIGURE.match(line).groups() for line in text.splitlines() if not line.startswith("#"))
+    assert {name: int(value) for name, value in figures.items()} == {
+        "code_zq_pu": 43, "code_zq_pd": 41, "code_ffe_p": ffe, "code_dcc": dcc}
+    deck = drivers(TT, codes, BALANCED, None, None)
+    levels = {element(deck, f"v{node}")[1]: float(element(deck, f"v{node}")[-1])
+              for node in bus("pu", 6) + bus("ffe", 4) + bus("dcc", 4) + bus("spd", 6)}
+    def code(prefix, count):
+        return sum(int(levels[f"{prefix}{bit}"] > 0.35) << bit for bit in range(count))
+    # the main legs give up the FFE units, the strobe legs keep every ZQ unit
+    assert code("pu", 6) == 43 - ffe and code("ffe", 4) == ffe
+    assert code("dcc", 4) == dcc and code("spd", 6) == 41
