@@ -57,6 +57,13 @@ change):
      - 1.659 / 0.177
      - 48.5
 
+These runs took ZQ from an operating-point search, with FFE off and DCC at 8. The deck now trains
+the logic on its own model of the corner and seed 1 and runs on those codes (ZQ_PU and ZQ_PD 40,
+FFE_P 9 and DCC 6 at tt_25c). On them the eight phases at tt_25c give at most 0.153 ps and at least
+0.014 ps, 32.3 ps after the DQ crossing (schematic, the dr10 bench at tt_25c alone on commit
+93af86a, 10.6 CPU min with the model's block decks). The other corners were not rerun on the
+model's codes.
+
 What is left follows the pair's mean skew, about 0.05 ps per ps 29.5 ps after the DQ crossing and
 0.18 ps per ps at the worst phase at ss_105c (0.35 to 0.37 ps per ps at tt_25c, 0.024 ps per ps at
 the phase where training places the strobe, about 120 ps after an even crossing at tt_25c). The supply deck gives both predrivers ideal edges, and its
