@@ -348,6 +348,7 @@ def supply_runs(sent, first_ui, channel, far_closing, near_closing, bounce=0.030
 
     def far(levels):
         return np.interp(t, *flat_bits(sent, first_ui + channel, levels))
+
     ideal = {"v(dq_pad)": near(0.45 + 0.20 * bits), "v(dq_far)": far(0.50 + 0.15 * bits),
              "v(vddq_die)": np.full(len(t), 0.665), "v(vss_die)": np.zeros(len(t))}
     vss = near(bounce * sign)
@@ -421,6 +422,7 @@ def test_code_report_and_deck_take_the_trained_codes(ffe, dcc):
     deck = drivers(TT, codes, BALANCED, None, None)
     levels = {element(deck, f"v{node}")[1]: float(element(deck, f"v{node}")[-1])
               for node in bus("pu", 6) + bus("ffe", 4) + bus("dcc", 4) + bus("spd", 6)}
+
     def code(prefix, count):
         return sum(int(levels[f"{prefix}{bit}"] > 0.35) << bit for bit in range(count))
     # the main legs give up the FFE units, the strobe legs keep every ZQ unit
