@@ -86,9 +86,10 @@ lane: $(PACKAGES) all harness
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt_25c
 
 # Design review runs. A plan figure that misses fails unless signoff/pending lists it. DR1 and DR7
-# run at the three corners and DR4 at ss_105c, where its plan figure is set, the two side by side;
-# the DR10 sweep of the strobe's phase (about 13 CPU min a corner) runs by hand with make dr10, and
-# the train bench prints the alternation at the placed strobe code in CI.
+# run at the three corners and DR4 at ss_105c, where its plan figure is set, the two side by side.
+# DR4 and DR10 train the logic on their own model first. The DR10 sweep of the strobe's phase
+# (about 11 CPU min a corner) runs by hand with make dr10, and the train bench prints the
+# alternation at the placed strobe code in CI.
 REVIEW_LOG := build/review/review.log
 review: build/review/dr1_dr7.log build/review/dr4.log
 	cat $^ > $(REVIEW_LOG)
@@ -99,7 +100,7 @@ build/review/dr1_dr7.log: $(PACKAGES) all
 	@mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml dr1 dr7 > $@ 2>&1 || { cat $@; exit 1; }
 
-build/review/dr4.log: $(PACKAGES) all
+build/review/dr4.log: $(PACKAGES) all harness
 	@mkdir -p build/review
 	$(SIGNOFF) sim signoff/lane.toml dr4 --corner ss_105c > $@ 2>&1 || { cat $@; exit 1; }
 
@@ -112,10 +113,12 @@ dr4-lane: $(PACKAGES) all harness
 		|| { cat build/review/$@.log; exit 1; }
 	@cat build/review/$@.log
 
-$(REVIEW_RUNS): $(PACKAGES) all
+# The DR10 sweep has no plan figure of its own (the train bench judges the placed code), so its
+# log is printed rather than checked.
+$(REVIEW_RUNS): $(PACKAGES) all harness
 	@mkdir -p build/review
 	$(SIGNOFF) sim $(REVIEW_JOBS) signoff/lane.toml $@ > build/review/$@.log 2>&1 || { cat build/review/$@.log; exit 1; }
-	$(PYTHON) tools/plan_check.py $@ build/review/$@.log
+	$(if $(filter dr10,$@),cat build/review/$@.log,$(PYTHON) tools/plan_check.py $@ build/review/$@.log)
 
 # Mismatch seeds for the train bench: a scan of seeds 1 to 40 at tt_25c for a comparator and a
 # DRAM slicer offset beyond 2 sigma, then the full decks at those seeds and seed 1 at every corner.
