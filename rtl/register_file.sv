@@ -56,7 +56,7 @@ module register_file (
   // QEC_GAIN 27 is 1.69 DCDL codes per LSB (0.57 ps of spacing an LSB over 0.35 ps a code at
   // typical). DCC_GAIN 5 is 0.31 codes per LSB, about 3.5 LSB of the delta sum a code.
   localparam logic [9:0] SETTLE_RESET         = 10'd125;
-  localparam logic [6:0] UI_CODES_RESET       = 7'd100;
+  localparam logic [6:0] UI_CODES_RESET       = 7'd104;
   localparam logic [7:0] QEC_GAIN_RESET       = 8'd27;
   localparam logic [7:0] DCC_GAIN_RESET       = 8'd5;
   localparam logic [3:0] SWEEP_WAIT_RESET     = 4'd4;

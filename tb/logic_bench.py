@@ -19,9 +19,10 @@ QUAD_ERROR_PS = 2.0
 TRAINING_US = 40.0
 ZQ_SHARE = 0.02                # ZQ lands within 2 % of its target (DR3)
 DRIVER_OHM = (43.2, 52.8)
-STROBE_OFFSET_PS = 5.0
+STROBE_OFFSET_PS = 3.0
 # step time-outs at the registers' reset values, in us
 TIMEOUT_US = {1: 8.0, 2: 30.0, 3: 1.0, 4: 8.0}
+CAUSE_UI = 11
 # A slicer's input pair draws two 10 mV sigma threshold offsets, so its offset has 14 mV sigma.
 SLICER_TWO_SIGMA_MV = 28.0
 
@@ -139,6 +140,30 @@ def failed_in(step):
     return check
 
 
+def fail_cause(figures):
+    """The fail cause in bits 11..8 of STATUS."""
+    status = one(figures, "status")
+    if status != int(status) or not 0 <= status < 1 << 16:
+        raise BenchError(f"STATUS reads {status:g}, not a 16-bit register")
+    return int(status) >> 8 & 0xF
+
+
+def failed_with(step, cause):
+    def check(figures, parameters):
+        misses = failed_in(step)(figures, parameters)
+        if not misses and fail_cause(figures) != cause:
+            misses.append(f"expected cause {cause}, got cause {fail_cause(figures)}")
+        return misses
+    return check
+
+
+def placed_or_flagged(figures, parameters):
+    """A training that meets every check, the strobe's placement included, or a flag from the strobe step."""
+    if one(figures, "train_fail") == 1:
+        return failed_in(4)(figures, parameters)
+    return trained(figures, parameters)
+
+
 # CASES
 
 def clock_errors(sign):
@@ -186,6 +211,29 @@ def eye_centre_at(parameters, nominal, code):
     return {"strobe_delay_ps": parameters["strobe_delay_ps"] + shift}
 
 
+def backward_step(parameters, eighths):
+    """The DR16 state: comparator at -42 mV, DCDL0..3 stepping 0.36 ps back at code 33, and the strobe
+    a quarter UI plus this many eighths of a UI late."""
+    delays = table(parameters, "dcdl_delay_ps_c", 2)
+    drop = delays[33] - delays[32] + 0.36
+    override = {f"dcdl_delay_ps_c{code:02d}": delays[code] - drop for code in range(33, len(delays))}
+    override["cmp_offset_mv"] = -42.0
+    override["strobe_delay_ps"] = parameters["strobe_delay_ps"] + parameters["ui_ps"] * (0.25 + eighths / 8)
+    return override
+
+
+def dcdl4_codes_a_ui(parameters, nominal, codes, code):
+    """A DCDL4 table stretched to this many codes a UI, with an eye centre moved onto this code."""
+    delays = table(parameters, "dcdl4_delay_ps_c", 3)
+    scale = 127 * parameters["ui_ps"] / (delays[-1] - delays[0]) / codes
+    stretched = [delays[0] + (delay - delays[0]) * scale for delay in delays]
+    centre = delays[int(one(nominal, "dcdl4"))] - one(nominal, "model_strobe_offset_ps")
+    shift = (centre - stretched[code]) % parameters["ui_ps"]
+    override = {f"dcdl4_delay_ps_c{k:03d}": value for k, value in enumerate(stretched)}
+    override["strobe_delay_ps"] = parameters["strobe_delay_ps"] + shift
+    return override
+
+
 def cases(parameters):
     """(name, override or a function of the nominal figures, plusargs, check)."""
     low = parameters["mon_path_ohm_low"]
@@ -202,8 +250,18 @@ def cases(parameters):
         ("monitor_level_dependence_3pct", {"mon_path_ohm_high": 1.03 * low}, [], trained),
         ("slicer_offset_2_sigma", {"slicer_offset_mv_rise": SLICER_TWO_SIGMA_MV,
                                    "slicer_offset_mv_fall": -SLICER_TWO_SIGMA_MV}, [], trained),
+        ("eye_centre_near_code_0", lambda nominal: eye_centre_at(parameters, nominal, 0), [], trained),
         ("eye_centre_near_code_3", lambda nominal: eye_centre_at(parameters, nominal, 3), [], trained),
+        ("eye_centre_near_code_10", lambda nominal: eye_centre_at(parameters, nominal, 10), [], trained),
+        ("eye_centre_near_code_117", lambda nominal: eye_centre_at(parameters, nominal, 117), [], trained),
         ("eye_centre_near_code_124", lambda nominal: eye_centre_at(parameters, nominal, 124), [], trained),
+        ("eye_centre_near_code_127", lambda nominal: eye_centre_at(parameters, nominal, 127), [], trained),
+    ] + [
+        (f"backward_step_strobe_{eighths}_eighths", backward_step(parameters, eighths), [], placed_or_flagged)
+        for eighths in range(8)
+    ] + [
+        ("dcdl4_70_codes_a_ui", lambda nominal: dcdl4_codes_a_ui(parameters, nominal, 70, 50), [],
+         failed_with(4, CAUSE_UI)),
         ("dcc_end_small_residual", dcc_end(parameters, 0.5), [], at_dcc_end),
         ("dcc_end_large_residual", dcc_end(parameters, 3.0), [], failed_in(2)),
         ("dcdl_range_too_short", short_dcdl(parameters), [], failed_in(2)),

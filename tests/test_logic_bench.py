@@ -98,6 +98,13 @@ def test_trained_catches_strobe_mission_errors_and_a_slow_training():
     assert len(misses) == 3
 
 
+@pytest.mark.parametrize("offset", [3.1, -3.1])
+def test_trained_holds_the_strobe_within_3_ps_on_either_side(offset):
+    misses = logic_bench.trained(figures(model_strobe_offset_ps=[offset]), parameters())
+    assert len(misses) == 1 and misses[0].startswith("strobe")
+    assert logic_bench.trained(figures(model_strobe_offset_ps=[offset * 0.9]), parameters()) == []
+
+
 def test_trained_reads_the_even_odd_register_in_ps():
     # one LSB is 250/218 = 1.147 ps, so 4 LSB allow 4.59 ps
     assert logic_bench.trained(figures(even_odd_lsb=[4], model_even_odd_ps=[0.3]), parameters()) == []
@@ -116,6 +123,47 @@ def test_failed_in_needs_its_step_within_the_time_outs():
     assert check(figures(train_done=[0], train_fail=[1], fail_step=[1], training_us=[2.0]), parameters())
     assert check(figures(train_done=[0], train_fail=[1], fail_step=[2], training_us=[38.1]), parameters())
     assert check(figures(), parameters())
+
+
+def flagged(step, cause, us=20.0):
+    # STATUS: cause in bits 11..8, train_fail in bit 5, the step in bits 2..0
+    return figures(train_done=[0], train_fail=[1], fail_step=[step], training_us=[us],
+                   status=[cause << 8 | 1 << 5 | step])
+
+
+def test_fail_cause_reads_bits_11_to_8_of_status():
+    assert logic_bench.fail_cause(flagged(4, 11)) == 11
+    assert logic_bench.fail_cause(figures(status=[0x322])) == 3
+    for status in [[1.5], [-1], [1 << 16], [], [2852, 2852]]:
+        with pytest.raises(BenchError):
+            logic_bench.fail_cause(figures(status=status))
+
+
+def test_failed_with_needs_its_step_and_its_cause():
+    check = logic_bench.failed_with(4, 11)
+    assert check(flagged(4, 11), parameters()) == []
+    misses = check(flagged(4, 8), parameters())
+    assert len(misses) == 1 and "cause 8" in misses[0]
+    assert check(flagged(2, 11), parameters())
+    assert check(flagged(4, 11, us=47.5), parameters())
+    assert check(figures(), parameters())
+
+
+def test_placed_or_flagged_takes_a_good_placement_or_a_strobe_step_flag():
+    check = logic_bench.placed_or_flagged
+    assert check(figures(), parameters()) == []
+    for offset in [3.2, -3.2]:
+        misses = check(figures(model_strobe_offset_ps=[offset]), parameters())
+        assert len(misses) == 1 and "strobe" in misses[0]
+    assert check(flagged(4, 8), parameters()) == []
+    assert check(flagged(2, 5), parameters())
+    assert check(flagged(4, 1, us=47.5), parameters())
+    values = figures()
+    del values["model_strobe_offset_ps"]
+    with pytest.raises(BenchError):
+        check(values, parameters())
+    with pytest.raises(BenchError):
+        check(figures(train_fail=[1, 1]), parameters())
 
 
 # CASE PARAMETERS
@@ -141,6 +189,33 @@ def test_eye_centre_at_moves_the_strobe_delay_by_less_than_a_ui():
     assert logic_bench.eye_centre_at(parameters(), nominal, 3) == {"strobe_delay_ps": approx(260.2)}
     # code 124 is 94.4 ps, 12.4 ps later, so the delay moves by one UI less that
     assert logic_bench.eye_centre_at(parameters(), nominal, 124) == {"strobe_delay_ps": approx(250.1)}
+
+
+def test_backward_step_moves_dcdl0_back_at_code_33_and_the_strobe_by_eighths():
+    override = logic_bench.backward_step(parameters(), 3)
+    # code 32 is 21.2 ps, so code 33 lands at 20.84 ps and every later step stays 0.35 ps
+    assert "dcdl_delay_ps_c32" not in override
+    assert override["dcdl_delay_ps_c33"] == approx(20.84)
+    assert override["dcdl_delay_ps_c63"] - override["dcdl_delay_ps_c33"] == approx(30 * 0.35)
+    assert override["cmp_offset_mv"] == -42.0
+    assert override["strobe_delay_ps"] == approx(200.0 + 62.5 * 5 / 8)
+    assert logic_bench.backward_step(parameters(), 0)["strobe_delay_ps"] == approx(215.625)
+
+
+def test_dcdl4_codes_a_ui_stretches_the_table_and_moves_the_eye():
+    nominal = figures(dcdl4=[100], model_strobe_offset_ps=[-2.0])
+    override = logic_bench.dcdl4_codes_a_ui(parameters(), nominal, 70, 50)
+    assert override["dcdl4_delay_ps_c000"] == approx(20.0)
+    assert override["dcdl4_delay_ps_c070"] - override["dcdl4_delay_ps_c000"] == approx(62.5)
+    # the centre stays at 82 ps of the table as it was; code 50 now sits at 64.64 ps
+    assert override["strobe_delay_ps"] == approx(200.0 + 82.0 - (20.0 + 50 * 62.5 / 70))
+    # at the table's own 0.6 ps a code it agrees with eye_centre_at
+    same = logic_bench.dcdl4_codes_a_ui(parameters(), nominal, 62.5 / 0.6, 3)
+    assert same["strobe_delay_ps"] == approx(logic_bench.eye_centre_at(parameters(), nominal, 3)["strobe_delay_ps"])
+    values = parameters()
+    del values["dcdl4_delay_ps_c000"]
+    with pytest.raises(BenchError):
+        logic_bench.dcdl4_codes_a_ui(values, nominal, 70, 50)
 
 
 def test_short_dcdl_spans_1_3_ps():
