@@ -190,9 +190,13 @@ and SINGLE at rotations 0 to 3, then 11110000, 00111100, 01111000 and 00011110. 
 - D_k is spacing k and E_k = 4·D_k - (D_0 + D_1 + D_2 + D_3), four times its error from the mean.
   QEC is done when every E_k is within ±4, which is one LSB.
 - Otherwise edge k moves by x_k, with x_0 = 0 and x_(k+1) = x_k - E_k/4, less the mean of the four
-  x_k so the codes stay centred. DCDL k changes by QEC_GAIN/16 codes an LSB of x_k, rounded, and a
-  higher code is a later edge. A move past 0 or 63 stops at the end, and the step fails when a code
-  already at 0 or 63 must move past it.
+  x_k so the codes stay centred. DCDL k changes by QEC_GAIN/16 codes an LSB of x_k times a step
+  factor, rounded, and a higher code is a later edge. A move past 0 or 63 stops at the end, and the
+  step fails when a code already at 0 or 63 must move past it.
+- The step factor is shared by all four DCDLs. It starts at 1 and is halved, down to 1/8, in every
+  pass where some E_k has the opposite sign to the pass before. Each DCDL keeps the part of its
+  step that rounding dropped (within half a code) and adds it to its next step, so a DCDL whose
+  step is under half a code still moves once the parts add up.
 - The Δ sum is (Δ0 + Δ2) + (Δ1 + Δ3). DCC is done when it is at most one LSB from zero. Otherwise a
   higher code shortens every high pulse, so a positive sum raises the code by DCC_GAIN/16 codes an
   LSB, rounded and at least one code. The search keeps the last code whose sum was positive and the
@@ -206,6 +210,12 @@ and SINGLE at rotations 0 to 3, then 11110000, 00111100, 01111000 and 00011110. 
 DCC keeps its code once it is done, and QEC moves no code in a pass whose spacings are all within
 one LSB. The step ends when QEC and DCC are both done in one pass, and fails after the sixth pass
 otherwise, so it takes at most 2 + 6·12 = 74 conversions.
+
+Spacing k depends on DCDLs k and k+1, so the four loops are coupled. With a step of its own for
+each DCDL, a delay table that steps backwards at one code kept the four circling that code until the
+sixth pass, and brackets kept for each DCDL, closing one by one, can freeze two neighbours 1.3 LSB
+apart with no code left to move their spacing. The shared factor damps every loop together once
+any spacing overshoots, and the carried remainder keeps every DCDL moving while a spacing is out.
 
 FFE and strobe
 ~~~~~~~~~~~~~~
@@ -269,6 +279,9 @@ Fail causes
    * - 9
      - 1
      - a ZQ search kept every trial or none
+   * - 10
+     - any
+     - the whole training has run 40 µs
 
 Training time
 ~~~~~~~~~~~~~
@@ -276,6 +289,11 @@ Training time
 At the reset values ZQ takes 13 conversions (4.3 µs), QEC and DCC 2 + 12 conversions a pass (4.6 µs
 for one pass, 24.4 µs for six) and the strobe step about 4 µs, so training takes about 13 to 33 µs.
 On the nominal parameters it takes 20.8 µs with three passes (``make train-model``).
+
+The step time-outs add up to 47 µs at their reset values, and a slow monitor or larger time-out
+registers could let a training run past 40 µs without a flag. The sequencer therefore counts the
+whole training from train_start and fails it with cause 10 at 40 µs (20000 cycles), in whichever
+step is running. This limit is fixed and has no register.
 
 Model
 -----
@@ -524,9 +542,8 @@ mission_cycles, until the step stop_after has ended, or until max_cycles. It pri
 (zq_pu, zq_pd, dcdl0 to dcdl4, dcc, ffe_p), training_us from the last train_start, train_done,
 train_fail, fail_step (0 unless train_fail is asserted) and train_step, then four registers read
 through the register port (mission_prbs_errors from PRBS_ERRORS, or 65535 when training did not
-finish, even_odd_lsb from EVEN_ODD, a4_lsb from A4 and status from STATUS), then the model
-figures. In mission mode
-``word`` carries PRBS7.
+finish, even_odd_lsb from EVEN_ODD, a4_lsb from A4, status from STATUS and qec_passes from
+COUNTS), then the model figures. In mission mode ``word`` carries PRBS7.
 
 .. list-table::
    :header-rows: 1
@@ -558,10 +575,33 @@ figures. In mission mode
    * - +stop_after=N
      - 0
      - stop once step N has ended (0 runs on to mission mode)
+   * - +regA=N
+     -
+     - register A (0 to 15) written with N after every reset, after FFE_P
+   * - +best_radius=N
+     -
+     - print the best codes near the trained ones, DCDL0..3 searched N codes either side
    * - +eye_dump=FILE
      -
      - one line for each decision in the eye figures: far-end slot, instant in ps, the victim's
        DRAM pad voltage and V_SS in V, and the eight lanes' bits at that slot (lane 0 first)
+
+With +best_radius the harness searches the model's own tables after the run. The best DCC code is
+the one whose Δ0 + Δ1 + Δ2 + Δ3 is nearest zero over all 16 codes, which is what DCC aims for. The
+best DCDL0..3 codes are those within N codes of the trained ones whose worst spacing error
+(|spacing - UI|) is least, ties going to the codes nearest the trained ones, because shifting all
+four codes together leaves the spacings nearly equal. It prints best_dcc, model_delta_sum_ps and
+model_best_delta_sum_ps, best_dcdl0 to best_dcdl3, model_worst_spacing_error_ps and
+model_best_spacing_error_ps.
+
+The logic bench passes +best_radius=3 and holds every case that trains to these codes. The trained
+DCC code's sum may be further from zero than the best code's by at most one LSB of a frame
+conversion (4·UI/A4, 1.15 ps at A4 = 218), because DCC ranks two codes by sums converted to whole
+LSB. The trained DCDL codes' worst spacing error may exceed the best's by the same 1.15 ps, which
+is two LSB of spacing: QEC stops with every spacing within one LSB, and each spacing it reads may
+be one LSB off. A DCC choice one code worse is caught wherever its sum is more than one LSB
+further from zero than the best code's. On the nominal parameters codes 6 and 5 give -1.87 and
++2.13 ps, 0.26 ps apart, and the logic itself ends at 5 with a +30 mV comparator offset.
 
 A training on ``tests/cases/model_synthetic.txt`` (512-point step responses) takes 16.7 µs of
 simulated time and about 2 s of one core. On the nominal parameters (2048-point step responses) a

@@ -40,6 +40,7 @@ module harness;
   longint max_cycles = 200000;   // ck2g cycles, 100 us
   longint mission_cycles = 1024; // ck2g cycles of mission mode for the eye figures
   int     stop_after = 0;         // a step whose end stops the run (0: run on to mission mode)
+  int     best_radius = -1;       // DCDL0..3 codes searched either side of the trained ones
 
   always #HALF_CYCLE_PS ck2g = ~ck2g;
 
@@ -96,6 +97,90 @@ module harness;
     rst_n = 1'b1;
     repeat (RESET_CYCLES) @(negedge ck2g);
     write_register(FFE_P_ADDRESS, 16'(ffe));
+    for (int address = 0; address < 16; address++) begin
+      int setting;
+      if ($value$plusargs($sformatf("reg%0d=%%d", address), setting))
+        write_register(4'(address), 16'(setting));
+    end
+  endtask
+
+  // BEST CODES
+  // The model's own figures at codes near the trained ones: the DCC code with the delta sum
+  // nearest zero over the whole range, and the DCDL0..3 codes within best_radius of the trained
+  // ones whose worst spacing error is the least. Figures within TIE_PS of each other are a tie,
+  // which goes to the codes nearest the trained ones, because a shift of all four DCDLs leaves the
+  // spacings equal up to rounding.
+  localparam real TIE_PS = 1e-6;
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real delta_sum_ps(int dcc);
+    real sum = 0.0;
+    for (int k = 0; k < 4; k++) sum += model.transmitter.delta_at_mid[k] - model.transmitter.dcc_skew[dcc];
+    return sum;
+  endfunction
+
+  function automatic real worst_spacing_error_ps(int codes[4]);
+    real rise[4];
+    real worst = 0.0;
+    for (int k = 0; k < 4; k++)
+      rise[k] = k * model.transmitter.ui + model.transmitter.clock_skew[k]
+                + model.transmitter.rise_offset[k] + model.transmitter.dcdl_delay[codes[k]];
+    for (int k = 0; k < 4; k++) begin
+      real error = rise[(k + 1) % 4] + (k == 3 ? 4.0 * model.transmitter.ui : 0.0) - rise[k]
+                   - model.transmitter.ui;
+      if (magnitude(error) > worst) worst = magnitude(error);
+    end
+    return worst;
+  endfunction
+
+  task automatic report_best_codes(int radius);
+    int  trained[4];
+    int  codes[4];
+    int  best[4];
+    int  best_distance = 0;
+    real best_error;
+    int  best_dcc = int'(dcc_code);
+    int  sides = 2 * radius + 1;
+
+    for (int dcc = 0; dcc < 16; dcc++) begin
+      real sum = magnitude(delta_sum_ps(dcc));
+      real best_sum = magnitude(delta_sum_ps(best_dcc));
+      bit  nearer = magnitude(real'(dcc) - dcc_code) < magnitude(real'(best_dcc) - dcc_code);
+      if (sum < best_sum - TIE_PS || (sum < best_sum + TIE_PS && nearer)) best_dcc = dcc;
+    end
+
+    for (int k = 0; k < 4; k++) begin
+      trained[k] = int'(dcdl_code[6 * k +: 6]);
+      best[k] = trained[k];
+    end
+    best_error = worst_spacing_error_ps(best);
+    for (int index = 0; index < sides ** 4; index++) begin
+      int  distance = 0;
+      bit  in_range = 1;
+      real error;
+      for (int k = 0; k < 4; k++) begin
+        codes[k] = trained[k] + (index / sides ** k) % sides - radius;
+        in_range &= codes[k] >= 0 && codes[k] <= 63;
+        distance += codes[k] > trained[k] ? codes[k] - trained[k] : trained[k] - codes[k];
+      end
+      if (!in_range) continue;
+      error = worst_spacing_error_ps(codes);
+      if (error < best_error - TIE_PS || (error < best_error + TIE_PS && distance < best_distance)) begin
+        best = codes;
+        best_error = error;
+        best_distance = distance;
+      end
+    end
+
+    $display("best_dcc = %0d", best_dcc);
+    $display("model_delta_sum_ps = %.4f", delta_sum_ps(int'(dcc_code)));
+    $display("model_best_delta_sum_ps = %.4f", delta_sum_ps(best_dcc));
+    for (int k = 0; k < 4; k++) $display("best_dcdl%0d = %0d", k, best[k]);
+    $display("model_worst_spacing_error_ps = %.4f", worst_spacing_error_ps(trained));
+    $display("model_best_spacing_error_ps = %.4f", best_error);
   endtask
 
   task automatic start_training(output realtime started);
@@ -122,6 +207,7 @@ module harness;
     void'($value$plusargs("max_cycles=%d", max_cycles));
     void'($value$plusargs("mission_cycles=%d", mission_cycles));
     void'($value$plusargs("stop_after=%d", stop_after));
+    void'($value$plusargs("best_radius=%d", best_radius));
 
     reset_lane();
     start_training(started);
@@ -184,7 +270,10 @@ module harness;
     $display("a4_lsb = %0d", $signed(value));
     read_register(4'd8, value);
     $display("status = %0d", value);
+    read_register(4'd14, value);
+    $display("qec_passes = %0d", value[10:8]);
     model.report();
+    if (best_radius >= 0) report_best_codes(best_radius);
     if ($test$plusargs("frame_report")) model.frame_report();
     $finish;
   end

@@ -12,6 +12,7 @@ package lane_pkg;
   localparam logic [3:0] CAUSE_NO_FAIL    = 4'd7;
   localparam logic [3:0] CAUSE_CHECK      = 4'd8;
   localparam logic [3:0] CAUSE_ZQ_END     = 4'd9;   // a ZQ search kept or refused every trial
+  localparam logic [3:0] CAUSE_TOTAL      = 4'd10;  // the whole training past 40 us
 
   // FRAME INDICES
   localparam logic [3:0] FRAME_ZERO    = 4'd0;

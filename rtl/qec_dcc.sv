@@ -30,6 +30,7 @@ module qec_dcc (
   localparam logic [3:0]        DCC_RESET     = 4'd8;
   localparam logic signed [9:0] A4_MIN        = 10'sd32;   // LSB; a working lane gives about 200
   localparam logic [2:0]        PASS_LIMIT    = 3'd6;
+  localparam logic [1:0]        SHIFT_LIMIT   = 2'd3;      // step factor down to 1/8
   localparam logic [12:0]       SPACING_LIMIT = 13'd4;     // one LSB of spacing error
   localparam logic [12:0]       DSUM_LIMIT    = 13'd1;
   // At an end of its range DCC may stop with 3 LSB of sum left, about 0.85 ps on each boundary
@@ -61,14 +62,16 @@ module qec_dcc (
   logic signed [15:0] error0, error1, error2;
   logic [3:0][15:0]   move;            // 16 times the edge move less the mean, in LSB
   logic               spacing_ok;
+  logic [3:0]         error_above, error_below;   // sign of each E_k in the last pass
+  logic               sign_change;
+  logic [1:0]         step_shift;      // the four DCDL steps are scaled by 2^-step_shift
+  logic [3:0][7:0]    carry;           // part of each step that rounding left, in 1/256 code
+  logic signed [24:0] carried;
   logic [1:0]         scale_index;     // move being multiplied
   logic [1:0]         code_index;      // DCDL taking the last product
   logic [15:0]        multiplicand;
   logic [7:0]         multiplier;
-  // The bits below both rounding points are not read.
-  /* verilator lint_off UNUSEDSIGNAL */
   logic signed [23:0] product;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic signed [23:0] product_next;
   logic signed [15:0] code_step;
   logic signed [16:0] proposed;
@@ -126,7 +129,26 @@ module qec_dcc (
   assign multiplicand = (calc_step == CALC_DECIDE - 4'd1) ? 16'(dsum) : move[scale_index];
   assign multiplier   = (calc_step == CALC_DECIDE - 4'd1) ? dcc_gain : qec_gain;
   assign product_next = $signed(multiplicand) * $signed({1'b0, multiplier});
-  assign code_step    = product[23:8] + {15'd0, product[7]};
+
+  // STEP FACTOR
+  // Spacing k depends on DCDLs k and k+1, so the four loops are coupled, and a delay table that
+  // steps backwards at one code can keep them circling. One factor scales all four DCDL steps and
+  // is halved whenever a spacing changes sign. Each DCDL carries the part of its step that
+  // rounding dropped into the next pass, so a small step still adds up to a code and no DCDL
+  // stops while a spacing is out.
+  always_comb begin
+    sign_change = 1'b0;
+    for (int k = 0; k < 4; k++)
+      if ((error_above[k] && $signed(spacing_error[k]) < 0)
+          || (error_below[k] && $signed(spacing_error[k]) > 0))
+        sign_change = 1'b1;
+  end
+
+  always_comb begin
+    carried   = 25'($signed(product) >>> step_shift) + 25'($signed(carry[code_index]));
+    code_step = 16'((carried + 25'sd128) >>> 8);
+  end
+
   assign proposed     = $signed({11'd0, dcdl_code[6 * code_index +: 6]}) + 17'(code_step);
 
   // DCC DECISION
@@ -173,6 +195,10 @@ module qec_dcc (
       spacing_error      <= '0;
       move               <= '0;
       spacing_ok         <= 1'b0;
+      error_above        <= 4'd0;
+      error_below        <= 4'd0;
+      step_shift         <= 2'd0;
+      carry              <= '0;
       next_dcdl          <= 24'd0;
       dcdl_limit         <= 1'b0;
       dcc_settled        <= 1'b0;
@@ -222,6 +248,10 @@ module qec_dcc (
           dcc_end     <= 1'b0;
           cause       <= CAUSE_NONE;
           dcc_settled <= 1'b0;
+          error_above <= 4'd0;
+          error_below <= 4'd0;
+          step_shift  <= 2'd0;
+          carry       <= '0;
           below_valid <= 1'b0;
           above_valid <= 1'b0;
           state       <= A4_HIGH;
@@ -306,6 +336,11 @@ module qec_dcc (
             // Edge k moves by x_k, with x_0 = 0 and x_(k+1) = x_k - e_k, less the mean of x.
             // Written out in e_0..e_2 (e_3 = -e_0 - e_1 - e_2), 16 (x_k - mean) is the sum below.
             4'd2: begin
+              if (sign_change && step_shift != SHIFT_LIMIT) step_shift <= step_shift + 2'd1;
+              for (int k = 0; k < 4; k++) begin
+                error_above[k] <= $signed(spacing_error[k]) > 0;
+                error_below[k] <= $signed(spacing_error[k]) < 0;
+              end
               spacing_ok <= 1'b1;
               for (int k = 0; k < 4; k++)
                 if (magnitude(spacing_error[k]) > SPACING_LIMIT) spacing_ok <= 1'b0;
@@ -330,6 +365,7 @@ module qec_dcc (
               end else begin
                 next_dcdl[6 * code_index +: 6] <= proposed[5:0];
               end
+              if (!spacing_ok) carry[code_index] <= 8'(carried - (25'(code_step) <<< 8));
             end
 
             default: begin

@@ -36,7 +36,9 @@ module training_sequencer (
   localparam logic [2:0] STEP_IDLE = 3'd0, STEP_ZQ = 3'd1, STEP_QEC = 3'd2, STEP_FFE = 3'd3,
                          STEP_STROBE = 3'd4, STEP_MISSION = 3'd5;
 
-  localparam logic [8:0] CYCLES_PER_US = 9'd500;
+  localparam logic [8:0]  CYCLES_PER_US = 9'd500;
+  // The step time-outs add up to 47 us at their reset values, so the whole training has its own.
+  localparam logic [14:0] TOTAL_CYCLES  = 15'd20000;   // 40 us
 
   logic       running;
   logic [8:0] prescale;
@@ -46,6 +48,7 @@ module training_sequencer (
   logic       step_fail;
   logic [3:0] step_cause;
   logic [5:0] mission_wait;
+  logic [14:0] total_cycles;
 
   assign running = (train_step >= STEP_ZQ) && (train_step <= STEP_STROBE) && !train_fail;
 
@@ -98,6 +101,7 @@ module training_sequencer (
       mission_realign <= 1'b0;
       mission_wait    <= 6'd0;
       conversions     <= 8'd0;
+      total_cycles    <= 15'd0;
     end else begin
       // The checker aligns to the mission words once the last PRBS of the sweep has passed it.
       mission_realign <= (mission_wait == 6'd1);
@@ -114,8 +118,13 @@ module training_sequencer (
         ffe_on      <= 1'b0;
         conversions  <= 8'd0;
         mission_wait <= 6'd0;
+        total_cycles <= 15'd0;
       end else if (running) begin
-        if (step_done) begin
+        total_cycles <= total_cycles + 15'd1;
+        if (total_cycles >= TOTAL_CYCLES) begin
+          train_fail <= 1'b1;
+          fail_cause <= CAUSE_TOTAL;
+        end else if (step_done) begin
           train_step <= train_step + 3'd1;
           prescale   <= 9'd0;
           elapsed_us <= 8'd0;

@@ -20,8 +20,24 @@ TRAINING_US = 40.0
 ZQ_SHARE = 0.02                # ZQ lands within 2 % of its target (DR3)
 DRIVER_OHM = (43.2, 52.8)
 STROBE_OFFSET_PS = 5.0
-# step time-outs at the registers' reset values, in us
+# step time-outs at the registers' reset values, in us, and the whole training's own
 TIMEOUT_US = {1: 8.0, 2: 30.0, 3: 1.0, 4: 8.0}
+TOTAL_TIMEOUT_US = 40.0
+CAUSE_TOTAL = 10
+BEST_RADIUS = 3                # DCDL0..3 codes searched either side of the trained ones
+# How far the trained codes may fall short of the best ones, in LSB of a frame conversion. DCC
+# ranks two codes by delta sums in whole LSB, so it cannot order sums closer than one LSB. QEC stops
+# with every spacing within one spacing LSB (half a frame LSB) as it reads them, and each reading
+# may be one more spacing LSB off.
+DCC_TOLERANCE_LSB = 1.0
+QEC_TOLERANCE_LSB = 1.0
+# the fail flag rises one cycle after a time-out, and the harness sees it at its next ck2g fall
+FLAG_DELAY_US = 0.01
+# DCDL codes near the trained ones of the nominal parameters, where a backwards step is placed
+BACKWARDS_CODES = [19, 28, 33, 48]
+# SETTLE at 500 cycles makes a conversion about 1.07 us, so ZQ takes about 14 us and QEC about
+# 40 us at three passes. TIMEOUT_CAL gives them 20 and 60 us, so only the total time-out can end it.
+SLOW_TRAINING = ["+reg1=500", f"+reg6={60 << 8 | 20}"]
 # A slicer's input pair draws two 10 mV sigma threshold offsets, so its offset has 14 mV sigma.
 SLICER_TWO_SIGMA_MV = 28.0
 
@@ -55,7 +71,7 @@ def ffe_setting(parameters):
 
 def run_harness(name, parameters, ffe, override=None, plusargs=()):
     FOLDER.mkdir(parents=True, exist_ok=True)
-    command = [str(HARNESS), f"+params={parameters}", f"+ffe={ffe}"]
+    command = [str(HARNESS), f"+params={parameters}", f"+ffe={ffe}", f"+best_radius={BEST_RADIUS}"]
     if override:
         path = FOLDER / f"{name}.txt"
         path.write_text("".join(f"{key} = {float(value)!r}\n" for key, value in override.items()))
@@ -120,20 +136,46 @@ def trained(figures, parameters):
 
     # The even-odd status register against the model's own skew, both in ps. The register is a sum
     # of eight conversions, each truncated by up to one LSB, so it may read up to 4 LSB off.
-    lsb_ps = 4 * parameters["ui_ps"] / one(figures, "a4_lsb")
+    lsb_ps = frame_lsb_ps(figures, parameters)
     logic_ps = one(figures, "even_odd_lsb") * lsb_ps
     if abs(logic_ps - one(figures, "model_even_odd_ps")) > 4 * lsb_ps:
         misses.append(f"EVEN_ODD reads {logic_ps:.2f} ps against {one(figures, 'model_even_odd_ps'):.2f} ps")
+    return misses + against_best_codes(figures, parameters)
+
+
+def frame_lsb_ps(figures, parameters):
+    """One LSB of a frame conversion in ps of high time, from A4 (a 4-UI pulse)."""
+    return 4 * parameters["ui_ps"] / one(figures, "a4_lsb")
+
+
+def against_best_codes(figures, parameters):
+    """The trained codes against the best ones that the harness finds on the model near them."""
+    misses = []
+    lsb_ps = frame_lsb_ps(figures, parameters)
+    trained_sum = one(figures, "model_delta_sum_ps")
+    best_sum = one(figures, "model_best_delta_sum_ps")
+    if abs(trained_sum) - abs(best_sum) > DCC_TOLERANCE_LSB * lsb_ps:
+        misses.append(f"DCC {one(figures, 'dcc'):g} leaves a delta sum of {trained_sum:.2f} ps, "
+                      f"{best_sum:.2f} ps at code {one(figures, 'best_dcc'):g}")
+    trained_error = one(figures, "model_worst_spacing_error_ps")
+    best_error = one(figures, "model_best_spacing_error_ps")
+    if trained_error - best_error > QEC_TOLERANCE_LSB * lsb_ps:
+        best = ", ".join(f"{one(figures, f'best_dcdl{k}'):g}" for k in range(4))
+        misses.append(f"DCDL0..3 leave {trained_error:.2f} ps of spacing error, {best_error:.2f} ps at "
+                      f"codes {best}")
     return misses
 
 
-def failed_in(step):
+def failed_in(step, cause=None, limit_us=None):
     def check(figures, parameters):
         if one(figures, "train_fail") != 1 or one(figures, "fail_step") != step:
             return [f"expected train_fail in step {step}, got train_fail {one(figures, 'train_fail'):g} "
                     f"in step {one(figures, 'fail_step'):g}"]
-        limit = sum(TIMEOUT_US[k] for k in range(1, step + 1))
-        if one(figures, "training_us") > limit:
+        found = (int(one(figures, "status")) >> 8) & 0xF
+        if cause is not None and found != cause:
+            return [f"expected cause {cause}, got cause {found}"]
+        limit = limit_us or min(sum(TIMEOUT_US[k] for k in range(1, step + 1)), TOTAL_TIMEOUT_US)
+        if one(figures, "training_us") > limit + FLAG_DELAY_US:
             return [f"failed after {one(figures, 'training_us'):.2f} us, past the {limit:g} us of its time-out"]
         return []
     return check
@@ -177,6 +219,12 @@ def at_dcc_end(figures, parameters):
     return misses
 
 
+def backwards_step(parameters, code, offset_mv):
+    """The DCDL0..3 table stepping 0.36 ps backwards into this code, with a comparator offset."""
+    delays = table(parameters, "dcdl_delay_ps_c", 2)
+    return {f"dcdl_delay_ps_c{code:02d}": delays[code - 1] - 0.36, "cmp_offset_mv": offset_mv}
+
+
 def eye_centre_at(parameters, nominal, code):
     """Move the strobe path delay so that an eye centre falls on this DCDL4 code."""
     delays = table(parameters, "dcdl4_delay_ps_c", 3)
@@ -213,6 +261,12 @@ def cases(parameters):
         ("zq_resistor_shorted", {"rzq_ohm": 0.01}, [], failed_in(1)),
         ("train_start_twice", None, ["+restart_us=10"], trained),
         ("reset_during_qec", None, ["+reset_us=10"], trained),
+    ] + [
+        (f"backwards_step_c{code}_comparator_{'plus' if offset > 0 else 'minus'}_42mv",
+         backwards_step(parameters, code, offset), [], trained)
+        for code in BACKWARDS_CODES for offset in (42.0, -42.0)
+    ] + [
+        ("slow_conversions_total_timeout", None, SLOW_TRAINING, failed_in(2, CAUSE_TOTAL, TOTAL_TIMEOUT_US)),
     ]
 
 
@@ -222,22 +276,40 @@ def train_once(parameters_path):
     print((FOLDER / "train.log").read_text(), end="")
 
 
+def selected_cases(parameters, names):
+    """Every case, or the named ones in the bench's order; an unknown name fails."""
+    every = cases(parameters)
+    if names is None:
+        return every
+    unknown = set(names) - {case[0] for case in every}
+    if unknown:
+        raise BenchError(f"no case named {', '.join(sorted(unknown))}")
+    return [case for case in every if case[0] in names]
+
+
 def main():
+    usage = "usage: logic_bench.py [--train | --cases NAME,...] [PARAMETERS]"
     arguments = sys.argv[1:]
     if arguments[:1] == ["--train"]:
         if len(arguments) != 2:
-            raise BenchError("usage: logic_bench.py [--train] [PARAMETERS]")
+            raise BenchError(usage)
         train_once(Path(arguments[1]))
         return
+    names = None
+    if arguments[:1] == ["--cases"]:
+        if len(arguments) < 2 or not arguments[1]:
+            raise BenchError(usage)
+        names = arguments[1].split(",")
+        arguments = arguments[2:]
     if len(arguments) > 1:
-        raise BenchError("usage: logic_bench.py [--train] [PARAMETERS]")
+        raise BenchError(usage)
     parameters_path = Path(arguments[0]) if arguments else NOMINAL
     if not HARNESS.is_file():
         raise BenchError(f"no harness at {HARNESS}; make harness builds it")
     parameters = read_parameters(parameters_path)
     ffe = ffe_setting(parameters)
     failures, count, nominal = 0, 0, None
-    for name, override, plusargs, check in cases(parameters):
+    for name, override, plusargs, check in selected_cases(parameters, names):
         count += 1
         try:
             if callable(override):

@@ -6,6 +6,7 @@ from pytest import approx
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import dr8_sweep  # noqa: E402
+from harness_run import figures as harness_figures, run  # noqa: E402
 import logic_bench  # noqa: E402
 from logic_bench import BenchError  # noqa: E402
 
@@ -32,7 +33,10 @@ def figures(**changes):
               "mission_prbs_errors": [0], "model_duty_pct": [50.1, 49.9, 50.2, 49.8],
               "model_quad_error_ps": [0.1, 0.2, 0.1, 0.3], "model_zq_pullup_ohm": [47.9],
               "model_zq_pulldown_ohm": [48.2], "model_strobe_offset_ps": [-2.0], "a4_lsb": [218],
-              "even_odd_lsb": [1], "model_even_odd_ps": [1.0]}
+              "even_odd_lsb": [1], "model_even_odd_ps": [1.0], "best_dcc": [8],
+              "model_delta_sum_ps": [0.5], "model_best_delta_sum_ps": [0.5], "best_dcdl0": [32],
+              "best_dcdl1": [31], "best_dcdl2": [33], "best_dcdl3": [32],
+              "model_worst_spacing_error_ps": [0.3], "model_best_spacing_error_ps": [0.1]}
     values.update(changes)
     return values
 
@@ -118,6 +122,62 @@ def test_failed_in_needs_its_step_within_the_time_outs():
     assert check(figures(), parameters())
 
 
+def test_failed_in_holds_every_step_to_the_total_time_out():
+    # steps 1 to 4 add up to 47 us, so step 4 must fail by 40 us
+    check = logic_bench.failed_in(4)
+    assert check(figures(train_done=[0], train_fail=[1], fail_step=[4], training_us=[40.005]), parameters()) == []
+    assert check(figures(train_done=[0], train_fail=[1], fail_step=[4], training_us=[41.0]), parameters())
+
+
+def test_failed_in_reads_the_cause_from_status():
+    check = logic_bench.failed_in(2, logic_bench.CAUSE_TOTAL, 40.0)
+    ended = figures(train_done=[0], train_fail=[1], fail_step=[2], training_us=[40.004], status=[0xA22])
+    assert check(ended, parameters()) == []
+    # the step's own time-out (cause 1) is not the total's
+    misses = check(figures(train_done=[0], train_fail=[1], fail_step=[2], training_us=[30.0], status=[0x122]),
+                   parameters())
+    assert len(misses) == 1 and "cause 1" in misses[0]
+
+
+# BEST CODES
+
+def test_against_best_codes_passes_codes_within_one_lsb():
+    # one frame LSB is 250/218 = 1.147 ps
+    assert logic_bench.against_best_codes(figures(model_delta_sum_ps=[-1.6], model_best_delta_sum_ps=[0.5],
+                                                  model_worst_spacing_error_ps=[1.2]), parameters()) == []
+
+
+@pytest.mark.parametrize("trained, best", [(1.7, 0.5), (-1.7, 0.5), (1.7, -0.5), (-1.7, -0.5)])
+def test_against_best_codes_catches_a_dcc_sum_further_from_zero_of_either_sign(trained, best):
+    misses = logic_bench.against_best_codes(figures(model_delta_sum_ps=[trained], model_best_delta_sum_ps=[best],
+                                                    dcc=[5], best_dcc=[6]), parameters())
+    assert len(misses) == 1 and "DCC 5" in misses[0] and "code 6" in misses[0]
+
+
+def test_against_best_codes_catches_a_worse_spacing_and_names_the_best_codes():
+    misses = logic_bench.against_best_codes(figures(model_worst_spacing_error_ps=[1.3]), parameters())
+    assert len(misses) == 1 and "32, 31, 33, 32" in misses[0]
+
+
+def test_against_best_codes_takes_its_lsb_from_a4():
+    # with A4 at 109 LSB one LSB is 2.29 ps, so 1.7 ps against 0.5 ps passes
+    assert logic_bench.against_best_codes(figures(model_delta_sum_ps=[1.7], a4_lsb=[109]), parameters()) == []
+
+
+@pytest.mark.parametrize("name", ["model_delta_sum_ps", "model_best_delta_sum_ps", "model_worst_spacing_error_ps",
+                                  "model_best_spacing_error_ps", "a4_lsb"])
+def test_against_best_codes_fails_without_its_figures(name):
+    values = figures()
+    del values[name]
+    with pytest.raises(BenchError):
+        logic_bench.against_best_codes(values, parameters())
+
+
+def test_trained_includes_the_best_code_check():
+    misses = logic_bench.trained(figures(model_delta_sum_ps=[2.0], model_best_delta_sum_ps=[0.1]), parameters())
+    assert len(misses) == 1 and "DCC" in misses[0]
+
+
 # CASE PARAMETERS
 
 def test_clock_errors_and_delta_alternate_by_boundary():
@@ -141,6 +201,27 @@ def test_eye_centre_at_moves_the_strobe_delay_by_less_than_a_ui():
     assert logic_bench.eye_centre_at(parameters(), nominal, 3) == {"strobe_delay_ps": approx(260.2)}
     # code 124 is 94.4 ps, 12.4 ps later, so the delay moves by one UI less that
     assert logic_bench.eye_centre_at(parameters(), nominal, 124) == {"strobe_delay_ps": approx(250.1)}
+
+
+def test_backwards_step_puts_one_code_0_36_ps_below_the_one_before():
+    override = logic_bench.backwards_step(parameters(), 28, -42.0)
+    assert override == {"dcdl_delay_ps_c28": approx(10.0 + 0.35 * 27 - 0.36), "cmp_offset_mv": -42.0}
+
+
+def test_cases_hold_eight_backwards_steps_and_the_total_time_out():
+    names = [case[0] for case in logic_bench.cases(parameters())]
+    assert len([name for name in names if name.startswith("backwards_step_c")]) == 8
+    assert "backwards_step_c33_comparator_minus_42mv" in names
+    assert "slow_conversions_total_timeout" in names
+    assert len(names) == len(set(names))
+
+
+def test_selected_cases_keeps_the_bench_order_and_refuses_an_unknown_name():
+    chosen = logic_bench.selected_cases(parameters(), ["delta_minus_3ps", "nominal"])
+    assert [case[0] for case in chosen] == ["nominal", "delta_minus_3ps"]
+    assert len(logic_bench.selected_cases(parameters(), None)) == len(logic_bench.cases(parameters()))
+    with pytest.raises(BenchError, match="nominl"):
+        logic_bench.selected_cases(parameters(), ["nominl"])
 
 
 def test_short_dcdl_spans_1_3_ps():
@@ -181,3 +262,33 @@ def test_residuals_take_the_worst_duty_and_spacing():
         dr8_sweep.residuals(figures(train_fail=[1], train_step=[2]))
     with pytest.raises(BenchError):
         dr8_sweep.residuals(figures(train_step=[3], model_duty_pct=[50.0]))
+
+
+# BEST CODES IN THE HARNESS
+# One microsecond of training leaves DCDL0..3 at 32 and DCC at 8. The synthetic lane's DCDL steps
+# 0.35 ps a code and its DCC 0.8 ps a code.
+SHORT = ["+max_cycles=2000"]
+
+
+@pytest.mark.parametrize("delta, best, best_sum", [(1.0, 9, 0.8), (-1.0, 7, -0.8)])
+def test_harness_finds_the_dcc_code_with_the_delta_sum_nearest_zero(harness, tmp_path, delta, best, best_sum):
+    override = [f"tx_delta_ps_b{k} = {delta}" for k in range(4)]
+    values = harness_figures(run(harness, tmp_path, override, SHORT + ["+best_radius=0"]))
+    assert values["dcc"] == [8] and values["best_dcc"] == [best]
+    assert values["model_delta_sum_ps"] == [approx(4 * delta)]
+    assert values["model_best_delta_sum_ps"] == [approx(best_sum)]
+
+
+@pytest.mark.parametrize("skew, radius, best", [(0.7, 3, [32, 30, 32, 32]), (-0.7, 3, [32, 34, 32, 32]),
+                                                 (0.7, 1, [33, 31, 33, 33])])
+def test_harness_finds_the_dcdl_codes_with_the_least_spacing_error(harness, tmp_path, skew, radius, best):
+    # Edge 1 late by two codes. Within one code all four move together to reach the same spacings.
+    values = harness_figures(run(harness, tmp_path, [f"clock_skew_ps_1 = {skew}"], SHORT + [f"+best_radius={radius}"]))
+    assert [values[f"dcdl{k}"][0] for k in range(4)] == [32] * 4
+    assert [values[f"best_dcdl{k}"][0] for k in range(4)] == best
+    assert values["model_worst_spacing_error_ps"] == [approx(0.7)]
+    assert values["model_best_spacing_error_ps"] == [approx(0.0, abs=1e-4)]
+
+
+def test_harness_prints_no_best_codes_unless_asked(harness, tmp_path):
+    assert "best_dcc" not in harness_figures(run(harness, tmp_path, args=SHORT))
