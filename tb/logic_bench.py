@@ -251,6 +251,14 @@ def backwards_step(parameters, code):
     return {f"dcdl_delay_ps_c{k:02d}": delays[k] - drop for k in range(code, len(delays))}
 
 
+def backwards_code(parameters, code):
+    """One DCDL0..3 code 0.36 ps below the code before it, the rest of the table as it was. QEC's
+    loops circled on this at code 28 before they shared one step factor; the whole table moved back
+    with the step never made them circle."""
+    delays = table(parameters, "dcdl_delay_ps_c", 2)
+    return {f"dcdl_delay_ps_c{code:02d}": delays[code - 1] - 0.36}
+
+
 def eye_centre_at(parameters, nominal, code):
     """Move the strobe path delay so that an eye centre falls on this DCDL4 code."""
     delays = table(parameters, "dcdl4_delay_ps_c", 3)
@@ -320,7 +328,7 @@ def cases(parameters):
         ("reset_during_qec", None, ["+reset_us=10"], trained),
     ] + [
         (f"backwards_step_c{code}_comparator_{'plus' if offset > 0 else 'minus'}_42mv",
-         backwards_step(parameters, code) | {"cmp_offset_mv": offset}, [], trained)
+         backwards_code(parameters, code) | {"cmp_offset_mv": offset}, [], trained)
         for code in BACKWARDS_CODES for offset in (42.0, -42.0)
     ] + [
         ("slow_conversions_total_timeout", None, SLOW_TRAINING, failed_in(2, CAUSE_TOTAL, TOTAL_TIMEOUT_US)),

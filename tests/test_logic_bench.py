@@ -287,6 +287,11 @@ def test_backwards_step_moves_its_code_and_every_later_one_0_71_ps_back():
     assert "cmp_offset_mv" not in override
 
 
+def test_backwards_code_puts_one_code_0_36_ps_below_the_one_before():
+    override = logic_bench.backwards_code(parameters(), 28)
+    assert override == {"dcdl_delay_ps_c28": approx(10.0 + 0.35 * 27 - 0.36)}
+
+
 def test_cases_hold_eight_backwards_steps_and_the_total_time_out():
     names = [case[0] for case in logic_bench.cases(parameters())]
     assert len([name for name in names if name.startswith("backwards_step_c")]) == 8
