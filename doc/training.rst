@@ -70,9 +70,10 @@ Addresses 0 to 7 are settings, written before train_start, and 8 to 14 are statu
    * - 2
      - UI_CODES
      - rw
-     - 100
+     - 104
      - DCDL4 codes in one UI (bits 6..0), used when the sweep shows fewer than two failing runs
-       clear of both ends
+       clear of both ends, and the reference for a measured UI (99.4 to 109.3 codes a UI at the
+       three corners, seeds 1, 10 and 14, so 104 is off by at most 1.5 ps of half a UI)
    * - 3
      - QEC_GAIN
      - rw
@@ -128,7 +129,7 @@ Addresses 0 to 7 are settings, written before train_start, and 8 to 14 are statu
      - ro
      -
      - one UI in DCDL4 codes measured by the last sweep in bits 7..0 (0 when it showed fewer than two
-       failing runs clear of both ends), passing codes in bits 15..8
+       failing runs clear of both ends), codes in passing runs that count in bits 15..8
    * - 13
      - DSUM
      - ro
@@ -222,21 +223,29 @@ FFE and strobe
 
 ffe_p is 0 in steps 1 and 2 and follows FFE_P from step 3 on, so FFE is on for the sweep.
 
-The sweep sends PRBS7 and waits 63 cycles for it to replace the frames in flight. For each DCDL4
-code from 0 to 127 it waits SWEEP_WAIT cycles, aligns the checker and compares the next eight words
-(256 bits). A code with no error passes. At the reset values a code takes 15 cycles and the sweep
-3.9 µs. The placement then works on the runs of passing and failing codes:
+The sweep sends PRBS7 and waits 63 cycles for it to replace the frames in flight. It judges codes
+0, 2, ..., 126 and 127, each after SWEEP_WAIT cycles on the next 16 words (four PRBS7 periods, so
+every pattern meets every serializer boundary), and goes back for the odd code wherever two
+neighbouring even codes differ. A code with no error passes. At the reset values a code takes 23
+cycles and the step about 3.35 µs (3.21 µs of sweep and 0.14 µs of re-check). The placement then
+works on the runs of passing and failing codes:
 
+- A passing run shorter than 4 codes counts as failing, because a code at an eye's edge can pass a
+  short window by chance.
 - One UI in codes is the distance between the centres of the first two failing runs that touch
-  neither code 0 nor code 127 (shown in SWEEP), or UI_CODES when the sweep has fewer.
+  neither code 0 nor code 127 (shown in SWEEP), or UI_CODES when the sweep has fewer. A measured UI
+  more than 25 % from UI_CODES fails the step (cause 11).
 - The eye centre is the centre of the widest passing run with failing codes on both sides. Without
-  one, it is a failing run's centre plus half a UI, taking the first failing run clear of both ends,
-  or else the longest failing run.
+  one, it is the first failing run's centre plus or minus UI_CODES/2, on the side farther from both
+  ends.
 - The centre is moved by whole UIs to the place inside 0..127 farthest from both ends. Code 127 is
   never joined to code 0, because that jump is the whole range (about 1.2 to 1.4 UI), not one UI.
-- The placed code is measured again and must pass.
+- The placed code and the codes max(2, run/4) either side of it, clamped to 0..127, are measured
+  again and must pass. A wider re-check would fail good lanes, because a quarter UI either side
+  needs 0.55 UI of open eye at ss_105c and runs past the range near its ends.
 
-The step fails when no code passes or no code fails.
+With a single failing run cut by both ends, the placement rests on UI_CODES and an error in it
+moves the strobe by half the difference without a flag. On this DCDL4 that is at most 1.5 ps.
 
 In mission mode the checker aligns once, 63 cycles after train_done so that the sweep's last PRBS
 has passed it, and keeps counting, so PRBS_ERRORS counts the errors of a PRBS7 ``word`` from then
@@ -269,7 +278,7 @@ Fail causes
      - six passes without QEC and DCC both done
    * - 6
      - 4
-     - no DCDL4 code passes
+     - no passing run of at least 4 codes
    * - 7
      - 4
      - every DCDL4 code passes
@@ -282,13 +291,17 @@ Fail causes
    * - 10
      - any
      - the whole training has run 40 µs
+   * - 11
+     - 4
+     - the measured UI is more than 25 % from UI_CODES, or the sweep shows no whole passing or
+       failing run
 
 Training time
 ~~~~~~~~~~~~~
 
 At the reset values ZQ takes 13 conversions (4.3 µs), QEC and DCC 2 + 12 conversions a pass (4.6 µs
-for one pass, 24.4 µs for six) and the strobe step about 4 µs, so training takes about 13 to 33 µs.
-On the nominal parameters it takes 20.8 µs with three passes (``make train-model``).
+for one pass, 24.4 µs for six) and the strobe step about 3.4 µs, so training takes about 13 to
+33 µs. On the nominal parameters it takes 20.2 µs with three passes (``make train-model``).
 
 The step time-outs add up to 47 µs at their reset values, and a slow monitor or larger time-out
 registers could let a training run past 40 µs without a flag. The sequencer therefore counts the
