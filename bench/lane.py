@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import frame_agreement  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, circular_mean  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -22,7 +22,8 @@ PERIOD = 4 * UI
 FRAME = 8 * UI
 
 LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "zq_replica.sp", "monitor.sp",
-                                             "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp"]]
+                                             "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp",
+                                             "dram_vref.sp"]]
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
            "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
 # A 2 ps step for the long PRBS run: against 1 ps at tt_25c it gave the same bits and eye width and
@@ -233,7 +234,8 @@ def part_instances(parts):
                          "lane_tx")
     if "strobe" in parts:
         text += instance("xdqs", QUADRATURE + bus("s4c", 7) + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
-                         + ["dqs_pad", "vdd_ser", "vdd_clk", "vdd_dqs", "vddq_die", "vss_die", "0", "dqs_c_pad"],
+                         + ["dqs_pad", "vdd_ser_dqs", "vdd_clk_dqs", "vdd_dqs", "vddq_dqs", "vss_die", "0",
+                            "dqs_c_pad"],
                          "strobe_tx")
     if "dram" in parts:
         text += "xdram dq_far dqs_far vref q_rise q_fall vdd_dram 0 dram_rx\n"
@@ -261,7 +263,9 @@ def code_sources(corner, codes):
 
 def supplies(corner, ideal_rails=False):
     text = ""
-    for rail in ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv", "vdd_dqs", "vdd_mon", "vdd_dram"]:
+    # The strobe's mux and DCDL4s have rails of their own, so the strobe's energy can be told apart.
+    for rail in ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv", "vdd_clk_dqs", "vdd_ser_dqs", "vdd_dqs", "vdd_mon",
+                 "vdd_dram"]:
         text += rail_source(rail, rail, corner.vdd)
     # VDDQ and the terminations stand at their level from the start, with the lines at idle (.ic)
     text += dc_source("ddq_board", "vddq_board", corner.vddq)
@@ -269,7 +273,7 @@ def supplies(corner, ideal_rails=False):
         text += "vrail_vddq vddq_board vddq_die dc 0\nvrail_vss vss_die 0 dc 0\n"
     else:
         text += "xpackage vddq_board 0 vddq_die vss_die byte_package\n"
-    text += "vam_dq vddq_die vddq_dq dc 0\n"
+    text += "vam_dq vddq_die vddq_dq dc 0\nvam_dqs vddq_die vddq_dqs dc 0\n"
     text += dc_source("term_dq", "vterm_dq", corner.vddq) + dc_source("term", "vterm", corner.vddq)
     return text
 
@@ -370,6 +374,14 @@ def strobe_channel():
             "xpad_dqs_c_far dqs_c_far 0 pad_dram\nrterm_dqs_c dqs_c_far vterm 50\n")
 
 
+def strobe_termination_ohm():
+    """The one resistance of both strobe lines' terminations in the lane deck."""
+    values = {float(line.split()[3]) for line in strobe_channel().splitlines() if line.startswith("rterm_dqs")}
+    if len(values) != 1:
+        raise SimulationError(f"the strobe lines end in {sorted(values)} ohm")
+    return values.pop()
+
+
 # IDLE STATE OF THE CHANNELS
 
 def subcircuits(paths):
@@ -441,7 +453,9 @@ def transient(corner, name, parts, codes, words, launch, stop, records, vref=Non
                                                                           "xpackage.vddq_ball"]
                         if node != "dqs_pad" or "strobe" in parts)
     if "dram" in parts:
-        body += dc_source("ref", "vref", vref)
+        # the DRAM's VREF tap, charged to its level from the start like the lines
+        body += dc_source("ref_level", "vref_level", vref) + "xvref vref_level vref 0 dram_vref\n"
+        body += f".ic v(vref)={vref:.6g}\n"
     # Gear integration: with the trapezoidal rule the tt_25c lane run stopped at 10.2 ns on a time step
     # too small at a slicer decision; Gear runs the same deck through at the same 2 ps limit.
     body += ".options method=gear\n"
@@ -704,17 +718,23 @@ def best_taps(heights):
 
 # SAMPLING AT THE DRAM
 
+SLICERS = ["rise", "fall"]
 SLICER_CLOCKS = ["v(xdram.clock_rise)", "v(xdram.clock_fall)"]
 SLICER_OUTPUTS = ["v(q_rise)", "v(q_fall)"]
-PRBS_RECORDS = (["v(dq_far)", "v(dq_pad)", "v(ck2g)"] + SLICER_CLOCKS + SLICER_OUTPUTS
+PRBS_RECORDS = (["v(dq_far)", "v(dq_pad)", "v(ck2g)", "v(vref)"] + SLICER_CLOCKS + SLICER_OUTPUTS
                 + ["i(vvdd_clk)", "i(vvdd_ser)", "i(vvdd_pre)", "i(vvdd_drv)", "i(vam_dq)", "v(vddq_dq)",
-                   "i(vterm_dq)"])
+                   "i(vterm_dq)", "i(vvdd_clk_dqs)", "i(vvdd_ser_dqs)", "i(vvdd_dqs)", "i(vam_dqs)",
+                   "v(vddq_dqs)", "v(dqs_far)", "v(dqs_c_far)"])
+# Both eyes are compared at their centres, where an eye is near its highest and flattest, so an
+# error of a ps in either centre moves the figure least.
+PROFILE_OFFSETS = np.arange(-10, 11) * 1e-12
+COMPARE_OFFSET = 0.0
 
 
 def decisions(t, wave, corner, sample_offset, t_start, t_stop):
-    """Sampling instants and decisions of both slicers in time order."""
-    instants, received = [], []
-    for clock, output in zip(SLICER_CLOCKS, SLICER_OUTPUTS):
+    """Sampling instants, decisions and slicers (an index into SLICERS) of both slicers in time order."""
+    instants, received, slicers = [], [], []
+    for slicer, (clock, output) in enumerate(zip(SLICER_CLOCKS, SLICER_OUTPUTS)):
         edges = measure.crossings(t, wave[clock], corner.vdd / 2, "rise")
         edges = edges[(edges >= t_start) & (edges <= t_stop)]
         if not len(edges):
@@ -723,30 +743,39 @@ def decisions(t, wave, corner, sample_offset, t_start, t_stop):
         held = measure.sample(t, wave[output], edges + 1.8 * UI)
         instants += list(edges + sample_offset)
         received += [int(level > corner.vdd / 2) for level in held]
+        slicers += [slicer] * len(edges)
     order = np.argsort(instants)
-    return np.array(instants)[order], [received[k] for k in order]
-
-
-def circular_mean(times, period):
-    times = np.asarray(times, dtype=float)
-    if not len(times) or not np.all(np.isfinite(times)):
-        raise MeasureError("no finite times to average")
-    mean = np.mean(np.exp(2j * np.pi * times / period))
-    # times spread evenly over the period have no mean position
-    if abs(mean) < 0.5:
-        raise MeasureError(f"times spread over the period (mean vector length {abs(mean):.2f})")
-    return (np.angle(mean) / (2 * np.pi) * period) % period
+    return np.array(instants)[order], [received[k] for k in order], np.array(slicers)[order]
 
 
 def strobe_offset(t, far, vref, instants):
     """Mean offset of the sampling instants from the centre of the DQ eye at the DRAM pad, within +-UI/2."""
-    window = (t >= instants[0]) & (t <= instants[-1])
-    crossings = measure.crossings(t[window], far[window], vref, "both")
-    if len(crossings) < 8:
-        raise MeasureError("too few DQ crossings at the DRAM pad to find the eye centre")
-    centre = (circular_mean(crossings, UI) + UI / 2) % UI
+    centre = measure.eye_centre(t, far, vref, instants[0], instants[-1], UI)
     offset = circular_mean(instants - centre, UI)
     return float(offset - UI if offset > UI / 2 else offset)
+
+
+def eye_about_centre(t, v, vref, instants, bits):
+    """Eye height over PROFILE_OFFSETS about the eye centre, for the bits decided at instants."""
+    phase = measure.eye_centre(t, v, vref, instants[0], instants[-1], UI)
+    return measure.eye_profile(t, v, measure.centre_times(instants, phase, UI), bits, PROFILE_OFFSETS)
+
+
+def sample_offsets(t, far, vref, instants, slicers, first):
+    """Offset of each UI's sampling instant from its own eye centre, named by slicer and UI.
+
+    The decisions are of bits first, first + 1, ... of the PRBS sent, and UI k of the clock period
+    carries the bits k and k + 4 of every word.
+    """
+    slots = (first + np.arange(len(instants))) % 4
+    offsets = measure.sampling_offsets(t, far, vref, instants, slots, UI, 4)
+    named = {}
+    for slot, offset in enumerate(offsets):
+        takers = set(slicers[slots == slot].tolist())
+        if len(takers) != 1:
+            raise MeasureError(f"UI {slot} is sampled by both slicers")
+        named[f"sample_offset_ps_{SLICERS[takers.pop()]}_ui{slot}"] = 1e12 * offset
+    return named
 
 
 def prbs_words(count):
@@ -775,7 +804,7 @@ def lane_figures(corner, name, t, wave, ctx, sent, words_count):
     # the strobe receiver settles within a frame; the last bit leaves the pad one frame before stop
     t_start = first_far + FRAME
     t_stop = first_far + words_count * FRAME - UI
-    instants, received = decisions(t, wave, corner, ctx["sample_offset"], t_start, t_stop)
+    instants, received, slicers = decisions(t, wave, corner, ctx["sample_offset"], t_start, t_stop)
     if len(received) < 32:
         raise MeasureError(f"{name}: only {len(received)} slicer decisions")
     # received[k] is bit k + first of those sent, with first known to a few UI; the search
@@ -792,14 +821,41 @@ def lane_figures(corner, name, t, wave, ctx, sent, words_count):
         "eye_height_mv": 1e3 * measure.eye_height(samples, bits),
         "eye_width_ui": measure.eye_width(t, far, ctx["vref"], instants[kept], bits, UI, 0.25e-12),
         "strobe_offset_ps": 1e12 * strobe_offset(t, far, ctx["vref"], instants[kept]),
+        "eye_profile_mv": 1e3 * eye_about_centre(t, far, ctx["vref"], instants[kept], bits),
+        "sample_offsets_ps": sample_offsets(t, far, ctx["vref"], instants[kept], slicers[kept], skip),
+        "window": (skip, len(bits)),
     }
+
+    # VREF tap under the slicers' kickback
+    tap = wave["v(vref)"][(t >= instants[kept][0]) & (t <= instants[kept][-1])]
+    if not len(tap):
+        raise MeasureError(f"{name}: no VREF samples in the compare window")
+    result["vref_tap_mean_mv"] = 1e3 * (tap.mean() - ctx["vref"])
+    result["vref_tap_pp_mv"] = 1e3 * np.ptp(tap)
+
+    # ENERGY
+    # The row's sum holds every DCDL and mux, the strobe's DCDL4s and 4:1 mux among them. The strobe
+    # pair's own figure holds its DCDL4s, predrivers, legs and both terminations.
     window_start = launch + 2 * FRAME + ctx["latency"]
     window_stop = launch + (words_count - 1) * FRAME + ctx["latency"]
-    power = sum(corner.vdd * -wave[f"i(vvdd_{rail})"] for rail in ["clk", "ser", "pre", "drv"])
-    power = power + wave["v(vddq_dq)"] * wave["i(vam_dq)"] + corner.vddq * -wave["i(vterm_dq)"]
     bits_in_window = int(round((window_stop - window_start) / UI))
+    core = {rail: corner.vdd * -wave[f"i(vvdd_{rail})"] for rail in ["clk", "ser", "pre", "drv", "clk_dqs",
+                                                                    "ser_dqs", "dqs"]}
+    power = sum(core[rail] for rail in ["clk", "ser", "pre", "drv", "clk_dqs", "ser_dqs"])
+    power = power + wave["v(vddq_dq)"] * wave["i(vam_dq)"] + corner.vddq * -wave["i(vterm_dq)"]
     result["energy_pj_per_bit"] = measure.energy_per_bit_pj(t, power, window_start, window_stop,
                                                             bits_in_window)
+    # Both strobe lines end on the shared termination level, so their draw is taken from the far pads.
+    terminations = sum(corner.vddq - wave[far] for far in ["v(dqs_far)", "v(dqs_c_far)"])
+    terminations = terminations / strobe_termination_ohm()
+    strobe = {"DCDL4s": core["clk_dqs"], "predrivers": core["dqs"],
+              "legs": wave["v(vddq_dqs)"] * wave["i(vam_dqs)"], "terminations": corner.vddq * terminations}
+    result["strobe_energy_pj_per_bit"] = measure.energy_per_bit_pj(t, sum(strobe.values()), window_start,
+                                                                   window_stop, bits_in_window)
+    strobe["4:1 mux"] = core["ser_dqs"]
+    result["strobe_power_mw"] = {part: 1e3 * measure.frame_average(t, power_of_part, window_start,
+                                                                    window_stop - window_start, 1)
+                                 for part, power_of_part in strobe.items()}
     return result
 
 
@@ -850,13 +906,13 @@ def channel_delay(values):
     return crossing - lead
 
 
-def harness_run(folder, params_path, ffe):
+def harness_run(folder, params_path, ffe, extra=(), log_name=None):
     """The logic trained on the model by the Verilator harness; every printed figure, in order."""
     if not HARNESS.is_file():
         raise SimulationError(f"no harness at {HARNESS}; run make harness")
-    command = [str(HARNESS), f"+params={params_path}", f"+ffe={ffe}", "+frame_report"]
+    command = [str(HARNESS), f"+params={params_path}", f"+ffe={ffe}", "+frame_report"] + list(extra)
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    (folder / f"harness_ffe{ffe}.log").write_text(result.stdout + result.stderr)
+    (folder / (log_name or f"harness_ffe{ffe}.log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"the harness exited with {result.returncode}; see {folder}")
     import model_params
@@ -1094,7 +1150,7 @@ def train_lane(corner):
     ctx["vref"] = dram_vref(corner, codes)
     print(f"vref_v = {ctx['vref']:.4f}")
     print("# lane context: " + " ".join(f"{key}={value:.6g}" for key, value in ctx.items()))
-    return codes, ctx, figures
+    return codes, ctx, figures, values
 
 
 def dram_vref(corner, codes):
@@ -1124,23 +1180,106 @@ def dram_vref(corner, codes):
     return (low + high) / 2
 
 
+# THE MODEL'S EYE ON THE SAME WORDS
+
+MODEL_VICTIM = 1               # the victim's place among the model's eight lane bits
+PRBS_PERIOD = 127
+
+
+def read_model_eye(dump_path, wave_path):
+    """The model's DRAM pad (t, v) in seconds and volts, with the instants and victim bits of its slots."""
+    instants, bits, slots = [], [], []
+    for number, line in enumerate(Path(dump_path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if (len(fields) != 5 or not fields[0].isdigit() or not measure.NUMBER.fullmatch(fields[1])
+                or not re.fullmatch(r"[01]{8}", fields[4])):
+            raise MeasureError(f"{dump_path}:{number}: cannot read '{line}'")
+        slots.append(int(fields[0]))
+        instants.append(float(fields[1]) * 1e-12)
+        bits.append(int(fields[4][MODEL_VICTIM]))
+    if len(slots) < 2 or np.any(np.diff(slots) != 1):
+        raise MeasureError(f"{dump_path}: the model's slots are missing or not consecutive")
+    t, wave = measure.read_wrdata(wave_path, ["v"])
+    return t * 1e-12, wave["v"], np.array(instants), np.array(bits)
+
+
+def model_window(bits, first, count):
+    """Index of the model's slot that carries bit first of the PRBS7 that the transistor lane sent
+    (measure.prbs7), so that count slots from there carry the same bits. Slot 0 is never chosen,
+    because the model's waveform starts half a UI before it."""
+    bits = np.asarray(bits)
+    reference = np.array(measure.prbs7(PRBS_PERIOD))
+    if len(bits) < PRBS_PERIOD + count + 1:
+        raise MeasureError(f"{len(bits)} model slots hold no window of {count} bits at every PRBS7 phase")
+    places = np.arange(PRBS_PERIOD)
+    phases = [phase for phase in range(PRBS_PERIOD)
+              if np.array_equal(bits[:PRBS_PERIOD], reference[(phase + places) % PRBS_PERIOD])]
+    if len(phases) != 1:
+        raise MeasureError("the model's victim bits are not the PRBS7 of the transistor lane")
+    start = (first - phases[0]) % PRBS_PERIOD
+    return start or PRBS_PERIOD
+
+
+def model_eye(corner, codes, values, first, count):
+    """The model's eye profile in mV about its centre on the transistor lane's compared bits.
+
+    The harness trains once more on the same parameters and FFE_P, which must give the same codes,
+    and writes its DRAM pad and decisions in mission mode.
+    """
+    folder = corner.folder / f"seed{LANE_SEED}"
+    dump, wave = folder / "model_eye.txt", folder / "model_wave.txt"
+    needed = PRBS_PERIOD + count + 2
+    figures = harness_run(folder, folder / "model.params", codes.ffe,
+                          [f"+eye_dump={dump}", f"+eye_wave={wave}", f"+eye_wave_bits={needed}"],
+                          "harness_eye.log")
+    if model_codes(figures).report() != codes.report():
+        raise SimulationError(f"the model's eye run trained {model_codes(figures).report()}, not {codes.report()}")
+    t, v, instants, bits = read_model_eye(dump, wave)
+    start = model_window(bits, first, count)
+    window = slice(start, start + count)
+    if list(bits[window]) != measure.prbs7(first + count)[first:]:
+        raise MeasureError("the model's window does not carry the transistor lane's bits")
+    return 1e3 * eye_about_centre(t, v, values["vref_v"], instants[window], bits[window])
+
+
 # THE LANE
 
 def lane(corner):
     """PRBS7 through the channel with the aggressors on the model's codes, and the model's eye beside it."""
-    codes, ctx, figures = train_lane(corner)
+    codes, ctx, figures, values = train_lane(corner)
     result = prbs_run(corner, codes, "lane", ctx, LANE_WORDS, True, LANE_MAX_STEP)
-    for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "strobe_offset_ps"]:
+    for name in ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                 "strobe_energy_pj_per_bit", "strobe_offset_ps", "vref_tap_mean_mv", "vref_tap_pp_mv"]:
         print(f"{name} = {result[name]:.6g}")
-    model = figures["model_eye_height_mv"][0]
-    print(f"model_eye_height_mv = {model:.6g}")
-    print(f"model_eye_error_pct = {100 * abs(model - result['eye_height_mv']) / result['eye_height_mv']:.4f}")
+    print("# strobe pair power: " + ", ".join(f"{part} {power:.3f} mW" for part, power in
+                                               result["strobe_power_mw"].items()))
+    for name, offset in result["sample_offsets_ps"].items():
+        print(f"{name} = {offset:.4f}")
+
+    # MODEL AGAINST TRANSISTORS
+    first, count = result["window"]
+    model = model_eye(corner, codes, values, first, count)
+    transistor = result["eye_profile_mv"]
+    compare = int(np.argmin(np.abs(PROFILE_OFFSETS - COMPARE_OFFSET)))
+    if transistor[compare] <= 0:
+        raise MeasureError(f"the transistor eye is closed at its centre ({transistor[compare]:.2f} mV)")
+    print(f"# eye height about each eye's own centre on bits {first} to {first + count - 1} of the PRBS7")
+    print("# offset_ps " + " ".join(f"{1e12 * offset:7.1f}" for offset in PROFILE_OFFSETS))
+    print("# lane_mv   " + " ".join(f"{height:7.2f}" for height in transistor))
+    print("# model_mv  " + " ".join(f"{height:7.2f}" for height in model))
+    print(f"# the model at its own placed instant, {figures['model_strobe_offset_ps'][0]:.2f} ps from its "
+          f"centre: {figures['model_eye_height_mv'][0]:.2f} mV over its whole mission")
+    print(f"eye_height_centre_mv = {transistor[compare]:.6g}")
+    print(f"model_eye_height_mv = {model[compare]:.6g}")
+    print(f"model_eye_error_pct = {100 * abs(model[compare] - transistor[compare]) / transistor[compare]:.4f}")
 
 
 def aggressors(corner):
     """The eye that the aggressors cost: two lane runs on the same words and codes, aggressors
     switching and quiet, side by side."""
-    codes, ctx, _ = train_lane(corner)
+    codes, ctx, *_ = train_lane(corner)
     def run(name, active):
         return prbs_run(corner, codes, name, ctx, AGGRESSOR_WORDS, active, LANE_MAX_STEP)
 

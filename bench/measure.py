@@ -293,6 +293,90 @@ def eye_width(t, v, vref, sample_times, bits, ui, step):
     return float((offsets[last] - offsets[first]) / ui)
 
 
+# EYE ABOUT ITS CENTRE
+
+def circular_mean(times, period):
+    """Mean position of times modulo period."""
+    times = _array(times, "times", any_shape=True).ravel()
+    period = _positive(period, "period")
+    if not len(times):
+        raise MeasureError("no times to average")
+    mean = np.mean(np.exp(2j * np.pi * times / period))
+    # times spread evenly over the period have no mean position
+    if abs(mean) < 0.5:
+        raise MeasureError(f"times spread over the period (mean vector length {abs(mean):.2f})")
+    return float((np.angle(mean) / (2 * np.pi) * period) % period)
+
+
+def eye_centre(t, v, vref, t_start, t_stop, ui):
+    """Phase of the eye centre modulo ui, half a UI from the mean crossing of vref in the window."""
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    inside = (t >= t_start) & (t <= t_stop)
+    found = crossings(t[inside], v[inside], vref, "both")
+    if len(found) < 8:
+        raise MeasureError(f"{len(found)} crossings of {vref} V in the window, too few to find the eye centre")
+    return (circular_mean(found, ui) + ui / 2) % ui
+
+
+def centre_times(instants, phase, ui):
+    """The eye centre nearest each instant, the centres lying at phase modulo ui."""
+    instants = _array(instants, "sampling instants")
+    phase = _scalar(phase, "centre phase")
+    ui = _positive(ui, "ui")
+    if not len(instants):
+        raise MeasureError("no sampling instants")
+    return instants - ((instants - phase + ui / 2) % ui - ui / 2)
+
+
+def eye_profile(t, v, centres, bits, offsets):
+    """Eye height at each offset from the bits' eye centres: the lowest 1 less the highest 0."""
+    offsets = _array(offsets, "offsets")
+    centres = _array(centres, "eye centres")
+    if not len(offsets):
+        raise MeasureError("no offsets")
+    return np.array([eye_height(sample(t, v, centres + offset), bits) for offset in offsets])
+
+
+def sampling_offsets(t, v, vref, instants, slots, ui, positions):
+    """Offset of each UI's mean sampling instant from the centre of that UI's own eye, in slot order.
+
+    slots[k] is the UI of the clock period (0 to positions - 1) that instants[k] samples. A UI's eye
+    runs from the mean vref crossing within a UI before its mean instant to the mean crossing within
+    a UI after it. A late instant gives a positive offset.
+    """
+    t, v = _waveform(t, v)
+    vref = _scalar(vref, "vref")
+    ui = _positive(ui, "ui")
+    positions = _count(positions, "positions", 1)
+    instants = _array(instants, "sampling instants")
+    slots = np.asarray(slots)
+    if slots.shape != instants.shape or slots.dtype.kind not in "iu":
+        raise MeasureError(f"slots must be whole numbers, one for each of the {len(instants)} instants")
+    if np.any((slots < 0) | (slots >= positions)):
+        raise MeasureError(f"slots must lie in 0 to {positions - 1}")
+    period = positions * ui
+    inside = (t >= instants.min() - ui) & (t <= instants.max() + ui)
+    found = crossings(t[inside], v[inside], vref, "both")
+
+    offsets = []
+    for slot in range(positions):
+        own = instants[slots == slot]
+        if len(own) < 2:
+            raise MeasureError(f"UI {slot} of the period holds {len(own)} sampling instants")
+        folded = (own - own[0] + period / 2) % period - period / 2
+        if np.ptp(folded) > ui / 2:
+            raise MeasureError(f"the instants of UI {slot} spread over {np.ptp(folded):.3e} s, more than half a UI")
+        relative = (found - own[0] - folded.mean() + period / 2) % period - period / 2
+        before = relative[(relative > -ui) & (relative < 0)]
+        after = relative[(relative > 0) & (relative < ui)]
+        if not len(before) or not len(after):
+            raise MeasureError(f"UI {slot} has no crossing of {vref} V on one side of its instants")
+        offsets.append(float(-(before.mean() + after.mean()) / 2))
+    return offsets
+
+
 # CLOCK TIMING
 
 def duty_cycles(t, v, level, t_start, t_stop):

@@ -7,6 +7,7 @@ package dram_slicers_pkg;
   localparam real PI = 3.14159265358979;
   localparam int WORD_BITS = 32;
   localparam int STREAM_MARGIN = 16;      // decisions held beyond one word before words go out
+  localparam real WAVE_STEP_PS = 0.5;
 
   class dram_slicers;
     real ui;
@@ -50,6 +51,11 @@ package dram_slicers_pkg;
     real instant_sin;
     int  crossings;
     int  dump;                 // +eye_dump file of the measured samples, or 0
+
+    // DRAM PAD WAVEFORM
+    int  wave;                 // +eye_wave file of the victim's DRAM pad, or 0
+    int  wave_bits;            // measured slots that the file covers
+    real wave_time;            // next time written
 
     function new(byte_channel lanes);
       string dump_path;
@@ -105,6 +111,7 @@ package dram_slicers_pkg;
         if (dump == 0) $fatal(1, "cannot write the eye dump %s", dump_path);
         $fdisplay(dump, "# slot instant_ps victim_v vss_v lane_bits");
       end
+      open_wave();
     endfunction
 
     // RANDOM NUMBERS
@@ -241,9 +248,34 @@ package dram_slicers_pkg;
       end
       instant_cos += $cos(2.0 * PI * t / ui);
       instant_sin += $sin(2.0 * PI * t / ui);
+      if (wave != 0) wave_segment(t);
       eye_bits++;
       if (dump != 0)
         $fdisplay(dump, "%0d %.4f %.6f %.6f %s", shown, t, channel.dram_mean(VICTIM, t, 0.0), channel.vss(t), bits);
+    endfunction
+
+    // DRAM PAD WAVEFORM
+    // The victim's DRAM pad on a fixed grid, time and level a line, from half a UI before the first
+    // measured instant to half a UI after the last one that the file covers.
+    function void open_wave();
+      string wave_path;
+      wave = 0;
+      wave_bits = 512;
+      void'($value$plusargs("eye_wave_bits=%d", wave_bits));
+      assert (wave_bits > 0) else $fatal(1, "+eye_wave_bits = %0d covers no slot", wave_bits);
+      if ($value$plusargs("eye_wave=%s", wave_path)) begin
+        wave = $fopen(wave_path, "w");
+        if (wave == 0) $fatal(1, "cannot write the eye waveform %s", wave_path);
+      end
+    endfunction
+
+    function void wave_segment(real t);
+      if (eye_bits >= wave_bits) return;
+      if (eye_bits == 0) wave_time = t - ui / 2.0;
+      while (wave_time <= t + ui / 2.0) begin
+        $fdisplay(wave, "%.4f %.6f", wave_time, channel.dram_mean(VICTIM, wave_time, 0.0));
+        wave_time += WAVE_STEP_PS;
+      end
     endfunction
 
     // FIGURES
@@ -253,6 +285,7 @@ package dram_slicers_pkg;
       real offset;
       $display("model_eye_bits = %0d", eye_bits);
       if (dump != 0) $fclose(dump);
+      if (wave != 0) $fclose(wave);
       if (counting) begin
         $display("model_noise_mv = %.3f", 1000.0 * noise);
         $display("model_rj_ps = %.3f", jitter);

@@ -320,15 +320,17 @@ def test_decisions_in_time_order(offset):
     bits = prbs7(48)
     first_edge = 200 * PS
     t, wave = slicer_wave(bits, first_edge)
-    instants, received = decisions(t, wave, TT, offset, first_edge + 10.5 * UI, first_edge + 30.5 * UI)
+    instants, received, slicers = decisions(t, wave, TT, offset, first_edge + 10.5 * UI, first_edge + 30.5 * UI)
     assert instants == approx(first_edge + np.arange(11, 31) * UI + offset, abs=0.01 * PS)
     assert received == bits[11:31]
+    # bit n is decided by slicer n % 2
+    assert list(slicers) == [n % 2 for n in range(11, 31)]
 
 
 def test_decisions_use_the_corner_supply():
     bits = prbs7(32)
     t, wave = slicer_wave(bits, 200 * PS, vdd=SS.vdd)
-    instants, received = decisions(t, wave, SS, 0.0, 0.0, t[-1] - 2 * UI)
+    instants, received, _ = decisions(t, wave, SS, 0.0, 0.0, t[-1] - 2 * UI)
     assert instants == approx(200 * PS + np.arange(32) * UI, abs=0.01 * PS)
     assert received == bits
 
@@ -425,15 +427,24 @@ FAR_LEVELS = {(1, 1): 0.70, (0, 1): 0.66, (1, 0): 0.48, (0, 0): 0.45}
 # rising crossings late and falling ones early, so 10 ps of the UI are closed
 CROSSING_SHIFT = {1: 5 * PS, 0: -5 * PS}
 SLICER_DELAY = 45 * PS
-# Constant draws in amperes as ngspice gives them: supply sources negative, the VDDQ ammeter positive.
-# The smallest term is 4.5 % of the total and the largest a third, so a dropped, doubled or reversed
-# term moves the sum by 4.5 % or more and leaves it a draw.
-LANE_CURRENTS = {"i(vvdd_clk)": -1.3e-3, "i(vvdd_ser)": -0.9e-3, "i(vvdd_pre)": -0.4e-3, "i(vvdd_drv)": -0.7e-3,
-                 "i(vam_dq)": 3.0e-3, "i(vterm_dq)": -2.5e-3}
+# Constant draws in amperes as ngspice gives them: supply sources negative, the VDDQ ammeters positive.
+# In each energy figure the smallest term is at least 4.5 % of the total, so a dropped, doubled or
+# reversed term moves the figure by 4.5 % or more and leaves it a draw.
+LANE_CURRENTS = {"i(vvdd_clk)": -1.3e-3, "i(vvdd_ser)": -0.9e-3, "i(vvdd_pre)": -0.5e-3, "i(vvdd_drv)": -0.7e-3,
+                 "i(vam_dq)": 3.0e-3, "i(vterm_dq)": -2.5e-3, "i(vvdd_clk_dqs)": -0.6e-3, "i(vvdd_ser_dqs)": -0.5e-3,
+                 "i(vvdd_dqs)": -0.4e-3, "i(vam_dqs)": 2.0e-3}
 VDDQ_AT_DRIVER = 0.69          # v(vddq_dq), below the corner's VDDQ by the package drop
-# power of each term in watts
-LANE_POWERS = {"i(vvdd_clk)": 0.70 * 1.3e-3, "i(vvdd_ser)": 0.70 * 0.9e-3, "i(vvdd_pre)": 0.70 * 0.4e-3,
-               "i(vvdd_drv)": 0.70 * 0.7e-3, "i(vam_dq)": 0.69 * 3.0e-3, "i(vterm_dq)": 0.72 * 2.5e-3}
+VDDQ_AT_STROBE = 0.68          # v(vddq_dqs)
+STROBE_FAR = 0.72 - 0.045      # both strobe lines' far pads, 0.9 mA into each 50 ohm termination
+# power of each term in watts, for the row's figure and the strobe pair's
+LANE_POWERS = {"i(vvdd_clk)": 0.70 * 1.3e-3, "i(vvdd_ser)": 0.70 * 0.9e-3, "i(vvdd_pre)": 0.70 * 0.5e-3,
+               "i(vvdd_drv)": 0.70 * 0.7e-3, "i(vam_dq)": 0.69 * 3.0e-3, "i(vterm_dq)": 0.72 * 2.5e-3,
+               "i(vvdd_clk_dqs)": 0.70 * 0.6e-3, "i(vvdd_ser_dqs)": 0.70 * 0.5e-3}
+STROBE_POWERS = {"i(vvdd_clk_dqs)": 0.70 * 0.6e-3, "i(vvdd_dqs)": 0.70 * 0.4e-3, "i(vam_dqs)": 0.68 * 2.0e-3,
+                 "terminations": 0.72 * 1.8e-3}
+# VREF tap: 1.5 mV above its level on average with 4 mV of kickback ripple peak to peak
+VREF_SHIFT = 1.5e-3
+VREF_RIPPLE = 4e-3
 
 
 def far_wave(t, bits, first_far, vref, ramp=20 * PS):
@@ -496,6 +507,10 @@ def lane_run(shift, flips=(), words_count=LANE_WORDS, ctx=LANE_CONTEXT, corner=L
     wave["i(vvdd_drv)"] = wave["i(vvdd_drv)"] - 20e-3 * ((t > launch) & (t < launch + FRAME))
     wave["i(vvdd_clk)"] = wave["i(vvdd_clk)"] - 20e-3 * ((t > window_stop + FRAME / 2) & (t < window_stop + FRAME))
     wave["v(vddq_dq)"] = np.full_like(t, VDDQ_AT_DRIVER)
+    wave["v(vddq_dqs)"] = np.full_like(t, VDDQ_AT_STROBE)
+    wave["v(dqs_far)"] = np.full_like(t, STROBE_FAR)
+    wave["v(dqs_c_far)"] = np.full_like(t, STROBE_FAR)
+    wave["v(vref)"] = ctx["vref"] + VREF_SHIFT + VREF_RIPPLE / 2 * np.sin(2 * np.pi * t / (2 * UI))
     assert set(wave) == set(lane.PRBS_RECORDS)
     assert t[0] < window_start and window_stop + FRAME < t[-1]
     return t, wave, sent
@@ -520,6 +535,53 @@ def test_lane_figures_known_run(shift, bits):
     assert 52.5 / 62.5 - 0.01 < result["eye_width_ui"] <= 52.5 / 62.5
     assert result["strobe_offset_ps"] == approx(shift / PS, abs=0.3)
     assert result["energy_pj_per_bit"] == approx(sum(LANE_POWERS.values()) * UI * 1e12, rel=1e-4)
+    assert result["strobe_energy_pj_per_bit"] == approx(sum(STROBE_POWERS.values()) * UI * 1e12, rel=1e-4)
+    assert result["vref_tap_mean_mv"] == approx(1e3 * VREF_SHIFT, abs=0.05)
+    assert result["vref_tap_pp_mv"] == approx(1e3 * VREF_RIPPLE, abs=0.01)
+    first, count = result["window"]
+    assert count == result["bits"] and first == bits_before(shift)
+    # the eye is flat at 180 mV for 15 ps either side of its centre
+    assert result["eye_profile_mv"] == approx([180.0] * len(lane.PROFILE_OFFSETS), abs=1e-6)
+    # bit n is decided by slicer n % 2, and UI k of the period carries bits k and k + 4
+    assert list(result["sample_offsets_ps"]) == ["sample_offset_ps_rise_ui0", "sample_offset_ps_fall_ui1",
+                                                 "sample_offset_ps_rise_ui2", "sample_offset_ps_fall_ui3"]
+    # rising crossings 5 ps late and falling ones 5 ps early put each UI's centre within 2 ps of its middle
+    for offset in result["sample_offsets_ps"].values():
+        assert offset == approx(shift / PS, abs=2.0)
+
+
+@pytest.mark.parametrize("shift", [6 * PS, -4 * PS], ids=["late", "early"])
+def test_lane_figures_sample_offsets_known(monkeypatch, shift):
+    # crossings exactly on the boundaries, so every UI's eye centre is its bit's middle
+    monkeypatch.setattr(sys.modules[__name__], "CROSSING_SHIFT", {1: 0.0, 0: 0.0})
+    offsets = figures_of(shift)["sample_offsets_ps"]
+    assert list(offsets.values()) == approx([shift / PS] * 4, abs=0.01)
+
+
+def bits_before(shift):
+    """The first compared bit of lane_run: eight bits after the first decision's bit."""
+    return 8 + (9 if shift > 0 else 8)
+
+
+def test_lane_figures_profile_about_the_centre_in_sign():
+    # a 1 after a 0, the lowest 1, sags 40 mV from 3 ps after its centre on, so only the late side closes
+    sent = prbs7(8 * LANE_WORDS)
+    bit = next(n for n in range(40, len(sent)) if sent[n] == 1 and sent[n - 1] == 0)
+
+    def sag(wave):
+        far = wave["v(dq_far)"].copy()
+        first_far = (LANE_CONTEXT["first_ck2g"] + FRAME / 4 + FRAME + LANE_CONTEXT["latency"]
+                     + LANE_CONTEXT["channel_delay"])
+        t = np.arange(len(far)) * 0.25 * PS
+        centre = first_far + (bit + 0.5) * UI
+        far[(t > centre + 3 * PS) & (t < centre + 11 * PS)] -= 0.04
+        wave["v(dq_far)"] = far
+        return wave
+
+    heights = figures_of(5 * PS, wave_change=sag)["eye_profile_mv"]
+    profile = dict(zip(np.round(lane.PROFILE_OFFSETS / PS), heights))
+    assert profile[0.0] == approx(180.0, abs=1e-6) and profile[-10.0] == approx(180.0, abs=1e-6)
+    assert profile[5.0] == approx(140.0, abs=1e-6) and profile[10.0] == approx(140.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("flips, errors", [((), 0), ({30, 61}, 2), ({12}, 0)],
@@ -530,15 +592,21 @@ def test_lane_figures_counts_planted_errors(flips, errors):
 
 @pytest.mark.parametrize("record", list(LANE_CURRENTS))
 def test_lane_figures_energy_term_by_term(record):
-    # each term alone, on its own supply level, counted once and as a draw
+    # each term alone beside a fixed draw of 1 mW in both figures, on its own supply level, counted once
+    # and as a draw
     def alone(wave):
         for other in LANE_CURRENTS:
             if other != record:
                 wave[other] = np.zeros_like(wave[other])
+        wave["i(vvdd_clk)"] = wave["i(vvdd_clk)"] - 1e-3 / 0.70
+        wave["i(vvdd_dqs)"] = wave["i(vvdd_dqs)"] - 1e-3 / 0.70
+        wave["v(dqs_far)"] = wave["v(dqs_c_far)"] = np.full_like(wave["v(dqs_far)"], LANE_CORNER.vddq)
         return wave
 
-    energy = figures_of(5 * PS, wave_change=alone)["energy_pj_per_bit"]
-    assert energy == approx(LANE_POWERS[record] * UI * 1e12, rel=1e-4)
+    result = figures_of(5 * PS, wave_change=alone)
+    assert result["energy_pj_per_bit"] == approx((1e-3 + LANE_POWERS.get(record, 0.0)) * UI * 1e12, rel=1e-4)
+    assert result["strobe_energy_pj_per_bit"] == approx((1e-3 + STROBE_POWERS.get(record, 0.0)) * UI * 1e12,
+                                                        rel=1e-4)
 
 
 @pytest.mark.parametrize("record", list(LANE_CURRENTS))
@@ -548,10 +616,33 @@ def test_lane_figures_energy_moves_with_every_term(record, factor):
         wave[record] = wave[record] * factor
         return wave
 
-    expected = (sum(LANE_POWERS.values()) + (factor - 1) * LANE_POWERS[record]) * UI * 1e12
-    energy = figures_of(5 * PS, wave_change=scaled)["energy_pj_per_bit"]
-    assert energy == approx(expected, rel=1e-4)
-    assert abs(energy / (sum(LANE_POWERS.values()) * UI * 1e12) - 1) > 0.04
+    result = figures_of(5 * PS, wave_change=scaled)
+    for figure, powers in [("energy_pj_per_bit", LANE_POWERS), ("strobe_energy_pj_per_bit", STROBE_POWERS)]:
+        expected = (sum(powers.values()) + (factor - 1) * powers.get(record, 0.0)) * UI * 1e12
+        assert result[figure] == approx(expected, rel=1e-4)
+        if record in powers:
+            assert abs(result[figure] / (sum(powers.values()) * UI * 1e12) - 1) > 0.04
+
+
+@pytest.mark.parametrize("record", ["v(dqs_far)", "v(dqs_c_far)"])
+@pytest.mark.parametrize("change", [-0.045, 0.03], ids=["lower", "above VDDQ"])
+def test_lane_figures_strobe_terminations_each_counted_once(record, change):
+    # each far pad's own termination current, at the termination's level, and only in the strobe's figure
+    def moved(wave):
+        wave[record] = wave[record] + change
+        return wave
+
+    result = figures_of(5 * PS, wave_change=moved)
+    extra = 0.72 * -change / 50
+    assert result["strobe_energy_pj_per_bit"] == approx((sum(STROBE_POWERS.values()) + extra) * UI * 1e12, rel=1e-4)
+    assert result["energy_pj_per_bit"] == approx(sum(LANE_POWERS.values()) * UI * 1e12, rel=1e-4)
+
+
+def test_strobe_termination_is_read_from_the_deck(monkeypatch):
+    assert lane.strobe_termination_ohm() == 50.0
+    monkeypatch.setattr(lane, "strobe_channel", lambda: "rterm_dqs a vterm 50\nrterm_dqs_c b vterm 60\n")
+    with pytest.raises(SimulationError):
+        lane.strobe_termination_ohm()
 
 
 def test_lane_figures_reversed_draws_raise():
@@ -565,7 +656,8 @@ def test_lane_figures_reversed_draws_raise():
 
 
 def test_lane_figures_garbled_input_raises():
-    for record in ["v(dq_far)", "v(ck2g)", "v(q_rise)", "i(vterm_dq)", "v(vddq_dq)"]:
+    for record in ["v(dq_far)", "v(ck2g)", "v(q_rise)", "i(vterm_dq)", "v(vddq_dq)", "v(vref)", "i(vam_dqs)",
+                   "v(vddq_dqs)", "v(dqs_c_far)"]:
         with pytest.raises(KeyError):
             figures_of(5 * PS, wave_change=lambda wave: without(wave, record))
 
@@ -967,3 +1059,164 @@ def test_placed_strobe_delay_needs_strobe_edges():
     del wave["v(dqs_pad)"]
     with pytest.raises(KeyError):
         lane.placed_strobe_delay(t, wave, windows, frame_figures(t, wave, windows))
+
+
+# LANE DECK: STROBE RAILS AND VREF TAP
+
+def lane_deck(monkeypatch, vref=0.52):
+    captured = {}
+
+    def capture(corner, name, title, body, stop, records, max_step):
+        captured["body"] = body
+        return None
+    monkeypatch.setattr(lane, "transient_run", capture)
+    lane.transient(TT, "lane", lane.PARTS, lane.Codes(), [[0] * 8] * 2, 1e-9, 2e-9, ["v(dq_far)"], vref)
+    return captured["body"]
+
+
+def test_lane_deck_puts_the_vref_tap_at_its_level(monkeypatch):
+    lines = lane_deck(monkeypatch, vref=0.52).splitlines()
+    assert "vref_level vref_level 0 dc 0.52" in lines
+    assert "xvref vref_level vref 0 dram_vref" in lines
+    assert ".ic v(vref)=0.52" in lines
+    # nothing else drives the slicers' reference
+    assert not [line for line in lines if line.split()[:2] == ["vref", "vref"]]
+    assert "build/spice/dram_vref.sp" in lane.LEVELS
+
+
+def test_vref_tap_subcircuit_ports():
+    ports, elements = subcircuits(["spice/dram_vref.sp"])["dram_vref"]
+    assert ports == ["level", "vref", "vss"]
+    assert {tokens[0][0] for tokens in elements} == {"r", "c"}
+
+
+def test_lane_deck_measures_the_strobe_rails_apart(monkeypatch):
+    lines = lane_deck(monkeypatch).splitlines()
+    strobe = lane.part_instances(["strobe"]).replace("\n+", "").split()
+    assert not {"vdd_clk", "vdd_ser", "vddq_die", "vddq_dq"} & set(strobe)
+    # every rail of the strobe has its own source or ammeter
+    for source in ["vvdd_clk_dqs vdd_clk_dqs 0", "vvdd_ser_dqs vdd_ser_dqs 0", "vvdd_dqs vdd_dqs 0"]:
+        assert any(line.startswith(source) for line in lines), source
+    assert "vam_dqs vddq_die vddq_dqs dc 0" in lines
+    for node in ["vdd_clk_dqs", "vdd_ser_dqs", "vdd_dqs", "vddq_dqs"]:
+        assert node in strobe
+
+
+# THE MODEL'S EYE ON THE SAME WORDS
+
+def model_bits(phase, count):
+    reference = prbs7(127)
+    return [reference[(phase + n) % 127] for n in range(count)]
+
+
+@pytest.mark.parametrize("phase, first", [(40, 17), (17, 17), (0, 300)], ids=["ahead", "at slot 0", "later period"])
+def test_model_window_carries_the_lane_bits(phase, first):
+    bits = model_bits(phase, 500)
+    start = lane.model_window(bits, first, 263)
+    assert 0 < start <= 127
+    assert bits[start:start + 263] == prbs7(first + 263)[first:]
+
+
+def test_model_window_bad_input_raises():
+    bits = model_bits(40, 500)
+    with pytest.raises(MeasureError):
+        lane.model_window(bits[:390], 17, 263)
+    flipped = list(bits)
+    flipped[60] ^= 1
+    with pytest.raises(MeasureError):
+        lane.model_window(flipped, 17, 263)
+    with pytest.raises(MeasureError):
+        lane.model_window([1 - bit for bit in bits], 17, 263)
+
+
+def write_model_eye(folder, rows, wave_rows):
+    (folder / "eye.txt").write_text("# slot instant_ps victim_v vss_v lane_bits\n" + "".join(rows))
+    (folder / "wave.txt").write_text("".join(wave_rows))
+    return folder / "eye.txt", folder / "wave.txt"
+
+
+def test_read_model_eye_known_rows(tmp_path):
+    rows = ["1000 62531.25 0.45 0.001 10000000\n", "1001 62593.75 0.70 0.0 01000000\n"]
+    wave = [f"{62500 + 0.5 * k:.4f} {0.45 + 0.001 * k:.6f}\n" for k in range(200)]
+    t, v, instants, bits = lane.read_model_eye(*write_model_eye(tmp_path, rows, wave))
+    assert t[1] - t[0] == approx(0.5 * PS) and t[0] == approx(62.5e-9)
+    assert v[10] == approx(0.46)
+    assert instants == approx([62531.25 * PS, 62593.75 * PS])
+    # the victim is the second of the eight lanes
+    assert list(bits) == [0, 1]
+
+
+@pytest.mark.parametrize("rows, wave", [
+    (["1000 62531.25 0.45 0.001 1000000\n", "1001 62593.75 0.70 0.0 01000000\n"], None),
+    (["1000 62531.25 0.45 0.001 10000000\n", "1002 62593.75 0.70 0.0 01000000\n"], None),
+    (["1000 62531.25 0.45 0.001 10000000\n", "1001 late 0.70 0.0 01000000\n"], None),
+    (["1000 62531.25 0.45 0.001 10000000\n"], None),
+    (["1000 62531.25 0.45 0.001 10000000\n", "1001 62593.75 0.70 0.0 01000000\n"], ["# time_ps victim_v\n"]),
+    (["1000 62531.25 0.45 0.001 10000000\n", "1001 62593.75 0.70 0.0 01000000\n"], ["62500 0.45\n", "62500 0.46\n"]),
+], ids=["short bits", "slot skipped", "garbled instant", "one slot", "header only", "time stands still"])
+def test_read_model_eye_garbled_input_raises(tmp_path, rows, wave):
+    wave = wave or [f"{62500 + 0.5 * k:.4f} 0.5\n" for k in range(10)]
+    with pytest.raises(MeasureError):
+        lane.read_model_eye(*write_model_eye(tmp_path, rows, wave))
+
+
+def test_model_eye_on_the_lane_window(harness, tmp_path):
+    # the synthetic model trained once as the bench trains it, then its eye on the lane's bits
+    folder = tmp_path / f"seed{lane.LANE_SEED}"
+    folder.mkdir()
+    params = folder / "model.params"
+    params.write_text((CASES / "model_synthetic.txt").read_text())
+    codes = lane.model_codes(lane.harness_run(folder, params, 0))
+    values = lane.read_parameters(params)
+    profile = lane.model_eye(SimpleNamespace(folder=tmp_path), codes, values, 17, 263)
+
+    # the waveform is the model's own DRAM pad level at each instant it dumps
+    t, v, instants, bits = lane.read_model_eye(folder / "model_eye.txt", folder / "model_wave.txt")
+    dumped = [float(line.split()[2]) for line in (folder / "model_eye.txt").read_text().splitlines()[1:]]
+    covered = instants < t[-1]
+    assert covered.sum() >= 127 + 263 + 2
+    assert measure.sample(t, v, instants[covered]) == approx(np.array(dumped)[covered], abs=2e-6)
+
+    # and the profile is the eye of those bits about the centre found from that waveform
+    start = lane.model_window(bits, 17, 263)
+    window = slice(start, start + 263)
+    phase = measure.eye_centre(t, v, values["vref_v"], instants[window][0], instants[window][-1], UI)
+    centres = measure.centre_times(instants[window], phase, UI)
+    middle = list(lane.PROFILE_OFFSETS).index(0.0)
+    height = measure.eye_height(measure.sample(t, v, centres), bits[window])
+    assert profile[middle] == approx(1e3 * height, abs=1e-6)
+    assert 0.1 * values["vddq_v"] < height < values["vddq_v"]
+
+
+def fake_lane(monkeypatch, transistor, model):
+    offsets = lane.PROFILE_OFFSETS
+    result = {"errors": 0, "bits": 263, "eye_height_mv": 110.0, "eye_width_ui": 0.8, "energy_pj_per_bit": 0.3,
+              "strobe_energy_pj_per_bit": 0.34, "strobe_offset_ps": 1.0, "vref_tap_mean_mv": 0.1,
+              "vref_tap_pp_mv": 0.5, "strobe_power_mw": {"legs": 2.0}, "window": (17, 263),
+              "sample_offsets_ps": {"sample_offset_ps_rise_ui0": 1.0},
+              "eye_profile_mv": transistor - np.abs(offsets) * 1e12}
+    figures = {"model_strobe_offset_ps": [-3.0], "model_eye_height_mv": [120.0]}
+    monkeypatch.setattr(lane, "train_lane", lambda corner: (lane.Codes(), {}, figures, {}))
+    monkeypatch.setattr(lane, "prbs_run", lambda *args: result)
+    monkeypatch.setattr(lane, "model_eye", lambda corner, codes, values, first, count:
+                        model - 2 * np.abs(offsets) * 1e12)
+
+
+@pytest.mark.parametrize("transistor, model, error", [(120.0, 132.0, 10.0), (132.0, 120.0, 100 * 12 / 132)],
+                         ids=["model high", "model low"])
+def test_lane_compares_both_eyes_at_their_centres(monkeypatch, capsys, transistor, model, error):
+    fake_lane(monkeypatch, transistor, model)
+    lane.lane(SimpleNamespace())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    assert float(printed["eye_height_centre_mv"]) == approx(transistor)
+    assert float(printed["model_eye_height_mv"]) == approx(model)
+    assert float(printed["model_eye_error_pct"]) == approx(error, abs=1e-4)
+    # the row's eye at the slicers' instants is printed as it was measured
+    assert float(printed["eye_height_mv"]) == approx(110.0)
+
+
+def test_lane_closed_transistor_eye_fails(monkeypatch):
+    fake_lane(monkeypatch, -5.0, 120.0)
+    with pytest.raises(MeasureError):
+        lane.lane(SimpleNamespace())

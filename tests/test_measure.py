@@ -9,17 +9,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 from measure import (  # noqa: E402
     MeasureError,
+    centre_times,
+    circular_mean,
     compare_bits,
     crossings,
     duty_cycles,
     edge_spacings,
     energy_per_bit_pj,
+    eye_centre,
     eye_height,
+    eye_profile,
     eye_width,
     frame_average,
     prbs7,
     read_wrdata,
     sample,
+    sampling_offsets,
     within,
     worst_deviation,
 )
@@ -415,6 +420,162 @@ def test_eye_width_bad_input_raises(first, count, bits, step):
     bits = pattern[first:first + count] if bits is None else bits
     with pytest.raises(MeasureError):
         eye_width(t, v, 0.565, centres, bits, UI, step)
+
+
+# EYE ABOUT ITS CENTRE
+
+def boundary_wave(bits, shifts, ramp=8 * PS, low=0.43, high=0.70):
+    """NRZ on a 0.25 ps grid whose boundary n crosses mid level at n UI + shifts[n % 4]."""
+    level = [low, high]
+    points = [(0.0, level[bits[0]])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            cross = index * UI + shifts[index % 4]
+            points += [(cross - ramp / 2, level[bits[index - 1]]), (cross + ramp / 2, level[bits[index]])]
+    points.append((len(bits) * UI, level[bits[-1]]))
+    t = np.arange(0.0, len(bits) * UI, 0.25 * PS)
+    return t, np.interp(t, *np.array(points).T)
+
+
+def test_circular_mean_known_phase_and_wrap():
+    assert circular_mean(7 * PS + np.arange(10) * UI, UI) == approx(7 * PS, abs=1e-6 * PS)
+    assert circular_mean([UI - 2 * PS, 4 * PS], UI) == approx(1 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("times, period", [([], UI), ([1 * PS, np.nan], UI), ([0.0, UI / 2], UI), ([1 * PS], 0.0)],
+                         ids=["empty", "nan", "opposed", "no period"])
+def test_circular_mean_bad_input_raises(times, period):
+    with pytest.raises(MeasureError):
+        circular_mean(times, period)
+
+
+@pytest.mark.parametrize("shift, centre", [(13 * PS, 44.25 * PS), (-20 * PS, 11.25 * PS)], ids=["late", "early"])
+def test_eye_centre_half_a_ui_from_the_crossings(shift, centre):
+    t, v = boundary_wave(prbs7(60), [shift] * 4)
+    assert eye_centre(t, v, 0.565, 2 * UI, 58 * UI, UI) == approx(centre, abs=0.01 * PS)
+
+
+def test_eye_centre_bad_input_raises():
+    t, v = boundary_wave(prbs7(60), [0.0] * 4)
+    with pytest.raises(MeasureError):
+        eye_centre(t, v, 0.75, 2 * UI, 58 * UI, UI)
+    with pytest.raises(MeasureError):
+        eye_centre(t, v, 0.565, 2 * UI, 4 * UI, UI)
+    with pytest.raises(MeasureError):
+        eye_centre(t, v, 0.565, 58 * UI, 2 * UI, UI)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        eye_centre(t, broken, 0.565, 2 * UI, 58 * UI, UI)
+
+
+@pytest.mark.parametrize("offset", [20 * PS, -20 * PS, 0.0])
+def test_centre_times_nearest_centre_of_each_instant(offset):
+    centres = 7 * PS + np.arange(3, 9) * UI
+    assert centre_times(centres + offset, 7 * PS + 5 * UI, UI) == approx(centres, abs=1e-6 * PS)
+
+
+def test_centre_times_bad_input_raises():
+    with pytest.raises(MeasureError):
+        centre_times([], 0.0, UI)
+    with pytest.raises(MeasureError):
+        centre_times([1 * PS, np.nan], 0.0, UI)
+    with pytest.raises(MeasureError):
+        centre_times([1 * PS], 0.0, -UI)
+
+
+def tent_eye(shift=0.0):
+    """Edges a whole UI long, so a lone bit peaks at its centre and the eye height falls linearly to
+    zero half a UI either side of it: 270 mV * (1 - 2 |x| / UI) at offset x."""
+    bits = prbs7(60)
+    t, v = boundary_wave(bits, [shift] * 4, ramp=UI)
+    centres = (np.arange(2, 58) + 0.5) * UI + shift
+    return t, v, centres, bits[2:58]
+
+
+def test_eye_profile_known_tent():
+    t, v, centres, bits = tent_eye()
+    offsets = np.array([-10, -5, 0, 5, 10, 20]) * PS
+    expected = 0.27 * (1 - 2 * np.abs(offsets) / UI)
+    assert eye_profile(t, v, centres, bits, offsets) == approx(expected, abs=1e-6)
+
+
+def test_eye_profile_follows_its_centres_in_sign():
+    # centres 5 ps early put the top of the profile at +5 ps
+    t, v, centres, bits = tent_eye()
+    heights = eye_profile(t, v, centres - 5 * PS, bits, np.array([-5, 0, 5]) * PS)
+    assert heights == approx([0.27 * (1 - 20 / 62.5), 0.27 * (1 - 10 / 62.5), 0.27], abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["no offsets", "nan offset", "bits short", "leaves waveform", "nan centre"])
+def test_eye_profile_bad_input_raises(change):
+    t, v, centres, bits = tent_eye()
+    offsets = np.array([-5, 0, 5]) * PS
+    if change == "no offsets":
+        offsets = []
+    elif change == "nan offset":
+        offsets = [0.0, np.nan]
+    elif change == "bits short":
+        bits = bits[:-1]
+    elif change == "leaves waveform":
+        offsets = [0.0, 3 * UI]
+    else:
+        centres = centres.copy()
+        centres[3] = np.nan
+    with pytest.raises(MeasureError):
+        eye_profile(t, v, centres, bits, offsets)
+
+
+# per-UI boundary shifts of a quarter-rate lane and the instants' offsets from each UI's eye centre
+SHIFTS = [0.0, 2 * PS, -1 * PS, 3 * PS]
+OFFSETS = [8 * PS, -3 * PS, 5.5 * PS, -6 * PS]
+
+
+def quarter_rate_run(offsets=OFFSETS, count=120):
+    bits = prbs7(count)
+    t, v = boundary_wave(bits, SHIFTS)
+    bit_index = np.arange(4, count - 4)
+    slots = bit_index % 4
+    # UI k runs from boundary k to boundary k + 1
+    centres = (bit_index + 0.5) * UI + (np.array(SHIFTS)[slots] + np.array(SHIFTS)[(slots + 1) % 4]) / 2
+    return t, v, centres + np.array(offsets)[slots], slots
+
+
+def test_sampling_offsets_known_per_ui():
+    t, v, instants, slots = quarter_rate_run()
+    assert sampling_offsets(t, v, 0.565, instants, slots, UI, 4) == approx(OFFSETS, abs=0.01 * PS)
+
+
+def test_sampling_offsets_follow_the_slot_labels():
+    # the same instants labelled one UI later report each UI's offset one place later
+    t, v, instants, slots = quarter_rate_run()
+    found = sampling_offsets(t, v, 0.565, instants, (slots + 1) % 4, UI, 4)
+    assert found == approx(np.roll(OFFSETS, 1), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("change", ["short slots", "slot out of range", "slot missing", "fractional slots",
+                                    "scrambled slots", "vref above the eye", "nan wave"])
+def test_sampling_offsets_bad_input_raises(change):
+    t, v, instants, slots = quarter_rate_run()
+    vref = 0.565
+    if change == "short slots":
+        slots = slots[:-1]
+    elif change == "slot out of range":
+        slots = slots.copy()
+        slots[5] = 4
+    elif change == "slot missing":
+        slots = np.where(slots == 3, 2, slots)
+    elif change == "fractional slots":
+        slots = slots + 0.5
+    elif change == "scrambled slots":
+        slots = np.random.default_rng(7).permutation(slots)
+    elif change == "vref above the eye":
+        vref = 0.75
+    else:
+        v = v.copy()
+        v[1000] = np.nan
+    with pytest.raises(MeasureError):
+        sampling_offsets(t, v, vref, instants, slots, UI, 4)
 
 
 # CLOCK TIMING

@@ -27,7 +27,7 @@ def main():
         sys.exit("usage: plot_eye.py CORNER_RUN_FOLDER OUTPUT.png TITLE")
     run, output, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     deck = (run / "lane" / "deck.sp").read_text()
-    vref = deck_value(deck, r"^vref vref 0 dc (\S+)", "VREF source")
+    vref = deck_value(deck, r"^vref_level vref_level 0 dc (\S+)", "VREF level")
     vdd = deck_value(deck, r"^\.param vdd=(\S+)", "vdd")
     offset = deck_value((run / "block_dram_rx" / "run.log").read_text(),
                         r"^slicer_sample_ps = (\S+)", "slicer sampling instant") * 1e-12
