@@ -29,7 +29,7 @@ def main():
     deck = (run / "lane" / "deck.sp").read_text()
     vref = deck_value(deck, r"^vref_level vref_level 0 dc (\S+)", "VREF level")
     vdd = deck_value(deck, r"^\.param vdd=(\S+)", "vdd")
-    offset = deck_value((run / "block_dram_rx" / "run.log").read_text(),
+    offset = deck_value((run / f"seed{lane.LANE_SEED}" / "dram_rx" / "run.log").read_text(),
                         r"^slicer_sample_ps = (\S+)", "slicer sampling instant") * 1e-12
     t, wave = measure.read_wrdata(run / "lane" / "wave.txt", lane.PRBS_RECORDS)
     far = wave["v(dq_far)"]
