@@ -164,15 +164,6 @@ def simulate(corner, name, deck, outputs=()):
     return figures, folder
 
 
-def run_block_deck(corner, block):
-    source = (ROOT / "bench" / "blocks" / f"{block}.sp").read_text().splitlines()
-    deck = corner.head(source[0], LANE_SEED) + "\n".join(source[1:]) + "\n"
-    figures, _ = simulate(corner, f"block_{block}", deck)
-    if not figures:
-        raise SimulationError(f"block deck {block} printed no figures")
-    return figures
-
-
 def bits_of(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
@@ -605,50 +596,6 @@ def pad_timing(t, wave, windows, frames):
 
 
 # ZQ
-
-def zq_search(corner, seed):
-    """ZQ_PU and ZQ_PD from the replica against the VDDQ/2 divider, by binary search and a last unit step."""
-    body = "xcal " + " ".join(bus("zqpu", 6) + bus("zqpd", 6)) + " zq_pin dq_pad sel_dq sel_zqpu\n"
-    body += "+ sel_zqpd sel_ref " + " ".join(bus("dac", 9)) + " cmp_clk cmp_out vddq vss vdd 0 calibration\n"
-    body += dc_source("vdd", "vdd", corner.vdd) + dc_source("vddq", "vddq", corner.vddq) + "vss vss 0 dc 0\n"
-    body += "rzq zq_pin 0 {rzq}\nrdq dq_pad vddq 50\n"
-    for node in bus("zqpu", 6) + bus("zqpd", 6) + bus("dac", 9) + ["sel_dq", "sel_zqpu", "sel_zqpd",
-                                                                  "sel_ref", "cmp_clk"]:
-        body += dc_source(node, node, 0)
-
-    def apply(side, trial):
-        return [f"alter v{side}{bit} dc = $high*(floor({trial}/{2 ** bit}) - 2*floor({trial}/{2 ** (bit + 1)}))"
-                for bit in range(6)]
-
-    def solve(node):
-        return ["op", f"let error = abs(v({node}) - v(xcal.zq_ref))"]
-
-    # Shell variables carry the search, because every analysis opens a new plot of vectors.
-    control = [".control", f"set high = {corner.vdd:.6g}"]
-    for side, node, weaker in [("zqpu", "zq_pin", "le"), ("zqpd", "xcal.zq_pd", "ge")]:
-        control += ["set code = 0", "set weight = 32", "repeat 6",
-                    "let trial = $code + $weight", 'set trial = "$&trial"']
-        control += apply(side, "$trial") + solve(node)
-        control += [f"let accept = v({node}) {weaker} v(xcal.zq_ref)", 'set accept = "$&accept"',
-                    "if $accept", "set code = $trial", "end",
-                    "let weight = $weight/2", 'set weight = "$&weight"', "destroy all", "end"]
-        # the unit step above or below the binary search, whichever lands nearer VDDQ/2
-        control += apply(side, "$code") + solve(node)
-        control += ['set below = "$&error"', "destroy all", "let trial = $code + 1", 'set trial = "$&trial"']
-        control += apply(side, "$trial") + solve(node)
-        control += ["let nearer = error lt $below", 'set nearer = "$&nearer"',
-                    "if $nearer", "set code = $trial", "end", "destroy all"]
-        control += apply(side, "$code")
-        control += [f'echo "zq_code_{side} = $code"']
-    control += [".endc", ".end"]
-    # The replica draws its own mismatch (another seed), since no lane deck holds it.
-    deck = corner.head(f"DQ write lane, ZQ search, {corner.name}", seed + ZQ_SEED_OFFSET)
-    figures, _ = simulate(corner, f"zq_search_seed{seed}", deck + body + "\n".join(control) + "\n")
-    for key in ["zq_code_zqpu", "zq_code_zqpd"]:
-        if key not in figures:
-            raise SimulationError(f"ZQ search printed no {key}")
-    return int(figures["zq_code_zqpu"]), int(figures["zq_code_zqpd"])
-
 
 def zq_check(corner, codes, seed):
     """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the calibrated codes, FFE off.
