@@ -468,3 +468,46 @@ DCC at the end of its range
 ZQ beyond the array
   A shorted ZQ resistor made every trial pass, so ZQ ended at 63 with a 30.5 ohm driver and
   training finished (TR2). Fix: a search that keeps every trial or none fails step 1 with cause 9.
+
+Strobe placed on a one-code passing island
+  With the comparator at -42 mV, DCDL0..3 stepping 0.36 ps back at code 33 and the strobe a quarter
+  UI late, the sweep measured a UI of 9.5 codes, placed DCDL4 at 59 and raised train_done with the
+  strobe 15.25 ps before the model's eye centre and no flag. Eight words a code did not bring every
+  PRBS7 pattern to every serializer boundary, so a code at the eye's edge passed, and nothing checked
+  a run's length or the measured UI. Fix: 16 words a code, passing runs under 4 codes count as
+  failing, a measured UI more than 25 % from UI_CODES fails with cause 11, and the codes max(2,
+  run/4) either side of the placed code are measured again before train_done.
+
+Nominal strobe 3.3 ps early
+  The nominal sweep shows one failing run with both eyes cut by the range ends, so the placement
+  took half of UI_CODES from that run's centre. UI_CODES was 100 while this DCDL4 gives 109.3 codes
+  a UI at tt_25c, which cost about 2.6 ps, and truncating the half code another 0.3 ps. Fix: UI_CODES
+  104, from the DCDL4 deck at three corners and seeds 1, 10 and 14 (99.4 to 109.3 codes a UI), and
+  the half code rounded. The nominal strobe now sits 0.94 ps before the centre.
+
+QEC circling one code
+  With one DCDL0..3 code 0.36 ps below the code before it (code 28) and the comparator at +42 mV,
+  QEC failed after six passes (cause 5, 28.7 µs), the codes circling about 32, 18, 49, 28. Spacing k
+  depends on DCDLs k and k+1, so four proportional loops that each settle alone can push a
+  neighbour back across its zero. Fix: one step factor for all four DCDLs, halved in any pass where
+  a spacing error changes sign, with each DCDL's rounding remainder carried into the next pass so
+  that no DCDL stops moving while a spacing is out. In a wider run of the QEC step (codes 10 to 55,
+  offsets 0, +-20 and +-42 mV, 230 trainings on the model) the old loops failed 5 times and the new
+  ones never.
+
+A forced floor step
+  A first version of the shared step forced one code on the DCDL with the largest move whenever
+  every scaled step rounded to zero. With the backwards code at 19 it circled between codes 19 and
+  20, because the shorter delay sat one code below. Fix: the rounding remainders are carried
+  instead.
+
+An arithmetic shift that turned logical
+  QEC sent its codes to 0 and 63 because a signed value shifted with ``>>>`` was added to an
+  unsigned rounding bit, which made the whole expression unsigned and the shift logical. Fix: both
+  operands are signed.
+
+Training past 40 µs without a flag
+  The step time-outs add up to 47 µs, so a slow monitor could finish a training at 41 µs against
+  the 40 µs row with no flag. Fix: the sequencer counts the whole training and fails it with cause
+  10 at 40 µs in whichever step runs. A case with SETTLE at 500 cycles and the step time-outs
+  raised ends by it at 40.004 µs.
