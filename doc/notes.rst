@@ -433,6 +433,26 @@ Model eye above the transistors'
   own line (``channel/far_load.sp``), as a real byte's lines do. At ss_105c the lane bench then
   gave 106.6 mV against the model's 116.0 mV (8.7 %).
 
+Model agreement that measured placement
+  The model's eye was taken at its own placed instant (3.3 ps before its centre at tt_25c) and the
+  transistors' at theirs (1.0 to 5.9 ps after), so the agreement figure compared two instants on
+  sloping eyes, and moving the model's instant over that span changed its eye by 8.5 %. Fix: both
+  eyes are taken at their own centres (half a UI from the mean VREF crossing) on the same PRBS7 bits
+  by the same functions, the model writing its DRAM pad for the lane bench, and both eye-height
+  profiles over +-10 ps are printed. The lane bench of the merged VREF-tap deck gave 6.95 % at
+  tt_25c and 8.97 % at ss_105c (14.42 % at wire=2), against 5.1 and 16.1 % before.
+
+Long run on the wrong FFE setting
+  make long-run ranked FFE_P for 40 enabled units while ZQ trains 50 and 48 at ss_105c, so it ran a
+  tap of -0.20 of swing where -0.25 opens about 12 mV more eye. It had kept the logic bench's
+  assumption from before ZQ. Fix: the long run trains as the train bench does and ranks FFE_P for
+  the trained units (FFE_P 12).
+
+A supply-deck window without samples
+  The supply deck's eye search read the first time of its window before checking that the window
+  held any samples, so an empty window raised an IndexError instead of a measurement error. Fix: a
+  window with fewer than two samples fails as a measurement error, and a unit test holds it.
+
 Training logic
 --------------
 
