@@ -510,7 +510,7 @@ def first_one(frames):
     return bits.index("1")
 
 
-def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=PATTERN_MAX_STEP):
+def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=PATTERN_MAX_STEP, extra_records=()):
     """Pre-coded frames into the pads' own terminations; returns each pattern's window.
 
     The channel is left out because its skin-effect branches (L/R up to 5 ns) would not settle within
@@ -525,6 +525,7 @@ def pattern_run(corner, codes, name, first_ck2g, patterns, parts, max_step=PATTE
     launch = first_ck2g + FRAME / 4
     stop = launch + (len(words) + PATTERN_TAIL) * FRAME
     records = ["v(dq_pad)", "v(ck2g)"] + (["v(dqs_pad)"] if "strobe" in parts else [])
+    records += [record for record in extra_records if record not in records]
     t, wave = transient(corner, name, parts, codes, words, launch, stop, records, channels=False,
                         max_step=max_step)
     check_launch(t, wave["v(ck2g)"], launch, corner)

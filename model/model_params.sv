@@ -25,7 +25,14 @@ package model_params;
       "dac_low_v", "dac_lsb_mv", "strobe_pad_delay_ps", "strobe_delay_ps", "strobe_delta_ps",
       "slicer_offset_mv_rise", "slicer_offset_mv_fall", "slicer_aperture_ps", "vref_v"
     };
+    // the link budget's random terms, accepted and not used by the model
+    string budget_terms[] = '{
+      "noise_slicer_mv", "noise_termination_mv", "noise_vref_mv", "jitter_dcdl_ps",
+      "jitter_serializer_ps", "jitter_predriver_ps", "jitter_strobe_ps", "jitter_supply_ps",
+      "supply_noise_rms_mv", "supply_sensitivity_ps_per_mv_dq", "supply_sensitivity_ps_per_mv_strobe"
+    };
     foreach (scalars[i]) scalar_known[scalars[i]] = 1;
+    foreach (budget_terms[i]) scalar_known[budget_terms[i]] = 1;
     define_table("clock_skew_ps_", 1, 4);
     define_table("clock_duty_pct_", 1, 4);
     define_table("tx_rise_offset_ps_b", 1, 4);

@@ -71,7 +71,8 @@ rrail_term rail_far vterm 50
 rrail_term_a rail_a_far vterm 50
 rrail_term_b rail_b_far vterm 50
 
-* The strobe's far end takes about 20 ns to settle its mean level.
+* The strobe's far end takes about 20 ns to settle its mean level. The DQ step's skin-effect tail
+* (about 5.3 ns) is still 1.2 % short of DC after the model's 8 ns and 0.06 % after 24 ns.
 * A 1.25 ps step bound moves the strobe channel's delays by 0.02 ps and the DQ step by 0.012 % of VDDQ
 * against 1 ps, at 83 % of the time points.
 .tran 0.5p 24.2n 0 1.25p

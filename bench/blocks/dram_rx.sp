@@ -39,12 +39,16 @@ cfall q_fall 0 {1f*cscale}
 
 .control
 save v(vdd) v(vref) v(dq) v(dqs) v(q_rise) v(q_fall) v(xrx.clock_rise) v(xrx.clock_fall)
+save v(xrx.xstrobe.amp_n) v(xrx.xstrobe.rise) v(xrx.xstrobe.mid_p)
 
 * REFERENCE RUN
 * The strobe starts at VREF, so the receiver starts balanced. Its delay still drifts by about
 * 1 ps over the first five periods as the coupling capacitors settle, so it is taken later.
 * A 1 ps step moves the delay by 0.03 ps and the offsets by 0.03 mV against 0.5 ps.
+* The receiver's inner nodes are written for its stages' edge slopes.
 tran 1p 1.2n
+set wr_singlescale
+wrdata receiver_edges.txt v(xrx.xstrobe.amp_n) v(xrx.xstrobe.rise) v(xrx.xstrobe.mid_p) v(xrx.clock_rise)
 meas tran supply avg v(vdd) > /dev/null
 meas tran level avg v(vref) > /dev/null
 let half = supply/2
