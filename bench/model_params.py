@@ -50,6 +50,7 @@ TX_PARTS = ["driver", "tx", "strobe", "tap"]
 SAME_RECEIVER = 0.05e-12
 TRIP_TOLERANCE = 5e-3          # a stage's output from its trip level in its noise deck, V
 RECEIVER_SETTLED = 0.6e-9      # the dram_rx deck's reference run, once its coupling has settled
+SHORT_SEARCHES = {".options gminsteps=10 noopiter", ".options gminsteps=0"}
 SUPPLY_STEP_HALF_PERIOD_PS = 515  # the supply_steps deck's bench phase, rising to falling crossing
 NOISE_SPECTRA = ["noise_slicer_rise.txt", "noise_slicer_fall.txt", "noise_termination.txt", "noise_vref.txt"]
 
@@ -136,8 +137,23 @@ def run_deck(corner, folder, block, seed, params=(), outputs=()):
     settings = "".join(f".param {name}={value:.9g}\n" for name, value in params)
     deck = corner.head(source[0], seed) + settings + "\n".join(source[1:]) + "\n"
     run_folder = folder / block
-    text, cpu = lane.ngspice(run_folder, deck, outputs)
+    text, cpu = run_relaxed(run_folder, deck, outputs)
     return Run(log_figures(text), run_folder, cpu)
+
+
+def run_relaxed(run_folder, deck, outputs=()):
+    """One ngspice run. A deck that cuts its operating point's search short (SHORT_SEARCHES) and
+    fails runs once more with ngspice's own search, which is slower and has converged where the
+    short one did not."""
+    try:
+        return lane.ngspice(run_folder, deck, outputs)
+    except SimulationError as failure:
+        lines = deck.splitlines()
+        if not any(line.strip() in SHORT_SEARCHES for line in lines):
+            raise
+        print(f"# {run_folder.name}: {failure}; once more with ngspice's own operating-point search", flush=True)
+        return lane.ngspice(run_folder, "\n".join(line for line in lines if line.strip() not in SHORT_SEARCHES)
+                            + "\n", outputs)
 
 
 class SeededCorner:
@@ -426,7 +442,7 @@ def stage_noise(corner, folder, group, seed, weights):
     outputs = [f"stage_set{number}.txt" for number in range(len(sets))]
     deck = corner.head(source[0], seed) + noise.stage_deck("\n".join(source[1:]), group.stages, weights)
     run_folder = folder / group.deck
-    text, cpu = lane.ngspice(run_folder, deck, outputs)
+    text, cpu = run_relaxed(run_folder, deck, outputs)
     noise.check_trips(log_figures(text), group.stages, TRIP_TOLERANCE)
     parts = [noise.total_rms(*noise.read_spectrum(run_folder / output)) for output in outputs]
     return StageNoise(noise.quadrature(parts), len(group.stages), cpu)

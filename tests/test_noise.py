@@ -212,6 +212,37 @@ def test_noise_rx_deck_holds_the_dram_rx_receiver_first():
         "xrx dq dqs vref q_rise q_fall vdd 0 dram_rx")
 
 
+# OPERATING-POINT FALLBACK
+
+def fake_ngspice(monkeypatch, failures):
+    decks = []
+
+    def run(folder, deck, outputs=()):
+        decks.append(deck)
+        if len(decks) <= failures:
+            raise mp.SimulationError("ngspice failed (Error)")
+        return "x = 1\n", 1.0
+    monkeypatch.setattr(mp.lane, "ngspice", run)
+    return decks
+
+
+def test_run_relaxed_repeats_a_short_search_without_its_line(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, 1)
+    deck = "title\n.options gminsteps=10 noopiter\nr1 a 0 1\n"
+    assert mp.run_relaxed(tmp_path, deck) == ("x = 1\n", 1.0)
+    assert decks == [deck, "title\nr1 a 0 1\n"]
+
+
+def test_run_relaxed_passes_on_other_failures(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, 1)
+    with pytest.raises(mp.SimulationError):
+        mp.run_relaxed(tmp_path, "title\nr1 a 0 1\n")
+    decks = fake_ngspice(monkeypatch, 2)
+    with pytest.raises(mp.SimulationError):
+        mp.run_relaxed(tmp_path, "title\n.options gminsteps=0\nr1 a 0 1\n")
+    assert len(decks) == 2
+
+
 # SUMS AND SENSITIVITIES
 
 def test_quadrature_and_sensitivity_known_answers_and_signs():

@@ -3,8 +3,8 @@ DCDL0 stage noise
 * KLU breaks .noise, so this deck goes back to the default sparse solver.
 .options sparse
 * Dynamic gmin stepping fails on these operating points after about ten times the iterations that
-* source stepping then takes, and source stepping alone failed at ss_105c; ten spice3 gmin steps
-* without the plain Newton pass fail fast and leave source stepping a start that converges.
+* source stepping then takes. Ten spice3 gmin steps without the plain Newton pass fail fast and
+* leave source stepping a start; where that fails too, the run is repeated without this line.
 .options gminsteps=10 noopiter
 
 * SUPPLIES

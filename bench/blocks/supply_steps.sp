@@ -5,8 +5,9 @@ DQ and strobe delays a few mV either side of the core supply
 .csparam supply={vdd}
 .csparam step_size={supply_step}
 .csparam pad_level={reference}
-* Gmin stepping fails on this operating point, after about ten times the iterations that source
-* stepping then takes, so it is left out.
+* Gmin stepping fails on this operating point after about ten times the iterations that source
+* stepping then takes, so it is left out; where source stepping fails too, the run is repeated
+* without this line.
 .options gminsteps=0
 
 * SUPPLIES
