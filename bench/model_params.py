@@ -483,9 +483,10 @@ def noise_terms(corner, results, figures):
     values["jitter_supply_ps"] = noise.SUPPLY_NOISE_MV * noise.quadrature(
         values[f"supply_sensitivity_ps_per_mv_{path}"] for path in noise.SUPPLY_PATHS)
 
-    print(f"# stage jitter at {corner.name}: " + ", ".join(f"{path} {value:.3f}" for path, value in groups.items())
+    where = f"{corner.name}, {receiver.folder.parent.name}"
+    print(f"# stage jitter at {where}: " + ", ".join(f"{path} {value:.3f}" for path, value in groups.items())
           + " ps rms, one pass each", flush=True)
-    print(f"# noise at {corner.name}: slicers {1e3 * slicers['rise']:.3f} (rise) and {1e3 * slicers['fall']:.3f} "
+    print(f"# noise at {where}: slicers {1e3 * slicers['rise']:.3f} (rise) and {1e3 * slicers['fall']:.3f} "
           f"(fall) mV rms over a {1e12 * window:.2f} ps window", flush=True)
     for name in NOISE_NAMES:
         print(f"# {name} = {values[name]:.4g}", flush=True)

@@ -2,10 +2,8 @@
 .param mismatch_sigma=0.01
 * KLU breaks .noise, so this deck goes back to the default sparse solver.
 .options sparse
-* Dynamic gmin stepping fails on these operating points after about ten times the iterations that
-* source stepping then takes. Ten spice3 gmin steps without the plain Newton pass fail fast and
-* leave source stepping a start; where that fails too, the run is repeated without this line.
-.options gminsteps=10 noopiter
+* This deck keeps ngspice's own operating-point search: the short one of the other stage decks
+* failed here for seeds 10 and 14 at ss_105c after about 0.4 CPU min.
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
