@@ -13,8 +13,10 @@ FORCE_OHM = 1.0                # a forced input, against about 1 kohm of the sta
 OPEN_OHM = 1e12                # a forcing source set aside
 LOOP_GAIN = 1e3                # the bias loop's DC gain, so the output sits within 1 mV of its trip
 LOOP_FARAD = 1e6               # its pole near 1e-11 Hz, far below the spectrum
-# A PHY's core rail from the SoC regulator, after package and on-die decoupling: its broadband
-# random part (regulator output noise and uncorrelated switching of other blocks on the rail).
+# Random noise on the PHY's core rail, as a customer would expect to hold it: the broadband part
+# that is uncorrelated with the lane's own data (regulator noise, other blocks on the rail) is about
+# 1 to 2 mV rms after the package and on-die decoupling, far less than the deterministic droop and
+# ripple that the budget carries on its own. The top of that range is taken.
 SUPPLY_NOISE_MV = 2.0
 
 
