@@ -335,3 +335,125 @@ Cases that held: strobe_mux matches mux41 device for device and one clock edge d
 outputs, the mux adding 0.24 ps sigma; training's sweep and the DR14 wrap-around see only DQS_t;
 the die's VSS bounce in DR4 at tt_25c fell from 84.0 to 57.1 mV peak to peak; the parked reference
 of the supply deck holds, since the pair's level current shifts even and odd crossings alike.
+
+Fifth review: the trained lane
+------------------------------
+
+After the transistors ran on the model's codes at every corner, the netlists, benches, waveforms,
+logic and model were read again, and cases were run on the model (about 60 trainings with edited
+parameter files, the long run at half its noise, two planted logic bugs applied to a copy) and on
+the block decks. The plan was changed for every finding, and a reviewer who had no part in the
+revision worked cases through it by hand (RV1 to RV5, folded into the fixes below). DR21 and DR22
+concern the duty and quadrature rows, which have three recorded attempts, so they are built once
+the specification stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR16
+     - serious
+     - Comparator at -42 mV, DCDL0..3 stepping 0.36 ps back at code 33 and the strobe path a
+       quarter UI late: the sweep judged each code on 8 words, saw a one-code passing island,
+       measured a UI of 9.5 codes and placed the strobe 15.25 ps before the eye centre with
+       train_done raised and no flag.
+     - 16 words a code, every second code swept with the codes beside run edges filled in; a
+       passing run counts at 4 codes or more; a measured UI more than 25 % from UI_CODES fails
+       (cause 11); the codes max(2, run/4) either side of the placed code pass again (RV3).
+       UI_CODES is 104, from the DCDL4 deck at three corners (99.4 to 109.3 codes a UI).
+     - Logic-bench cases ``backward_step_strobe_0..7_eighths`` (the state at eight strobe delays
+       over one UI), ``eye_centre_near_code_0/3/10/117/124/127`` and ``dcdl4_70_codes_a_ui``
+       (cause 11), and ``tests/test_strobe_placement.py`` (an Icarus bench on pass-fail maps for
+       the 4-code rule, both sides of the 25 % window and the clamp). Every case places the strobe
+       within 1.8 ps of the model's eye centre or flags; the old logic misses 6 of the new checks.
+       Open: with one failing run cut by both ends, an error in UI_CODES moves the strobe by half
+       the difference without a flag (at most 1.5 ps on this DCDL4).
+   * - DR17
+     - serious
+     - One DCDL0..3 code 0.36 ps below the code before it near the trained codes, comparator at
+       +-42 mV: QEC circled one code about 32, 18, 49, 28 and failed after six passes (cause 5).
+     - One step factor for all four DCDLs, halved in any pass where a spacing changes sign, and
+       each DCDL's rounding remainder carried so that none freezes alone (RV4). Six-pass cap kept.
+     - Logic-bench cases ``backwards_step_c19/28/33/48_comparator_plus/minus_42mv``: all eight
+       converge in 2 to 4 passes (the old loops fail the code-28 +42 mV case). A wider run of the
+       QEC step on the model (230 trainings) failed 5 times with the old loops and never with the
+       new ones. Done.
+   * - DR18
+     - serious
+     - DCC's choice inverted in a copy moved nominal DCC from 6 to 5 and every case still passed;
+       the step time-outs add up to 47 µs against the 40 µs row.
+     - Every training case is checked against the best codes that the harness finds on the same
+       model file (DCC over its range, each DCDL within 3 codes), within one frame LSB; the whole
+       training has its own 40 µs time-out (cause 10).
+     - ``slow_conversions_total_timeout`` ends by cause 10 at 40.004 µs;
+       ``tests/test_logic_patches.py`` applies the two deliberate-bug patches of ``tests/cases/``
+       to a copy, and each makes the bench report failures (DCC inverted in ``delta_minus_3ps``,
+       QEC inverted in ``nominal``). Open: on the nominal file DCC codes 5 and 6 are 0.22 LSB
+       apart, closer than a conversion can order them, so the inverted choice is caught only where
+       the bracketing codes differ by more than one LSB.
+   * - DR19
+     - serious
+     - The error rate, below 1e-40, was set by the budget's floors of 1 mV and 0.5 ps, which
+       nothing measured, while at ss_105c the margin is the noise.
+     - The block decks measure every random term at each corner and seed (slicer noise by
+       ``.noise`` at mid-integration over the integration window, termination and VREF noise, DQ
+       and strobe path jitter stage by stage at each stage's own trip, core-supply delay
+       sensitivity times a stated 2 mV rms). The budget takes the larger of each sum and the least
+       values, prints both, and prints the noise and jitter margins to 1e-12.
+     - The train bench at three corners and three seeds (figures in the README); ``make long-run``
+       at ss_105c against counted errors at two raised noise levels and at the measured one
+       (``doc/long_run.rst``); ``tests/test_noise.py`` and ``tests/test_link_budget.py``. Done.
+   * - DR20
+     - moderate
+     - The model's eye was taken at its placed instant and the transistors' at theirs, 4 to 9 ps
+       apart, and moving the model's instant over that span changed its eye by 8.5 %.
+     - Both eyes at their own centres on the same PRBS7 bits by the same functions, both
+       eye-height profiles over +-10 ps printed.
+     - ``model_eye_error_pct`` at three corners in the lane bench (README). Done.
+   * - DR21
+     - serious
+     - The model is anchored at mid codes while the rows are judged at the trained codes; one DCDL
+       table stands for four lines and one DCC for four unequal Δk.
+     - Re-anchoring at the trained codes, four DCDL tables, a fall trim for each boundary.
+     - Not built: duty and quad_error stay pending after three recorded attempts.
+   * - DR22
+     - serious
+     - The two DCDL4 copies of the complementary strobe add 1.1 to 1.8 ps sigma of pair skew that
+       the DR10 figure leaves out.
+     - One DCDL4 ahead of a matched splitter.
+     - Not built: dr10_strobe_bounce stays pending.
+   * - DR23
+     - serious
+     - The core rails are ideal on node 0 while the legs sit on the package's rails; no corner has
+       VDD and VDDQ at opposite ends.
+     - The core on its own package path; crossed supply corners.
+     - Not built here; it belongs to the corners work with the wire loads and crossings.
+   * - DR24
+     - moderate
+     - The supply decks searched their own ZQ and ran FFE 0 and DCC 8 where the lane runs FFE 12 and
+       DCC 6; DR4 judged the near eye against the die's VSS.
+     - The supply decks run their own block decks and train the logic on that model; DR4 judges
+       the closure at the DRAM pad and prints the near figure beside it.
+     - ``make review`` (DR4 at ss_105c on ZQ 50/48, FFE_P 12, DCC 6): closure 4.04 mV at the DRAM
+       pad against the plan's 5 mV, near figure 1.55 mV on the same run (hand run of 93af86a). Done.
+   * - DR25
+     - moderate
+     - At ss_105c the four sampling instants sat +8.4, +7.3, +5.6 and +2.8 ps from their eye
+       centres, and the quadrature row bounds each UI, not the sum of two.
+     - The lane prints each instant's offset from its own UI's eye; the budget takes each of the
+       model's four instants with its own slicer and UI.
+     - The lane's ``sample_offset_ps_*`` at three corners and the budget's four offsets (README).
+       Open: the model's strobe edges follow the DQ's own trimmed boundaries, so its four instants
+       lie within 2 ps of each other and miss the transistors' spread; this is part of DR21.
+   * - DR26
+     - moderate
+     - The energy figure leaves out the strobe pair, and VREF was an ideal source.
+     - The strobe pair's energy is printed beside the row's; VREF reaches the slicers through the
+       DRAM's VREF tap (2 kohm, 2 pF).
+     - ``strobe_energy_pj_per_bit`` in the lane bench (0.50 pJ/bit at tt_25c beside the row's
+       0.30); the tap moved the tt_25c eye by 0.03 mV and carries 0.12 mV of kickback. Done.
