@@ -104,8 +104,8 @@ of each (``instant_ber_log10``) and the worst one (``worst_instant``).
 The model's strobe edges follow the DQ's own trimmed boundaries, and strobe_delta_ps is the only
 term of the strobe path's own timing. At ss_105c the transistor lane's strobe UIs were 128.3 and
 121.7 ps with its four instants +8.4, +7.3, +5.6 and +2.8 ps from their eye centres (third design
-review, DR25), while the model puts them at -0.25, +0.60, -0.47 and +1.70 ps (long run below). The budget takes the model's four, so it
-does not see that spread.
+review, DR25), while the model puts them at -2.07, -0.47, -1.58 and -1.55 ps (long run below). The budget takes
+the model's four, so it does not see that spread.
 
 Long run
 --------
@@ -124,11 +124,10 @@ A parameter file without measured terms needs ``LONG_RUN_TERMS`` (a file of term
 target prints every run's CPU time and their sum. The whole target costs about 26 CPU minutes,
 so it is not part of CI.
 
-The figures below are from ``make long-run LONG_RUN_TERMS=tests/cases/budget_terms.txt`` on the
-committed ``model/params/ss_105c.txt`` (model, seed 1, the model and budget of b20530a; the run
-began before that commit's faster trellis, which gives the same figures to four decimals). The
-measured level is the test terms' sum, not a measurement. The harness runs took
-8.3, 8.5 and 8.8 CPU minutes, 25.5 in all, and the target 19 minutes on two cores.
+The figures below are from ``make long-run`` at 41a4f81 on ``model/params/ss_105c.txt`` as
+regenerated at that commit (model, seed 1), whose noise and jitter terms the block decks measured.
+The harness runs took 9.0, 9.4 and 7.5 CPU minutes, 25.9 in all, and the target about 20 minutes
+on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -143,87 +142,97 @@ measured level is the test terms' sum, not a measurement. The harness runs took
    * - raised level 1
      - 18
      - 2
-     - 1007776
-     - 114 (114)
-     - 115.3
-     - 0.99
+     - 1007784
+     - 143 (143)
+     - 125.3
+     - 1.14
    * - raised level 2
      - 16
      - 2
-     - 1007776
-     - 25 (25)
-     - 19.9
-     - 1.25
-   * - test terms
-     - 1.29
-     - 0.66
-     - 1007776
+     - 1007784
+     - 31 (31)
+     - 22.2
+     - 1.40
+   * - measured
+     - 1.94
+     - 2.05
+     - 1007784
      - 0 (0)
-     - 7e-182
+     - 7.6e-25
      -
 
-Both raised levels are within the factor of 3. A million bits at the test terms shows only that
-those bits were received. All three runs trained to the same codes (zq_pu 50, zq_pd 48, DCDL0 to
-DCDL3 35, 19, 50, 23, DCDL4 24, DCC 7, FFE_P 12).
+Both raised levels are within the factor of 3. A million bits at the measured noise and jitter
+shows only that those bits were received, since the estimate there is 1e-30. All three runs
+trained to the same codes (zq_pu 50, zq_pd 48, DCDL0 to DCDL3 32, 17, 50, 28, DCDL4 24, DCC 6,
+FFE_P 12, 20.2 µs).
 
-The model's seven aggressors send PRBS7 without FFE on the ideal UI grid, so their counts are not
-the budget's figure for a DQ with FFE.
+The model's seven aggressors send PRBS7 without FFE on the ideal UI grid, so their counts (about
+1950 and 970 at the raised levels) are not the budget's figure for a DQ with FFE.
 
 Budget at ss_105c
 -----------------
 
-The budget below is the measured level of the long run above, on the same trained state with the
-test terms (model). Every term is from the model's parameters, not the transistor lane.
+The budget below is the measured level of the long run above, on the same trained state (model).
+Every term is from the block decks of that parameter file, not from the transistor lane.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+   * - noise_slicer_mv, noise_termination_mv, noise_vref_mv
+     - 1.933, 0.105, 0.047
+   * - jitter_dcdl_ps, jitter_serializer_ps, jitter_predriver_ps, jitter_strobe_ps, jitter_supply_ps
+     - 0.438, 0.558, 0.279, 1.589, 1.046
+   * - supply_noise_rms_mv, supply_sensitivity_ps_per_mv_dq, supply_sensitivity_ps_per_mv_strobe
+     - 2 (stated), 0.250, 0.459
    * - noise_measured_mv, noise_rms_mv
-     - 1.29, 1.29 (test terms)
+     - 1.94, 1.94
    * - rj_measured_ps, rj_rms_ps
-     - 0.66, 0.66 (test terms)
+     - 2.05, 2.05
    * - ber_log10
-     - -40 (floored, -187.2 before the floor), worst DQ position 1
+     - -30.1, worst DQ position 1
    * - margin_noise_rms_mv
-     - 8.90
+     - 8.49
    * - margin_rj_rms_ps
-     - 3.94
+     - 3.85
    * - sampling_offset_ps, boundaries 0 to 3
-     - -0.25, +0.60, -0.47, +1.70
+     - -2.07, -0.47, -1.58, -1.55
    * - sampled_ui
      - 3, 0, 1, 2
-   * - worst_instant
-     - 2
+   * - instant_ber_log10, boundaries 0 to 3, and worst_instant
+     - -31.8, -32.1, -31.2, -29.5, boundary 3
    * - dj_pp_ps, UIs 0 to 3
-     - 1.26, 3.05, 1.13, 0.85
+     - 0.58, 2.23, 0.86, 0.63
    * - main_cursor_mv
-     - 137.9
+     - 137.0
    * - isi_worst_mv, isi_rms_mv
-     - 31.3, 4.1
+     - 34.4, 4.0
    * - crosstalk_worst_mv, supply_worst_mv
-     - 5.0, 12.3
+     - 5.3, 13.2
    * - slicer_offset_mv_rise, slicer_offset_mv_fall, slicer_aperture_ps
-     - -0.70, 3.05, 6.25
+     - -1.17, 3.05, 6.37
    * - eye_centre_ps
      - 205.6
 
-With FFE_P 12 for the trained 50 and 48 units, the worst DQ holds 1e-12 up to 8.9 mV of noise
-with 0.66 ps of jitter, or up to 3.9 ps of jitter with 1.29 mV of noise. One budget with its
-margins takes about 20 CPU seconds.
+Both sums lie above the specification's least values, so the budget assumes the measured ones.
+With FFE_P 12 for the trained 50 and 48 units, the worst DQ holds 1e-12 up to 8.5 mV of noise
+with 2.05 ps of jitter, or up to 3.85 ps of jitter with 1.94 mV of noise. The strobe path
+(mostly the DRAM's strobe receiver) and the supply-induced term are the largest jitter terms,
+and the slicer's own noise is nearly all of the noise. One budget with its margins takes about
+20 CPU seconds.
 
 Bathtub
 -------
 
 .. image:: bathtub_ss.png
 
-The plot is made by ``make bathtub BATHTUB_TERMS=tests/cases/budget_terms.txt``
-(``tools/bathtub.py``, model, run of 6e15730 on ``model/params/ss_105c.txt``, 1.1 CPU minutes).
-It moves all four instants together from their trained places and plots the worst DQ's rate at
-the assumed noise and at the noise margin, both with the assumed jitter. At the test terms the
-rate stays under 1e-12 from -19.8 to +18.3 ps, 0.61 UI. The margin curve touches 1e-12 at the
-trained instants (-12.07 there, from its own finer noise grid) and is lowest 0.2 ps later.
+The plot is made by ``make bathtub`` (``tools/bathtub.py``, model, run of 41a4f81 on
+``model/params/ss_105c.txt`` with its measured terms, about 1 CPU minute). It moves all four
+instants together from their trained places and plots the worst DQ's rate at the assumed noise
+and at the noise margin, both with the assumed jitter. At the measured noise and jitter the rate
+stays under 1e-12 from -10.7 to +14.2 ps, 0.40 UI. The margin curve touches 1e-12 at the trained
+instants and is lowest about 2 ps later.
 
 Limits of the comparison
 ------------------------
