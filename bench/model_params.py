@@ -51,6 +51,11 @@ SAME_RECEIVER = 0.05e-12
 TRIP_TOLERANCE = 5e-3          # a stage's output from its trip level in its noise deck, V
 RECEIVER_SETTLED = 0.6e-9      # the dram_rx deck's reference run, once its coupling has settled
 SHORT_SEARCHES = {".options gminsteps=10 noopiter", ".options gminsteps=0"}
+# Seed 14's strobe stage deck at tt_25c and its supply deck at ff_0c found no operating point either
+# way (a singular matrix at floating inner nodes), and converged with 1 Gohm from every node to
+# ground. The shunt moves the stage spectra by under 0.05 % and the supply sensitivity by 0.06 %
+# on decks that converge without it.
+SHUNT = ".options rshunt=1e9"
 SUPPLY_STEP_HALF_PERIOD_PS = 515  # the supply_steps deck's bench phase, rising to falling crossing
 NOISE_SPECTRA = ["noise_slicer_rise.txt", "noise_slicer_fall.txt", "noise_termination.txt", "noise_vref.txt"]
 
@@ -144,7 +149,7 @@ def run_deck(corner, folder, block, seed, params=(), outputs=()):
 def run_relaxed(run_folder, deck, outputs=()):
     """One ngspice run. A deck that cuts its operating point's search short (SHORT_SEARCHES) and
     fails runs once more with ngspice's own search, which is slower and has converged where the
-    short one did not."""
+    short one did not, and then once more with a shunt on every node (SHUNT)."""
     try:
         return lane.ngspice(run_folder, deck, outputs)
     except SimulationError as failure:
@@ -152,8 +157,12 @@ def run_relaxed(run_folder, deck, outputs=()):
         if not any(line.strip() in SHORT_SEARCHES for line in lines):
             raise
         print(f"# {run_folder.name}: {failure}; once more with ngspice's own operating-point search", flush=True)
-        return lane.ngspice(run_folder, "\n".join(line for line in lines if line.strip() not in SHORT_SEARCHES)
-                            + "\n", outputs)
+        lines = [line for line in lines if line.strip() not in SHORT_SEARCHES]
+    try:
+        return lane.ngspice(run_folder, "\n".join(lines) + "\n", outputs)
+    except SimulationError as failure:
+        print(f"# {run_folder.name}: {failure}; once more with {SHUNT}", flush=True)
+        return lane.ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs)
 
 
 class SeededCorner:

@@ -453,6 +453,25 @@ A supply-deck window without samples
   held any samples, so an empty window raised an IndexError instead of a measurement error. Fix: a
   window with fewer than two samples fails as a measurement error, and a unit test holds it.
 
+Noise decks without an operating point
+  In the first clean-clone CI run with the noise decks, seed 14's strobe stage deck at tt_25c and
+  its supply-sensitivity deck at ff_0c found no operating point, with the short search or with
+  ngspice's own (a singular matrix at floating inner nodes, timestep too small at the strobe mux's
+  even node), and the train bench failed at both corners. The noise decks had been run at seed 1 at
+  every corner but at seeds 10 and 14 only at ss_105c. Fix: a deck that fails both searches runs
+  once more with 1 Gohm from every node to ground, which converged on both decks and moves the
+  stage spectra of a converging deck by under 0.05 % and its supply sensitivity by 0.06 %.
+
+A whole-lane stage noise deck
+  Both paths in one circuit, forcing one stage at a time, ran over 10 minutes and lost its
+  operating point, because about 2000 devices re-solve their operating point for every .noise.
+  Fix: one small deck for each cell group, in which stages that share no node are biased together
+  and one weighted .noise serves each set.
+
+A bias loop outside the rails
+  A stage's bias loop settled with a gate at -957 V, held up by gate leakage, because nothing
+  bounded it. Fix: the loop drives the stage through a tanh clamp to the rails.
+
 Training logic
 --------------
 

@@ -237,10 +237,17 @@ def test_run_relaxed_passes_on_other_failures(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, 1)
     with pytest.raises(mp.SimulationError):
         mp.run_relaxed(tmp_path, "title\nr1 a 0 1\n")
-    decks = fake_ngspice(monkeypatch, 2)
+    decks = fake_ngspice(monkeypatch, 3)
     with pytest.raises(mp.SimulationError):
         mp.run_relaxed(tmp_path, "title\n.options gminsteps=0\nr1 a 0 1\n")
-    assert len(decks) == 2
+    assert len(decks) == 3
+
+
+def test_run_relaxed_adds_the_shunt_after_the_title_on_its_third_try(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, 2)
+    deck = "title\n.options gminsteps=0\nr1 a 0 1\n"
+    assert mp.run_relaxed(tmp_path, deck) == ("x = 1\n", 1.0)
+    assert decks == [deck, "title\nr1 a 0 1\n", "title\n.options rshunt=1e9\nr1 a 0 1\n"]
 
 
 # SUMS AND SENSITIVITIES
