@@ -405,16 +405,20 @@ the specification stands.
        and strobe path jitter stage by stage at each stage's own trip, core-supply delay
        sensitivity times a stated 2 mV rms). The budget takes the larger of each sum and the least
        values, prints both, and prints the noise and jitter margins to 1e-12.
-     - The train bench at three corners and three seeds (figures in the README); ``make long-run``
-       at ss_105c against counted errors at two raised noise levels and at the measured one
-       (``doc/long_run.rst``); ``tests/test_noise.py`` and ``tests/test_link_budget.py``. Done.
+     - The train bench of the CI run of bc47923 at three corners and three seeds: noise 1.60 to
+       1.94 mV rms and jitter 1.20 to 2.12 ps rms measured, ber_log10 -14.2 (seed 14 at ss_105c)
+       to below -40, least margins 4.3 mV and 2.4 ps (seed 14 at ss_105c); ``make long-run`` at
+       ss_105c counted 143 and 31 errors against estimates of 125 and 22 at 18 and 16 mV, and none
+       at the measured noise (``doc/long_run.rst``); ``tests/test_noise.py`` and
+       ``tests/test_link_budget.py``. Done.
    * - DR20
      - moderate
      - The model's eye was taken at its placed instant and the transistors' at theirs, 4 to 9 ps
        apart, and moving the model's instant over that span changed its eye by 8.5 %.
      - Both eyes at their own centres on the same PRBS7 bits by the same functions, both
        eye-height profiles over +-10 ps printed.
-     - ``model_eye_error_pct`` at three corners in the lane bench (README). Done.
+     - ``model_eye_error_pct`` in the lane bench of the CI run of bc47923: 6.9, 8.4 and 8.3 % at
+       tt_25c, ss_105c and ff_0c, and 15.1 % at ss_105c with doubled wire loads. Done.
    * - DR21
      - serious
      - The model is anchored at mid codes while the rows are judged at the trained codes; one DCDL
@@ -447,7 +451,8 @@ the specification stands.
        centres, and the quadrature row bounds each UI, not the sum of two.
      - The lane prints each instant's offset from its own UI's eye; the budget takes each of the
        model's four instants with its own slicer and UI.
-     - The lane's ``sample_offset_ps_*`` at three corners and the budget's four offsets (README).
+     - The lane's ``sample_offset_ps_*`` in the CI run of bc47923 (+4.0, +6.3, +5.2 and +1.0 ps at
+       ss_105c) and the budget's four offsets at every corner and seed.
        Open: the model's strobe edges follow the DQ's own trimmed boundaries, so its four instants
        lie within 2 ps of each other and miss the transistors' spread; this is part of DR21.
    * - DR26

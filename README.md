@@ -25,46 +25,59 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 4374b4d (2026-12-21): `signoff run
-signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches), except where a row names another run. The transistor figures are from
-the schematic netlists on the codes the logic found on the model at the same corner and seed; the
-model and link-budget figures are marked model.
+Figures from the clean-clone CI run of commit bc47923 (2026-12-22): `signoff run
+signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches), except where a row names another
+run. The transistor figures are from the schematic netlists on the codes the logic found on the
+model at the same corner and seed; the model and link-budget figures are marked model.
 
 | figure | tt_25c | ss_105c | ff_0c | specification row |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 263 | 0 / 263 | 0 / 263 | prbs_tt, prbs: 0; at least 254 bits |
-| eye height at the DRAM pad (`lane`, schematic) | 117.3 mV | 100.4 mV | 132.0 mV | eye_height: at least 80 mV at ss_105c |
-| eye width at VREF (`lane`, schematic) | 0.804 UI | 0.728 UI | 0.800 UI | eye_width: at least 0.50 UI at ss_105c |
-| energy per bit (`lane`, schematic) | 0.304 pJ | 0.261 pJ | 0.338 pJ | energy: at most 0.8 pJ/bit at tt_25c |
-| model's eye on the same codes and words (`lane`, model) | 123.4 mV, 5.1 % | 116.5 mV, 16.1 % | 141.1 mV, 6.9 % | model_agreement: at most 20 % |
-| strobe from the eye centre on transistors (`lane`) | 1.0 ps | 5.9 ps | 2.9 ps | none |
+| eye height at the slicers' instants, DRAM pad (`lane`, schematic) | 119.5 mV | 105.2 mV | 132.4 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`, schematic) | 0.804 UI | 0.744 UI | 0.800 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit of the DCDLs, muxes, DQ driver and termination (`lane`, schematic) | 0.304 pJ | 0.260 pJ | 0.338 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| energy per bit of the strobe pair: DCDL4s, predrivers, legs, both terminations (`lane`, schematic) | 0.504 pJ | 0.456 pJ | 0.558 pJ | none (DR26) |
+| eye at each eye's own centre, transistors against model, same PRBS7 bits (`lane`) | 119.6 against 127.9 mV, 6.9 % | 108.3 against 117.3 mV, 8.4 % | 130.9 against 141.7 mV, 8.3 % | model_agreement: at most 20 % |
+| sampling instants from their own UI's eye centre, UIs 0 to 3 (`lane`, schematic) | +2.4, +3.8, +3.7, +0.7 ps | +4.0, +6.3, +5.2, +1.0 ps | +3.9, +4.9, +2.0, +3.4 ps | none (DR25) |
 | aggressors quiet against switching, 20 words (`make dr4-lane`, run of 2060fc2, schematic) | | eye +0.6 mV, width +0.028 UI | | none (DR4) |
-| training time, seeds 1, 10, 14 (`train`, model) | 20.8, 24.8, 20.8 µs | 24.8, 20.8, 20.8 µs | 16.9, 16.9, 16.9 µs | training_time: at most 40 µs |
-| error rate of the worst DQ, 0.5 ps rms RJ, 1 mV rms noise (`train`, model estimate) | below 1e-40 | below 1e-40 | below 1e-40 | ber: at most 1e-12 |
+| training time, seeds 1, 10, 14 (`train`, model) | 20.2, 20.2, 24.1 µs | 20.2, 20.2, 24.1 µs | 16.3, 16.3, 16.3 µs | training_time: at most 40 µs |
+| random noise at the slicer input, measured by the block decks, seeds 1, 10, 14 (`train`, schematic) | 1.67, 1.67, 1.65 mV rms | 1.94, 1.93, 1.91 mV rms | 1.62, 1.61, 1.60 mV rms | ber_noise: at least 1 mV assumed |
+| random jitter of the sampling instant, measured, seeds 1, 10, 14 (`train`, schematic) | 1.47, 1.49, 1.53 ps rms | 2.05, 2.08, 2.12 ps rms | 1.20, 1.22, 1.25 ps rms | ber_jitter: at least 0.5 ps assumed |
+| error rate of the worst DQ at the measured noise and jitter, seeds 1, 10, 14 (`train`, model estimate) | below 1e-40, 1e-36.8, 1e-33.8 | 1e-30.1, 1e-24.1, 1e-14.2 | below 1e-40 for all three | ber: at most 1e-12 |
+| noise and jitter at which the worst DQ reaches 1e-12, seeds 1, 10, 14 (`train`, model) | 9.2, 7.6, 7.7 mV; 3.9, 3.3, 3.2 ps | 8.5, 6.9, 4.3 mV; 3.9, 3.4, 2.4 ps | 10.3, 8.7, 8.4 mV; 4.1, 3.7, 3.6 ps | none |
 | ZQ pull-up, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
 | ZQ pull-down, seeds 1, 10, 14 (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
-| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.9 to 50.8, 49.4 to 50.7, 48.3 to 49.3 % | 50.3 to 51.5, 50.1 to 51.3, 47.9 to 50.9 % | 49.2 to 49.4, 49.0 to 50.0, 49.4 to 50.6 % | duty: 48.5 to 51.5 % (missed by seed 14, pending) |
-| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.71, 2.81, 1.48 ps | 1.13, 1.14, 0.85 ps | 0.37, 0.17, 1.71 ps | quad_error: at most 2 ps (missed by seed 10 at tt_25c, pending) |
-| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.02 ps | 0.02 ps | 0.13 ps | none (DR10 budget 0.25 ps) |
-| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.8, 3.2 LSB | 1.6, 2.1, 2.9 LSB | 1.5, 3.2, 3.5 LSB | none (DR13) |
+| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.7 to 50.7, 49.3 to 50.7, 48.4 to 49.6 % | 50.2 to 51.3, 50.2 to 51.2, 48.1 to 50.8 % | 49.2 to 49.3, 49.0 to 50.0, 49.4 to 50.6 % | duty: 48.5 to 51.5 % (missed by seed 14, pending) |
+| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.73, 2.47, 1.97 ps | 0.77, 0.79, 1.07 ps | 0.39, 0.17, 1.71 ps | quad_error: at most 2 ps (missed by seed 10 at tt_25c, pending) |
+| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.02 ps | 0.01 ps | 0.13 ps | none (DR10 budget 0.25 ps) |
+| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.9, 3.2 LSB | 1.7, 2.1, 2.8 LSB | 1.5, 3.2, 3.5 LSB | none (DR13) |
 | FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
 The error-rate figure is a statistical estimate from the model's measured responses with the
-stated random jitter and noise; it holds at 1e-12 up to about 8 mV rms of noise at ss_105c
-(`doc/long_run.rst`), where a million-bit model run at raised noise counted errors within 10 % of
-the estimate. A transistor run of 263 bits shows only that those bits were received. The lane at
-ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits, 97.2 mV and 0.780 UI.
-With the complementary strobe (`doc/strobe.rst`) the duty and quadrature figures moved from 47.1 to
-52.4 % and up to 5.6 ps (CI run of f7e3259) to one missing seed each; the model still misses single boundaries by up to 1.4 ps.
+noise and jitter that the block decks measured at the same corner and seed (slicer, termination
+and VREF noise; DCDL, serializer, predriver, strobe-path and supply-induced jitter, the last from
+a stated 2 mV rms of random core-rail noise); both sums lie above the specification's least values
+at every corner, so the budget assumes the measured ones. The least margin is seed 14 at ss_105c,
+the seed whose DRAM slicer offset lies beyond 2 sigma, whose model places the fall slicer's two
+instants 8.5 and 9.6 ps before their eye centres: 4.3 mV of noise or 2.4 ps of jitter. A million-bit model run at ss_105c counted errors
+within a factor of 1.4 of the estimate at two raised noise levels, and none at the measured noise
+and jitter (`make long-run`, `doc/long_run.rst`). A transistor run of 263 bits shows only that
+those bits were received. The lane at ss_105c with doubled wire loads (stretch rows) gave 0 errors
+in 263 bits, 93.8 mV and 0.764 UI, and agreement of 15.1 %. The duty and quadrature rows stay
+pending after three recorded attempts; the model still misses single boundaries by up to 1.4 ps.
 Nothing here is from an extracted layout, and no layout exists yet.
 
-The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 27.3 minutes and 194 CPU
-minutes. Bench CPU minutes, as the benches print them under that load: `train` 31.4, 29.1 and 32.5
-(tt_25c, ss_105c, ff_0c), `lane` 21.7, 19.5 and 23.7, the lane at ss_105c with doubled wire loads
-19.1. The PRBS runs are the longest single jobs (12.6 to 16.7 CPU min each), then the check runs
-(3.2 to 4.5) and the parameter step's pattern runs (2.8 to 3.3). Every ngspice run prints its CPU
-time and Newton iterations in the bench's log. The review runs met every plan figure (DR1 worst
-margin 21.9 ps, DR4 closure -3.6 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
+The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 37.6 minutes and 210 CPU
+minutes. Bench CPU minutes, as the benches print them under that load: `train` 42.5, 31.6 and 38.0
+(tt_25c, ss_105c, ff_0c), `lane` 19.3, 16.8 and 22.1, the lane at ss_105c with doubled wire loads
+16.6. The `train` bench runs niced under the lanes and ends last; its tt_25c and ff_0c runs include 7.6
+and 2.1 CPU minutes of noise decks that failed an operating-point search before converging (seed 14
+at tt_25c on the third try, seeds 10 and 14 at ff_0c, `doc/notes.rst`). The PRBS runs are the longest single jobs, then the
+check runs and the parameter step's pattern runs. The noise and jitter decks add about 0.5 CPU min
+a seed and corner where they converge at once, the link budget with its margins about 0.4, and the
+DR4 review run, which now trains its own model, 11 against 4.6 before. Every ngspice run prints its
+CPU time and Newton iterations in the bench's log. The review runs met every plan figure (DR1
+worst margin 21.9 ps, DR4 closure at the DRAM pad 4.0 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
 
 ## Training logic
 
