@@ -16,6 +16,7 @@ sys.path.insert(1, str(ROOT / "model"))
 import lane  # noqa: E402
 import link_budget  # noqa: E402
 from link_budget import BudgetError  # noqa: E402
+from long_run import trained_model  # noqa: E402
 
 
 def bathtub(budget, shifts):
@@ -35,13 +36,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        values = link_budget.read_parameters(args.params)
-        if args.terms:
-            values = link_budget.with_terms(values, args.terms)
-        try:
-            codes, figures = lane.train_on_model(folder, 1, values, Path(args.params).resolve())
-        except (lane.SimulationError, lane.MeasureError) as error:
-            raise BudgetError(f"training on the model: {error}") from error
+        values, codes, figures = trained_model(args.params, args.terms, folder, 1)
         trained = link_budget.trained_from_figures(figures)
         assumed = link_budget.evaluate(values, codes.ffe, trained)
         rj, noise = assumed["rj_rms_ps"], assumed["noise_rms_mv"]

@@ -34,6 +34,19 @@ def mission(folder, name, params, ffe, noise, rj, seed, cycles):
     return log, usage.ru_utime + usage.ru_stime
 
 
+def trained_model(params, terms, folder, seed):
+    """The parameters with any stated terms, and the codes and figures of the logic trained on them
+    as the train bench trains it (FFE_P for the units that ZQ enables)."""
+    values = link_budget.read_parameters(params)
+    if terms:
+        values = link_budget.with_terms(values, terms)
+    try:
+        codes, figures = lane.train_on_model(folder, seed, values, Path(params).resolve())
+    except (lane.SimulationError, lane.MeasureError) as error:
+        raise BudgetError(f"training on the model: {error}") from error
+    return values, codes, figures
+
+
 def code_figures(codes):
     return {"zq_pu": codes.zq_pu, "zq_pd": codes.zq_pd, **{f"dcdl{k}": code for k, code in enumerate(codes.dcdl)},
             "dcdl4": codes.dcdl4, "dcc": codes.dcc, "ffe_p": codes.ffe}
@@ -55,16 +68,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        values = link_budget.read_parameters(args.params)
-        if args.terms:
-            values = link_budget.with_terms(values, args.terms)
+        values, codes, _ = trained_model(args.params, args.terms, folder, args.seed)
         stated = link_budget.random_terms(values)
-
-        # FFE_P for the units that ZQ enables, as the train bench takes it
-        try:
-            codes, _ = lane.train_on_model(folder, args.seed, values, Path(args.params).resolve())
-        except (lane.SimulationError, lane.MeasureError) as error:
-            raise BudgetError(f"training on the model: {error}") from error
         print(f"# FFE_P {codes.ffe} for zq_pu {codes.zq_pu} and zq_pd {codes.zq_pd}")
 
         runs = [(f"raised{n}", noise, rj) for n, (noise, rj) in enumerate(args.levels, 1)]
