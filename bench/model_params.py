@@ -9,23 +9,27 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
-from lane import (  # noqa: E402
-    CHECK_PATTERNS,
+import patterns  # noqa: E402
+from deck import (  # noqa: E402
     CLOCK_ERRORS,
+    FIGURE,
     LANE_SEED,
+    ROOT,
     UI,
-    ZERO,
-    ZQ_SEED_OFFSET,
     Codes,
     Corner,
     SimulationError,
+    dq_channel,
+    local_loads,
+    ngspice,
 )
 from measure import MeasureError  # noqa: E402
+from patterns import CHECK_PATTERNS, ZERO  # noqa: E402
 
 WORKERS = 3
+ZQ_SEED_OFFSET = 1000
 PER_UI = 16
 STEP_SAMPLES = 128 * PER_UI    # one PRBS7 period
 # The DQ step's skin-effect tail (about 5.3 ns) is 1.2 % short of DC after the table's 8 ns. The
@@ -96,7 +100,7 @@ def log_figures(text):
     """Every name = number line of an ngspice log, each name with all its values in order."""
     figures = {}
     for line in text.splitlines():
-        match = lane.FIGURE.match(line)
+        match = FIGURE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
@@ -138,7 +142,7 @@ class Run:
 
 def run_deck(corner, folder, block, seed, params=(), outputs=()):
     """bench/blocks/BLOCK.sp at the corner under one seed, in its own run folder."""
-    source = (lane.ROOT / "bench" / "blocks" / f"{block}.sp").read_text().splitlines()
+    source = (ROOT / "bench" / "blocks" / f"{block}.sp").read_text().splitlines()
     settings = "".join(f".param {name}={value:.9g}\n" for name, value in params)
     deck = corner.head(source[0], seed) + settings + "\n".join(source[1:]) + "\n"
     run_folder = folder / block
@@ -151,7 +155,7 @@ def run_relaxed(run_folder, deck, outputs=()):
     fails runs once more with ngspice's own search, which is slower and has converged where the
     short one did not, and then once more with a shunt on every node (SHUNT)."""
     try:
-        return lane.ngspice(run_folder, deck, outputs)
+        return ngspice(run_folder, deck, outputs)
     except SimulationError as failure:
         lines = deck.splitlines()
         if not any(line.strip() in SHORT_SEARCHES for line in lines):
@@ -159,16 +163,16 @@ def run_relaxed(run_folder, deck, outputs=()):
         print(f"# {run_folder.name}: {failure}; once more with ngspice's own operating-point search", flush=True)
         lines = [line for line in lines if line.strip() not in SHORT_SEARCHES]
     try:
-        return lane.ngspice(run_folder, "\n".join(lines) + "\n", outputs)
+        return ngspice(run_folder, "\n".join(lines) + "\n", outputs)
     except SimulationError as failure:
         print(f"# {run_folder.name}: {failure}; once more with {SHUNT}", flush=True)
-        return lane.ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs)
+        return ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs)
 
 
 class SeededCorner:
-    """The corner as lane.py's transient runs see it, drawing this seed and running in this folder.
+    """The corner as deck.py's transient runs see it, drawing this seed and running in this folder.
 
-    lane.transient always asks for LANE_SEED, so head() puts the generator's seed in its place.
+    deck.transient always asks for LANE_SEED, so head() puts the generator's seed in its place.
     """
 
     def __init__(self, corner, seed, folder):
@@ -296,7 +300,7 @@ def centred_offsets(t, v, level, edge, origin, windows, shift):
     crossings = measure.within(measure.crossings(t, v, level, edge), windows)
     if not len(crossings):
         raise MeasureError(f"no {edge} crossing of {level:.4g} V in the windows")
-    residual = lane.circular_mean(crossings - origin - shift, UI)
+    residual = measure.circular_mean(crossings - origin - shift, UI)
     residual = residual - UI if residual > UI / 2 else residual
     offsets = boundary_offsets(t, v, level, edge, origin, windows, shift + residual)
     return {k: value + residual for k, value in offsets.items()}
@@ -361,7 +365,7 @@ def periodic_delay(t, near, far, near_level, far_level, edge, period, window, gu
         crossed = crossed[(crossed >= start) & (crossed < stop)]
         if len(crossed) < 4:
             raise MeasureError(f"{len(crossed)} {edge} crossings in the window, too few for a steady delay")
-        phases.append(lane.circular_mean(crossed, period))
+        phases.append(measure.circular_mean(crossed, period))
     delay = (phases[1] - phases[0]) % period
     return float(delay + period * np.round((guess - delay) / period))
 
@@ -402,15 +406,15 @@ def worst_aperture(rise, fall):
 
 
 def term_ohm():
-    """The pads' termination that lane.py's pattern runs and DQ channel put in, the same in both."""
+    """The pads' termination that deck.py's local loads and DQ channel put in, the same in both."""
     values = set()
-    for text in [lane.local_loads(False), lane.dq_channel()]:
+    for text in [local_loads(False), dq_channel()]:
         match = re.search(r"(?m)^rterm_dq\s+\S+\s+\S+\s+(\S+)\s*$", text)
         if not match:
-            raise SimulationError("lane.py's DQ loads hold no rterm_dq")
+            raise SimulationError("deck.py's DQ loads hold no rterm_dq")
         values.add(float(match.group(1)))
     if len(values) != 1:
-        raise SimulationError(f"lane.py terminates the DQ pad with {sorted(values)} ohm in different runs")
+        raise SimulationError(f"deck.py terminates the DQ pad with {sorted(values)} ohm in different runs")
     return values.pop()
 
 
@@ -446,7 +450,7 @@ class StageNoise:
 def stage_noise(corner, folder, group, seed, weights):
     """A group's stage-noise deck: each set of stages at their own trips, and the rms of each set's
     output noise over the stages' slopes, in ps, summed in quadrature."""
-    source = (lane.ROOT / "bench" / "blocks" / f"{group.deck}.sp").read_text().splitlines()
+    source = (ROOT / "bench" / "blocks" / f"{group.deck}.sp").read_text().splitlines()
     sets = noise.stage_sets(group.stages)
     outputs = [f"stage_set{number}.txt" for number in range(len(sets))]
     deck = corner.head(source[0], seed) + noise.stage_deck("\n".join(source[1:]), group.stages, weights)
@@ -555,7 +559,7 @@ def parameter_jobs(corner, seed, folder, clock_up=None):
     first_ck2g = clock_up or "clock_up" + tag
 
     def pattern(results):
-        return lane.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS,
+        return patterns.pattern_run(seeded, Codes(), "pattern", results[first_ck2g], CHECK_PATTERNS, TX_PARTS,
                                 extra_records=noise.edge_records(transmitter_groups))
 
     def stages(group):
@@ -574,7 +578,7 @@ def parameter_jobs(corner, seed, folder, clock_up=None):
     transmitter_groups = [group for group in noise.GROUPS if group.deck in noise.TRANSMITTER_GROUPS]
     receiver_records = noise.edge_records([group for group in noise.GROUPS if group not in transmitter_groups])
 
-    jobs = [] if clock_up else [Job(first_ck2g, lambda results: lane.clock_up(seeded, Codes()))]
+    jobs = [] if clock_up else [Job(first_ck2g, lambda results: patterns.clock_up(seeded, Codes()))]
     jobs += [
         Job("dcdl" + tag, deck("dcdl")),
         Job("pattern" + tag, pattern, needs=(first_ck2g,)),
@@ -634,10 +638,10 @@ def parameters(corner, results, codes):
 
     # TRANSMITTER PATTERN RUN
     t, wave, windows, _ = results["pattern"]
-    middle = lane.crossing_level(lane.frame_figures(t, wave, windows)["near"])
+    middle = patterns.crossing_level(patterns.frame_figures(t, wave, windows)["near"])
     # A window starts half a UI before its frame, and every frame starts at boundary 0.
     origin = windows[ZERO] + UI / 2
-    frames = lane.pair_frames(windows)
+    frames = patterns.pair_frames(windows)
     pad, strobe = wave["v(dq_pad)"], wave["v(dqs_pad)"]
     dq_rises = boundary_offsets(t, pad, middle, "rise", origin, frames)
     dq_falls = boundary_offsets(t, pad, middle, "fall", origin, frames)

@@ -10,11 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_params  # noqa: E402
-from lane import (  # noqa: E402
-    CHANNEL_DELAY,
+from deck import (  # noqa: E402
     DATA_EDGE,
     DATA_SOURCE_OHM,
-    HARNESS,
     LANE_SEED,
     UI,
     Codes,
@@ -22,7 +20,6 @@ from lane import (  # noqa: E402
     SimulationError,
     aggressor_sources,
     bus,
-    circular_mean,
     code_sources,
     dq_channel,
     idle_conditions,
@@ -31,12 +28,13 @@ from lane import (  # noqa: E402
     pwl,
     strobe_channel,
     supplies,
-    train_on_model,
     transient_run,
 )
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, circular_mean  # noqa: E402
+from training import HARNESS, train_on_model  # noqa: E402
 
 START = 200e-12
+CHANNEL_DELAY = 168e-12        # the DQ ladder's delay, a first guess where no step response is run
 BLOCK_WORKERS = 2             # block decks at once, as many as the two DR4 runs
 # 1 ps steps: with 2 ps the closure moved by 1.0 mV at tt_25c and 1.8 mV at ff_0c.
 DR4_MAX_STEP = 1e-12

@@ -3,7 +3,7 @@ Mismatch seeds
 
 Every transistor of the lane carries a threshold offset ``delvtrand = agauss(0, mismatch_sigma, 1)``
 with ``mismatch_sigma`` = 10 mV. ngspice draws the offsets in instance order under
-``.option seed=N``, which ``Corner.head`` in ``bench/lane.py`` writes into signoff's header. A deck's
+``.option seed=N``, which ``Corner.head`` in ``bench/deck.py`` writes into signoff's header. A deck's
 draws are therefore fixed by its seed and its netlist. The seed that a set of model parameters
 stands for is the seed passed to ``run_deck`` in ``bench/model_params.py``, which the train bench
 sets to the seed itself (the ZQ table deck draws seed + 1000).

@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import lane  # noqa: E402
+import training  # noqa: E402
+from deck import SimulationError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 from model_params import log_figures  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "Vharness"
@@ -50,23 +52,23 @@ class BenchError(Exception):
 
 def read_parameters(path):
     try:
-        return lane.read_parameters(path)
-    except lane.SimulationError as error:
+        return training.read_parameters(path)
+    except SimulationError as error:
         raise BenchError(str(error)) from error
 
 
 def table(values, prefix, digits):
     try:
-        return list(lane.parameter_table(values, prefix, digits))
-    except lane.MeasureError as error:
+        return list(training.parameter_table(values, prefix, digits))
+    except MeasureError as error:
         raise BenchError(str(error)) from error
 
 
 def ffe_setting(parameters):
     """FFE_P from the first link budget on the model's own channel step, for 40 enabled units."""
     try:
-        return lane.ffe_setting(parameters, 40)
-    except lane.MeasureError as error:
+        return training.ffe_setting(parameters, 40)
+    except MeasureError as error:
         raise BenchError(f"link budget: {error}") from error
 
 

@@ -6,7 +6,8 @@ from pytest import approx
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-import lane  # noqa: E402
+import deck  # noqa: E402
+import patterns  # noqa: E402
 from frame_agreement import (  # noqa: E402
     PATTERNS,
     Agreement,
@@ -94,7 +95,7 @@ def test_zero_lsb_fails():
 # AGREEMENT
 
 def test_check_frames_are_the_train_bench_frames():
-    assert PATTERNS == lane.CHECK_PATTERNS
+    assert PATTERNS == patterns.CHECK_PATTERNS
 
 
 def inputs(model_lsb):
@@ -141,7 +142,7 @@ def test_printed_lines_are_figures(capsys):
     assert len(lines) == 3 * len(PATTERNS) + 1
     printed = {}
     for line in lines:
-        match = lane.FIGURE.match(line)
+        match = deck.FIGURE.match(line)
         assert match, line
         printed[match[1]] = float(match[2])
     assert printed["dr13_frame_lsb_model_10011001"] == 6.5
@@ -237,7 +238,7 @@ def high_share(k):
 @pytest.mark.parametrize("k", range(4))
 def test_1100_frames_hold_their_falling_boundary_delta(skewed, k):
     low = driver_low(skewed)
-    pattern = lane.rotate(lane.PAIR, k)
+    pattern = patterns.rotate(patterns.PAIR, k)
     assert skewed[f"model_frame_v_{pattern}"] == approx(low + (VDDQ - low) * high_share(k), abs=2e-6)
 
 
@@ -247,7 +248,7 @@ def test_tap_weights_each_level_by_its_path(skewed, k):
     share = high_share(k)
     high_weight, low_weight = share / PATH_HIGH, (1 - share) / PATH_LOW
     monitored = (VDDQ * high_weight + low * low_weight) / (high_weight + low_weight)
-    lsb = skewed[f"model_frame_lsb_{lane.rotate(lane.PAIR, k)}"]
+    lsb = skewed[f"model_frame_lsb_{patterns.rotate(patterns.PAIR, k)}"]
     assert lsb == approx((monitored - SYNTHETIC_LOW) / SYNTHETIC_LSB, abs=2e-4)
     # the lower path with the pad high reads above the time average, here by about 3.3 LSB
     average = low + (VDDQ - low) * share

@@ -10,32 +10,28 @@ from pytest import approx
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
+import deck  # noqa: E402
 import lane  # noqa: E402
-from lane import (  # noqa: E402
+import patterns  # noqa: E402
+import training  # noqa: E402
+from deck import FRAME, PERIOD, UI, SimulationError, idle_conditions, inner_nodes, subcircuits  # noqa: E402
+from lane import decisions, strobe_offset  # noqa: E402
+from measure import circular_mean  # noqa: E402
+from patterns import (  # noqa: E402
     CHECK_PATTERNS,
     EARLY,
-    FRAME,
     FULL,
     LATE,
     ONES,
     PAIR,
     PATTERNS,
-    PERIOD,
     SINGLE,
-    UI,
     ZERO,
-    SimulationError,
-    circular_mean,
-    decisions,
     frame_figures,
-    idle_conditions,
-    inner_nodes,
-    link_budget,
     pad_timing,
     rotate,
-    strobe_offset,
-    subcircuits,
 )
+from training import link_budget  # noqa: E402
 import measure  # noqa: E402
 from supply import best_eye  # noqa: E402
 from measure import MeasureError, prbs7  # noqa: E402
@@ -68,9 +64,9 @@ def boundary_shifts(spacings):
     return np.concatenate(([0.0], np.cumsum(np.array(spacings[:3]) - UI))) + 1 * PS
 
 
-def pattern_wave(patterns, spacings, rise, fall, low=0.43, high=0.70):
+def pattern_wave(sent, spacings, rise, fall, low=0.43, high=0.70):
     """Pad and far-end waves of a pattern run in the bench's frame order, and each pattern's window."""
-    frames, read = lane.frame_sequence(patterns)
+    frames, read = patterns.frame_sequence(sent)
     bits = [int(bit) for frame in frames for bit in frame]
     t, pad = nrz(bits, START, boundary_shifts(spacings), rise, fall, low, high)
     windows = {pattern: START + index * FRAME - UI / 2 for pattern, index in read.items()}
@@ -99,11 +95,11 @@ def test_rotate_moves_bits_later():
 
 
 def test_frame_sequence_reads_each_pattern_after_its_own_last_bits():
-    assert lane.HISTORY == 2
-    for patterns, count in [(PATTERNS, 17), (CHECK_PATTERNS, 10)]:
-        frames, read = lane.frame_sequence(patterns)
+    assert patterns.HISTORY == 2
+    for sent, count in [(PATTERNS, 17), (CHECK_PATTERNS, 10)]:
+        frames, read = patterns.frame_sequence(sent)
         assert len(frames) == count
-        assert set(read) == set(patterns)
+        assert set(read) == set(sent)
         assert frames[:2] == [ZERO, ZERO] and read[ZERO] == 1
         for pattern, index in read.items():
             assert frames[index] == pattern
@@ -112,25 +108,25 @@ def test_frame_sequence_reads_each_pattern_after_its_own_last_bits():
 
 def test_frame_sequence_sends_a_pattern_once_after_its_own_last_bits():
     # 11001100 ends like the 0 frames, 00110011 like 11111111
-    frames, read = lane.frame_sequence([ZERO, ONES, PAIR, rotate(PAIR, 2)])
+    frames, read = patterns.frame_sequence([ZERO, ONES, PAIR, rotate(PAIR, 2)])
     assert frames == [ZERO, ZERO, PAIR, ONES, ONES, rotate(PAIR, 2)]
     assert read == {ZERO: 1, PAIR: 2, ONES: 4, rotate(PAIR, 2): 5}
     # 10011001 ends in 1 like 11111111 but not in 11, so it goes twice; 00000011 goes once
-    frames, read = lane.frame_sequence([ZERO, ONES, rotate(PAIR, 3), LATE])
+    frames, read = patterns.frame_sequence([ZERO, ONES, rotate(PAIR, 3), LATE])
     assert frames == [ZERO, ZERO, ONES, ONES, LATE, rotate(PAIR, 3), rotate(PAIR, 3)]
 
 
 def test_first_one_is_the_latency_reference():
-    assert lane.first_one([ZERO, ZERO, PAIR, ONES]) == 16
-    assert lane.first_one([ZERO, ZERO, EARLY]) == 20
+    assert patterns.first_one([ZERO, ZERO, PAIR, ONES]) == 16
+    assert patterns.first_one([ZERO, ZERO, EARLY]) == 20
     with pytest.raises(ValueError):
-        lane.first_one([ZERO, ZERO])
+        patterns.first_one([ZERO, ZERO])
 
 
 def clock_wave(corner, phase):
     """The clock source of one phase evaluated from its own B-source expression."""
-    line = next(row for row in lane.clock_sources(corner).splitlines()
-                if row.startswith(f"bb{lane.QUADRATURE[phase]} "))
+    line = next(row for row in deck.clock_sources(corner).splitlines()
+                if row.startswith(f"bb{deck.QUADRATURE[phase]} "))
     expression = line.split("v={", 1)[1].rsplit("}", 1)[0]
     t = np.arange(0.0, 3e-9, 0.05e-12)
     return t, eval(expression.replace("^", "**"), {"tanh": np.tanh, "cos": np.cos, "pi": np.pi, "time": t})
@@ -138,7 +134,7 @@ def clock_wave(corner, phase):
 
 @pytest.mark.parametrize("phase", range(4))
 def test_clock_sources_give_the_stated_duty_skew_and_edge(phase):
-    duty, skew = lane.CLOCK_ERRORS[phase]
+    duty, skew = deck.CLOCK_ERRORS[phase]
     t, v = clock_wave(TT, phase)
     rises = measure.crossings(t, v, TT.vdd / 2, "rise")
     falls = measure.crossings(t, v, TT.vdd / 2, "fall")
@@ -146,19 +142,19 @@ def test_clock_sources_give_the_stated_duty_skew_and_edge(phase):
     falls = falls[falls > rises[0]][:4]
     assert np.diff(rises) == approx([PERIOD] * 3, abs=0.01 * PS)
     assert np.mean(falls - rises) / PERIOD == approx(duty, abs=1e-4)
-    expected = lane.CLOCK_START + phase * UI + skew
+    expected = deck.CLOCK_START + phase * UI + skew
     assert (rises[0] - expected + PERIOD / 2) % PERIOD - PERIOD / 2 == approx(0.0, abs=0.01 * PS)
     low, high = (measure.crossings(t, v, level * TT.vdd, "rise") for level in (0.1, 0.9))
     edge = high[high > rises[0] - UI][0] - low[low > rises[0] - UI][0]
-    assert edge == approx(lane.CLOCK_EDGE, rel=0.05)
+    assert edge == approx(deck.CLOCK_EDGE, rel=0.05)
     assert v.min() == approx(0.0, abs=1e-3) and v.max() == approx(TT.vdd, abs=1e-3)
 
 
 def test_frame_sequence_needs_the_level_frames_first():
     with pytest.raises(SimulationError):
-        lane.frame_sequence([ONES, ZERO, PAIR])
+        patterns.frame_sequence([ONES, ZERO, PAIR])
     with pytest.raises(SimulationError):
-        lane.frame_sequence([PAIR])
+        patterns.frame_sequence([PAIR])
 
 
 def test_patterns_are_distinct_frames_led_by_zero_and_ones():
@@ -210,14 +206,14 @@ def test_frame_figures_pad_levels():
 
 
 def test_crossing_level_is_halfway_between_the_level_frames():
-    assert lane.crossing_level({ONES: 0.70, ZERO: 0.43, PAIR: 0.1}) == approx(0.565)
+    assert patterns.crossing_level({ONES: 0.70, ZERO: 0.43, PAIR: 0.1}) == approx(0.565)
     with pytest.raises(KeyError):
-        lane.crossing_level({ONES: 0.70})
+        patterns.crossing_level({ONES: 0.70})
 
 
 def test_pair_frames_are_the_1100_windows_in_alignment_order():
     windows = {rotate(PAIR, k): 10.0 * (4 - k) for k in range(4)}
-    assert lane.pair_frames(windows) == [(10.0 * (4 - k), 10.0 * (4 - k) + FRAME) for k in range(4)]
+    assert patterns.pair_frames(windows) == [(10.0 * (4 - k), 10.0 * (4 - k) + FRAME) for k in range(4)]
 
 
 def test_frame_figures_check_run_has_levels_only():
@@ -639,10 +635,10 @@ def test_lane_figures_strobe_terminations_each_counted_once(record, change):
 
 
 def test_strobe_termination_is_read_from_the_deck(monkeypatch):
-    assert lane.strobe_termination_ohm() == 50.0
-    monkeypatch.setattr(lane, "strobe_channel", lambda: "rterm_dqs a vterm 50\nrterm_dqs_c b vterm 60\n")
+    assert deck.strobe_termination_ohm() == 50.0
+    monkeypatch.setattr(deck, "strobe_channel", lambda: "rterm_dqs a vterm 50\nrterm_dqs_c b vterm 60\n")
     with pytest.raises(SimulationError):
-        lane.strobe_termination_ohm()
+        deck.strobe_termination_ohm()
 
 
 def test_lane_figures_reversed_draws_raise():
@@ -733,12 +729,12 @@ def step_of(pulse, delay=40, length=40):
 
 
 def test_best_taps_takes_the_highest_eye_and_fewest_taps_on_a_tie():
-    assert lane.best_taps({0: 0.080, 3: 0.095, 5: 0.090}) == 3
-    assert lane.best_taps({5: 0.090, 3: 0.095, 0: 0.080}) == 3
-    assert lane.best_taps({2: 0.09501, 7: 0.09504, 0: 0.07}) == 2
-    assert lane.best_taps({7: 0.09504, 2: 0.09501}) == 2
+    assert training.best_taps({0: 0.080, 3: 0.095, 5: 0.090}) == 3
+    assert training.best_taps({5: 0.090, 3: 0.095, 0: 0.080}) == 3
+    assert training.best_taps({2: 0.09501, 7: 0.09504, 0: 0.07}) == 2
+    assert training.best_taps({7: 0.09504, 2: 0.09501}) == 2
     with pytest.raises(MeasureError):
-        lane.best_taps({})
+        training.best_taps({})
 
 
 def test_link_budget_ideal_channel():
@@ -807,7 +803,7 @@ def test_link_budget_without_units_raises():
 
 @pytest.fixture(scope="module")
 def library():
-    return subcircuits(lane.CHANNEL)
+    return subcircuits(deck.CHANNEL)
 
 
 def test_subcircuit_ports(library):
@@ -880,9 +876,9 @@ def test_idle_conditions_follow_strobe_and_rails():
 
 
 def test_idle_conditions_name_instances_of_the_lane_deck():
-    deck = lane.dq_channel() + lane.strobe_channel() + lane.aggressor_sources(0.0, 0, 0.0, False)
-    deck += lane.supplies(TT)
-    instances = {line.split()[0] for line in deck.splitlines() if line.startswith("x")}
+    text = deck.dq_channel() + deck.strobe_channel() + deck.aggressor_sources(0.0, 0, 0.0, False)
+    text += deck.supplies(TT)
+    instances = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
     for node in ic_nodes(idle_conditions(TT, strobe=True), "0.7"):
         if "." in node:
             assert node.split(".")[0] in instances, node
@@ -915,7 +911,7 @@ def fake_ngspice(monkeypatch, folder, stdout, stderr="", writes=(), code=0):
 
 def test_simulate_reads_figures_from_stdout_only(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\nnoise\n", "gain = 3\n")
-    figures, folder = lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+    figures, folder = deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
     assert figures == {"delay_ps": 12.5}
     assert (folder / "run.err").read_text() == "gain = 3\n"
 
@@ -923,7 +919,7 @@ def test_simulate_reads_figures_from_stdout_only(monkeypatch, tmp_path):
 def test_simulate_fails_on_an_error_in_stderr(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n", "Error: no such vector\n")
     with pytest.raises(SimulationError, match="Error"):
-        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+        deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
 
 
 def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
@@ -931,24 +927,24 @@ def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
     (tmp_path / "run" / "wave.txt").write_text("old\n")
     fake_ngspice(monkeypatch, tmp_path / "bin", "done\n")
     with pytest.raises(SimulationError, match="wave.txt"):
-        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
+        deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
     fake_ngspice(monkeypatch, tmp_path / "bin", "done\n", writes=["wave.txt"])
-    lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
+    deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n", outputs=["wave.txt"])
 
 
 def test_simulate_fails_on_a_nonzero_exit(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n", code=1)
     with pytest.raises(SimulationError, match="exit code 1"):
-        lane.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+        deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
 
 
 def test_every_run_prints_its_cpu_time(monkeypatch, tmp_path, capsys):
     fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n")
-    text, cpu = lane.ngspice(tmp_path / "seed1" / "check", "deck\n")
+    text, cpu = deck.ngspice(tmp_path / "seed1" / "check", "deck\n")
     assert "delay_ps = 12.5" in text and cpu >= 0
     assert re.search(r"^# ngspice seed1/check: \d+\.\d\d CPU min$", capsys.readouterr().out, re.M)
     fake_ngspice(monkeypatch, tmp_path / "bin", "Transient iterations = 28420\nTransient timepoints = 7264\n")
-    lane.ngspice(tmp_path / "seed1" / "check", "deck\n")
+    deck.ngspice(tmp_path / "seed1" / "check", "deck\n")
     assert re.search(r"^# ngspice seed1/check: \d+\.\d\d CPU min, 28420 transient iterations$",
                      capsys.readouterr().out, re.M)
 
@@ -1001,7 +997,7 @@ def test_zq_check_forces_the_pad_and_returns_ohms(monkeypatch):
     forced = 0.75 * corner.vddq
     decks = fake_zq_deck(monkeypatch, {"pullup_current": (corner.vddq - forced) / 47.0,
                                        "pulldown_current": -forced / 49.0})
-    assert lane.zq_check(corner, lane.Codes(), 2) == approx((47.0, 49.0), rel=1e-12)
+    assert lane.zq_check(corner, deck.Codes(), 2) == approx((47.0, 49.0), rel=1e-12)
     assert re.search(r"(?m)^vforce dq_pad 0 dc 0\.49875$", decks[0])
 
 
@@ -1012,7 +1008,7 @@ def test_zq_check_missing_figure_raises(monkeypatch, missing):
     fake_zq_deck(monkeypatch, figures)
     corner = ZqCorner(name="tt_25c", vdd=0.70, vddq=0.70)
     with pytest.raises(SimulationError, match=missing):
-        lane.zq_check(corner, lane.Codes(), 1)
+        lane.zq_check(corner, deck.Codes(), 1)
 
 
 # PLACED STROBE
@@ -1069,8 +1065,8 @@ def lane_deck(monkeypatch, vref=0.52):
     def capture(corner, name, title, body, stop, records, max_step):
         captured["body"] = body
         return None
-    monkeypatch.setattr(lane, "transient_run", capture)
-    lane.transient(TT, "lane", lane.PARTS, lane.Codes(), [[0] * 8] * 2, 1e-9, 2e-9, ["v(dq_far)"], vref)
+    monkeypatch.setattr(deck, "transient_run", capture)
+    deck.transient(TT, "lane", deck.PARTS, deck.Codes(), [[0] * 8] * 2, 1e-9, 2e-9, ["v(dq_far)"], vref)
     return captured["body"]
 
 
@@ -1081,7 +1077,7 @@ def test_lane_deck_puts_the_vref_tap_at_its_level(monkeypatch):
     assert ".ic v(vref)=0.52" in lines
     # nothing else drives the slicers' reference
     assert not [line for line in lines if line.split()[:2] == ["vref", "vref"]]
-    assert "build/spice/dram_vref.sp" in lane.LEVELS
+    assert "build/spice/dram_vref.sp" in deck.LEVELS
 
 
 def test_vref_tap_subcircuit_ports():
@@ -1092,7 +1088,7 @@ def test_vref_tap_subcircuit_ports():
 
 def test_lane_deck_measures_the_strobe_rails_apart(monkeypatch):
     lines = lane_deck(monkeypatch).splitlines()
-    strobe = lane.part_instances(["strobe"]).replace("\n+", "").split()
+    strobe = deck.part_instances(["strobe"]).replace("\n+", "").split()
     assert not {"vdd_clk", "vdd_ser", "vddq_die", "vddq_dq"} & set(strobe)
     # every rail of the strobe has its own source or ammeter
     for source in ["vvdd_clk_dqs vdd_clk_dqs 0", "vvdd_ser_dqs vdd_ser_dqs 0", "vvdd_dqs vdd_dqs 0"]:
@@ -1162,12 +1158,12 @@ def test_read_model_eye_garbled_input_raises(tmp_path, rows, wave):
 
 def test_model_eye_on_the_lane_window(harness, tmp_path):
     # the synthetic model trained once as the bench trains it, then its eye on the lane's bits
-    folder = tmp_path / f"seed{lane.LANE_SEED}"
+    folder = tmp_path / f"seed{deck.LANE_SEED}"
     folder.mkdir()
     params = folder / "model.params"
     params.write_text((CASES / "model_synthetic.txt").read_text())
-    codes = lane.model_codes(lane.harness_run(folder, params, 0))
-    values = lane.read_parameters(params)
+    codes = training.model_codes(training.harness_run(folder, params, 0))
+    values = training.read_parameters(params)
     profile = lane.model_eye(SimpleNamespace(folder=tmp_path), codes, values, 17, 263)
 
     # the waveform is the model's own DRAM pad level at each instant it dumps
@@ -1196,7 +1192,7 @@ def fake_lane(monkeypatch, transistor, model):
               "sample_offsets_ps": {"sample_offset_ps_rise_ui0": 1.0},
               "eye_profile_mv": transistor - np.abs(offsets) * 1e12}
     figures = {"model_strobe_offset_ps": [-3.0], "model_eye_height_mv": [120.0]}
-    monkeypatch.setattr(lane, "train_lane", lambda corner: (lane.Codes(), {}, figures, {}))
+    monkeypatch.setattr(lane, "train_lane", lambda corner: (deck.Codes(), {}, figures, {}))
     monkeypatch.setattr(lane, "prbs_run", lambda *args: result)
     monkeypatch.setattr(lane, "model_eye", lambda corner, codes, values, first, count:
                         model - 2 * np.abs(offsets) * 1e12)

@@ -9,10 +9,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import deck  # noqa: E402
 import lane  # noqa: E402
-from lane import MeasureError, SimulationError  # noqa: E402
+import model_params  # noqa: E402
+import training  # noqa: E402
+from deck import SimulationError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
-UI = lane.UI
+UI = deck.UI
 
 
 # PARAMETER FILES
@@ -20,7 +24,7 @@ UI = lane.UI
 def test_read_parameters_keeps_values_and_skips_comments(tmp_path):
     path = tmp_path / "p.txt"
     path.write_text("# made here\nvdd_v = 0.7\nui_ps = 62.5  # one UI\n\n")
-    assert lane.read_parameters(path) == {"vdd_v": 0.7, "ui_ps": 62.5}
+    assert training.read_parameters(path) == {"vdd_v": 0.7, "ui_ps": 62.5}
 
 
 @pytest.mark.parametrize("text", ["vdd_v = 0.7\nvdd_v = 0.8\n", "vdd_v = fast\n", "vdd_v 0.7\n"])
@@ -28,12 +32,12 @@ def test_read_parameters_refuses_repeats_and_garble(tmp_path, text):
     path = tmp_path / "p.txt"
     path.write_text(text)
     with pytest.raises(SimulationError):
-        lane.read_parameters(path)
+        training.read_parameters(path)
 
 
 def test_read_parameters_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        lane.read_parameters(tmp_path / "none.txt")
+        training.read_parameters(tmp_path / "none.txt")
 
 
 # CHANNEL DELAY FROM THE MODEL'S STEP
@@ -51,15 +55,15 @@ def step_values(delay_ui, final=0.6, edge_ps=10.0):
 
 @pytest.mark.parametrize("delay_ui", [2.0, 2.7])
 def test_channel_delay_known_answer(delay_ui):
-    assert lane.channel_delay(step_values(delay_ui)) == pytest.approx(delay_ui * UI, abs=0.05e-12)
+    assert training.channel_delay(step_values(delay_ui)) == pytest.approx(delay_ui * UI, abs=0.05e-12)
 
 
 def test_channel_delay_does_not_scale_with_the_final_value():
-    assert lane.channel_delay(step_values(2.0, final=0.3)) == pytest.approx(2.0 * UI, abs=0.05e-12)
+    assert training.channel_delay(step_values(2.0, final=0.3)) == pytest.approx(2.0 * UI, abs=0.05e-12)
 
 
 def test_channel_delay_takes_off_half_the_ramp():
-    slow = lane.channel_delay(step_values(2.0, edge_ps=20.0))
+    slow = training.channel_delay(step_values(2.0, edge_ps=20.0))
     assert slow == pytest.approx(2.0 * UI, abs=0.05e-12)
 
 
@@ -69,12 +73,12 @@ def test_channel_delay_of_a_dead_or_inverted_step_fails(final):
     for key in [k for k in values if k.startswith("dq_step_t")]:
         values[key] = final * values[key] if final else 0.0
     with pytest.raises(MeasureError):
-        lane.channel_delay(values)
+        training.channel_delay(values)
 
 
 def test_channel_delay_without_a_step_fails():
     with pytest.raises(MeasureError):
-        lane.channel_delay({"edge_rise_ps": 10.0, "edge_fall_ps": 10.0})
+        training.channel_delay({"edge_rise_ps": 10.0, "edge_fall_ps": 10.0})
 
 
 # THE HARNESS
@@ -109,15 +113,15 @@ def fake_harness(tmp_path, monkeypatch, zq=40, done=1, fail=0, step=0, drop=None
     script.write_text("#!/bin/sh\nfor a in \"$@\"; do case $a in +ffe=*) ffe=${a#+ffe=};; esac; done\n"
                       f"cat <<EOF\n{body}EOF\nexit {exit_code}\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setattr(lane, "HARNESS", script)
+    monkeypatch.setattr(training, "HARNESS", script)
     return script
 
 
 def test_harness_run_reads_every_value_in_order(tmp_path, monkeypatch):
     fake_harness(tmp_path, monkeypatch)
-    figures = lane.harness_run(tmp_path, tmp_path / "p.txt", 9)
+    figures = training.harness_run(tmp_path, tmp_path / "p.txt", 9)
     assert figures["model_duty_pct"] == [49.9, 50.1]
-    codes = lane.model_codes(figures)
+    codes = training.model_codes(figures)
     assert (codes.dcdl, codes.dcdl4, codes.dcc, codes.zq_pu, codes.zq_pd, codes.ffe) == \
         ([33, 19, 49, 27], 106, 6, 40, 40, 9)
 
@@ -125,26 +129,26 @@ def test_harness_run_reads_every_value_in_order(tmp_path, monkeypatch):
 def test_harness_run_fails_on_a_missing_figure(tmp_path, monkeypatch):
     fake_harness(tmp_path, monkeypatch, drop="dcdl4")
     with pytest.raises(SimulationError):
-        lane.harness_run(tmp_path, tmp_path / "p.txt", 9)
+        training.harness_run(tmp_path, tmp_path / "p.txt", 9)
 
 
 def test_harness_run_fails_on_its_exit_code(tmp_path, monkeypatch):
     fake_harness(tmp_path, monkeypatch, exit_code=1)
     with pytest.raises(SimulationError):
-        lane.harness_run(tmp_path, tmp_path / "p.txt", 9)
+        training.harness_run(tmp_path, tmp_path / "p.txt", 9)
 
 
 def test_harness_run_fails_without_the_harness(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "HARNESS", tmp_path / "none")
+    monkeypatch.setattr(training, "HARNESS", tmp_path / "none")
     with pytest.raises(SimulationError):
-        lane.harness_run(tmp_path, tmp_path / "p.txt", 9)
+        training.harness_run(tmp_path, tmp_path / "p.txt", 9)
 
 
 def test_train_on_model_stops_on_train_fail(tmp_path, monkeypatch):
     fake_harness(tmp_path, monkeypatch, done=0, fail=1, step=2)
-    monkeypatch.setattr(lane, "ffe_setting", lambda values, units: 9)
+    monkeypatch.setattr(training, "ffe_setting", lambda values, units: 9)
     with pytest.raises(SimulationError, match="step 2"):
-        lane.train_on_model(tmp_path, 1, {}, tmp_path / "p.txt")
+        training.train_on_model(tmp_path, 1, {}, tmp_path / "p.txt")
 
 
 def test_train_on_model_retrains_with_the_units_zq_enables(tmp_path, monkeypatch):
@@ -153,11 +157,11 @@ def test_train_on_model_retrains_with_the_units_zq_enables(tmp_path, monkeypatch
 
     def setting(values, units):
         asked.append(units)
-        return 9 if units == lane.UNITS_GUESS else 8
-    monkeypatch.setattr(lane, "ffe_setting", setting)
-    codes, _ = lane.train_on_model(tmp_path, 1, {}, tmp_path / "p.txt")
+        return 9 if units == training.UNITS_GUESS else 8
+    monkeypatch.setattr(training, "ffe_setting", setting)
+    codes, _ = training.train_on_model(tmp_path, 1, {}, tmp_path / "p.txt")
     assert codes.ffe == 8
-    assert asked == [lane.UNITS_GUESS, 36, 36]
+    assert asked == [training.UNITS_GUESS, 36, 36]
 
 
 # VREF FROM THE TRAINED DRIVER
@@ -172,7 +176,7 @@ class FakeCorner:
 @pytest.mark.parametrize("low, high, expected", [(0.35, 0.69, 0.52), (0.30, 0.70, 0.50)])
 def test_dram_vref_is_the_mean_of_the_levels(monkeypatch, low, high, expected):
     monkeypatch.setattr(lane, "simulate", lambda corner, name, deck: ({"far_low": low, "far_high": high}, None))
-    assert lane.dram_vref(FakeCorner(), lane.Codes()) == pytest.approx(expected)
+    assert lane.dram_vref(FakeCorner(), deck.Codes()) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("figures", [{"far_low": 0.69, "far_high": 0.35}, {"far_low": 0.35},
@@ -180,7 +184,7 @@ def test_dram_vref_is_the_mean_of_the_levels(monkeypatch, low, high, expected):
 def test_dram_vref_refuses_swapped_missing_or_impossible_levels(monkeypatch, figures):
     monkeypatch.setattr(lane, "simulate", lambda corner, name, deck: (figures, None))
     with pytest.raises(MeasureError):
-        lane.dram_vref(FakeCorner(), lane.Codes())
+        lane.dram_vref(FakeCorner(), deck.Codes())
 
 
 # ZQ CHECK WITH FFE OFF
@@ -192,7 +196,7 @@ def test_zq_check_holds_every_calibrated_unit_in_the_main_legs(monkeypatch):
         decks.append(deck)
         return {"pullup_current": 0.0035, "pulldown_current": -0.011}, None
     monkeypatch.setattr(lane, "simulate", fake)
-    codes = lane.Codes()
+    codes = deck.Codes()
     codes.zq_pu, codes.zq_pd, codes.ffe = 40, 38, 9
     lane.zq_check(FakeCorner(), codes, 1)
     levels = dict(re.findall(r"(?m)^v(\w+) \w+ 0 dc ([-0-9.e]+)$", decks[0]))
@@ -210,7 +214,7 @@ def test_boundary_errors_take_out_the_common_move_and_the_table(monkeypatch, cap
     mid = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12
     monkeypatch.setattr(lane, "rise_offsets", lambda *args: mid)
     monkeypatch.setattr(lane, "frame_figures", lambda *args: None)
-    codes = lane.Codes()
+    codes = deck.Codes()
     codes.dcdl = [34, 30, 32, 32]          # the table moves b0 by +1 ps and b1 by -1 ps
     # every edge 5 ps later, b0 and b1 as the table says, b3 1 ps further than predicted
     offsets = mid + 5e-12 + np.array([1.0, -1.0, 0.0, 1.0]) * 1e-12
@@ -221,7 +225,6 @@ def test_boundary_errors_take_out_the_common_move_and_the_table(monkeypatch, cap
 
 
 def test_seed_jobs_put_the_clock_up_and_pattern_runs_first(monkeypatch, tmp_path):
-    import model_params
     listed = []
 
     def fake_jobs(corner, seed, folder, clock_up=None):

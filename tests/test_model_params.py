@@ -11,7 +11,8 @@ from pytest import approx
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import model_params as mp  # noqa: E402
-from lane import CHECK_PATTERNS, FRAME, PAIR, UI, rotate  # noqa: E402
+from deck import FRAME, UI  # noqa: E402
+from patterns import CHECK_PATTERNS, PAIR, rotate  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model_params import SimulationError  # noqa: E402
 
@@ -416,10 +417,10 @@ def test_first_delay_of_a_step_and_a_far_end_ahead_of_its_source():
 
 def test_term_ohm_reads_the_lane_benches_termination(monkeypatch):
     assert mp.term_ohm() == 50.0
-    monkeypatch.setattr(mp.lane, "dq_channel", lambda: "rterm_dq dq_far vterm_dq 40\n")
+    monkeypatch.setattr(mp, "dq_channel", lambda: "rterm_dq dq_far vterm_dq 40\n")
     with pytest.raises(SimulationError):
         mp.term_ohm()
-    monkeypatch.setattr(mp.lane, "dq_channel", lambda: "rdq dq_far vterm_dq 50\n")
+    monkeypatch.setattr(mp, "dq_channel", lambda: "rdq dq_far vterm_dq 50\n")
     with pytest.raises(SimulationError):
         mp.term_ohm()
 

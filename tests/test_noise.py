@@ -222,7 +222,7 @@ def fake_ngspice(monkeypatch, failures):
         if len(decks) <= failures:
             raise mp.SimulationError("ngspice failed (Error)")
         return "x = 1\n", 1.0
-    monkeypatch.setattr(mp.lane, "ngspice", run)
+    monkeypatch.setattr(mp, "ngspice", run)
     return decks
 
 

@@ -10,7 +10,7 @@ from pytest import approx
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import supply  # noqa: E402
-from lane import (  # noqa: E402
+from deck import (  # noqa: E402
     FIGURE,
     UI,
     Codes,

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(1, str(ROOT / "model"))
-import lane  # noqa: E402
+from deck import UI  # noqa: E402
 import link_budget  # noqa: E402
 from link_budget import BudgetError  # noqa: E402
 from long_run import trained_model  # noqa: E402
@@ -41,7 +41,7 @@ def main(argv=None):
         assumed = link_budget.evaluate(values, codes.ffe, trained)
         rj, noise = assumed["rj_rms_ps"], assumed["noise_rms_mv"]
         margin = assumed["margin_noise_rms_mv"]
-        shifts = np.arange(-0.5, 0.5001, 1 / 128) * lane.UI * 1e12
+        shifts = np.arange(-0.5, 0.5001, 1 / 128) * UI * 1e12
         curves = []
         for level in (noise, margin):
             budget = link_budget.Budget(values, codes.ffe, trained, rj, level)

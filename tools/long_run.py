@@ -9,9 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(1, str(ROOT / "model"))
-import lane  # noqa: E402
 import link_budget  # noqa: E402
+import training  # noqa: E402
+from deck import SimulationError  # noqa: E402
 from link_budget import BudgetError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 def level(text):
     try:
@@ -24,7 +26,7 @@ def level(text):
 def mission(folder, name, params, ffe, noise, rj, seed, cycles):
     """One noisy mission run of the harness; its log and CPU seconds."""
     log = folder / f"{name}.log"
-    command = [str(lane.HARNESS), f"+params={params}", f"+ffe={ffe}", f"+noise_mv={noise:g}", f"+rj_ps={rj:g}",
+    command = [str(training.HARNESS), f"+params={params}", f"+ffe={ffe}", f"+noise_mv={noise:g}", f"+rj_ps={rj:g}",
                f"+noise_seed={seed}", f"+mission_cycles={cycles}", f"+max_cycles={cycles + 100000}"]
     with open(log, "w") as output:
         process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT)
@@ -41,8 +43,8 @@ def trained_model(params, terms, folder, seed):
     if terms:
         values = link_budget.with_terms(values, terms)
     try:
-        codes, figures = lane.train_on_model(folder, seed, values, Path(params).resolve())
-    except (lane.SimulationError, lane.MeasureError) as error:
+        codes, figures = training.train_on_model(folder, seed, values, Path(params).resolve())
+    except (SimulationError, MeasureError) as error:
         raise BudgetError(f"training on the model: {error}") from error
     return values, codes, figures
 

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
+from deck import LANE_SEED, UI  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -29,16 +30,16 @@ def main():
     deck = (run / "lane" / "deck.sp").read_text()
     vref = deck_value(deck, r"^vref_level vref_level 0 dc (\S+)", "VREF level")
     vdd = deck_value(deck, r"^\.param vdd=(\S+)", "vdd")
-    offset = deck_value((run / f"seed{lane.LANE_SEED}" / "dram_rx" / "run.log").read_text(),
+    offset = deck_value((run / f"seed{LANE_SEED}" / "dram_rx" / "run.log").read_text(),
                         r"^slicer_sample_ps = (\S+)", "slicer sampling instant") * 1e-12
     t, wave = measure.read_wrdata(run / "lane" / "wave.txt", lane.PRBS_RECORDS)
     far = wave["v(dq_far)"]
 
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
-    window = np.arange(-lane.UI, lane.UI, 0.5e-12)
+    window = np.arange(-UI, UI, 0.5e-12)
     for clock in lane.SLICER_CLOCKS:
         edges = measure.crossings(t, wave[clock], vdd / 2, "rise")
-        for edge in edges[(edges > t[0] + 3e-9) & (edges < t[-1] - 2 * lane.UI)]:
+        for edge in edges[(edges > t[0] + 3e-9) & (edges < t[-1] - 2 * UI)]:
             instant = edge + offset
             axes.plot(window * 1e12, measure.sample(t, far, instant + window), color="tab:blue",
                       alpha=0.12, linewidth=0.6)

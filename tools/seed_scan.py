@@ -14,9 +14,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import lane  # noqa: E402
 import model_params  # noqa: E402
-from lane import SimulationError  # noqa: E402
+from deck import CHANNEL, FAILURE, FIGURE, LEVELS, Corner, SimulationError  # noqa: E402
 
 BUILD = ROOT / "build" / "seed_scan"
 CONFIG = ROOT / "signoff" / "lane.toml"
@@ -151,7 +150,7 @@ def fingerprint(cells):
         source = block_source(block)
         digest.update((source.splitlines()[0] + "\n" + scan_body(source, block)).encode())
     digest.update(Path(cells).read_bytes())
-    for path in lane.LEVELS + lane.CHANNEL:
+    for path in LEVELS + CHANNEL:
         digest.update((ROOT / path).read_bytes())
     return digest.hexdigest()[:16]
 
@@ -210,7 +209,7 @@ def header_param(header, name):
 
 
 def use_corner(corner):
-    """Point the SIGNOFF_* variables at the corner's header and cells and return lane.Corner."""
+    """Point the SIGNOFF_* variables at the corner's header and cells and return deck.Corner."""
     files = BUILD / "corners" / corner
     files.mkdir(parents=True, exist_ok=True)
     corner_header(corner, files)
@@ -226,7 +225,7 @@ def use_corner(corner):
         "SIGNOFF_DIR": str(BUILD / corner),
         "SPICE_USERINIT_DIR": str(spice_init()),
     })
-    return lane.Corner()
+    return Corner()
 
 
 # RUNS
@@ -240,7 +239,7 @@ def read_offsets(text, names, what):
         lines = [line for line in text.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
         if len(lines) != 1:
             raise SimulationError(f"{what} printed {name} {len(lines)} times, not once")
-        match = lane.FIGURE.match(lines[0])
+        match = FIGURE.match(lines[0])
         if not match or not np.isfinite(float(match.group(2))):
             raise SimulationError(f"{what} printed an unreadable {name}: {lines[0].strip()!r}")
         values[name] = float(match.group(2))
@@ -253,7 +252,7 @@ def ngspice_failure(folder, code):
         path = folder / name
         if not path.is_file():
             return f"no {name} in {folder}"
-        lines = [line for line in path.read_text(errors="replace").splitlines() if lane.FAILURE.search(line)]
+        lines = [line for line in path.read_text(errors="replace").splitlines() if FAILURE.search(line)]
         if lines:
             return f"{lines[0].strip()}, see {path}"
     if code != 0:
