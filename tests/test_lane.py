@@ -821,9 +821,11 @@ def test_subcircuit_ports(library):
 def test_inner_nodes_of_the_dq_channel(library):
     nodes = inner_nodes(library, "dq_channel", "xchan")
     assert {"xchan.dq1", "xchan.a41", "xchan.b20", "xchan.x1.dq_outer", "xchan.x42.b_loss",
-            "xchan.x17.a_skin"} <= nodes
-    # 41 junctions of three lines, and three inner nodes on each line of 42 sections
-    assert len(nodes) == 41 * 3 + 42 * 9
+            "xchan.x17.a_skin", "xchan.dq0", "xchan.b42", "xchan.x0.dq_loss", "xchan.xnear.a_1",
+            "xchan.xfar.b_1"} <= nodes
+    # 43 junctions of three lines, three inner nodes on each line of 42 sections, the near half
+    # shunt's dielectric node and the middle node of each ball on each line
+    assert len(nodes) == 43 * 3 + 42 * 9 + 3 + 2 * 3
     ports = library["dq_channel"][0]
     section = library["dq_channel_section"][0]
     for node in nodes:
@@ -836,13 +838,15 @@ def test_inner_nodes_of_the_dq_channel(library):
 
 def test_inner_nodes_of_the_strobe_channel_and_far_load(library):
     nodes = inner_nodes(library, "strobe_channel", "xchan_dqs")
-    assert {"xchan_dqs.line1", "xchan_dqs.line41", "xchan_dqs.x3.line_loss"} <= nodes
-    assert len(nodes) == 41 + 42 * 3
+    assert {"xchan_dqs.line1", "xchan_dqs.line41", "xchan_dqs.x3.line_loss", "xchan_dqs.line0",
+            "xchan_dqs.x0.line_loss", "xchan_dqs.xfar.line_1"} <= nodes
+    assert len(nodes) == 43 + 42 * 3 + 1 + 2
     assert not {"xchan_dqs.near", "xchan_dqs.far", "xchan_dqs.ref", "xchan_dqs.x1.line_in"} & nodes
     far = inner_nodes(library, "far_load", "xfar3")
-    assert {"xfar3.n1", "xfar3.n41", "xfar3.far", "xfar3.x42.loss", "xfar3.x1.outer"} <= far
-    assert len(far) == 41 + 1 + 42 * 3
-    assert not {"xfar3.near", "xfar3.ref", "xfar3.vddq_board", "xfar3.x1.line_in"} & far
+    assert {"xfar3.xline.line1", "xfar3.xline.line41", "xfar3.far", "xfar3.xline.x42.line_loss",
+            "xfar3.xline.x1.line_outer"} <= far
+    assert len(far) == 1 + len(nodes)
+    assert not {"xfar3.near", "xfar3.ref", "xfar3.vddq_board", "xfar3.xline.x1.line_in"} & far
 
 
 def test_inner_nodes_between_delay_lines():

@@ -5,6 +5,7 @@ import pathlib
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
+from scipy.special import ellipk
 
 # LINE
 IMPEDANCE = 50.0
@@ -17,10 +18,29 @@ CONDUCTOR_SHARE = 0.45                 # of the loss at the target frequency
 TARGET_HZ = 8e9
 TARGET_DB = 9.0
 
-# COUPLING TO EACH NEIGHBOUR
-COUPLING_L = 0.06
-COUPLING_L_SECOND = 0.01               # a to b, across the victim
-COUPLING_C = 0.07                      # of the line's own high-frequency C
+# ROUTE CROSS-SECTION
+# Edge-coupled stripline with zero-thickness strips between two planes. The ladder's own L and C
+# come from the fit; the cross-section sets only the coupling of the neighbours.
+PERMITTIVITY = 3.6
+PLANE_SPACING = 300e-6
+TRACE_WIDTH = 165e-6
+TRACE_GAP = 150e-6                     # edge to edge, to each neighbour
+
+# BALL AND VIA
+# The DQ ball stands in a row with its two neighbours at the ball pitch, and every signal ball has
+# its own VSS ball one pitch away in the next row. Ball and via are taken as one round conductor
+# in a uniform dielectric, with pad capacitance to ground bringing each to IMPEDANCE.
+BALL_PITCH = 0.8e-3
+BALL_RADIUS = 0.15e-3
+BALL_HEIGHT = 0.45e-3                  # ball and via down to the first inner layer
+BALL_CELLS = 2                         # pi cells, so the cell cut-off is near 100 GHz
+
+# PADS (channel/pads.sp at cscale 1)
+PAD_NEAR = 200e-15
+PAD_FAR = 250e-15
+
+MU0 = 4e-7 * np.pi
+EPSILON0 = 8.8541878128e-12
 
 # Three section kinds in turn, each with its own skin and dielectric corner, so that one branch of
 # each kind per section still follows sqrt(f) and f over the band.
@@ -96,28 +116,128 @@ def kind_values(values, kind):
     return {"rskin": skin_r, "lskin": skin_l, "rdiel": diel_r, "cdiel": diel_c}
 
 
-def coupled_section(values, kind, omega, lines):
-    """ABCD matrix of one section of `lines` coupled lines (victim in the middle)."""
+# COUPLING FROM GEOMETRY
+# Stripline: S. B. Cohn, "Shielded coupled-strip transmission line" (IRE Transactions on Microwave
+# Theory and Techniques, 1955), even and odd impedances of zero-thickness strips. Balls: C. R. Paul,
+# "Analysis of Multiconductor Transmission Lines", the wide-separation inductances of wires.
+
+def stripline_impedance(modulus):
+    """Cohn's zero-thickness stripline impedance for the modulus of its conformal map (scipy takes k squared)."""
+    return 30 * np.pi / np.sqrt(PERMITTIVITY) * ellipk(1 - modulus ** 2) / ellipk(modulus ** 2)
+
+
+def stripline_single(width=TRACE_WIDTH):
+    return stripline_impedance(np.tanh(np.pi * width / (2 * PLANE_SPACING)))
+
+
+def stripline_coupling(gap, width=TRACE_WIDTH):
+    """(Z0e - Z0o)/(Z0e + Z0o) of two strips, the same for L and C in a uniform dielectric."""
+    inner = np.tanh(np.pi * width / (2 * PLANE_SPACING))
+    outer = np.tanh(np.pi * (width + gap) / (2 * PLANE_SPACING))
+    even = stripline_impedance(inner * outer)
+    odd = stripline_impedance(inner / outer)
+    return (even - odd) / (even + odd)
+
+
+def line_coupling():
+    """Neighbour and second-neighbour coefficients, the second taken without the victim strip between them."""
+    return stripline_coupling(TRACE_GAP), stripline_coupling(2 * TRACE_GAP + TRACE_WIDTH)
+
+
+def ball_matrices(lines=3):
+    """Loop L and Maxwell C of `lines` balls in a row, each over its own VSS ball, pads included.
+
+    Wide-separation loop inductances of round wires with their returns; C follows from L in a uniform
+    dielectric, and the pad adds to each ball's own C to ground until sqrt(L/C) is IMPEDANCE.
+    """
+    signal = np.array([[index * BALL_PITCH, 0.0] for index in range(lines)])
+    ground = signal + [0.0, BALL_PITCH]
+    scale = MU0 * BALL_HEIGHT / (2 * np.pi)
+    inductance = np.empty((lines, lines))
+    for i in range(lines):
+        for j in range(lines):
+            if i == j:
+                inductance[i, j] = 2 * scale * np.log(BALL_PITCH / BALL_RADIUS)
+            else:
+                across = np.linalg.norm(signal[i] - ground[j]) * np.linalg.norm(ground[i] - signal[j])
+                along = np.linalg.norm(signal[i] - signal[j]) * np.linalg.norm(ground[i] - ground[j])
+                inductance[i, j] = scale * np.log(across / along)
+    capacitance = MU0 * EPSILON0 * PERMITTIVITY * BALL_HEIGHT ** 2 * np.linalg.inv(inductance)
+    pad = np.diag(inductance) / IMPEDANCE ** 2 - np.diag(capacitance)
+    if np.any(pad <= 0):
+        raise SystemExit("ball and via: the conductors alone carry more C than IMPEDANCE allows")
+    return inductance, capacitance + np.diag(pad)
+
+
+def ball_coupling():
+    """Inductive and capacitive coefficients of the balls to the neighbour and across the victim."""
+    inductance, capacitance = ball_matrices()
+    self_l, self_c = inductance[0, 0], capacitance[0, 0]
+    return {"l": inductance[0, 1] / self_l, "l_second": inductance[0, 2] / self_l,
+            "c": -capacitance[0, 1] / self_c, "c_second": -capacitance[0, 2] / self_c}
+
+
+# CHAIN MATRICES
+
+def series(z):
+    lines = len(z)
+    return np.block([[np.eye(lines), z], [np.zeros((lines, lines)), np.eye(lines)]])
+
+
+def shunt(y):
+    lines = len(y)
+    return np.block([[np.eye(lines), np.zeros((lines, lines))], [y, np.eye(lines)]])
+
+
+def neighbours(lines, first, second):
+    """Unit matrix of the coupling pattern: first to each neighbour, second across the middle line."""
+    pattern = np.zeros((lines, lines))
+    for i in range(lines - 1):
+        pattern[i, i + 1] = pattern[i + 1, i] = first
+    if lines == 3:
+        pattern[0, 2] = pattern[2, 0] = second
+    return pattern
+
+
+def line_section(values, kind, omega, lines, coupling=1.0):
+    """Series and shunt matrices of one ladder section of `lines` coupled lines (victim in the middle)."""
     element = kind_values(values, kind)
     skin = 1j * omega * element["lskin"] * element["rskin"] / (element["rskin"] + 1j * omega * element["lskin"])
     diel = 1j * omega * element["cdiel"] / (1 + 1j * omega * element["rdiel"] * element["cdiel"])
-    z = np.eye(lines, dtype=complex) * (1j * omega * values["inductance"] + values["resistance"] + skin)
-    y = np.eye(lines, dtype=complex) * (1j * omega * values["capacitance"] + diel)
-    for i in range(lines - 1):
-        z[i, i + 1] = z[i + 1, i] = 1j * omega * COUPLING_L * values["inductance"]
-        y[i, i + 1] = y[i + 1, i] = -1j * omega * COUPLING_C * values["capacitance"]
-    if lines == 3:
-        z[0, 2] = z[2, 0] = 1j * omega * COUPLING_L_SECOND * values["inductance"]
-    unit, zero = np.eye(lines), np.zeros((lines, lines))
-    return np.block([[unit, z], [zero, unit]]) @ np.block([[unit, zero], [y, unit]])
+    pattern = coupling * neighbours(lines, *line_coupling())
+    z = np.eye(lines) * (1j * omega * values["inductance"] + values["resistance"] + skin)
+    z = z + 1j * omega * values["inductance"] * pattern
+    y = np.eye(lines) * (1j * omega * values["capacitance"] + diel) - 1j * omega * values["capacitance"] * pattern
+    return z, y
 
 
-def terminated(values, frequency, lines=3):
-    """Far and near voltages, doubled, for a unit source behind 50 ohm on each line in turn, all ends 50 ohm."""
+def ball_section(omega, lines, coupling=1.0):
+    """BALL_CELLS pi cells of the balls and vias, the coupling scaled and each line's own L and C kept."""
+    inductance, capacitance = ball_matrices(lines)
+    mask = np.eye(lines) + coupling * (1 - np.eye(lines))
+    half = shunt(0.5j * omega * capacitance * mask / BALL_CELLS)
+    cell = half @ series(1j * omega * inductance * mask / BALL_CELLS) @ half
+    return np.linalg.matrix_power(cell, BALL_CELLS)
+
+
+def chain(values, frequency, lines=3, pads=False, coupling=1.0):
+    """Pads, ball, half shunt, SECTIONS sections with the last shunt halved, ball, pads."""
     omega = 2 * np.pi * frequency
-    total = np.eye(2 * lines, dtype=complex)
+    total = shunt(1j * omega * PAD_NEAR * np.eye(lines)) if pads else np.eye(2 * lines, dtype=complex)
+    total = total @ ball_section(omega, lines, coupling)
+    total = total @ shunt(0.5 * line_section(values, 0, omega, lines, coupling)[1])
     for index in range(SECTIONS):
-        total = total @ coupled_section(values, index % KINDS, omega, lines)
+        z, y = line_section(values, index % KINDS, omega, lines, coupling)
+        total = total @ series(z) @ shunt(y * (0.5 if index == SECTIONS - 1 else 1.0))
+    total = total @ ball_section(omega, lines, coupling)
+    if pads:
+        total = total @ shunt(1j * omega * PAD_FAR * np.eye(lines))
+    return total
+
+
+def terminated(values, frequency, lines=3, pads=False, coupling=1.0):
+    """Far and near voltages, doubled, for a unit source behind 50 ohm on each line in turn, all ends 50 ohm."""
+    total = chain(values, frequency, lines, pads, coupling)
     a, b = total[:lines, :lines], total[:lines, lines:]
     c, d = total[lines:, :lines], total[lines:, lines:]
     system = a + b / IMPEDANCE + IMPEDANCE * (c + d / IMPEDANCE)
@@ -126,8 +246,20 @@ def terminated(values, frequency, lines=3):
     return 2 * far, 2 * near
 
 
-def insertion_loss_db(values, frequency):
-    far, _ = terminated(values, frequency)
+def input_impedance(values, frequency, pads=False):
+    """Impedance into the victim's near end, every other end into 50 ohm."""
+    lines = 3
+    total = chain(values, frequency, lines, pads)
+    voltage = total[:lines, :lines] + total[:lines, lines:] / IMPEDANCE
+    current = total[lines:, :lines] + total[lines:, lines:] / IMPEDANCE
+    system = voltage + IMPEDANCE * current
+    system[1] = current[1]
+    far = np.linalg.solve(system, np.eye(lines)[1])
+    return (voltage @ far)[1]
+
+
+def insertion_loss_db(values, frequency, pads=False):
+    far, _ = terminated(values, frequency, pads=pads)
     return -20 * np.log10(abs(far[1, 1]))
 
 
@@ -141,6 +273,8 @@ def fit():
     return fit_section(scale)
 
 
+# SPICE FILES
+
 def number(value):
     for unit, factor in (("p", 1e-12), ("f", 1e-15), ("n", 1e-9)):
         if 1 <= value / factor < 1000:
@@ -148,59 +282,115 @@ def number(value):
     return f"{value:.5g}"
 
 
-def section_lines(values, names):
-    """Element lines of one section, coupled when names holds three lines."""
+def shunt_lines(capacitance, names, node, coupled):
+    """Shunt C to ground and between lines, with a dielectric branch on each line, scaled by shunt."""
+    first, second = line_coupling()
     lines = []
-    ground = {name: values["capacitance"] for name in names}
-    if len(names) == 3:
-        mutual = COUPLING_C * values["capacitance"]
-        ground = {name: values["capacitance"] - mutual * (2 if name == names[1] else 1) for name in names}
+    for index, name in enumerate(names):
+        mutual = (2 * first if index == 1 else first + second) if coupled else 0.0
+        ground = f"{number(capacitance)}-coupling*{number(mutual * capacitance)}" if coupled else number(capacitance)
+        lines += [
+            f"c{name} {node(name)} ref {{shunt*({ground})}}",
+            f"rdiel{name} {node(name)} {name}_loss {{rdiel/shunt}}",
+            f"cdiel{name} {name}_loss ref {{cdiel*shunt}}",
+        ]
+    if coupled:
+        pairs = [(names[0], names[1], first), (names[1], names[2], first), (names[0], names[2], second)]
+        lines += [f"c{left}{right} {node(left)} {node(right)} {{shunt*coupling*{number(value * capacitance)}}}"
+                  for left, right, value in pairs]
+    return lines
 
+
+def section_lines(values, names):
+    """Series branch of each line, its shunt, and the mutual inductance between the lines."""
+    coupled = len(names) == 3
+    lines = []
     for name in names:
         lines += [
             f"l{name} {name}_in {name}_outer {number(values['inductance'])}",
             f"r{name} {name}_outer {name}_skin {number(values['resistance'])}",
             f"rskin{name} {name}_skin {name}_out {{rskin}}",
             f"lskin{name} {name}_skin {name}_out {{lskin}}",
-            f"c{name} {name}_out ref {number(ground[name])}",
-            f"rdiel{name} {name}_out {name}_loss {{rdiel}}",
-            f"cdiel{name} {name}_loss ref {{cdiel}}",
-            "",
         ]
+    lines += [""] + shunt_lines(values["capacitance"], names, lambda name: f"{name}_out", coupled)
+    if coupled:
+        first, second = line_coupling()
+        lines += ["", "* NEIGHBOURS"]
+        pairs = [(names[0], names[1], first), (names[1], names[2], first), (names[0], names[2], second)]
+        lines += [f"k{left}{right} l{left} l{right} {{coupling*{value:.4g}}}" for left, right, value in pairs]
+    return lines
 
-    if len(names) == 3:
-        lines.append("* NEIGHBOURS")
-        for left, right in zip(names, names[1:]):
-            lines += [
-                f"k{left}{right} l{left} l{right} {COUPLING_L}",
-                f"c{left}{right} {left}_out {right}_out {number(COUPLING_C * values['capacitance'])}",
-            ]
-        lines.append(f"k{names[0]}{names[2]} l{names[0]} l{names[2]} {COUPLING_L_SECOND}")
+
+def ball_lines(names):
+    """BALL_CELLS pi cells of the balls, with mutual L and C to the neighbours."""
+    inductance, capacitance = ball_matrices(len(names))
+    inductance, capacitance = inductance / BALL_CELLS, capacitance / BALL_CELLS
+    coupled = len(names) == 3
+    node = lambda name, cell: {0: f"{name}_in", BALL_CELLS: f"{name}_out"}.get(cell, f"{name}_{cell}")
+    share = lambda cell: 0.5 if cell in (0, BALL_CELLS) else 1.0
+    lines = [f"l{name}{cell} {node(name, cell)} {node(name, cell + 1)} {number(inductance[i, i])}"
+             for cell in range(BALL_CELLS) for i, name in enumerate(names)]
+    for cell in range(BALL_CELLS + 1):
+        for i, name in enumerate(names):
+            ground = number(share(cell) * capacitance[i, i])
+            if coupled:
+                mutual = number(-share(cell) * (capacitance[i].sum() - capacitance[i, i]))
+                ground = f"{{{ground}-coupling*{mutual}}}"
+            lines.append(f"c{name}{cell} {node(name, cell)} ref {ground}")
+    if coupled:
+        lines += ["", "* NEIGHBOURS"]
+        for i, j in [(0, 1), (1, 2), (0, 2)]:
+            left, right = names[i], names[j]
+            k = inductance[i, j] / np.sqrt(inductance[i, i] * inductance[j, j])
+            lines += [f"k{left}{right}{cell} l{left}{cell} l{right}{cell} {{coupling*{k:.4g}}}"
+                      for cell in range(BALL_CELLS)]
+            lines += [f"c{left}{right}{cell} {node(left, cell)} {node(right, cell)} "
+                      f"{{coupling*{number(-share(cell) * capacitance[i, j])}}}" for cell in range(BALL_CELLS + 1)]
     return lines
 
 
 def ladder(values, name, near, far, names):
-    """The channel subcircuit: SECTIONS sections through KINDS kinds in turn."""
-    section = f"{name}_section"
+    """The channel subcircuit: ball, half shunt, SECTIONS sections through KINDS kinds, ball."""
+    coupled = len(names) == 3
     params = ["rskin", "lskin", "rdiel", "cdiel"]
+    passed = " coupling={coupling}" if coupled else ""
     ports = lambda suffix: " ".join(f"{line}_{suffix}" for line in names)
-    out = [f"* Element values from tools/channel_fit.py", f".subckt {name} {' '.join(near + far)} ref"]
+    junction = lambda index: [f"{line}{index}" for line in names]
+    settings = lambda kind, keys: " ".join(f"{key}={number(kind_values(values, kind)[key])}" for key in keys)
+
+    out = ["* Generated by tools/channel_fit.py; do not edit.",
+           f".subckt {name} {' '.join(near + far)} ref" + (" coupling=1" if coupled else "")]
+    out.append(f"xnear {' '.join(near + junction(0))} ref {name}_ball{passed}")
+    out.append(f"x0 {' '.join(junction(0))} ref {name}_end {settings(0, ['rdiel', 'cdiel'])} shunt=0.5{passed}")
     for index in range(SECTIONS):
-        start = near if index == 0 else [f"{line}{index}" for line in names]
-        end = far if index == SECTIONS - 1 else [f"{line}{index + 1}" for line in names]
-        element = kind_values(values, index % KINDS)
-        settings = " ".join(f"{key}={number(element[key])}" for key in params)
-        out.append(f"x{index + 1} {' '.join(start + end)} ref {section} {settings}")
-    out += [".ends", "", "* ONE SECTION", f".subckt {section} {ports('in')} {ports('out')} ref {' '.join(f'{key}=0' for key in params)}"]
-    out += section_lines(values, names)
-    while out[-1] == "":
-        out.pop()
+        last = " shunt=0.5" if index == SECTIONS - 1 else ""
+        out.append(f"x{index + 1} {' '.join(junction(index) + junction(index + 1))} ref {name}_section "
+                   f"{settings(index % KINDS, params)}{last}{passed}")
+    out.append(f"xfar {' '.join(junction(SECTIONS) + far)} ref {name}_ball{passed}")
     out.append(".ends")
+
+    scaled = " coupling=1" if coupled else ""
+    out += ["", "* ONE SECTION",
+            f".subckt {name}_section {ports('in')} {ports('out')} ref {' '.join(f'{key}=0' for key in params)} "
+            f"shunt=1{scaled}"]
+    out += section_lines(values, names) + [".ends"]
+
+    out += ["", "* HALF SHUNT AT THE NEAR END",
+            f".subckt {name}_end {' '.join(names)} ref rdiel=0 cdiel=0 shunt=0.5{scaled}"]
+    out += shunt_lines(values["capacitance"], names, lambda line: line, coupled) + [".ends"]
+
+    out += ["", "* BALL AND VIA", f".subckt {name}_ball {ports('in')} {ports('out')} ref{scaled}"]
+    out += ball_lines(names) + [".ends"]
     return "\n".join(out) + "\n"
 
 
+# LOSS PLOT
+
+PLOT_COLUMNS = ["loss_db", "loss_pads_db", "fext_db", "next_db", "fext_pads_db", "next_pads_db", "zin_re", "zin_im"]
+
+
 def plot(run, output):
-    """S21 of the channel bench's AC run, with the target point marked."""
+    """S21, S11 and crosstalk of the channel bench's AC run in dB, the input impedance beside them."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -210,27 +400,47 @@ def plot(run, output):
         raise SystemExit(f"{data}: missing, run the channel bench first")
     with open(data) as source:
         names = source.readline().split()
-    table = np.loadtxt(data, skiprows=1)
-    if table.ndim != 2 or table.shape[0] < 100 or "loss_db" not in names:
-        raise SystemExit(f"{data}: no channel AC data")
+    try:
+        table = np.loadtxt(data, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"{data}: unreadable ({error})")
+    missing = [name for name in ["frequency"] + PLOT_COLUMNS if name not in names]
+    if table.shape[0] < 100 or table.shape[1] != len(names) or missing or not np.all(np.isfinite(table)):
+        raise SystemExit(f"{data}: no channel AC data" + (f" (missing {', '.join(missing)})" if missing else ""))
     column = {name: table[:, index] for index, name in enumerate(names)}
     ghz = column["frequency"] / 1e9
     band = ghz <= 24
+    zin = column["zin_re"] + 1j * column["zin_im"]
+    s11 = 20 * np.log10(np.abs((zin - IMPEDANCE) / (zin + IMPEDANCE)))
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(ghz[band], -column["loss_db"][band], label="channel")
-    axes.plot(ghz[band], -column["loss_pads_db"][band], "--", label="with pads")
-    axes.plot(ghz[band], column["fext_db"][band], lw=0.8, label="FEXT")
-    axes.plot(ghz[band], column["next_db"][band], lw=0.8, label="NEXT")
+    figure, (axes, impedance) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    axes.plot(ghz[band], -column["loss_db"][band], label="S21")
+    axes.plot(ghz[band], -column["loss_pads_db"][band], "--", label="S21 with pads")
+    axes.plot(ghz[band], s11[band], color="0.4", lw=0.8, label="S11")
+    axes.plot(ghz[band], column["fext_db"][band], "C2:", lw=0.8, label="FEXT")
+    axes.plot(ghz[band], column["fext_pads_db"][band], "C2", lw=0.8, label="FEXT with pads")
+    axes.plot(ghz[band], column["next_db"][band], "C3:", lw=0.8, label="NEXT")
+    axes.plot(ghz[band], column["next_pads_db"][band], "C3", lw=0.8, label="NEXT with pads")
     loss = np.interp(TARGET_HZ / 1e9, ghz, column["loss_db"])
-    axes.plot([TARGET_HZ / 1e9], [-loss], "ko")
-    axes.annotate(f"{loss:.2f} dB at 8 GHz", (TARGET_HZ / 1e9, -loss), (9.5, -loss + 4), fontsize=8)
+    fext = np.interp(TARGET_HZ / 1e9, ghz, column["fext_pads_db"])
+    axes.plot([TARGET_HZ / 1e9] * 2, [-loss, fext], "ko", ms=4)
+    axes.annotate(f"S21 {-loss:.2f} dB at 8 GHz", (TARGET_HZ / 1e9, -loss), (9.5, -loss + 3), fontsize=7)
+    axes.annotate(f"FEXT with pads {fext:.1f} dB", (TARGET_HZ / 1e9, fext), (9.5, fext - 9), fontsize=7)
     axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S21 (dB)")
-    axes.set_ylim(-60, 2)
+    axes.set_ylabel("magnitude (dB)")
+    axes.set_ylim(-70, 2)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"DQ channel, run {run.relative_to(ROOT) if run.is_relative_to(ROOT) else run}", fontsize=7)
+    axes.legend(fontsize=6, loc="lower left", ncol=2)
+
+    impedance.plot(ghz[band], zin.real[band], label="Re Zin")
+    impedance.plot(ghz[band], zin.imag[band], label="Im Zin")
+    impedance.axhline(IMPEDANCE, color="0.6", lw=0.6)
+    impedance.set_xlabel("frequency (GHz)")
+    impedance.set_ylabel("input impedance (ohm)")
+    impedance.grid(alpha=0.3)
+    impedance.legend(fontsize=6)
+    folder = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
+    figure.suptitle(f"DQ channel, ngspice AC of bench/blocks/channel.sp, run {folder}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -247,14 +457,27 @@ def main():
 
     values, error = fit()
     far, near = terminated(values, TARGET_HZ)
+    far_pads, near_pads = terminated(values, TARGET_HZ, pads=True)
+    far_double, _ = terminated(values, TARGET_HZ, pads=True, coupling=2.0)
     omega = 2 * np.pi * TARGET_HZ
-    series, shunt = branch_impedance(values, np.array([omega]))
-    print(f"insertion loss at 8 GHz  {-20 * np.log10(abs(far[1, 1])):.3f} dB")
-    print(f"far-end crosstalk        {20 * np.log10(abs(far[1, 0])):.2f} dB")
-    print(f"near-end crosstalk       {20 * np.log10(abs(near[1, 0])):.2f} dB")
-    print(f"impedance at 8 GHz       {abs(np.sqrt(series / shunt))[0]:.2f} ohm")
-    print(f"delay at 8 GHz           {SECTIONS * np.sqrt(series * shunt).imag[0] / omega * 1e12:.1f} ps")
-    print(f"worst attenuation error  {100 * error:.2f} % over 0.2 to 24 GHz")
+    series_z, shunt_y = branch_impedance(values, np.array([omega]))
+    first, second = line_coupling()
+    ball = ball_coupling()
+    inductance, capacitance = ball_matrices()
+    db = lambda value: 20 * np.log10(abs(value))
+    print(f"insertion loss at 8 GHz          {-db(far[1, 1]):.3f} dB, {-db(far_pads[1, 1]):.3f} dB with pads")
+    print(f"far-end crosstalk at 8 GHz       {db(far[1, 0]):.2f} dB, {db(far_pads[1, 0]):.2f} dB with pads, "
+          f"{db(far_double[1, 0]):.2f} dB with pads and coupling doubled")
+    print(f"near-end crosstalk at 8 GHz      {db(near[1, 0]):.2f} dB, {db(near_pads[1, 0]):.2f} dB with pads")
+    for frequency in [8e9, 16e9]:
+        zin = input_impedance(values, frequency)
+        print(f"input impedance at {frequency / 1e9:2.0f} GHz       {zin.real:.1f}{zin.imag:+.1f}j ohm")
+    print(f"section impedance at 8 GHz       {abs(np.sqrt(series_z / shunt_y))[0]:.2f} ohm")
+    print(f"delay at 8 GHz                   {SECTIONS * np.sqrt(series_z * shunt_y).imag[0] / omega * 1e12:.1f} ps")
+    print(f"worst attenuation error          {100 * error:.2f} % over 0.2 to 24 GHz")
+    print(f"stripline                        {stripline_single():.1f} ohm, coupling {first:.4f} and {second:.4f}")
+    print(f"ball and via                     {inductance[1, 1] * 1e12:.0f} pH, {capacitance[1, 1] * 1e15:.0f} fF, "
+          f"coupling L {ball['l']:.4f} and {ball['l_second']:.4f}, C {ball['c']:.4f} and {ball['c_second']:.4f}")
     if options.check:
         return
 
