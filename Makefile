@@ -113,6 +113,13 @@ dr4-lane: $(PACKAGES) all harness
 		|| { cat build/review/$@.log; exit 1; }
 	@cat build/review/$@.log
 
+# The channel bench at tt_25c (loss, crosstalk with and without pads and with the coupling doubled,
+# input impedance), about 0.2 CPU min, and its plot.
+.PHONY: channel-plot
+channel-plot: $(PACKAGES)
+	$(SIGNOFF) sim signoff/lane.toml channel --corner tt_25c
+	$(PYTHON) tools/channel_fit.py --plot build/signoff/lane.sim.channel/spec/channel/tt_25c
+
 # The DR10 sweep has no plan figure of its own (the train bench judges the placed code), so its
 # log is printed rather than checked.
 $(REVIEW_RUNS): $(PACKAGES) all harness

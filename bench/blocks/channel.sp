@@ -37,6 +37,47 @@ rcross_a_far cross_a_far 0 50
 rcross_dq_far cross_dq_far 0 50
 rcross_b_far cross_b_far 0 50
 
+* CROSSTALK FROM NEIGHBOUR A WITH PADS
+vxpads xpads_source 0 dc 0 ac 1
+rxpads xpads_source xpads_a 50
+rxpads_dq xpads_dq 0 50
+rxpads_b xpads_b 0 50
+xxpads_near_a xpads_a 0 pad_ctrl
+xxpads_near_dq xpads_dq 0 pad_ctrl
+xxpads_near_b xpads_b 0 pad_ctrl
+xxpads xpads_a xpads_dq xpads_b xpads_a_far xpads_dq_far xpads_b_far 0 dq_channel
+xxpads_far_a xpads_a_far 0 pad_dram
+xxpads_far_dq xpads_dq_far 0 pad_dram
+xxpads_far_b xpads_b_far 0 pad_dram
+rxpads_a_far xpads_a_far 0 50
+rxpads_dq_far xpads_dq_far 0 50
+rxpads_b_far xpads_b_far 0 50
+
+* CROSSTALK WITH PADS, COUPLING DOUBLED
+vdouble double_source 0 dc 0 ac 1
+rdouble double_source double_a 50
+rdouble_dq double_dq 0 50
+rdouble_b double_b 0 50
+xdouble_near_a double_a 0 pad_ctrl
+xdouble_near_dq double_dq 0 pad_ctrl
+xdouble_near_b double_b 0 pad_ctrl
+xdouble double_a double_dq double_b double_a_far double_dq_far double_b_far 0 dq_channel coupling=2
+xdouble_far_a double_a_far 0 pad_dram
+xdouble_far_dq double_dq_far 0 pad_dram
+xdouble_far_b double_b_far 0 pad_dram
+rdouble_a_far double_a_far 0 50
+rdouble_dq_far double_dq_far 0 50
+rdouble_b_far double_b_far 0 50
+
+* INPUT IMPEDANCE, EVERY OTHER END 50 OHM
+iinput 0 input_dq dc 0 ac 1
+rinput_a input_a 0 50
+rinput_b input_b 0 50
+xinput input_a input_dq input_b input_a_far input_dq_far input_b_far 0 dq_channel
+rinput_a_far input_a_far 0 50
+rinput_dq_far input_dq_far 0 50
+rinput_b_far input_b_far 0 50
+
 * IMPEDANCE, FAR END OPEN AND SHORTED
 iopen 0 open_dq dc 0 ac 1
 ropen open_dq 0 1meg   $ DC path for the open line
@@ -79,6 +120,20 @@ meas ac il_pads_8ghz_db find loss_pads_db at=8e9
 meas ac il_strobe_8ghz_db find loss_strobe_db at=8e9
 meas ac fext_8ghz_db find fext_db at=8e9
 meas ac next_8ghz_db find next_db at=8e9
+let fext_pads_db = db(2*v(xpads_dq_far))
+let next_pads_db = db(2*v(xpads_dq))
+let fext_double_db = db(2*v(double_dq_far))
+meas ac fext_pads_8ghz_db find fext_pads_db at=8e9
+meas ac next_pads_8ghz_db find next_pads_db at=8e9
+meas ac fext_double_8ghz_db find fext_double_db at=8e9
+let zin_re = real(v(input_dq))
+let zin_im = imag(v(input_dq))
+let s11_db = db((v(input_dq) - 50)/(v(input_dq) + 50))
+meas ac zin_re_8ghz find zin_re at=8e9
+meas ac zin_im_8ghz find zin_im at=8e9
+meas ac zin_re_16ghz find zin_re at=16e9
+meas ac zin_im_16ghz find zin_im at=16e9
+meas ac s11_16ghz_db find s11_db at=16e9
 meas ac delay_ps find phase_delay_ps at=8e9
 meas ac z0_ohm avg z0 from=1e9 to=16e9
 
@@ -129,7 +184,7 @@ let pulse_time_fft_ps = fft_peak_time*1e12
 print pulse_peak_fft_mv pulse_time_fft_ps
 set wr_singlescale
 set wr_vecnames
-wrdata channel_ac.txt loss_db loss_pads_db fext_db next_db loss_strobe_db
+wrdata channel_ac.txt loss_db loss_pads_db fext_db next_db loss_strobe_db fext_pads_db next_pads_db zin_re zin_im
 
 * PULSE PEAK FROM TRANSIENT
 tran 0.5p 0.6n
