@@ -145,5 +145,31 @@ signoff: $(PACKAGES) all harness
 check: $(PACKAGES) all harness
 	$(MAKE) -j8 test lint synth review signoff SIGNOFF_JOBS="-j 11" REVIEW_JOBS="-j 2"
 
+# DOUBLED WIRE LOADS AND CROSSED CORNERS (outside CI)
+# Every bench that holds a row, at the three corners with wire=1 and wire=2, and the datasheet's table
+# of each row's margin at both. About 350 CPU min.
+WIRE_RUN := build/wires
+.PHONY: wires crossed
+wires: $(PACKAGES) all harness
+	@mkdir -p $(WIRE_RUN)
+	$(SIGNOFF) sim -j 8 signoff/lane.toml train lane ffe --corner tt_25c,ss_105c,ff_0c --at wire=1,2 \
+		--out $(WIRE_RUN) > build/wires.log 2>&1 || { cat build/wires.log; exit 1; }
+	$(PYTHON) tools/corner_table.py --run "make wires at $$(git rev-parse --short HEAD)" \
+		$(WIRE_RUN)/spec/values.csv > $(WIRE_RUN)/table.rst || { cat $(WIRE_RUN)/table.rst; exit 1; }
+	cp $(WIRE_RUN)/table.rst doc/wire_margins.rst
+
+# Each block's shortest bench at the crossings that the specification's ranges allow (tools/crossed.py
+# lists them), and the logic trained on the model that the block decks give there. About 12 CPU min a
+# crossing; make -j2 crossed runs two at once.
+CROSSINGS := ss_0c ff_105c ss_vddq_high ff_vddq_high ss_vdd_high ff_vdd_high ss_rc_low ff_rc_high
+.PHONY: $(addprefix crossed-,$(CROSSINGS))
+$(addprefix crossed-,$(CROSSINGS)): crossed-%: $(PACKAGES) all harness
+	$(PYTHON) tools/crossed.py run $*
+
+crossed: $(addprefix crossed-,$(CROSSINGS))
+	$(PYTHON) tools/crossed.py table --label "make crossed at $$(git rev-parse --short HEAD)" \
+		> build/crossed/table.rst || { cat build/crossed/table.rst; exit 1; }
+	cp build/crossed/table.rst doc/crossed_corners.rst
+
 clean:
 	rm -rf build
