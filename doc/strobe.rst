@@ -7,8 +7,8 @@ square wave of current at the UI rate, and the package turned it into a bounce t
 pad's crossings with opposite sign on even and odd boundaries (DR10). With the pair one pad is low
 in every UI, so the strobe's current through the balls stays level.
 
-- The 1010 generator (``strobe_mux``) is the DQ's 4:1 mux, device for device, with every data
-  input high. Windows 0 and 2 drive DQS_t through mux41's output stage and windows 1 and 3 drive
+- The 1010 generator (the ``strobe_mux`` cell) is the DQ's 4:1 mux, device for device, with
+  every data input high. Windows 0 and 2 drive DQS_t through mux41's output stage and windows 1 and 3 drive
   DQS_c through a second stage of the same sizes. One clock edge ends a window and starts the
   next, so both outputs switch on the same edge whatever the quadrature error.
 - The clock pins see the devices of one mux41, so the DQ's clocks are unchanged. With ideal
