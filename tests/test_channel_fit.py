@@ -97,17 +97,44 @@ def test_stripline_coupling_falls_with_gap():
     assert second < first
 
 
+def test_ball_loop_between_two_returns():
+    # one DQ ball between two VSS balls: mu h / 2 pi (1.5 ln(p/r) - 0.5 ln 2)
+    inductance, capacitance = channel_fit.ball_matrices(1)
+    scale = channel_fit.MU0 * channel_fit.BALL_HEIGHT / (2 * np.pi)
+    ratio = channel_fit.BALL_PITCH / channel_fit.BALL_RADIUS
+    assert inductance[0, 0] == pytest.approx(scale * (1.5 * np.log(ratio) - 0.5 * np.log(2)), rel=1e-9)
+    assert inductance[0, 0] == pytest.approx(194.8e-12, rel=1e-3)
+    assert np.sqrt(inductance[0, 0] / capacitance[0, 0]) == pytest.approx(channel_fit.IMPEDANCE)
+
+
+def test_ball_row_has_a_return_between_every_two_signals():
+    signal, ground = channel_fit.ball_row(3)
+    assert len(ground) == len(signal) + 1
+    assert np.all(ground[:-1] < signal) and np.all(signal < ground[1:])
+    assert np.diff(signal) == pytest.approx(2 * channel_fit.BALL_PITCH)
+
+
 def test_ball_matrices_known_values():
     inductance, capacitance = channel_fit.ball_matrices()
-    scale = channel_fit.MU0 * channel_fit.BALL_HEIGHT / (2 * np.pi)
-    assert inductance[1, 1] == pytest.approx(2 * scale * np.log(channel_fit.BALL_PITCH / channel_fit.BALL_RADIUS))
-    assert inductance[0, 1] == pytest.approx(scale * np.log(2))
-    assert inductance[1, 0] == pytest.approx(scale * np.log(2))
-    assert inductance[0, 2] == pytest.approx(scale * np.log(1.25))
+    assert inductance == pytest.approx(inductance.T)
+    assert inductance[0, 0] == pytest.approx(inductance[2, 2])
+    assert inductance[1, 1] == pytest.approx(188.1e-12, rel=2e-3)
+    assert inductance[0, 1] == pytest.approx(11.48e-12, rel=2e-3)
+    assert inductance[0, 2] == pytest.approx(5.82e-12, rel=2e-3)
     assert np.sqrt(np.diag(inductance) / np.diag(capacitance)) == pytest.approx(channel_fit.IMPEDANCE)
     assert np.all(capacitance - np.diag(np.diag(capacitance)) <= 0)
     coupling = channel_fit.ball_coupling()
+    assert coupling["l"] == pytest.approx(0.0605, abs=5e-4)
+    assert coupling["c"] == pytest.approx(0.0336, abs=5e-4)
     assert coupling["c"] < coupling["l"] and coupling["l_second"] < coupling["l"]
+
+
+def test_return_ball_between_neighbours_lowers_their_coupling(monkeypatch):
+    shielded = channel_fit.ball_coupling()["l"]
+    # the same row without the VSS balls between the signals: returns only at both ends
+    monkeypatch.setattr(channel_fit, "ball_row", lambda lines: (
+        channel_fit.BALL_PITCH * (np.arange(lines) + 1), channel_fit.BALL_PITCH * np.array([0.0, lines + 1])))
+    assert channel_fit.ball_coupling()["l"] > 2 * shielded
 
 
 def test_pads_match_the_pad_file():
@@ -149,7 +176,10 @@ def test_channel_files_are_the_generator_output(values):
     strobe = channel_fit.ladder(values, "strobe_channel", ["near"], ["far"], ["line"])
     assert same_text(dq, (ROOT / "channel/dq_channel.sp").read_text())
     assert same_text(strobe, (ROOT / "channel/strobe_channel.sp").read_text())
-    assert not same_text(dq.replace("184.3", "368.6"), (ROOT / "channel/dq_channel.sp").read_text())
+    doubled = re.sub(r"^(ldq0 \S+ \S+ )([0-9.]+)", lambda match: match.group(1) + f"{2 * float(match.group(2)):.5g}",
+                     dq, flags=re.M)
+    assert doubled != dq
+    assert not same_text(doubled, (ROOT / "channel/dq_channel.sp").read_text())
 
 
 def test_generated_self_capacitance_is_kept_when_coupling_changes(values):

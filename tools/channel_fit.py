@@ -27,9 +27,10 @@ TRACE_WIDTH = 165e-6
 TRACE_GAP = 150e-6                     # edge to edge, to each neighbour
 
 # BALL AND VIA
-# The DQ ball stands in a row with its two neighbours at the ball pitch, and every signal ball has
-# its own VSS ball one pitch away in the next row. Ball and via are taken as one round conductor
-# in a uniform dielectric, with pad capacitance to ground bringing each to IMPEDANCE.
+# The byte's balls stand in one row at the ball pitch, a VSS ball between every two DQ balls and at
+# both ends (G S G S G S G), so each DQ ball returns through the VSS balls either side of it. Ball
+# and via are taken as one round conductor in a uniform dielectric, with pad capacitance to ground
+# bringing each to IMPEDANCE.
 BALL_PITCH = 0.8e-3
 BALL_RADIUS = 0.15e-3
 BALL_HEIGHT = 0.45e-3                  # ball and via down to the first inner layer
@@ -144,24 +145,37 @@ def line_coupling():
     return stripline_coupling(TRACE_GAP), stripline_coupling(2 * TRACE_GAP + TRACE_WIDTH)
 
 
-def ball_matrices(lines=3):
-    """Loop L and Maxwell C of `lines` balls in a row, each over its own VSS ball, pads included.
+def ball_row(lines):
+    """Positions along the row of the signal balls and of the VSS balls between and beside them."""
+    signal = BALL_PITCH * (2 * np.arange(lines) + 1)
+    ground = BALL_PITCH * 2 * np.arange(lines + 1)
+    return signal, ground
 
-    Wide-separation loop inductances of round wires with their returns; C follows from L in a uniform
-    dielectric, and the pad adds to each ball's own C to ground until sqrt(L/C) is IMPEDANCE.
+
+def ball_matrices(lines=3):
+    """Loop L and Maxwell C of `lines` DQ balls in the row with their VSS balls, pads included.
+
+    Partial inductances of round wires, with the VSS balls tied together and carrying the whole
+    return; C follows from L in a uniform dielectric, and the pad adds to each ball's own C to
+    ground until sqrt(L/C) is IMPEDANCE.
     """
-    signal = np.array([[index * BALL_PITCH, 0.0] for index in range(lines)])
-    ground = signal + [0.0, BALL_PITCH]
-    scale = MU0 * BALL_HEIGHT / (2 * np.pi)
-    inductance = np.empty((lines, lines))
-    for i in range(lines):
-        for j in range(lines):
-            if i == j:
-                inductance[i, j] = 2 * scale * np.log(BALL_PITCH / BALL_RADIUS)
-            else:
-                across = np.linalg.norm(signal[i] - ground[j]) * np.linalg.norm(ground[i] - signal[j])
-                along = np.linalg.norm(signal[i] - signal[j]) * np.linalg.norm(ground[i] - ground[j])
-                inductance[i, j] = scale * np.log(across / along)
+    signal, ground = ball_row(lines)
+    places = np.concatenate([signal, ground])
+    distance = np.abs(places[:, None] - places[None, :])
+    np.fill_diagonal(distance, BALL_RADIUS)
+    partial = MU0 * BALL_HEIGHT / (2 * np.pi) * np.log(1 / distance)
+    grounds = len(ground)
+    ss, sg = partial[:lines, :lines], partial[:lines, lines:]
+    gs, gg = partial[lines:, :lines], partial[lines:, lines:]
+
+    # Ground currents and the common ground voltage for unit signal currents
+    system = np.block([[gg, -np.ones((grounds, 1))], [np.ones((1, grounds)), np.zeros((1, 1))]])
+    right = np.vstack([-gs, -np.ones((1, lines))])
+    solved = np.linalg.solve(system, right)
+    currents, voltage = solved[:grounds], solved[grounds:]
+    inductance = ss + sg @ currents - np.ones((lines, 1)) @ voltage
+    inductance = (inductance + inductance.T) / 2
+
     capacitance = MU0 * EPSILON0 * PERMITTIVITY * BALL_HEIGHT ** 2 * np.linalg.inv(inductance)
     pad = np.diag(inductance) / IMPEDANCE ** 2 - np.diag(capacitance)
     if np.any(pad <= 0):
