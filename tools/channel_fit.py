@@ -472,7 +472,7 @@ def main():
     values, error = fit()
     far, near = terminated(values, TARGET_HZ)
     far_pads, near_pads = terminated(values, TARGET_HZ, pads=True)
-    far_double, _ = terminated(values, TARGET_HZ, pads=True, coupling=2.0)
+    far_double, near_double = terminated(values, TARGET_HZ, pads=True, coupling=2.0)
     omega = 2 * np.pi * TARGET_HZ
     series_z, shunt_y = branch_impedance(values, np.array([omega]))
     first, second = line_coupling()
@@ -482,7 +482,8 @@ def main():
     print(f"insertion loss at 8 GHz          {-db(far[1, 1]):.3f} dB, {-db(far_pads[1, 1]):.3f} dB with pads")
     print(f"far-end crosstalk at 8 GHz       {db(far[1, 0]):.2f} dB, {db(far_pads[1, 0]):.2f} dB with pads, "
           f"{db(far_double[1, 0]):.2f} dB with pads and coupling doubled")
-    print(f"near-end crosstalk at 8 GHz      {db(near[1, 0]):.2f} dB, {db(near_pads[1, 0]):.2f} dB with pads")
+    print(f"near-end crosstalk at 8 GHz      {db(near[1, 0]):.2f} dB, {db(near_pads[1, 0]):.2f} dB with pads, "
+          f"{db(near_double[1, 0]):.2f} dB with pads and coupling doubled")
     for frequency in [8e9, 16e9]:
         zin = input_impedance(values, frequency)
         print(f"input impedance at {frequency / 1e9:2.0f} GHz       {zin.real:.1f}{zin.imag:+.1f}j ohm")

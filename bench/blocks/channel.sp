@@ -123,9 +123,11 @@ meas ac next_8ghz_db find next_db at=8e9
 let fext_pads_db = db(2*v(xpads_dq_far))
 let next_pads_db = db(2*v(xpads_dq))
 let fext_double_db = db(2*v(double_dq_far))
+let next_double_db = db(2*v(double_dq))
 meas ac fext_pads_8ghz_db find fext_pads_db at=8e9
 meas ac next_pads_8ghz_db find next_pads_db at=8e9
 meas ac fext_double_8ghz_db find fext_double_db at=8e9
+meas ac next_double_8ghz_db find next_double_db at=8e9
 let zin_re = real(v(input_dq))
 let zin_im = imag(v(input_dq))
 let s11_db = db((v(input_dq) - 50)/(v(input_dq) + 50))
