@@ -18,7 +18,7 @@ LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "z
                                              "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp",
                                              "dram_vref.sp"]]
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
-           "channel/package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
+           "channel/package.sp", "channel/core_package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
 
 # Bench clock errors (duty, skew), inside the +-5 % and +-4 ps the clocks may carry
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
@@ -30,6 +30,13 @@ RAIL_RAMP = 40e-12
 DATA_SOURCE_OHM = 1000
 LANE_SEED = 1
 AGGRESSOR_SHIFTS = [17, 34, 51, 68, 85, 102, 119]
+
+# Core rails, each an ammeter off the die's core supply; the strobe's mux and DCDL4s have rails of
+# their own, so the strobe's energy can be told apart
+CORE_RAILS = ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv", "vdd_clk_dqs", "vdd_ser_dqs", "vdd_dqs", "vdd_mon"]
+DQ_CORE_RAILS = ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv"]
+CORE_GROUND = "vss_core"
+BYTE_DQ = 8
 
 
 class SimulationError(Exception):
@@ -169,22 +176,23 @@ def part_instances(parts):
     text = ""
     if "driver" in parts:
         text += instance("xdrv", ["dp", "dn", "dpp", "dnp"] + bus("pu", 6) + bus("pd", 6) + bus("ffe", 4)
-                         + ["dq_pad", "vddq_dq", "vss_die", "vdd_drv", "0"], "dq_driver")
+                         + ["dq_pad", "vddq_dq", "vss_die", "vdd_drv", CORE_GROUND], "dq_driver")
     if "tx" in parts:
         text += instance("xtx", [f"{phase}_in" for phase in QUADRATURE] + ["rst"] + bus("d", 8) + ["ck2g"]
                          + [f"q{phase}c{bit}" for phase in range(4) for bit in range(6)] + bus("dcc", 4)
-                         + QUADRATURE + ["dp", "dn", "dpp", "dnp", "vdd_clk", "vdd_ser", "vdd_pre", "0"],
+                         + QUADRATURE + ["dp", "dn", "dpp", "dnp", "vdd_clk", "vdd_ser", "vdd_pre", CORE_GROUND],
                          "lane_tx")
     if "strobe" in parts:
         text += instance("xdqs", QUADRATURE + bus("s4c", 7) + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
-                         + ["dqs_pad", "vdd_ser_dqs", "vdd_clk_dqs", "vdd_dqs", "vddq_dqs", "vss_die", "0",
+                         + ["dqs_pad", "vdd_ser_dqs", "vdd_clk_dqs", "vdd_dqs", "vddq_dqs", "vss_die", CORE_GROUND,
                             "dqs_c_pad"],
                          "strobe_tx")
     if "dram" in parts:
         text += "xdram dq_far dqs_far vref q_rise q_fall vdd_dram 0 dram_rx\n"
     if "tap" in parts:
         # the monitor's switch on the DQ pad, open, into the filter's series resistor
-        text += "xtap dq_pad mon_tap 0 vdd_mon vdd_mon 0 tgate\nrmon_tap mon_tap 0 {50k*rscale}\n"
+        text += (f"xtap dq_pad mon_tap {CORE_GROUND} vdd_mon vdd_mon {CORE_GROUND} tgate\n"
+                 f"rmon_tap mon_tap {CORE_GROUND} {{50k*rscale}}\n")
     return text
 
 
@@ -206,10 +214,30 @@ def code_sources(corner, codes):
 
 def supplies(corner, ideal_rails=False):
     text = ""
-    # The strobe's mux and DCDL4s have rails of their own, so the strobe's energy can be told apart.
-    for rail in ["vdd_clk", "vdd_ser", "vdd_pre", "vdd_drv", "vdd_clk_dqs", "vdd_ser_dqs", "vdd_dqs", "vdd_mon",
-                 "vdd_dram"]:
-        text += rail_source(rail, rail, corner.vdd)
+    # CORE
+    # Each ammeter steps from -vdd to 0 over the ramp, so the blocks ramp in as on ideal rails while
+    # the package and its decap stand at their level from the start. A ramp at the board would ring
+    # the package for about 3 ns and charge the decap inside the energy window.
+    for rail in CORE_RAILS:
+        text += f"v{rail} {rail} vdd_core pwl(0 {-corner.vdd:.6g} {RAIL_RAMP:.6g} 0)\n"
+    # The byte's other seven DQ draw the victim's core current in step with it through the same balls.
+    # This overstates their data-dependent part, because their data differ from the victim's.
+    currents = " + ".join(f"i(v{rail})" for rail in DQ_CORE_RAILS)
+    text += f"bbyte_core vdd_core {CORE_GROUND} i = -{BYTE_DQ - 1}*({currents})\n"
+    if ideal_rails:
+        text += dc_source("dd_core", "vdd_core", corner.vdd) + f"vrail_core {CORE_GROUND} 0 dc 0\n"
+    else:
+        text += dc_source("dd_board", "vdd_board", corner.vdd)
+        text += f"xcore vdd_board 0 vdd_core {CORE_GROUND} core_package\n"
+        for node in ["vdd_core", "xcore.decap", "xcore.vdd_ball"]:
+            text += f".ic v({node})={corner.vdd:.6g}\n"
+
+    # DRAM
+    # The DRAM's receiver is on the memory's own die, package and decoupling, whose bounce the DRAM's
+    # own budget carries, so its rail stays ideal on the board's ground.
+    text += rail_source("vdd_dram", "vdd_dram", corner.vdd)
+
+    # VDDQ
     # VDDQ and the terminations stand at their level from the start, with the lines at idle (.ic)
     text += dc_source("ddq_board", "vddq_board", corner.vddq)
     if ideal_rails:

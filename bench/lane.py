@@ -14,8 +14,10 @@ import frame_agreement  # noqa: E402
 import link_budget  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
+import rails  # noqa: E402
 import supply  # noqa: E402
 from deck import (  # noqa: E402
+    CORE_GROUND,
     FRAME,
     LANE_SEED,
     PARTS,
@@ -52,6 +54,7 @@ LANE_MAX_STEP = 2e-12
 TRAIN_SEEDS = [1, 10, 14]       # seed 10: comparator offset beyond 2 sigma, 14: DRAM slicer offset beyond 2 sigma
 LANE_WORDS = 35               # 280 bits of PRBS7, about 263 compared
 AGGRESSOR_WORDS = 20          # each run of the aggressors' review bench
+DQ_HISTORY = 3                # bits ahead of an edge that make DQ edges equal
 
 
 # ZQ
@@ -66,7 +69,7 @@ def zq_check(corner, codes, seed):
     calibrated.ffe = 0
     body = part_instances(["driver"]) + code_sources(corner, calibrated)
     body += dc_source("vdd_drv", "vdd_drv", corner.vdd) + dc_source("vddq_dq", "vddq_dq", corner.vddq)
-    body += "vss_die vss_die 0 dc 0\n" + dc_source("force", "dq_pad", forced)
+    body += f"vss_die vss_die 0 dc 0\nvss_core {CORE_GROUND} 0 dc 0\n" + dc_source("force", "dq_pad", forced)
     for node in ["dp", "dn", "dpp", "dnp"]:
         body += dc_source(node, node, 0)
     control = [".control", f"alter vdp dc = {corner.vdd:.6g}", f"alter vdn dc = {corner.vdd:.6g}", "op",
@@ -89,7 +92,7 @@ SLICER_OUTPUTS = ["v(q_rise)", "v(q_fall)"]
 PRBS_RECORDS = (["v(dq_far)", "v(dq_pad)", "v(ck2g)", "v(vref)"] + SLICER_CLOCKS + SLICER_OUTPUTS
                 + ["i(vvdd_clk)", "i(vvdd_ser)", "i(vvdd_pre)", "i(vvdd_drv)", "i(vam_dq)", "v(vddq_dq)",
                    "i(vterm_dq)", "i(vvdd_clk_dqs)", "i(vvdd_ser_dqs)", "i(vvdd_dqs)", "i(vam_dqs)",
-                   "v(vddq_dqs)", "v(dqs_far)", "v(dqs_c_far)"])
+                   "v(vddq_dqs)", "v(dqs_far)", "v(dqs_c_far)", "v(dqs_pad)", "i(vvdd_mon)"] + list(rails.RAILS))
 # Both eyes are compared at their centres, where an eye is near its highest and flattest, so an
 # error of a ps in either centre moves the figure least.
 PROFILE_OFFSETS = np.arange(-10, 11) * 1e-12
@@ -221,6 +224,9 @@ def lane_figures(corner, name, t, wave, ctx, sent, words_count):
     result["strobe_power_mw"] = {part: 1e3 * measure.frame_average(t, power_of_part, window_start,
                                                                     window_stop - window_start, 1)
                                  for part, power_of_part in strobe.items()}
+    # the rails' figures are taken last, after every figure of the run is out
+    result["rails_input"] = (t, wave, ctx, sent, launch, (t_start, t_stop), (window_start, window_stop),
+                             bits_in_window)
     return result
 
 
@@ -431,9 +437,9 @@ def dram_vref(corner, codes):
     at the end of a long run, and the channel and package reduce to their DC paths.
     """
     body = part_instances(["driver"])
-    body += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
-    body += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
-    body += code_sources(corner, codes)
+    body += f"xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre {CORE_GROUND} predrv_main\n"
+    body += f"xpre_post post dpp dnp vdd_pre {CORE_GROUND} predrv_post\n"
+    body += code_sources(corner, codes) + f"vss_core {CORE_GROUND} 0 dc 0\n"
     for rail in ["vdd_pre", "vdd_drv"]:
         body += dc_source(rail, rail, corner.vdd)
     body += dc_source("ddq_board", "vddq_board", corner.vddq)
@@ -545,6 +551,55 @@ def lane(corner):
     print(f"eye_height_centre_mv = {transistor[compare]:.6g}")
     print(f"model_eye_height_mv = {model[compare]:.6g}")
     print(f"model_eye_error_pct = {100 * abs(model[compare] - transistor[compare]) / transistor[compare]:.4f}")
+    rail_prints(corner, result)
+
+
+def rail_figures(corner, t, wave, ctx, sent, launch, compared, window, bits_in_window):
+    """Energy by block and die rails' swings over the energy window, and the equal-edge spread at
+    both pads of DQ and the strobe.
+
+    The controller pads are read over the compare window moved back by the channel's delay.
+    """
+    figures = {"energy": rails.energy_by_block(t, wave, corner.vdd, corner.vddq, strobe_termination_ohm(),
+                                               *window, bits_in_window),
+               "rail_pp_mv": rails.rail_swings(t, wave, *window), "edge_spread_ps": {}}
+    t_start, t_stop = compared
+    delay = ctx["channel_delay"]
+    first_far = launch + ctx["latency"] + delay
+    strobe_bits = [n % 2 for n in range(int(round((t_stop - t_start) / UI)) + 8)]
+    pads = {
+        "dq_pad": (wave["v(dq_pad)"], None, sent, first_far - delay, DQ_HISTORY, -delay),
+        "dq_far": (wave["v(dq_far)"], ctx["vref"], sent, first_far, DQ_HISTORY, 0.0),
+        "dqs_pad": (wave["v(dqs_pad)"], None, strobe_bits, t_start - delay - 2 * UI, 0, -delay),
+        "dqs_far": (wave["v(dqs_far)"], ctx["vref"], strobe_bits, t_start - 2 * UI, 0, 0.0),
+    }
+    for pad, (v, level, bits_sent, t0, history, shift) in pads.items():
+        v = np.asarray(v, dtype=float)
+        inside = (t >= t_start + shift) & (t <= t_stop + shift)
+        if level is None:
+            # the controller pad's swing stands on the die's VSS, so its middle is taken from the pad
+            level = (v[inside].max() + v[inside].min()) / 2
+        rms, pp = rails.pad_jitter(t, v, level, bits_sent, t0, UI, history, t_start + shift, t_stop + shift)
+        figures["edge_spread_ps"][pad] = (1e12 * rms, 1e12 * pp)
+    return figures
+
+
+def rail_prints(corner, result):
+    """The energy by block, the die rails' swings and the equal-edge spread at both pads of DQ and the strobe."""
+    figures = rail_figures(corner, *result["rails_input"])
+    energy = figures["energy"]
+    for block in ["clock", "serializer", "predriver", "driver", "strobe", "monitor", "total"]:
+        print(f"energy_pj_per_bit_{block} = {energy[block]:.4g}")
+    print(f"strobe_energy_share_pct = {energy['strobe_share_pct']:.4g}")
+    print(f"# energy by block {energy['total']:.4f} pJ/bit in all, the row's figure (DCDLs, muxes, DQ driver and "
+          f"termination) {result['energy_pj_per_bit']:.4f} pJ/bit")
+    for rail, swing in figures["rail_pp_mv"].items():
+        print(f"rail_pp_mv_{rail} = {swing:.4g}")
+    # The strobe is periodic on an uncoupled line from ideal clocks, so its spread is the rails' alone.
+    # DQ's also holds crosstalk and ISI from more than DQ_HISTORY bits back.
+    for pad, (rms, pp) in figures["edge_spread_ps"].items():
+        print(f"edge_spread_rms_ps_{pad} = {rms:.4f}")
+        print(f"edge_spread_pp_ps_{pad} = {pp:.4f}")
 
 
 def aggressors(corner):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_params  # noqa: E402
 from deck import (  # noqa: E402
+    CORE_GROUND,
     DATA_EDGE,
     DATA_SOURCE_OHM,
     LANE_SEED,
@@ -89,10 +90,10 @@ def drivers(corner, codes, dq_bits, strobe_bits, strobe_start):
     pads high, their idle level, where their drivers draw no current.
     """
     text = part_instances(["driver"])
-    text += "xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre 0 predrv_main\n"
-    text += "xpre_post post dpp dnp vdd_pre 0 predrv_post\n"
+    text += f"xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre {CORE_GROUND} predrv_main\n"
+    text += f"xpre_post post dpp dnp vdd_pre {CORE_GROUND} predrv_post\n"
     text += instance("xdqs_out", ["strobe", "strobe_c"] + bus("dcc", 4) + bus("spu", 6) + bus("spd", 6)
-                     + ["dqs_pad", "dqs_c_pad", "vdd_dqs", "vddq_die", "vss_die", "0"], "strobe_driver")
+                     + ["dqs_pad", "dqs_c_pad", "vdd_dqs", "vddq_die", "vss_die", CORE_GROUND], "strobe_driver")
     text += code_sources(corner, codes)
     text += bit_source(corner, "main", "main", dq_bits, START)
     text += bit_source(corner, "post", "post", [dq_bits[0]] + dq_bits[:-1], START)

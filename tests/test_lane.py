@@ -507,9 +507,39 @@ def lane_run(shift, flips=(), words_count=LANE_WORDS, ctx=LANE_CONTEXT, corner=L
     wave["v(dqs_far)"] = np.full_like(t, STROBE_FAR)
     wave["v(dqs_c_far)"] = np.full_like(t, STROBE_FAR)
     wave["v(vref)"] = ctx["vref"] + VREF_SHIFT + VREF_RIPPLE / 2 * np.sin(2 * np.pi * t / (2 * UI))
+    wave.update(rail_waves(t, ctx))
     assert set(wave) == set(lane.PRBS_RECORDS)
     assert t[0] < window_start and window_stop + FRAME < t[-1]
     return t, wave, sent
+
+
+# Rails of the lane run: each die rail a sine of its own amplitude and period, in volts
+RAIL_SINES = {"v(vddq_die)": (0.72, 0.020, 170 * PS), "v(vss_die)": (0.0, 0.015, 230 * PS),
+              "v(vdd_core)": (0.70, 0.008, 310 * PS), "v(vss_core)": (0.0, 0.004, 410 * PS)}
+MONITOR_CURRENT = -0.05e-3
+# the strobe's crossings wander by a sine of this amplitude at both pads
+STROBE_WANDER = 1.5 * PS
+
+
+def strobe_wave(t, start, wander):
+    """A 1010 strobe whose nth crossing sits at start + n UI plus a sine wander, 0.45 to 0.70 V."""
+    count = int((t[-1] - start) / UI) - 1
+    crossings = start + np.arange(count) * UI + wander * np.sin(2 * np.pi * np.arange(count) / 13.7)
+    levels = [0.70 if n % 2 == 0 else 0.45 for n in range(count)]
+    points = [(0.0, 0.45)]
+    for n, cross in enumerate(crossings):
+        before = 0.45 if levels[n] == 0.70 else 0.70
+        points += [(cross - 8 * PS, before), (cross + 8 * PS, levels[n])]
+    points.append((t[-1], levels[-1]))
+    return np.interp(t, *np.array(points).T)
+
+
+def rail_waves(t, ctx):
+    waves = {record: level + amplitude * np.sin(2 * np.pi * t / period)
+             for record, (level, amplitude, period) in RAIL_SINES.items()}
+    waves["i(vvdd_mon)"] = np.full_like(t, MONITOR_CURRENT)
+    waves["v(dqs_pad)"] = strobe_wave(t, 100 * PS, STROBE_WANDER)
+    return waves
 
 
 def figures_of(shift, flips=(), wave_change=None, words_count=LANE_WORDS):
@@ -1094,8 +1124,8 @@ def test_lane_deck_measures_the_strobe_rails_apart(monkeypatch):
     lines = lane_deck(monkeypatch).splitlines()
     strobe = deck.part_instances(["strobe"]).replace("\n+", "").split()
     assert not {"vdd_clk", "vdd_ser", "vddq_die", "vddq_dq"} & set(strobe)
-    # every rail of the strobe has its own source or ammeter
-    for source in ["vvdd_clk_dqs vdd_clk_dqs 0", "vvdd_ser_dqs vdd_ser_dqs 0", "vvdd_dqs vdd_dqs 0"]:
+    # every rail of the strobe has its own ammeter off the die's core supply
+    for source in ["vvdd_clk_dqs vdd_clk_dqs vdd_core", "vvdd_ser_dqs vdd_ser_dqs vdd_core", "vvdd_dqs vdd_dqs vdd_core"]:
         assert any(line.startswith(source) for line in lines), source
     assert "vam_dqs vddq_die vddq_dqs dc 0" in lines
     for node in ["vdd_clk_dqs", "vdd_ser_dqs", "vdd_dqs", "vddq_dqs"]:
@@ -1200,6 +1230,7 @@ def fake_lane(monkeypatch, transistor, model):
     monkeypatch.setattr(lane, "prbs_run", lambda *args: result)
     monkeypatch.setattr(lane, "model_eye", lambda corner, codes, values, first, count:
                         model - 2 * np.abs(offsets) * 1e12)
+    monkeypatch.setattr(lane, "rail_prints", lambda corner, result: None)
 
 
 @pytest.mark.parametrize("transistor, model, error", [(120.0, 132.0, 10.0), (132.0, 120.0, 100 * 12 / 132)],

@@ -264,7 +264,7 @@ def test_lane_strobe_instance_keeps_the_old_ports_and_adds_dqs_c_last():
     names = ports("strobe_tx")
     assert len(pins) == len(names) and names[-1] == "dqs_c_pad"
     wiring = dict(zip(names, pins))
-    assert (wiring["dqs_pad"], wiring["dqs_c_pad"], wiring["vss"]) == ("dqs_pad", "dqs_c_pad", "0")
+    assert (wiring["dqs_pad"], wiring["dqs_c_pad"], wiring["vss"]) == ("dqs_pad", "dqs_c_pad", "vss_core")
     assert names.index("dqs_pad") < names.index("vdd_ser") < names.index("vss") < names.index("dqs_c_pad")
 
 
