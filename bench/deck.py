@@ -228,7 +228,11 @@ def supplies(corner, ideal_rails=False):
         text += dc_source("dd_core", "vdd_core", corner.vdd) + f"vrail_core {CORE_GROUND} 0 dc 0\n"
     else:
         text += dc_source("dd_board", "vdd_board", corner.vdd)
-        text += f"xcore vdd_board 0 vdd_core {CORE_GROUND} core_package\n"
+        # The die has one VSS grid, which the core's VSS balls and the byte's VSS balls both reach, so
+        # the predrivers' charge into the legs' gates returns on the die. With the core's VSS apart from
+        # the legs' on the die, that charge came back through the balls and the whole core rang
+        # +-25 mV against the board at every DQ edge.
+        text += f"xcore vdd_board 0 vdd_core {CORE_GROUND} core_package\nvgrid {CORE_GROUND} vss_die dc 0\n"
         for node in ["vdd_core", "xcore.decap", "xcore.vdd_ball"]:
             text += f".ic v({node})={corner.vdd:.6g}\n"
 

@@ -41,7 +41,8 @@ def label_edges(rises, falls, bits, t0, ui):
 
     The crossings' own mean phase within a UI sets the fraction, and the whole-UI lag within
     +-LAG_SEARCH is the smallest one at which every crossing has the polarity of its boundary. A
-    crossing outside the bits, two at one boundary or no lag that fits fails.
+    crossing outside the bits, two at one boundary, a change of the bits between the first and last
+    crossing with no crossing, or no lag that fits fails.
     """
     times = np.concatenate((np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)))
     rising = np.concatenate((np.ones(np.size(rises), bool), np.zeros(np.size(falls), bool)))
@@ -58,6 +59,10 @@ def label_edges(rises, falls, bits, t0, ui):
                 np.all(bits[boundaries] != bits[boundaries - 1]):
             if len(set(boundaries.tolist())) != len(boundaries):
                 raise MeasureError("two crossings at one boundary")
+            span = np.arange(boundaries.min(), boundaries.max() + 1)
+            missing = set(span[bits[span] != bits[span - 1]].tolist()) - set(boundaries.tolist())
+            if missing:
+                raise MeasureError(f"no crossing at boundary {min(missing)}, where the bits change")
             return times, boundaries, rising
     raise MeasureError(f"no lag within +-{LAG_SEARCH} UI gives every crossing its boundary's polarity")
 

@@ -2,8 +2,7 @@
 
 * BALLS
 * Four VDD and four VSS balls serve the byte's core, each 0.55 nH and 110 mohm with its via and plane
-* share, the same ball and via as the VDDQ balls. The core's VSS is its own net on the die and meets
-* the VDDQ rail's VSS only in the board's plane, so the legs' ground moves against the predrivers'.
+* share, the same ball and via as the VDDQ balls.
 lvdd vdd_board vdd_ball 137.5p
 rvdd vdd_ball vdd_die 27.5m
 lvss vss_board vss_ball 137.5p
