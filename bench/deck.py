@@ -221,9 +221,10 @@ def supplies(corner, ideal_rails=False):
     for rail in CORE_RAILS:
         text += f"v{rail} {rail} vdd_core pwl(0 {-corner.vdd:.6g} {RAIL_RAMP:.6g} 0)\n"
     # The byte's other seven DQ draw the victim's core current in step with it through the same balls.
-    # This overstates their data-dependent part, because their data differ from the victim's.
-    currents = " + ".join(f"i(v{rail})" for rail in DQ_CORE_RAILS)
-    text += f"bbyte_core vdd_core {CORE_GROUND} i = -{BYTE_DQ - 1}*({currents})\n"
+    # This overstates their data-dependent part, because their data differ from the victim's. Linear
+    # F sources copy it: a B source of the same currents stopped the lane on a time step too small.
+    for rail in DQ_CORE_RAILS:
+        text += f"fbyte_{rail} vdd_core {CORE_GROUND} v{rail} {-(BYTE_DQ - 1)}\n"
     if ideal_rails:
         text += dc_source("dd_core", "vdd_core", corner.vdd) + f"vrail_core {CORE_GROUND} 0 dc 0\n"
     else:
