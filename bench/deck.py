@@ -220,14 +220,15 @@ def supplies(corner, ideal_rails=False):
     # the package for about 3 ns and charge the decap inside the energy window.
     for rail in CORE_RAILS:
         text += f"v{rail} {rail} vdd_core pwl(0 {-corner.vdd:.6g} {RAIL_RAMP:.6g} 0)\n"
-    # The byte's other seven DQ draw the victim's core current in step with it through the same balls.
-    # This overstates their data-dependent part, because their data differ from the victim's. Linear
-    # F sources copy it: a B source of the same currents stopped the lane on a time step too small.
-    for rail in DQ_CORE_RAILS:
-        text += f"fbyte_{rail} vdd_core {CORE_GROUND} v{rail} {-(BYTE_DQ - 1)}\n"
     if ideal_rails:
         text += dc_source("dd_core", "vdd_core", corner.vdd) + f"vrail_core {CORE_GROUND} 0 dc 0\n"
     else:
+        # The byte's other seven DQ draw the victim's core current in step with it through the same
+        # balls, which overstates their data-dependent part, because their data differ from the
+        # victim's. Linear F sources copy it, and only onto the package: a B source of the same
+        # currents, and these F sources across the ideal rails, stopped decks on a time step too small.
+        for rail in DQ_CORE_RAILS:
+            text += f"fbyte_{rail} vdd_core {CORE_GROUND} v{rail} {-(BYTE_DQ - 1)}\n"
         text += dc_source("dd_board", "vdd_board", corner.vdd)
         # The die has one VSS grid, which the core's VSS balls and the byte's VSS balls both reach, so
         # the predrivers' charge into the legs' gates returns on the die. With the core's VSS apart from
