@@ -453,9 +453,13 @@ def stage_noise(corner, folder, group, seed, weights):
     source = (ROOT / "bench" / "blocks" / f"{group.deck}.sp").read_text().splitlines()
     sets = noise.stage_sets(group.stages)
     outputs = [f"stage_set{number}.txt" for number in range(len(sets))]
-    deck = corner.head(source[0], seed) + noise.stage_deck("\n".join(source[1:]), group.stages, weights)
+    head, body = corner.head(source[0], seed), "\n".join(source[1:])
     run_folder = folder / group.deck
-    text, cpu = run_relaxed(run_folder, deck, outputs)
+    try:
+        text, cpu = run_relaxed(run_folder, head + noise.stage_deck(body, group.stages, weights), outputs)
+    except SimulationError as failure:
+        print(f"# {run_folder.name}: {failure}; once more with the second bias", flush=True)
+        text, cpu = ngspice(run_folder, head + noise.stage_deck(body, group.stages, weights, second=True), outputs)
     noise.check_trips(log_figures(text), group.stages, TRIP_TOLERANCE)
     parts = [noise.total_rms(*noise.read_spectrum(run_folder / output)) for output in outputs]
     return StageNoise(noise.quadrature(parts), len(group.stages), cpu)

@@ -13,6 +13,10 @@ FORCE_OHM = 1.0                # a forced input, against about 1 kohm of the sta
 OPEN_OHM = 1e12                # a forcing source set aside
 LOOP_GAIN = 1e3                # the bias loop's DC gain, so the output sits within 1 mV of its trip
 LOOP_FARAD = 1e6               # its pole near 1e-11 Hz, far below the spectrum
+# Newton's path from a zero start fails on some sets at some corners and seeds (ss at 0 C, ff_0c
+# seed 14), though no node floats. A second bias for those decks starts the force at mid-rail with a
+# loop gain of 100 and damps Newton steps; each bias finds operating points where the other fails.
+SECOND_LOOP_GAIN = 100.0
 # Random noise on the PHY's core rail, as a customer would expect to hold it: the broadband part
 # that is uncorrelated with the lane's own data (regulator noise, other blocks on the rail) is about
 # 1 to 2 mV rms after the package and on-die decoupling, far less than the deterministic droop and
@@ -156,19 +160,20 @@ def stage_sets(stages):
 
 # THE NOISE DECKS
 
-def stage_elements(stages, weights):
+def stage_elements(stages, weights, second=False):
     """Bias loops, forcing resistors and holds of every stage, all set aside (open), and for each
     set the sum of its stages' outputs, each over its own edge slope (ps/V)."""
+    gain, start = (SECOND_LOOP_GAIN, "") if second else (LOOP_GAIN, "-1")
     lines = ["vhalf half 0 {vdd/2}", "vhalf_q half_q 0 {vddq/2}", "vnoise_input noise_input 0 0 ac 1"]
     for index, stage in enumerate(stages):
         tag = f"s{index}"
         if stage.loop:
             lines += [f"g{tag} 0 bias_{tag} {stage.out} {stage.trip} 0",
-                      f"gleak_{tag} bias_{tag} 0 bias_{tag} 0 {1 / LOOP_GAIN:.6g}",
+                      f"gleak_{tag} bias_{tag} 0 bias_{tag} 0 {1 / gain:.6g}",
                       f"cloop_{tag} bias_{tag} 0 {LOOP_FARAD:.6g}",
                       # clamped softly to the rails, so the loop cannot run away on a gate driven
                       # far outside them while the operating point is searched
-                      f"b{tag} force_{tag} 0 v={{{stage.rail}/2*(1+tanh(2*v(bias_{tag})/{stage.rail}-1))}}"]
+                      f"b{tag} force_{tag} 0 v={{{stage.rail}/2*(1+tanh(2*v(bias_{tag})/{stage.rail}{start}))}}"]
             lines += [f"rforce_{tag}_{k} force_{tag} {node} {OPEN_OHM:.6g}" for k, node in enumerate(stage.loop)]
         if stage.complement:
             lines.append(f"ecomp_{tag} comp_{tag} vdd force_{tag} 0 -1")
@@ -216,12 +221,13 @@ def stage_control(stages):
     return "\n".join(lines) + "\n"
 
 
-def stage_deck(source_text, stages, weights):
+def stage_deck(source_text, stages, weights, second=False):
     """A stage-noise deck's circuit with every stage's forcing and the control block after it."""
     if re.search(r"(?im)^\s*\.(control|end)\b", source_text):
         raise MeasureError("a stage-noise circuit must end before its control block, which is generated")
-    return (source_text.rstrip("\n") + "\n\n* STAGE FORCING\n" + stage_elements(stages, weights) + "\n"
-            + stage_control(stages))
+    damping = ".options nodedamping\n" if second else ""
+    return (source_text.rstrip("\n") + "\n\n* STAGE FORCING\n" + damping
+            + stage_elements(stages, weights, second) + "\n" + stage_control(stages))
 
 
 # EDGES

@@ -180,6 +180,58 @@ def test_stage_deck_weights_each_set_and_closes_only_its_own_forcing():
         noise.stage_deck("title\n.control\n.endc\n", stages, {"dcdl_one": 1.0, "dcdl_two": 1.0})
 
 
+def test_the_second_bias_starts_at_mid_rail_with_less_gain_and_damped_steps():
+    stages = noise.chain("dcdl", "xa", "in", ["one"], "out")
+    weights = {"dcdl_one": 1.0}
+    first = noise.stage_deck("title\nvdd vdd 0 0.7\n", stages, weights)
+    second = noise.stage_deck("title\nvdd vdd 0 0.7\n", stages, weights, second=True)
+    assert "nodedamping" not in first and ".options nodedamping" in second
+    assert "gleak_s0 bias_s0 0 bias_s0 0 0.001" in first
+    assert "gleak_s0 bias_s0 0 bias_s0 0 0.01" in second
+    assert "tanh(2*v(bias_s0)/vdd-1)" in first
+    assert "tanh(2*v(bias_s0)/vdd))" in second
+    # the circuit comes before the options, and the control block is the same
+    assert second.index("vdd vdd 0 0.7") < second.index(".options nodedamping")
+    assert first[first.index(".control"):] == second[second.index(".control"):]
+
+
+def test_a_stage_deck_that_fails_every_search_runs_once_with_the_second_bias(tmp_path, monkeypatch):
+    group = next(group for group in noise.GROUPS if group.deck == "stages_dcdl")
+    weights = {noise.stage_key(stage): 1.0 for stage in group.stages}
+    decks = []
+
+    class Corner:
+        def head(self, title, seed):
+            return title + "\n"
+
+    def relaxed(folder, deck, outputs=()):
+        decks.append(deck)
+        raise mp.SimulationError("no operating point")
+
+    def second(folder, deck, outputs=()):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        for output in outputs:
+            (folder / output).write_text("".join(f"{10.0 ** k:g} 1e-20\n" for k in range(10)))
+        lines = [f"{noise.stage_key(stage)}_out = 0.35\n{noise.stage_key(stage)}_trip = 0.35" for stage in group.stages]
+        return "\n".join(lines) + "\n", 0.1
+
+    monkeypatch.setattr(mp, "run_relaxed", relaxed)
+    monkeypatch.setattr(mp, "ngspice", second)
+    result = mp.stage_noise(Corner(), tmp_path, group, 1, weights)
+    assert len(decks) == 2
+    assert "nodedamping" not in decks[0] and ".options nodedamping" in decks[1]
+    assert result.stages == len(group.stages)
+
+    def failing(folder, deck, outputs=()):
+        decks.append(deck)
+        raise mp.SimulationError("no operating point either")
+
+    monkeypatch.setattr(mp, "ngspice", failing)
+    with pytest.raises(mp.SimulationError):
+        mp.stage_noise(Corner(), tmp_path, group, 1, weights)
+
+
 def test_check_trips_takes_a_stage_at_its_trip_and_refuses_one_off_or_missing():
     stages = noise.chain("dcdl", "xa", "in", ["one"], "out")
     noise.check_trips({"dcdl_one_out": [0.351], "dcdl_one_trip": [0.35]}, stages, 5e-3)
