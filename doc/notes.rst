@@ -550,3 +550,55 @@ Training past 40 µs without a flag
   the 40 µs row with no flag. Fix: the sequencer counts the whole training and fails it with cause
   10 at 40 µs in whichever step runs. A case with SETTLE at 500 cycles and the step time-outs
   raised ends by it at 40.004 µs.
+
+Channel, package and rails
+--------------------------
+
+Coupling constants that cancelled by chance
+  The old ladder's inductive and capacitive coupling (0.06 and 0.07) had no stated source. Taken
+  from a stated stripline cross-section (Cohn's even and odd impedances, 0.0664 to each neighbour,
+  equal for L and C), bare far-end crosstalk at 8 GHz rose from -52.3 to -36.9 dB. The fitted skin
+  branch carries series inductance with no mutual, so the effective inductive coupling sits below
+  the capacitive one, and the old pair had cancelled that. Fix: none in the channel. The geometry's
+  values stand and the figure is stated.
+
+Ball and via coupling with the return in the next row
+  With each DQ ball's VSS ball one pitch away in the next row, neighbouring DQ balls shared a
+  0.8 mm gap with no return between them (inductive coupling 0.207). The lane at ss_105c fell from
+  105.2 to 95.4 mV and 0.680 UI, and the model agreement rose to 18.2 %. A lane-like crosstalk step
+  (aggressor driver on the package, pads on the die's VSS) matched the model's step within 1 mV of
+  23 mV, so the model was right about the added crosstalk and the channel carried too much. Fix: a
+  G S G S G S G row with a VSS ball between every two DQ balls (coupling L 0.0605, C 0.0336). The lane
+  gave 102.5 mV, 0.712 UI and 12.6 % (run of bb49063).
+
+One ball cell too coarse
+  A single pi cell of 301 pH and 121 fF put the line's input at 58.8-0.7j ohm at 16 GHz. Fix: two
+  cells.
+
+Stripline impedance inverted
+  The first stripline formula used K(k)/K(k') the wrong way round, so impedance rose with strip
+  width. Fix: corrected, with a test at the known 30 pi / sqrt(er) point and one that a narrower
+  strip has the higher impedance.
+
+Core ringing against the board with its own VSS
+  With the core's VSS on its own four balls, apart from the die's VSS, the whole core moved
+  +-25 mV at every DQ edge (core VSS 51 mV peak to peak, 67 mV against the die's VSS). The lane at
+  ss_105c gave 96.2 mV and 16.5 %, and DR4's closure reached 5.28 mV against the plan's 5 mV. The
+  predrivers' charge into the legs' gates leaves the core and came back only through the core's
+  balls. Fix: one VSS grid on the die, reached by the core's 4 and the byte's 6 VSS balls. DR4's
+  closure fell to 3.18 mV and the lane's die VSS swing to 19.5 mV.
+
+Time step too small at the core ammeters
+  The lane stopped at 0.31 ns once the core VSS was tied to the die's VSS by a zero-volt source
+  while a B source copied the block ammeters' currents onto the package for the other seven DQ.
+  Fix: linear F sources. DR4's ideal run then stopped at 0.23 ns with those copies across ideal
+  core rails, where they only drive the sources. Fix: the copies stand on the package only.
+
+Stage-noise operating points at crossed corners
+  At ss and 0 C the strobe and serializer stage decks found no operating point by any of the three
+  searches, every node going to NaN. The singular nodes that ngspice named are internal nodes of
+  DCDL4's MOS-capacitor loads, and no node floats in any code. Newton's path from a zero start fails
+  where a node held at mid-rail drives other gates near their trip. A lower loop gain, a force that
+  starts at mid-rail and damped Newton steps found every operating point at seed 1 at the three
+  corners and eight crossings, but lost the serializer set at ff_0c seed 14, which the first bias
+  finds. Fix: a deck that fails the first bias's three searches runs once more with the second bias.
