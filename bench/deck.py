@@ -73,7 +73,7 @@ class Corner:
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # Singular-matrix and gmin-stepping warnings on the way to an operating point are not failures.
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+FAILURE = re.compile(r"(?im)^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"transient solution failed")
 
 
@@ -104,7 +104,7 @@ def ngspice(folder, deck, outputs=()):
     for path in ["run.log", "run.err"]:
         problem = FAILURE.search((folder / path).read_text(errors="replace"))
         if process.returncode != 0 or problem:
-            reason = problem.group(0) if problem else f"exit code {process.returncode}"
+            reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / path}")
     for output in outputs:
         if not (folder / output).is_file():

@@ -959,6 +959,14 @@ def test_simulate_fails_on_an_error_in_stderr(monkeypatch, tmp_path):
         deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
 
 
+def test_an_error_after_blank_lines_is_named_on_one_line(monkeypatch, tmp_path):
+    # a reason spanning lines would put "Error" at the start of a bench log's line
+    fake_ngspice(monkeypatch, tmp_path / "bin", "delay_ps = 12.5\n", "Note: stepping\n\n\nError: no operating point\n")
+    with pytest.raises(SimulationError) as failure:
+        deck.simulate(SimpleNamespace(folder=tmp_path), "run", "deck\n")
+    assert "\n" not in str(failure.value) and "(Error)" in str(failure.value)
+
+
 def test_simulate_never_reads_an_old_output(monkeypatch, tmp_path):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "wave.txt").write_text("old\n")
