@@ -436,7 +436,10 @@ the specification stands.
      - The core rails are ideal on node 0 while the legs sit on the package's rails; no corner has
        VDD and VDDQ at opposite ends.
      - The core on its own package path; crossed supply corners.
-     - Not built here; it belongs to the corners work with the wire loads and crossings.
+     - Built: the core on four VDD and four VSS balls, its VSS on the die's one VSS grid, the
+       rails printed by the lane (see the sixth review). The lane at tt_25c, ss_105c and ff_0c at
+       634fbe5 met every row. The crossings run by ``make crossed``. Open: the per-pin wire
+       estimate on every net, under which the lane at ss_105c misses two rows.
    * - DR24
      - moderate
      - The supply decks searched their own ZQ and ran FFE 0 and DCC 8 where the lane runs FFE 12 and
@@ -462,3 +465,90 @@ the specification stands.
        DRAM's VREF tap (2 kohm, 2 pF).
      - ``strobe_energy_pj_per_bit`` in the lane bench (0.50 pJ/bit at tt_25c beside the row's
        0.30); the tap moved the tt_25c eye by 0.03 mV and carries 0.12 mV of kickback. Done.
+
+Sixth review: corners closed
+----------------------------
+
+The channel, the package and the core's supply were rebuilt, the wire estimate was extended to
+every net on a branch, and one reviewer who had no part in the revision worked cases through the
+new rules by hand (netlists flattened and counted by a script outside the project, couplings
+recalculated, no deck run). Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R1
+     - serious
+     - A mismatch rule of 10 mV for one fin falling by Pelgrom's law gives every larger device less
+       than the specification's 10 mV: the comparator's input device 3.5 mV, a slicer side of
+       24 fins 2.0 mV, and seed 10's comparator offset falls from -35.2 to -11.7 mV.
+     - Not taken into the lane. The lane keeps one 10 mV draw for each device line. A rule that
+       scales with size and never gives a matching device less than 10 mV is still to be chosen.
+     - Open. The block decks of seeds 1, 10 and 14 under the area law are recorded on the branch
+       (comparator -15.0 to -4.6, -35.2 to -11.7, 10.7 to 3.7 mV).
+   * - R2
+     - moderate
+     - Under a new mismatch rule or new devices ahead in the draw order, seeds 10 and 14 may no
+       longer be the comparator's and the slicer's seeds beyond 2 sigma.
+     - A seed scan with any change of rule or draw order.
+     - Open with R1; the lane's draw order is unchanged here.
+   * - R3
+     - moderate
+     - The per-pin wire estimate counts a net again at each level it crosses (ck0 26 units where a
+       flat count gives 17, the DQ pad 238 where it gives 157).
+     - Either state the estimate as one wire segment a pin at each level, as a route into a cell
+       and its route inside are two wires, or count once on the flattened net.
+     - Open with the per-pin estimate.
+   * - R4
+     - minor
+     - A MOS-capacitor slice with drain and source on one net counts two pins.
+     - Count it once.
+     - Open with the per-pin estimate.
+   * - R5
+     - moderate
+     - The ball map puts a VSS ball between every two of the ten signal balls and at both ends
+       (11), while the package modelled 6.
+     - The byte's package carries the map's 11 VSS balls (50 pH, 10 mohm), the count taken from
+       the generator's map.
+     - ``tests/test_channel_fit.py`` holds the package to the map. Done (634fbe5).
+   * - R6
+     - moderate
+     - Every shunt of the ladders returned on the die's VSS, the DRAM's ball included, so a bounce
+       of the die's VSS reached the DRAM pad 4.5 ps after the step instead of after the line.
+     - The controller's ball and via return on the die's VSS; the board line and the DRAM's ball
+       on the board's ground.
+     - ``tests/test_channel_return.py`` (ngspice): a 20 mV step on the die's VSS reaches the DRAM
+       pad 165.5 ps later, against 168 ps of line delay. Lane at ss_105c at 634fbe5: 0 errors,
+       104.6 mV, 0.700 UI, 8.8 %. Done.
+   * - R7
+     - minor
+     - The closure of DR4 is measured on a VSS of more balls than the first plan stated.
+     - The datasheet gives the ball counts beside DR4's figures.
+     - ``doc/datasheet.rst``. Done.
+   * - R8
+     - minor
+     - The receiver's stage-noise trip is held to a node that its feedback holds equal to its
+       output, so that check cannot fail; the second bias was found to change only the loop
+       residual (within 3.9 mV of 5 mV).
+     - Hold that stage to a fixed level.
+     - Open.
+   * - R9
+     - minor
+     - The DRAM's rails, VREF and termination are ideal, so the DRAM's own supply noise is in no
+       figure.
+     - Stated in the datasheet beside the package.
+     - Done.
+
+The per-pin wire estimate on every net (ports, nets between blocks, leg units counted once each,
+ck2g loaded by the flow's clock-root buffer, the slicers' outputs by a flip-flop) is built on the
+branch i15-wires with a redesigned serializer retiming (DR1 worst margin 43.1, 30.9 and 26.1 ps at
+tt_25c, ss_105c and ff_0c) and resized DRAM slicer and strobe receiver. Under it the lane meets
+every row at tt_25c and ff_0c, but at ss_105c the eye is 78.9 mV against 80 mV and the agreement
+29.6 % against 20 %, with the four sampling instants +6.2 to +10.4 ps late (run of b0f13bd). So it
+is not merged, and the lane's figures keep the local-net estimate.

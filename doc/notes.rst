@@ -585,7 +585,8 @@ Core ringing against the board with its own VSS
   +-25 mV at every DQ edge (core VSS 51 mV peak to peak, 67 mV against the die's VSS). The lane at
   ss_105c gave 96.2 mV and 16.5 %, and DR4's closure reached 5.28 mV against the plan's 5 mV. The
   predrivers' charge into the legs' gates leaves the core and came back only through the core's
-  balls. Fix: one VSS grid on the die, reached by the core's 4 and the byte's 6 VSS balls. DR4's
+  balls. Fix: one VSS grid on the die, reached by the core's 4 VSS balls and the byte's (6 then,
+  11 since the package follows the ball map). DR4's
   closure fell to 3.18 mV and the lane's die VSS swing to 19.5 mV.
 
 Time step too small at the core ammeters
@@ -602,3 +603,34 @@ Stage-noise operating points at crossed corners
   starts at mid-rail and damped Newton steps found every operating point at seed 1 at the three
   corners and eight crossings, but lost the serializer set at ff_0c seed 14, which the first bias
   finds. Fix: a deck that fails the first bias's three searches runs once more with the second bias.
+
+Die bounce reaching the DRAM pad through the channel's shunts
+  Every shunt of the ladders, and the DRAM's ball, returned on the die's VSS. A 20 mV step on the
+  die's VSS moved the DRAM pad by 10 % of its final move 4.5 ps after the step, not after the
+  168 ps line, and against a VREF on the board's ground. Fix: two references, the controller's
+  ball and via on the die's VSS and the board line and the DRAM's ball on the board's ground; the
+  step then arrives after 165.5 ps. The lines' return currents now cross the package, so the die's
+  VSS in the lane swings 52.8 to 85.4 mV peak to peak, and DR4's closure at ss_105c is 4.85 mV.
+
+Package VSS balls short of the ball map
+  The package modelled 6 VSS balls where the map puts 11. Fix: 11 balls, with a test that holds
+  the package to the map's count.
+
+A retry note that read as an error
+  At ss_105c with VDD 0.735 V and VDDQ 0.665 V the params bench converged on the second search,
+  but signoff failed it, because the failure pattern took the blank lines before ngspice's Error
+  line and the retry note put "Error" at the start of a log line. Fix: the pattern stops at the
+  line's start and the reason is printed on one line.
+
+Wire on every net (branch i15-wires, not merged)
+  Under a wire load for each pin a net reaches, the serializer lost 12 and 24 of 104 bits in DR1 at
+  tt_25c and ss_105c, its flip-flops' clock-to-q (83 to 92 ps at ss) exceeding the one UI that
+  CK270 and CK90 gave streams 0 and 2. Fix: each stream retimed on the rise that ends its
+  post-cursor UI (a latch on CK180 for stream 0, flip-flops on CK270, CK0 and CK90, the divider on
+  CK0, a hold buffer on stream 3). The DRAM slicer's clock-to-q at 10 mV rose from 26 to 58 ps at
+  ss; fix: a 30-fin tail, 3-fin input fingers and a stronger latch. The DRAM strobe receiver's
+  2-fin gain stage swung 0.15 V short of each rail and its output drove the slicers' clocks with
+  20 ps edges, so a 4.9 ps period alternation at the pad became 13 ps and the lane at ss_105c lost
+  83 of 258 bits; fix: 6-fin gain and squaring stages and a 24-fin output. A 10-fin squaring stage
+  left DR7 without an operating point. The lane then received every bit at every corner, but at
+  ss_105c the eye is 78.9 mV and the agreement 29.6 %; open.

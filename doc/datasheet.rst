@@ -1,0 +1,271 @@
+DQ write lane datasheet
+=======================
+
+The lane sends one DQ bit and its strobe from a GDDR-style memory controller to a DRAM ball at
+16 Gb/s NRZ, pseudo-open-drain into 50 ohm to VDDQ, quarter-rate clocked from four 4 GHz phases.
+It is a pre-layout design on ASAP7 FinFETs at 0.7 V for core and VDDQ, simulated in ngspice on
+the kit's predictive models. No figure here comes from an extracted layout, because no analog
+layout is drawn; wire loads are estimated and shown at twice their estimate. Every figure names
+the run that made it and says whether it comes from the schematic netlists or the real-number
+model. The channels and the package are the project's own models, and no compliance with a
+standard is claimed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD, VDDQ
+     - Temperature
+     - On-die R and C
+     - ZQ resistor
+   * - tt_25c
+     - typical
+     - 0.700 V, 0.700 V
+     - 25 C
+     - nominal
+     - 240.0 ohm
+   * - ss_105c
+     - slow
+     - 0.665 V, 0.665 V
+     - 105 C
+     - +20 %
+     - 242.4 ohm
+   * - ff_0c
+     - fast
+     - 0.735 V, 0.735 V
+     - 0 C
+     - -20 %
+     - 237.6 ohm
+
+Mismatch is drawn on every FinFET as a threshold offset of 10 mV sigma, one draw for each device
+line of the netlist whatever its fins. The train bench checks three fixed seeds (1, 10, 14) and the
+lane runs seed 1. Every local net inside a cell or level carries an estimated wire load of
+0.15 fF, scaled by the corner's wire setting. The nets between blocks, the ports and the leg
+groups' units carry no wire estimate yet, so these figures are optimistic by that wire; the
+figures under a per-pin estimate on every net are not yet met at ss_105c (see the design review).
+
+The crossed corners that the specification's ranges allow are run outside CI by ``make crossed``
+(``tools/crossed.py``): ss at 0 C; ff at 105 C with both supplies at 0.665 V; VDD at 0.665 V with
+VDDQ at 0.735 V and the reverse, at ss_105c and ff_0c; ss with R and C at -20 %; ff with R and C
+at +20 %.
+
+Lane on transistors
+-------------------
+
+The figures below are from the lane bench (``signoff sim signoff/lane.toml lane --corner C --at
+wire=1``, schematic, seed 1, on the codes the logic found on the model at each corner) at commit
+634fbe5. Each run carries 280 bits of PRBS7 with all seven aggressors switching, so it shows only
+that those bits were received; the error-rate estimate is the model's, in the README's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ff_0c
+     - Limit
+   * - Errors / bits compared
+     - 0 / 263
+     - 0 / 264
+     - 0 / 263
+     - 0, at least 254 bits
+   * - Eye height at the DRAM pad
+     - 119.2 mV
+     - 104.6 mV
+     - 133.0 mV
+     - at least 80 mV at ss_105c
+   * - Eye width at VREF
+     - 0.756 UI
+     - 0.700 UI
+     - 0.808 UI
+     - at least 0.50 UI at ss_105c
+   * - Eye at its centre, transistors against model
+     - 121.5 against 129.1 mV, 6.3 %
+     - 108.6 against 118.1 mV, 8.8 %
+     - 131.8 against 137.2 mV, 4.0 %
+     - at most 20 %
+   * - Energy per bit: DCDLs, muxes, DQ driver and termination
+     - 0.306 pJ
+     - ..
+     - 0.337 pJ
+     - at most 0.8 pJ at tt_25c
+
+The ss_105c column is from the same bench at the same commit in a separate run folder, whose
+energy figures were not kept.
+
+Energy per bit by block, from the same runs (the strobe pair holds its DCDL4s, strobe mux,
+predrivers, legs and both terminations; the monitor is off in mission mode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt_25c
+     - ff_0c
+   * - Clock phases and DCDL0..3
+     - 0.021 pJ
+     - 0.027 pJ
+   * - Serializer
+     - 0.005 pJ
+     - 0.007 pJ
+   * - Predrivers
+     - 0.019 pJ
+     - 0.022 pJ
+   * - DQ driver and termination
+     - 0.214 pJ
+     - 0.230 pJ
+   * - Strobe pair
+     - 0.515 pJ (66.6 % of the total)
+     - 0.568 pJ (66.5 %)
+   * - Total
+     - 0.774 pJ
+     - 0.853 pJ
+
+Supply bounce
+-------------
+
+The lane prints the peak-to-peak of each die rail against the board's ground over the PRBS run,
+and the spread of equal edges' crossing times at both pads. The strobe's spread is the rails' alone,
+because it is periodic on its own line; the DQ's also holds crosstalk and ISI from more than three
+bits back, so it bounds the bounce jitter from above. Same runs as above; ss_105c from its separate
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ff_0c
+   * - Die VDDQ, VSS, core VDD, core VSS, peak to peak
+     - 71.9, 69.9, 71.4, 69.9 mV
+     - 54.4, 52.8, 54.0, 52.8 mV
+     - 87.7, 85.4, 86.9, 85.4 mV
+   * - Strobe edge spread rms, controller pad and DRAM pad
+     - 0.34, 0.65 ps
+     - ..
+     - 0.56, 0.97 ps
+   * - DQ edge spread rms, controller pad and DRAM pad
+     - 0.48, 1.36 ps
+     - ..
+     - 0.60, 1.47 ps
+
+The die's rails move together: the core's VSS sits on the die's VSS grid, so VSS to core VSS is
+zero, and the lines' return currents cross the package with the drivers'. What costs eye is the
+part that does not move together. DR4 measures it as the eye at the DRAM pad with the nine
+drivers on the package against ideal rails on the same codes: 0.74, 4.85 and 1.39 mV at tt_25c,
+ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV. The bounce
+is therefore kept, and the package's ball count follows the ball map.
+
+Package and supplies
+--------------------
+
+The byte's balls stand in one row at 0.8 mm pitch with a VSS ball between every two signal balls
+and at both ends (G S G S ... G). Each supply ball is 0.55 nH and 110 mohm with its via and plane
+share. The core's VSS balls land on the die's one VSS grid with the byte's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Balls
+     - Inductance
+     - Resistance
+   * - DQ0 to DQ7, DQS_t, DQS_c
+     - 10
+     - 188 pH loop (ball and via)
+     - ..
+   * - VSS of the byte
+     - 11
+     - 50 pH
+     - 10 mohm
+   * - VDDQ
+     - 6
+     - 91.7 pH
+     - 18.3 mohm
+   * - core VDD
+     - 4
+     - 137.5 pH
+     - 27.5 mohm
+   * - core VSS
+     - 4
+     - 137.5 pH
+     - 27.5 mohm
+
+Each die rail (VDDQ and core VDD) carries 1 nF of bulk decoupling through 0.6 ohm and 200 pF
+local, both scaled with the corner's R and C. The VDDQ rail impedance peaks at 650 mohm near
+700 MHz with a Q of 0.67 (channel bench, tt_25c, schematic). The DRAM's rails, VREF source and
+termination are ideal on the board's ground: the DRAM is its own die with its own package, so its
+supply noise is not in these figures.
+
+Channel and signal integrity
+----------------------------
+
+.. image:: channel_loss.png
+
+The DQ channel is a 42-section RLGC ladder fitted to 9.0 dB of loss at 8 GHz, with half shunts at
+both ends and a two-cell ball and via section at each end (9.71 dB with both pads). The controller's
+ball and via return on the die's VSS; the board line and the DRAM's ball return on the board's
+ground. The figures below are from the channel bench at tt_25c (ngspice AC of the channel model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 8 GHz
+     - Bare
+     - With pads
+     - With pads, coupling doubled
+   * - Far-end crosstalk from one neighbour
+     - -35.3 dB
+     - -33.8 dB
+     - -27.8 dB
+   * - Near-end crosstalk from one neighbour
+     - -30.5 dB
+     - -31.8 dB
+     - -25.3 dB
+
+The input impedance is 51.7+2.3j ohm at 8 GHz and 57.4+1.6j ohm at 16 GHz (S11 -23.0 dB at
+16 GHz), measured without pads with every other line end in 50 ohm.
+
+The coupling comes from a stated geometry, computed in ``tools/channel_fit.py``. The route is an
+edge-coupled stripline (er 3.6, planes 300 um apart, strips 165 um wide with 150 um gaps, 50.2 ohm),
+whose even and odd impedances (Cohn) give a coupling of 0.0664 to each neighbour and 0.0024 across
+the victim, equal for L and C. Ball and via are one round conductor, 0.15 mm in radius and
+0.45 mm high, in a uniform dielectric; their loop inductances come from the partial inductances
+of round wires with the VSS balls tied as the return, and their C follows from L with the pad
+bringing each ball to 50 ohm. That gives a loop L of 188 pH for a middle DQ ball and a coupling of
+0.0605 (L) and 0.0336 (C) to a neighbour. The stressed case doubles every coupling coefficient.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at each crossing (``make crossed``, schematic, seed 1): the
+block decks behind the model with the logic trained on their model, the FFE deck of the driver,
+the serializer's DR1 deck and the DRAM strobe receiver's DR7 deck. A bench whose deck takes none
+of a crossing's settings is the locked corner's run. Every block works at every crossing and
+every row and plan figure is met; the logic trains without a flag in at most 28.1 us. The
+least-margin figures are the serializer's window at ff_0c with VDD high and VDDQ low (21.9 ps
+against 20 ps) and the DR7 swing at VDDQ high (92.2 % against 90 %). The stage-noise decks at ss and
+0 C needed the second bias, and a params run at ss_105c with VDD high failed sign-off on a
+retry note before the note was put on one line; both are in the design failure notes.
+
+.. include:: crossed_corners.rst
+
+Doubled wire loads
+------------------
+
+The table of each row's margin at wire=1 and wire=2 at every corner (``make wires``) is not made
+yet, because the per-pin wire estimate is not merged. At ss_105c with doubled local-net wire loads
+the CI run of bc47923 gave 0 errors in 263 bits, 93.8 mV, 0.764 UI and 15.1 % agreement.
+
+DRAM model
+----------
+
+The DRAM's strobe receiver reads DQS_t alone against VREF. DQS_c is driven, routed and terminated
+exactly like DQS_t, so the pair draws the same current and bounces the rails as a pair would, but
+no receiver reads it. VREF reaches the slicers through the DRAM's VREF tap (2 kohm and 2 pF).

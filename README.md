@@ -17,7 +17,7 @@ monitor offset are corrected where they close the eye.
                                                                          │                    │
                                                                DQS_t, DQS_c pads           DQ pad ─► monitor switch ─► R, RC ─► StrongARM ◄─ R-2R 9b
                                                                          │                    │
-                                                             two strobe channels      coupled DQ channel (9 dB at 8 GHz)
+                                                             two strobe channels      coupled DQ channel (9 dB, FEXT -33.8 dB with pads at 8 GHz)
                                                                          │                    │
    DRAM ball:                                  strobe receiver (DQS_t) ─► slicer clocks ─► two StrongARM slicers ◄─ DQ, VREF
    ZQ: replica (5x unit resistance) against the off-chip 240 ohm, and the pull-down replica against it
@@ -66,6 +66,15 @@ those bits were received. The lane at ss_105c with doubled wire loads (stretch r
 in 263 bits, 93.8 mV and 0.764 UI, and agreement of 15.1 %. The duty and quadrature rows stay
 pending after three recorded attempts; the model still misses single boundaries by up to 1.4 ps.
 Nothing here is from an extracted layout, and no layout exists yet.
+
+Since that run the channel gained half-section ends and ball and via sections on a G S G ball map,
+its board line returns on the board's ground, the package carries the map's 11 VSS balls, and the
+core's supply reaches the die through its own package path. The lane bench at commit 634fbe5
+(`signoff sim ... lane --at wire=1`, schematic, seed 1) gave 0 errors at every corner, eyes of
+119.2, 104.6 and 133.0 mV and 0.756, 0.700 and 0.808 UI, and agreement of 6.3, 8.8 and 4.0 %
+(tt_25c, ss_105c, ff_0c); the die's rails swing 52.8 to 87.7 mV peak to peak against the board and
+DR4's closure at ss_105c is 4.85 mV. `doc/datasheet.rst` gives these with the channel, package,
+energy by block and the crossed corners.
 
 The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 37.6 minutes and 210 CPU
 minutes. Bench CPU minutes, as the benches print them under that load: `train` 42.5, 31.6 and 38.0
@@ -188,21 +197,24 @@ from `$PDK_ROOT/asap7`.
 | `seed-scan` | the comparator and DRAM slicer offsets of seeds 1 to 40, and the seeds beyond 2 sigma (`doc/seeds.rst`) |
 | `lane` | the lane bench at tt_25c |
 | `signoff` | `signoff run signoff/lane.toml`, every bench at every corner |
+| `channel-plot` | the channel bench at tt_25c (loss, crosstalk bare, with pads and with the coupling doubled, input impedance) and `doc/channel_loss.png` |
+| `wires` | every bench with a row at the three corners with wire=1 and wire=2 (about 350 CPU min), and the datasheet's margin table `doc/wire_margins.rst` |
+| `crossed` | each block's shortest bench (the block decks with the logic trained on their model, `ffe`, `dr1`, `dr7`) at the eight crossed corners, and `doc/crossed_corners.rst`; `make -j2 crossed` runs two at once |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells, with the reason for each device size beside it, and the ASAP7 device symbols |
+| `cells/` | xschem leaf cells (the strobe's 4:1 `strobe_mux` among them), with the reason for each device size beside it, and the ASAP7 device symbols |
 | `spice/` | hand-written levels above the cells: serializer, driver array, ZQ replica, monitor, transmitter, strobe path, DRAM receiver |
-| `channel/` | coupled DQ channel, strobe channel, pads, package network and aggressor driver (ladder values from `tools/channel_fit.py`) |
-| `bench/` | `lane.py` (the `train` and `lane` benches), `model_params.py` (the model's parameters from the block decks), `noise.py` (the stage noise decks and the noise and jitter extraction), `measure.py` (waveform measurements), `supply.py` (the DR4 and DR10 supply deck), the ffe deck and its post script, the design review decks, and the block decks in `bench/blocks/` |
+| `channel/` | coupled DQ channel, strobe channel, pads, the byte's and the core's package networks and the aggressor driver; the ladders, their ball and via sections and the ball map's VSS count come from `tools/channel_fit.py`. The controller's ball and via return on the die's VSS, the board line and the DRAM's ball on the board's ground |
+| `bench/` | `lane.py` (the `train`, `lane` and `aggressors` benches), `deck.py` (corner set-up and deck assembly), `patterns.py` (pattern runs and their frame figures), `model_params.py` (the model's parameters from the block decks), `training.py` (parameter files, FFE setting and the logic on the model through the harness), `supply.py` (the DR4 and DR10 supply deck), `rails.py` (the die rails' swings, the equal-edge spread and the energy by block), `noise.py` (the stage noise decks and the noise and jitter extraction), `measure.py` (waveform measurements), the ffe deck and its post script, the design review decks, and the block decks in `bench/blocks/`. Imports run one way: deck, patterns, model_params, training, supply, lane |
 | `rtl/` | the training logic, one block a file, and its make fragment |
 | `model/` | the real-number model, the Verilator harness, the link budget (`link_budget.py`) and the parameter files of tt_25c and ss_105c |
 | `tb/` | the self-checking logic bench, the DR8 sweep and the Icarus reset test |
-| `tools/` | netlist post-processing (junction areas, wire loads), the channel fit, the plan check of the review runs |
+| `tools/` | netlist post-processing (junction areas, mismatch, wire loads), the channel fit, the plan check of the review runs, the datasheet's margin table (`corner_table.py`) and the crossed corners (`crossed.py`) |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here |
-| `doc/` | design review table, design failure notes, the training logic, the complementary strobe, plots |
+| `doc/` | the datasheet, design review table, design failure notes, the training logic, the complementary strobe, plots |
 
 No behavioural stand-in is kept: every block of the lane deck is transistors, and the only
 behavioural elements are the bench's own sources (clocks, data, the VREF level behind its tap,
@@ -247,6 +259,16 @@ them, in three steps, and their transistors never search for a code:
    aggressors cost is measured outside CI by `make dr4-lane`: the same lane at ss_105c, run twice
    over 20 words with the aggressors switching and quiet.
 
+The core's supply and ground reach the die through their own package path (`channel/core_package.sp`,
+four VDD and four VSS balls), and the core's VSS balls join the byte's eleven on the die's one VSS
+grid. Every core block's rail is a zero-volt ammeter off the die's core supply, and the byte's other
+seven DQ draw the victim's core current through the same balls (linear F sources). The lane prints
+the peak-to-peak of the die's VDDQ, VSS, core supply and core ground against the board's ground
+(`rail_pp_mv_*`), the spread of equal edges' crossing times at both pads of DQ and the strobe
+(for the strobe, which is periodic on its own line, that spread is the rails' alone; for DQ it
+also holds crosstalk and long ISI, so it is an upper bound), and the energy per bit of each block
+with the strobe pair's share (`bench/rails.py`). The DRAM's rails stay ideal on its own die.
+
 The supply decks (`bench/supply.py`, DR4 in `make review` and DR10 in `make dr10`) take their codes
 the same way: each runs its own block decks at its corner and seed 1 and trains the logic on that
 model, because benches share no results. Their predrivers are fed from ideal bit sources, so ZQ,
@@ -274,7 +296,8 @@ A pattern run sends two frames of zeros, then the patterns that end in 00, then 
 the patterns that end in 11, then the rest grouped by their last two bits, each sent twice unless
 the frame before ends as it does; the check run sends 10 frames. The parameter step's pattern
 runs take a 1.5 ps step limit, the check run 1 ps and the PRBS runs 2 ps (the accuracy of each is
-given beside its constant in `bench/lane.py`).
+given beside its constant, in `bench/patterns.py` for the pattern and check runs and in `bench/lane.py`
+for the PRBS run).
 The bench's four clock phases are smooth (a tanh of a cosine with the stated duty, skew and 12 ps
 edge), because a pulse source's corners are breakpoints that cut ngspice's step four times a UI. Every ngspice run prints its CPU time and, for a transient,
 its Newton iterations, which do not depend on the machine's load, as a note in the bench's log.
