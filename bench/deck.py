@@ -323,13 +323,13 @@ def aggressor_sources(first_ui, bits_total, edge_ps, active):
     text += "rterm_a a_far vterm 50\nrterm_b b_far vterm 50\n"
     for index in range(2, 7):
         text += f"xagg{index} agg_ctl{index} agg_pad{index} vddq_die vss_die aggressor\n"
-        text += f"xfar{index} agg_pad{index} vss_die 0 vterm far_load\n"
+        text += f"xfar{index} agg_pad{index} vss_die vterm far_load\n"
     return text
 
 
 def dq_channel():
     return ("xpad_dq dq_pad vss_die pad_ctrl\n"
-            "xchan a_near dq_pad b_near a_far dq_far b_far vss_die 0 dq_channel\n"
+            "xchan a_near dq_pad b_near a_far dq_far b_far vss_die dq_channel\n"
             "xpad_dq_far dq_far 0 pad_dram\nrterm_dq dq_far vterm_dq 50\n")
 
 
@@ -345,9 +345,9 @@ def local_loads(strobe):
 
 def strobe_channel():
     # DQS_c has its own line and termination, but the DRAM's strobe receiver reads DQS_t alone.
-    return ("xpad_dqs dqs_pad vss_die pad_ctrl\nxchan_dqs dqs_pad dqs_far vss_die 0 strobe_channel\n"
+    return ("xpad_dqs dqs_pad vss_die pad_ctrl\nxchan_dqs dqs_pad dqs_far vss_die strobe_channel\n"
             "xpad_dqs_far dqs_far 0 pad_dram\nrterm_dqs dqs_far vterm 50\n"
-            "xpad_dqs_c dqs_c_pad vss_die pad_ctrl\nxchan_dqs_c dqs_c_pad dqs_c_far vss_die 0 strobe_channel\n"
+            "xpad_dqs_c dqs_c_pad vss_die pad_ctrl\nxchan_dqs_c dqs_c_pad dqs_c_far vss_die strobe_channel\n"
             "xpad_dqs_c_far dqs_c_far 0 pad_dram\nrterm_dqs_c dqs_c_far vterm 50\n")
 
 

@@ -19,7 +19,7 @@ rstrobe strobe_source strobe_near 48
 
 * CHANNEL AND DRAM PAD
 xnear_pad strobe_near 0 pad_ctrl
-xchannel strobe_near strobe_pad 0 0 strobe_channel
+xchannel strobe_near strobe_pad 0 strobe_channel
 xdram_pad strobe_pad 0 pad_dram
 rtermination strobe_pad vddq_term 50
 

@@ -1,16 +1,13 @@
 .subckt byte_package vddq_board vss_board vddq_die vss_die
 
 * BALLS
-* Each ball is 0.55 nH and 110 mohm with its via and plane share. Six VDDQ balls serve the byte. Its
-* VSS balls are those of the ball map in tools/channel_fit.py, one between every two signal balls and
-* one at each end of the row, so the 10 signal balls (8 DQ, DQS_t, DQS_c) carry 11 VSS balls.
-* The core's four VSS balls (core_package.sp) land on the same VSS grid of the die, which returns the
-* predrivers' gate charge on the die. They take the grid from 50 pH to 37 pH, about 0.73 times the
-* bounce of the byte's 11 balls alone.
+* Six VDDQ and six VSS balls serve the byte, each 0.55 nH and 110 mohm with its via and plane share.
+* The core's four VSS balls (core_package.sp) land on the same VSS grid of the die, which halves the
+* grid's bounce against six balls alone and returns the predrivers' gate charge on the die.
 lvddq vddq_board vddq_ball 91.7p
 rvddq vddq_ball vddq_die 18.3m
-lvss vss_board vss_ball 50p
-rvss vss_ball vss_die 10m
+lvss vss_board vss_ball 91.7p
+rvss vss_ball vss_die 18.3m
 
 * ON-DIE DECOUPLING
 * The bulk decap carries a series resistor near sqrt(L/C) of the package loop, so the rail

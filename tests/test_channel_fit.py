@@ -54,7 +54,7 @@ def test_half_shunts_at_both_ends(values):
     text = channel_fit.ladder(values, "dq_channel", ["a_near", "dq_near", "b_near"], ["a_far", "dq_far", "b_far"],
                               ["a", "dq", "b"])
     rows = [line for line in text.splitlines() if line.startswith("x")]
-    assert rows[1].startswith("x0 a0 dq0 b0 ref_board dq_channel_end") and "shunt=0.5" in rows[1]
+    assert rows[1].startswith("x0 a0 dq0 b0 ref dq_channel_end") and "shunt=0.5" in rows[1]
     assert "shunt=0.5" in rows[-2] and rows[-2].startswith(f"x{channel_fit.SECTIONS} ")
     assert not any("shunt=" in row for row in rows[2:-2])
 
@@ -247,67 +247,3 @@ def test_plot_known_data(tmp_path):
     result = run_plot(tmp_path)
     assert result.returncode == 0, result.stderr
     assert 1000 < (tmp_path / "out.png").stat().st_size < 150_000
-
-
-# RETURN PATHS
-
-@pytest.mark.parametrize("lines", [["a", "dq", "b"], ["line"]])
-def test_only_the_controller_ball_returns_on_the_die(values, lines):
-    near = [f"{line}_near" for line in lines]
-    far = [f"{line}_far" for line in lines]
-    text = channel_fit.ladder(values, "chan", near, far, lines)
-    top = text[:text.index(".ends")].splitlines()
-    header = next(row.split() for row in top if row.startswith(".subckt"))
-    assert [token for token in header if "=" not in token][-2:] == ["ref_die", "ref_board"]
-    pins = {row.split()[0]: [token for token in row.split() if "=" not in token][-2] for row in top
-            if row.startswith("x")}
-    assert pins.pop("xnear") == "ref_die"
-    assert pins.pop("xfar") == "ref_board"
-    assert len(pins) == channel_fit.SECTIONS + 1 and set(pins.values()) == {"ref_board"}
-    # the parts below have one reference each, which their instance line sets
-    for header in re.findall(r"(?m)^\.subckt chan_\w+ .*$", text):
-        ports = [token for token in header.split()[2:] if "=" not in token]
-        assert ports[-1] == "ref" and "ref_die" not in ports and "ref_board" not in ports
-
-
-def test_stored_channels_keep_the_die_to_the_controller_ball():
-    for path in ["channel/dq_channel.sp", "channel/strobe_channel.sp"]:
-        text = (ROOT / path).read_text()
-        top = re.sub(r"(?m)^\*.*$", "", text[:text.index(".ends")])
-        assert len(re.findall(r"\bref_die\b", top)) == 2, path        # the port and xnear
-        assert re.search(r"(?m)^xnear .* ref_die \w+_ball", top), path
-        assert re.search(r"(?m)^xfar .* ref_board \w+_ball", top), path
-
-
-# PACKAGE AND BALL MAP
-
-def test_vss_balls_of_the_map():
-    assert channel_fit.vss_balls(1) == 2
-    assert channel_fit.vss_balls(3) == 4
-    assert channel_fit.vss_balls() == 11
-
-
-def package_values(text):
-    scale = {"p": 1e-12, "n": 1e-9, "m": 1e-3}
-    found = {}
-    for name, value, unit in re.findall(r"(?m)^([lr]vss|[lr]vddq) \S+ \S+ ([0-9.]+)([pnm]?)\s*$", text):
-        found[name] = float(value) * scale.get(unit, 1.0)
-    return found
-
-
-def test_package_carries_the_vss_balls_of_the_map():
-    found = package_values((ROOT / "channel/package.sp").read_text())
-    balls = channel_fit.vss_balls()
-    assert found["lvss"] == pytest.approx(0.55e-9 / balls, rel=2e-3)
-    assert found["rvss"] == pytest.approx(0.110 / balls, rel=2e-3)
-    assert found["lvddq"] == pytest.approx(0.55e-9 / 6, rel=2e-3)
-    assert found["rvddq"] == pytest.approx(0.110 / 6, rel=2e-3)
-
-
-def test_package_with_the_old_six_vss_balls_is_told_apart():
-    text = (ROOT / "channel/package.sp").read_text()
-    old = re.sub(r"(?m)^(lvss \S+ \S+ )\S+", r"\g<1>91.7p", text)
-    assert old != text
-    assert package_values(old)["lvss"] != pytest.approx(0.55e-9 / channel_fit.vss_balls(), rel=2e-3)
-    with pytest.raises(KeyError):
-        package_values(text.replace("lvss", "* lvss"))["lvss"]

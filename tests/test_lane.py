@@ -837,11 +837,10 @@ def library():
 
 
 def test_subcircuit_ports(library):
-    assert library["dq_channel"][0] == ["a_near", "dq_near", "b_near", "a_far", "dq_far", "b_far", "ref_die",
-                                        "ref_board"]
+    assert library["dq_channel"][0] == ["a_near", "dq_near", "b_near", "a_far", "dq_far", "b_far", "ref"]
     assert library["dq_channel_section"][0] == ["a_in", "dq_in", "b_in", "a_out", "dq_out", "b_out", "ref"]
-    assert library["strobe_channel"][0] == ["near", "far", "ref_die", "ref_board"]
-    assert library["far_load"][0] == ["near", "ref_die", "ref_board", "vddq_board"]
+    assert library["strobe_channel"][0] == ["near", "far", "ref"]
+    assert library["far_load"][0] == ["near", "ref", "vddq_board"]
     assert library["byte_package"][0] == ["vddq_board", "vss_board", "vddq_die", "vss_die"]
 
 
@@ -868,13 +867,12 @@ def test_inner_nodes_of_the_strobe_channel_and_far_load(library):
     assert {"xchan_dqs.line1", "xchan_dqs.line41", "xchan_dqs.x3.line_loss", "xchan_dqs.line0",
             "xchan_dqs.x0.line_loss", "xchan_dqs.xfar.line_1"} <= nodes
     assert len(nodes) == 43 + 42 * 3 + 1 + 2
-    assert not {"xchan_dqs.near", "xchan_dqs.far", "xchan_dqs.ref_die", "xchan_dqs.ref_board",
-                "xchan_dqs.x1.line_in", "xchan_dqs.x1.ref"} & nodes
+    assert not {"xchan_dqs.near", "xchan_dqs.far", "xchan_dqs.ref", "xchan_dqs.x1.line_in"} & nodes
     far = inner_nodes(library, "far_load", "xfar3")
     assert {"xfar3.xline.line1", "xfar3.xline.line41", "xfar3.far", "xfar3.xline.x42.line_loss",
             "xfar3.xline.x1.line_outer"} <= far
     assert len(far) == 1 + len(nodes)
-    assert not {"xfar3.near", "xfar3.ref_die", "xfar3.ref_board", "xfar3.vddq_board", "xfar3.xline.x1.line_in"} & far
+    assert not {"xfar3.near", "xfar3.ref", "xfar3.vddq_board", "xfar3.xline.x1.line_in"} & far
 
 
 def test_inner_nodes_between_delay_lines():
@@ -901,8 +899,7 @@ def test_idle_conditions_hold_the_lines_at_vddq():
             "xpackage.vddq_ball", "xchan.dq21", "xchan.x5.dq_loss", "xchan_dqs.line7", "xfar4.far"} <= nodes
     assert {f"agg_pad{index}" for index in range(2, 7)} <= nodes
     # grounds, sources and the VSS side of the package stay out
-    assert not {"0", "vss_die", "vterm", "vterm_dq", "vddq_board", "xpackage.vss_ball", "xchan.ref_die",
-                "xchan.ref_board"} & nodes
+    assert not {"0", "vss_die", "vterm", "vterm_dq", "vddq_board", "xpackage.vss_ball", "xchan.ref"} & nodes
 
 
 def test_idle_conditions_follow_strobe_and_rails():

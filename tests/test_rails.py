@@ -329,10 +329,10 @@ def core_run(tmp_path, ideal):
 def test_core_package_carries_the_byte(tmp_path):
     figures = core_run(tmp_path, ideal=False)
     # 10 mA and 5 mA of the DQ's rails, seven times again for the byte's other DQ, and the strobe's 10 mA,
-    # through four VDD balls of 110 mohm and back through the die's VSS grid, four core and 11 VSS balls
+    # through four VDD balls of 110 mohm and back through the die's VSS grid, four core and six VSS balls
     rail = figures["vdd_core"] - figures["vss_core"]
     current = rail * (8 * (1 / 70 + 1 / 140) + 1 / 70)
-    assert figures["vss_core"] == approx(current * 0.11 / 15, rel=0.02)
+    assert figures["vss_core"] == approx(current * 0.11 / 10, rel=0.02)
     assert 0.70 - figures["vdd_core"] == approx(current * 0.11 / 4, rel=0.02)
     # the clock rail's ammeter reads the draw as ngspice gives a supply: negative
     assert figures["clk"] == approx(-rail / 70, rel=1e-3)

@@ -10,7 +10,7 @@ vthrough through_source 0 dc 0 ac 1 pulse(0 1 20p 5p 5p 57.5p 100n)   $ one UI w
 rthrough through_source through_dq 50
 rthrough_a through_a 0 50
 rthrough_b through_b 0 50
-xthrough through_a through_dq through_b through_a_far through_dq_far through_b_far 0 0 dq_channel
+xthrough through_a through_dq through_b through_a_far through_dq_far through_b_far 0 dq_channel
 rthrough_a_far through_a_far 0 50
 rthrough_dq_far through_dq_far 0 50
 rthrough_b_far through_b_far 0 50
@@ -21,7 +21,7 @@ rpads pads_source pads_dq 50
 rpads_a pads_a 0 50
 rpads_b pads_b 0 50
 xpads_near pads_dq 0 pad_ctrl
-xpads pads_a pads_dq pads_b pads_a_far pads_dq_far pads_b_far 0 0 dq_channel
+xpads pads_a pads_dq pads_b pads_a_far pads_dq_far pads_b_far 0 dq_channel
 xpads_far pads_dq_far 0 pad_dram
 rpads_a_far pads_a_far 0 50
 rpads_dq_far pads_dq_far 0 50
@@ -32,7 +32,7 @@ vcross cross_source 0 dc 0 ac 1
 rcross cross_source cross_a 50
 rcross_dq cross_dq 0 50
 rcross_b cross_b 0 50
-xcross cross_a cross_dq cross_b cross_a_far cross_dq_far cross_b_far 0 0 dq_channel
+xcross cross_a cross_dq cross_b cross_a_far cross_dq_far cross_b_far 0 dq_channel
 rcross_a_far cross_a_far 0 50
 rcross_dq_far cross_dq_far 0 50
 rcross_b_far cross_b_far 0 50
@@ -45,7 +45,7 @@ rxpads_b xpads_b 0 50
 xxpads_near_a xpads_a 0 pad_ctrl
 xxpads_near_dq xpads_dq 0 pad_ctrl
 xxpads_near_b xpads_b 0 pad_ctrl
-xxpads xpads_a xpads_dq xpads_b xpads_a_far xpads_dq_far xpads_b_far 0 0 dq_channel
+xxpads xpads_a xpads_dq xpads_b xpads_a_far xpads_dq_far xpads_b_far 0 dq_channel
 xxpads_far_a xpads_a_far 0 pad_dram
 xxpads_far_dq xpads_dq_far 0 pad_dram
 xxpads_far_b xpads_b_far 0 pad_dram
@@ -61,7 +61,7 @@ rdouble_b double_b 0 50
 xdouble_near_a double_a 0 pad_ctrl
 xdouble_near_dq double_dq 0 pad_ctrl
 xdouble_near_b double_b 0 pad_ctrl
-xdouble double_a double_dq double_b double_a_far double_dq_far double_b_far 0 0 dq_channel coupling=2
+xdouble double_a double_dq double_b double_a_far double_dq_far double_b_far 0 dq_channel coupling=2
 xdouble_far_a double_a_far 0 pad_dram
 xdouble_far_dq double_dq_far 0 pad_dram
 xdouble_far_b double_b_far 0 pad_dram
@@ -73,7 +73,7 @@ rdouble_b_far double_b_far 0 50
 iinput 0 input_dq dc 0 ac 1
 rinput_a input_a 0 50
 rinput_b input_b 0 50
-xinput input_a input_dq input_b input_a_far input_dq_far input_b_far 0 0 dq_channel
+xinput input_a input_dq input_b input_a_far input_dq_far input_b_far 0 dq_channel
 rinput_a_far input_a_far 0 50
 rinput_dq_far input_dq_far 0 50
 rinput_b_far input_b_far 0 50
@@ -83,20 +83,20 @@ iopen 0 open_dq dc 0 ac 1
 ropen open_dq 0 1meg   $ DC path for the open line
 ropen_a open_a 0 50
 ropen_b open_b 0 50
-xopen open_a open_dq open_b open_a_far open_dq_far open_b_far 0 0 dq_channel
+xopen open_a open_dq open_b open_a_far open_dq_far open_b_far 0 dq_channel
 ropen_a_far open_a_far 0 50
 ropen_b_far open_b_far 0 50
 ishort 0 short_dq dc 0 ac 1
 rshort_a short_a 0 50
 rshort_b short_b 0 50
-xshort short_a short_dq short_b short_a_far 0 short_b_far 0 0 dq_channel
+xshort short_a short_dq short_b short_a_far 0 short_b_far 0 dq_channel
 rshort_a_far short_a_far 0 50
 rshort_b_far short_b_far 0 50
 
 * STROBE
 vstrobe strobe_source 0 dc 0 ac 1
 rstrobe strobe_source strobe_near 50
-xstrobe strobe_near strobe_far 0 0 strobe_channel
+xstrobe strobe_near strobe_far 0 strobe_channel
 rstrobe_far strobe_far 0 50
 
 * RAILS, CURRENT INTO THE DIE

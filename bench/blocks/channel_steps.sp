@@ -17,7 +17,7 @@ rdq_b vterm dq_b_near 48
 xdq_pad dq_pad 0 pad_ctrl
 xdq_pad_a dq_a_near 0 pad_ctrl
 xdq_pad_b dq_b_near 0 pad_ctrl
-xdq_chan dq_a_near dq_pad dq_b_near dq_a_far dq_far dq_b_far 0 0 dq_channel
+xdq_chan dq_a_near dq_pad dq_b_near dq_a_far dq_far dq_b_far 0 dq_channel
 xdq_far dq_far 0 pad_dram
 xdq_far_a dq_a_far 0 pad_dram
 xdq_far_b dq_b_far 0 pad_dram
@@ -34,7 +34,7 @@ rxt_b vterm xt_b_near 48
 xxt_pad xt_dq_near 0 pad_ctrl
 xxt_pad_a xt_a_near 0 pad_ctrl
 xxt_pad_b xt_b_near 0 pad_ctrl
-xxt_chan xt_a_near xt_dq_near xt_b_near xt_a_far xt_dq_far xt_b_far 0 0 dq_channel
+xxt_chan xt_a_near xt_dq_near xt_b_near xt_a_far xt_dq_far xt_b_far 0 dq_channel
 xxt_far xt_dq_far 0 pad_dram
 xxt_far_a xt_a_far 0 pad_dram
 xxt_far_b xt_b_far 0 pad_dram
@@ -47,14 +47,13 @@ rxt_term_b xt_b_far vterm 50
 vdqs dqs_source 0 pulse(0 {vddq} {start} {rise_ramp} {fall_ramp} {ui-rise_ramp/2-fall_ramp/2} {2*ui})
 rdqs_source dqs_source dqs_pad 48
 xdqs_pad dqs_pad 0 pad_ctrl
-xdqs_chan dqs_pad dqs_far 0 0 strobe_channel
+xdqs_chan dqs_pad dqs_far 0 strobe_channel
 xdqs_far dqs_far 0 pad_dram
 rdqs_term dqs_far vterm 50
 
 * RAIL STEP
 * A bench driver turns its pull-down on into the DQ channel, its neighbours' drivers idle high, all
-* on the byte's package. As in the lane decks, the controller's ball returns on the die's VSS and the
-* board line and the DRAM's ball on ground.
+* on the byte's package with the die's VSS as the channel's return, as in the lane decks.
 vrail_ctl rail_ctl 0 pwl(0 1 {start} 1 {start+step_ramp} 0)
 vrail_idle rail_idle 0 1
 xrail_package vterm 0 rail_vddq rail_vss byte_package
@@ -64,7 +63,7 @@ xrail_driver_b rail_idle rail_b_near rail_vddq rail_vss aggressor
 xrail_pad rail_pad rail_vss pad_ctrl
 xrail_pad_a rail_a_near rail_vss pad_ctrl
 xrail_pad_b rail_b_near rail_vss pad_ctrl
-xrail_chan rail_a_near rail_pad rail_b_near rail_a_far rail_far rail_b_far rail_vss 0 dq_channel
+xrail_chan rail_a_near rail_pad rail_b_near rail_a_far rail_far rail_b_far rail_vss dq_channel
 xrail_far rail_far 0 pad_dram
 xrail_far_a rail_a_far 0 pad_dram
 xrail_far_b rail_b_far 0 pad_dram

@@ -56,7 +56,7 @@ rterm_b vterm term_b_near 48
 xterm_pad term_near 0 pad_ctrl
 xterm_pad_a term_a_near 0 pad_ctrl
 xterm_pad_b term_b_near 0 pad_ctrl
-xterm_chan term_a_near term_near term_b_near term_a_far term_far term_b_far 0 0 dq_channel
+xterm_chan term_a_near term_near term_b_near term_a_far term_far term_b_far 0 dq_channel
 xterm_far term_far 0 pad_dram
 xterm_far_a term_a_far 0 pad_dram
 xterm_far_b term_b_far 0 pad_dram
