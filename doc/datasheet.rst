@@ -58,7 +58,11 @@ Lane on transistors
 
 The figures below are from the lane bench (``signoff sim signoff/lane.toml lane --corner C --at
 wire=1``, schematic, seed 1, on the codes the logic found on the model at each corner) at commit
-634fbe5. Each run carries 280 bits of PRBS7 with all seven aggressors switching, so it shows only
+634fbe5. That commit also returned the board line and the DRAM's ball on the board's ground and
+gave the package the ball map's 11 VSS balls; it was reverted before these figures' design was
+landed, because the model's error-rate estimate at ss_105c for seed 14 then exceeded 1e-12 (the
+supply term of the link budget rose from about 19 to 77.8 mV, while the transistor eye rose). The
+landed design's lane figures are those of its CI run. Each run carries 280 bits of PRBS7 with all seven aggressors switching, so it shows only
 that those bits were received; the error-rate estimate is the model's, in the README's results.
 
 .. list-table::
@@ -165,8 +169,9 @@ is therefore kept, and the package's ball count follows the ball map.
 Package and supplies
 --------------------
 
-The byte's balls stand in one row at 0.8 mm pitch with a VSS ball between every two signal balls
-and at both ends (G S G S ... G). Each supply ball is 0.55 nH and 110 mohm with its via and plane
+The byte's signal balls stand in one row at 0.8 mm pitch with a VSS ball between every two signal
+balls and at both ends (G S G S ... G) for the coupling; the package's VSS path still models 6
+balls where that map needs 11 (see below). Each supply ball is 0.55 nH and 110 mohm with its via and plane
 share. The core's VSS balls land on the die's one VSS grid with the byte's.
 
 .. list-table::
@@ -181,9 +186,9 @@ share. The core's VSS balls land on the die's one VSS grid with the byte's.
      - 188 pH loop (ball and via)
      - ..
    * - VSS of the byte
-     - 11
-     - 50 pH
-     - 10 mohm
+     - 6
+     - 91.7 pH
+     - 18.3 mohm
    * - VDDQ
      - 6
      - 91.7 pH
@@ -210,8 +215,8 @@ Channel and signal integrity
 
 The DQ channel is a 42-section RLGC ladder fitted to 9.0 dB of loss at 8 GHz, with half shunts at
 both ends and a two-cell ball and via section at each end (9.71 dB with both pads). The controller's
-ball and via return on the die's VSS; the board line and the DRAM's ball return on the board's
-ground. The figures below are from the channel bench at tt_25c (ngspice AC of the channel model).
+ball and via, the board line and the DRAM's ball all return on one reference, which the lane ties
+to the die's VSS. The figures below are from the channel bench at tt_25c (ngspice AC of the channel model).
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +252,9 @@ Crossed corners
 Each block's shortest bench ran once at each crossing (``make crossed``, schematic, seed 1): the
 block decks behind the model with the logic trained on their model, the FFE deck of the driver,
 the serializer's DR1 deck and the DRAM strobe receiver's DR7 deck. A bench whose deck takes none
-of a crossing's settings is the locked corner's run. Every block works at every crossing and
-every row and plan figure is met; the logic trains without a flag in at most 28.1 us. The
+of a crossing's settings is the locked corner's run. The runs are at commit 634fbe5
+(see Lane on transistors). Every block works at every crossing and every row and plan figure is
+met; the logic trains without a flag in at most 28.1 us. The
 least-margin figures are the serializer's window at ff_0c with VDD high and VDDQ low (21.9 ps
 against 20 ps) and the DR7 swing at VDDQ high (92.2 % against 90 %). The stage-noise decks at ss and
 0 C needed the second bias, and a params run at ss_105c with VDD high failed sign-off on a

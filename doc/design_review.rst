@@ -438,7 +438,7 @@ the specification stands.
      - The core on its own package path; crossed supply corners.
      - Built: the core on four VDD and four VSS balls, its VSS on the die's one VSS grid, the
        rails printed by the lane (see the sixth review). The lane at tt_25c, ss_105c and ff_0c at
-       634fbe5 met every row. The crossings run by ``make crossed``. Open: the per-pin wire
+       634fbe5 met every row. The crossings run by ``make crossed`` at 634fbe5. Open: the per-pin wire
        estimate on every net, under which the lane at ss_105c misses two rows.
    * - DR24
      - moderate
@@ -516,7 +516,7 @@ recalculated, no deck run). Its findings and what became of them:
        (11), while the package modelled 6.
      - The byte's package carries the map's 11 VSS balls (50 pH, 10 mohm), the count taken from
        the generator's map.
-     - ``tests/test_channel_fit.py`` holds the package to the map. Done (634fbe5).
+     - Built at 634fbe5 with a test holding the package to the map, then reverted with R6. Open.
    * - R6
      - moderate
      - Every shunt of the ladders returned on the die's VSS, the DRAM's ball included, so a bounce
@@ -525,7 +525,10 @@ recalculated, no deck run). Its findings and what became of them:
        on the board's ground.
      - ``tests/test_channel_return.py`` (ngspice): a 20 mV step on the die's VSS reaches the DRAM
        pad 165.5 ps later, against 168 ps of line delay. Lane at ss_105c at 634fbe5: 0 errors,
-       104.6 mV, 0.700 UI, 8.8 %. Done.
+       104.6 mV, 0.700 UI, 8.8 %. Reverted: in the CI run of 2885aae the link budget's supply term
+       for seed 14 at ss_105c rose to 77.8 mV and its error rate stayed over 1e-12 at every noise,
+       so the train bench failed; the model's rail step under the new return is the suspect,
+       since the transistor eye rose. Open.
    * - R7
      - minor
      - The closure of DR4 is measured on a VSS of more balls than the first plan stated.

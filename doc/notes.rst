@@ -585,8 +585,7 @@ Core ringing against the board with its own VSS
   +-25 mV at every DQ edge (core VSS 51 mV peak to peak, 67 mV against the die's VSS). The lane at
   ss_105c gave 96.2 mV and 16.5 %, and DR4's closure reached 5.28 mV against the plan's 5 mV. The
   predrivers' charge into the legs' gates leaves the core and came back only through the core's
-  balls. Fix: one VSS grid on the die, reached by the core's 4 VSS balls and the byte's (6 then,
-  11 since the package follows the ball map). DR4's
+  balls. Fix: one VSS grid on the die, reached by the core's 4 and the byte's 6 VSS balls. DR4's
   closure fell to 3.18 mV and the lane's die VSS swing to 19.5 mV.
 
 Time step too small at the core ammeters
@@ -604,17 +603,16 @@ Stage-noise operating points at crossed corners
   corners and eight crossings, but lost the serializer set at ff_0c seed 14, which the first bias
   finds. Fix: a deck that fails the first bias's three searches runs once more with the second bias.
 
-Die bounce reaching the DRAM pad through the channel's shunts
-  Every shunt of the ladders, and the DRAM's ball, returned on the die's VSS. A 20 mV step on the
-  die's VSS moved the DRAM pad by 10 % of its final move 4.5 ps after the step, not after the
-  168 ps line, and against a VREF on the board's ground. Fix: two references, the controller's
-  ball and via on the die's VSS and the board line and the DRAM's ball on the board's ground; the
-  step then arrives after 165.5 ps. The lines' return currents now cross the package, so the die's
-  VSS in the lane swings 52.8 to 85.4 mV peak to peak, and DR4's closure at ss_105c is 4.85 mV.
-
-Package VSS balls short of the ball map
-  The package modelled 6 VSS balls where the map puts 11. Fix: 11 balls, with a test that holds
-  the package to the map's count.
+Die bounce reaching the DRAM pad through the channel's shunts (open)
+  Every shunt of the ladders, and the DRAM's ball, return on the die's VSS, so a 20 mV step on the
+  die's VSS moves the DRAM pad 4.5 ps after the step, not after the 168 ps line. Two references
+  (the controller's ball and via on the die's VSS, the board line and the DRAM's ball on the
+  board's ground) and the ball map's 11 VSS balls in the package fixed that (634fbe5): the step
+  arrived after 165.5 ps, and the lane at ss_105c gave 104.6 mV and 8.8 %. But the lines' return
+  currents then crossed the package, the die's VSS swung 52.8 to 85.4 mV, and the link budget's
+  supply term for seed 14 at ss_105c rose from about 19 to 77.8 mV, leaving its error rate over
+  1e-12 at every noise (CI run of 2885aae). The change was reverted; the model's rail step under
+  the new return must be made to agree with the transistors first.
 
 A retry note that read as an error
   At ss_105c with VDD 0.735 V and VDDQ 0.665 V the params bench converged on the second search,

@@ -68,13 +68,10 @@ pending after three recorded attempts; the model still misses single boundaries 
 Nothing here is from an extracted layout, and no layout exists yet.
 
 Since that run the channel gained half-section ends and ball and via sections on a G S G ball map,
-its board line returns on the board's ground, the package carries the map's 11 VSS balls, and the
-core's supply reaches the die through its own package path. The lane bench at commit 634fbe5
-(`signoff sim ... lane --at wire=1`, schematic, seed 1) gave 0 errors at every corner, eyes of
-119.2, 104.6 and 133.0 mV and 0.756, 0.700 and 0.808 UI, and agreement of 6.3, 8.8 and 4.0 %
-(tt_25c, ss_105c, ff_0c); the die's rails swing 52.8 to 87.7 mV peak to peak against the board and
-DR4's closure at ss_105c is 4.85 mV. `doc/datasheet.rst` gives these with the channel, package,
-energy by block and the crossed corners.
+and the core's supply reaches the die through its own package path. The datasheet
+(`doc/datasheet.rst`) gives the channel, package and crossed corners, and lane figures from runs at
+commit 634fbe5, which also returned the board line on the board's ground; that return was reverted
+because the model's error-rate estimate for seed 14 at ss_105c then exceeded 1e-12.
 
 The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 37.6 minutes and 210 CPU
 minutes. Bench CPU minutes, as the benches print them under that load: `train` 42.5, 31.6 and 38.0
