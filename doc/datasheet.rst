@@ -160,11 +160,11 @@ run.
      - 0.60, 1.47 ps
 
 The die's rails move together: the core's VSS sits on the die's VSS grid, so VSS to core VSS is
-zero, and the lines' return currents cross the package with the drivers'. What costs eye is the
+zero. What costs eye is the
 part that does not move together. DR4 measures it as the eye at the DRAM pad with the nine
 drivers on the package against ideal rails on the same codes: 0.74, 4.85 and 1.39 mV at tt_25c,
 ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV. The bounce
-is therefore kept, and the package's ball count follows the ball map.
+cost no row at commit 634fbe5.
 
 Package and supplies
 --------------------
@@ -203,8 +203,7 @@ share. The core's VSS balls land on the die's one VSS grid with the byte's.
      - 27.5 mohm
 
 Each die rail (VDDQ and core VDD) carries 1 nF of bulk decoupling through 0.6 ohm and 200 pF
-local, both scaled with the corner's R and C. The VDDQ rail impedance peaks at 650 mohm near
-700 MHz with a Q of 0.67 (channel bench, tt_25c, schematic). The DRAM's rails, VREF source and
+local, both scaled with the corner's R and C. The DRAM's rails, VREF source and
 termination are ideal on the board's ground: the DRAM is its own die with its own package, so its
 supply noise is not in these figures.
 
