@@ -204,8 +204,8 @@ def code_sources(corner, codes):
             levels[f"q{phase}c{bit}"] = value
     levels.update(zip(bus("s4c", 7), bits_of(codes.dcdl4, 7)))
     levels.update(zip(bus("dcc", 4), bits_of(codes.dcc, 4)))
-    levels.update(zip(bus("pu", 6), bits_of(codes.zq_pu - codes.ffe, 6)))
-    levels.update(zip(bus("pd", 6), bits_of(codes.zq_pd - codes.ffe, 6)))
+    levels.update(zip(bus("pu", 6), bits_of(codes.zq_pu, 6)))
+    levels.update(zip(bus("pd", 6), bits_of(codes.zq_pd, 6)))
     levels.update(zip(bus("spu", 6), bits_of(codes.zq_pu, 6)))
     levels.update(zip(bus("spd", 6), bits_of(codes.zq_pd, 6)))
     levels.update(zip(bus("ffe", 4), bits_of(codes.ffe, 4)))

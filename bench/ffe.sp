@@ -23,18 +23,18 @@ vdpp dpp 0 {vdd*dpost}
 vdnp dnp 0 {vdd*dpost}
 
 * CODES
-vpu0 pu0 0 {vdd*bit(npu-nffe,1)}
-vpu1 pu1 0 {vdd*bit(npu-nffe,2)}
-vpu2 pu2 0 {vdd*bit(npu-nffe,4)}
-vpu3 pu3 0 {vdd*bit(npu-nffe,8)}
-vpu4 pu4 0 {vdd*bit(npu-nffe,16)}
-vpu5 pu5 0 {vdd*bit(npu-nffe,32)}
-vpd0 pd0 0 {vdd*bit(npd-nffe,1)}
-vpd1 pd1 0 {vdd*bit(npd-nffe,2)}
-vpd2 pd2 0 {vdd*bit(npd-nffe,4)}
-vpd3 pd3 0 {vdd*bit(npd-nffe,8)}
-vpd4 pd4 0 {vdd*bit(npd-nffe,16)}
-vpd5 pd5 0 {vdd*bit(npd-nffe,32)}
+vpu0 pu0 0 {vdd*bit(npu,1)}
+vpu1 pu1 0 {vdd*bit(npu,2)}
+vpu2 pu2 0 {vdd*bit(npu,4)}
+vpu3 pu3 0 {vdd*bit(npu,8)}
+vpu4 pu4 0 {vdd*bit(npu,16)}
+vpu5 pu5 0 {vdd*bit(npu,32)}
+vpd0 pd0 0 {vdd*bit(npd,1)}
+vpd1 pd1 0 {vdd*bit(npd,2)}
+vpd2 pd2 0 {vdd*bit(npd,4)}
+vpd3 pd3 0 {vdd*bit(npd,8)}
+vpd4 pd4 0 {vdd*bit(npd,16)}
+vpd5 pd5 0 {vdd*bit(npd,32)}
 vffe0 ffe0 0 {vdd*bit(nffe,1)}
 vffe1 ffe1 0 {vdd*bit(nffe,2)}
 vffe2 ffe2 0 {vdd*bit(nffe,4)}

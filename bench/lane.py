@@ -59,28 +59,39 @@ DQ_HISTORY = 3                # bits ahead of an edge that make DQ edges equal
 
 # ZQ
 
-def zq_check(corner, codes, seed):
-    """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the calibrated codes, FFE off.
-
-    With FFE on, the post legs would pull against the main legs at a DC level.
-    """
+def driver_check(corner, codes, seed, name):
+    """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the codes given, every leg pulling one way."""
     forced = 0.75 * corner.vddq
-    calibrated = copy.copy(codes)
-    calibrated.ffe = 0
-    body = part_instances(["driver"]) + code_sources(corner, calibrated)
+    body = part_instances(["driver"]) + code_sources(corner, codes)
     body += dc_source("vdd_drv", "vdd_drv", corner.vdd) + dc_source("vddq_dq", "vddq_dq", corner.vddq)
     body += f"vss_die vss_die 0 dc 0\nvss_core {CORE_GROUND} 0 dc 0\n" + dc_source("force", "dq_pad", forced)
     for node in ["dp", "dn", "dpp", "dnp"]:
         body += dc_source(node, node, 0)
-    control = [".control", f"alter vdp dc = {corner.vdd:.6g}", f"alter vdn dc = {corner.vdd:.6g}", "op",
-               'echo "pullup_current = $&i(vforce)"', "alter vdp dc = 0", "alter vdn dc = 0", "op",
-               'echo "pulldown_current = $&i(vforce)"', ".endc", ".end"]
+    control = [".control"]
+    for node in ["dp", "dn", "dpp", "dnp"]:
+        control.append(f"alter v{node} dc = {corner.vdd:.6g}")
+    control += ["op", 'echo "pullup_current = $&i(vforce)"']
+    control += [f"alter v{node} dc = 0" for node in ["dp", "dn", "dpp", "dnp"]]
+    control += ["op", 'echo "pulldown_current = $&i(vforce)"', ".endc", ".end"]
     deck = corner.head(f"DQ driver at 0.75 VDDQ, {corner.name}", seed) + body + "\n".join(control) + "\n"
-    figures, _ = simulate(corner, f"zq_check_seed{seed}", deck)
-    missing = [name for name in ["pullup_current", "pulldown_current"] if name not in figures]
+    figures, _ = simulate(corner, f"{name}_seed{seed}", deck)
+    missing = [figure for figure in ["pullup_current", "pulldown_current"] if figure not in figures]
     if missing:
-        raise SimulationError(f"ZQ check printed no {' or '.join(missing)}")
+        raise SimulationError(f"{name} printed no {' or '.join(missing)}")
     return measure.driver_resistances(corner.vddq, forced, figures["pullup_current"], figures["pulldown_current"])
+
+
+def zq_check(corner, codes, seed):
+    """The DQ driver as ZQ calibration leaves it, FFE off."""
+    calibrated = copy.copy(codes)
+    calibrated.ffe = 0
+    return driver_check(corner, calibrated, seed, "zq_check")
+
+
+def mission_check(corner, codes, seed):
+    """The DQ driver in mission mode, FFE_P at its trained value, so the line sees its main and
+    post-cursor units together."""
+    return driver_check(corner, codes, seed, "mission_check")
 
 
 
@@ -375,10 +386,14 @@ def train_checks(corner, seed):
     def zq(results):
         return zq_check(corner, results[model]["codes"], seed)
 
+    def mission(results):
+        return mission_check(corner, results[model]["codes"], seed)
+
     def pattern(results):
         trained = results[model]
         return check_pattern_run(corner, seed, trained["codes"], trained["results"]["clock_up"])
     jobs = [model_params.Job(f"zq_seed{seed}", zq, needs=(model,)),
+            model_params.Job(f"mission_seed{seed}", mission, needs=(model,)),
             model_params.Job(f"check_seed{seed}", pattern, needs=(model,))]
     if seed == LANE_SEED:
         def strobe(results):
@@ -402,6 +417,9 @@ def train(corner):
         pullup, pulldown = results[f"zq_seed{seed}"]
         print(f"zq_pullup_ohm = {pullup:.4f}")
         print(f"zq_pulldown_ohm = {pulldown:.4f}")
+        pullup, pulldown = results[f"mission_seed{seed}"]
+        print(f"mission_pullup_ohm = {pullup:.4f}")
+        print(f"mission_pulldown_ohm = {pulldown:.4f}")
 
         duties, spacings, frames, offsets, _ = results[f"check_seed{seed}"]
         model_frames = {name: numbers[0] for name, numbers in figures.items()

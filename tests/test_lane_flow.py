@@ -187,24 +187,41 @@ def test_dram_vref_refuses_swapped_missing_or_impossible_levels(monkeypatch, fig
         lane.dram_vref(FakeCorner(), deck.Codes())
 
 
-# ZQ CHECK WITH FFE OFF
+# DRIVER CHECKS
 
-def test_zq_check_holds_every_calibrated_unit_in_the_main_legs(monkeypatch):
+def driver_deck(monkeypatch, check, codes):
+    """The deck that a driver check writes, and the codes on its driver's pins."""
     decks = []
 
     def fake(corner, name, deck):
         decks.append(deck)
         return {"pullup_current": 0.0035, "pulldown_current": -0.011}, None
     monkeypatch.setattr(lane, "simulate", fake)
+    check(FakeCorner(), codes, 1)
+    levels = dict(re.findall(r"(?m)^v(\w+) \w+ 0 dc ([-0-9.e]+)$", decks[0]))
+    pins = [sum(int(float(levels[f"{bus}{bit}"]) > 0) << bit for bit in range(width))
+            for bus, width in (("pu", 6), ("pd", 6), ("ffe", 4))]
+    return decks[0], pins
+
+
+def test_zq_check_runs_the_driver_with_ffe_off(monkeypatch):
     codes = deck.Codes()
     codes.zq_pu, codes.zq_pd, codes.ffe = 40, 38, 9
-    lane.zq_check(FakeCorner(), codes, 1)
-    levels = dict(re.findall(r"(?m)^v(\w+) \w+ 0 dc ([-0-9.e]+)$", decks[0]))
-    pullup = sum(int(float(levels[f"pu{bit}"]) > 0) << bit for bit in range(6))
-    pulldown = sum(int(float(levels[f"pd{bit}"]) > 0) << bit for bit in range(6))
-    ffe = sum(int(float(levels[f"ffe{bit}"]) > 0) << bit for bit in range(4))
-    assert (pullup, pulldown, ffe) == (40, 38, 0)
+    _, pins = driver_deck(monkeypatch, lane.zq_check, codes)
+    assert pins == [40, 38, 0]
     assert codes.ffe == 9
+
+
+def test_mission_check_runs_the_driver_on_its_trained_codes(monkeypatch):
+    codes = deck.Codes()
+    codes.zq_pu, codes.zq_pd, codes.ffe = 40, 38, 9
+    text, pins = driver_deck(monkeypatch, lane.mission_check, codes)
+    assert pins == [40, 38, 9]
+    # every main and post-cursor leg pulls up for the first operating point and down for the second
+    first, second = text.split("\nop\n")[:2]
+    for node in ["dp", "dn", "dpp", "dnp"]:
+        assert f"alter v{node} dc = 0.7" in first
+        assert f"alter v{node} dc = 0" in second
 
 
 # MODEL ERROR AT EACH BOUNDARY
