@@ -10,6 +10,7 @@ cell_params = $(if $(wildcard cells/$(1).sym),$(filter-out name=%,$(shell sed -n
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SCH))
 LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(wildcard spice/*.sp))
 REVIEW_RUNS := dr1 dr4 dr7 dr10
+DRIVER_CODES := build/rtl/driver_codes.inc
 SIGNOFF_JOBS ?=
 REVIEW_JOBS ?=
 
@@ -25,7 +26,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 include rtl/rtl.mk
 include model/model.mk
 
-all: cells levels
+all: cells levels $(DRIVER_CODES)
 
 cells: $(CELLS)
 levels: $(LEVELS)
@@ -42,6 +43,14 @@ build/cells/%.spice: cells/%.sch $$(wildcard cells/$$*.sym) xschemrc $(wildcard 
 build/spice/%.sp: spice/%.sp tools/parasitics.py
 	@mkdir -p build/spice
 	$(PYTHON) tools/parasitics.py $< $@
+
+# The DQ driver's codes from the logic for every ZQ code and FFE setting, as ngspice vectors for the
+# FFE deck, so that the deck drives the driver as the logic would.
+$(DRIVER_CODES): rtl/driver_codes.sv tb/driver_codes/driver_codes_table.sv
+	@mkdir -p build/rtl
+	rm -f $@ build/rtl/driver_codes_table.vvp
+	$(IVERILOG) -g2012 -o build/rtl/driver_codes_table.vvp $^
+	$(VVP) -n build/rtl/driver_codes_table.vvp > $@.tmp && mv $@.tmp $@
 
 $(PACKAGES): requirements.txt
 	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)

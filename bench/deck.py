@@ -150,17 +150,22 @@ def instance(name, pins, cell):
 # THE LANE AS A TESTBENCH
 
 class Codes:
+    """The logic's outputs to the transistors: main_pu, main_pd and ffe reach the DQ driver, zq_pu and
+    zq_pd the ZQ replica and the strobe driver. The defaults are the mid codes with FFE off."""
+
     def __init__(self):
         self.dcdl = [32, 32, 32, 32]
         self.dcdl4 = 64
         self.dcc = 8
         self.zq_pu = 40
         self.zq_pd = 40
+        self.main_pu = 40
+        self.main_pd = 40
         self.ffe = 0
 
     def report(self):
         return (f"dcdl {self.dcdl} dcdl4 {self.dcdl4} dcc {self.dcc} zq_pu {self.zq_pu} "
-                f"zq_pd {self.zq_pd} ffe {self.ffe}")
+                f"zq_pd {self.zq_pd} main_pu {self.main_pu} main_pd {self.main_pd} ffe {self.ffe}")
 
 
 # The driver comes first and the parts keep this order in every deck, so a transistor draws the
@@ -204,8 +209,8 @@ def code_sources(corner, codes):
             levels[f"q{phase}c{bit}"] = value
     levels.update(zip(bus("s4c", 7), bits_of(codes.dcdl4, 7)))
     levels.update(zip(bus("dcc", 4), bits_of(codes.dcc, 4)))
-    levels.update(zip(bus("pu", 6), bits_of(codes.zq_pu, 6)))
-    levels.update(zip(bus("pd", 6), bits_of(codes.zq_pd, 6)))
+    levels.update(zip(bus("pu", 6), bits_of(codes.main_pu, 6)))
+    levels.update(zip(bus("pd", 6), bits_of(codes.main_pd, 6)))
     levels.update(zip(bus("spu", 6), bits_of(codes.zq_pu, 6)))
     levels.update(zip(bus("spd", 6), bits_of(codes.zq_pd, 6)))
     levels.update(zip(bus("ffe", 4), bits_of(codes.ffe, 4)))

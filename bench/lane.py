@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import copy
 import re
 import resource
 import sys
@@ -59,7 +58,7 @@ DQ_HISTORY = 3                # bits ahead of an edge that make DQ edges equal
 
 # ZQ
 
-def driver_check(corner, codes, seed, name):
+def zq_check(corner, codes, seed, name="zq_check"):
     """Pull-up and pull-down of the DQ driver at 0.75*VDDQ on the codes given, every leg pulling one way."""
     forced = 0.75 * corner.vddq
     body = part_instances(["driver"]) + code_sources(corner, codes)
@@ -79,20 +78,6 @@ def driver_check(corner, codes, seed, name):
     if missing:
         raise SimulationError(f"{name} printed no {' or '.join(missing)}")
     return measure.driver_resistances(corner.vddq, forced, figures["pullup_current"], figures["pulldown_current"])
-
-
-def zq_check(corner, codes, seed):
-    """The DQ driver as ZQ calibration leaves it, FFE off."""
-    calibrated = copy.copy(codes)
-    calibrated.ffe = 0
-    return driver_check(corner, calibrated, seed, "zq_check")
-
-
-def mission_check(corner, codes, seed):
-    """The DQ driver in mission mode, FFE_P at its trained value, so the line sees its main and
-    post-cursor units together."""
-    return driver_check(corner, codes, seed, "mission_check")
-
 
 
 # SAMPLING AT THE DRAM
@@ -383,11 +368,12 @@ def error_rate(codes, values, figures):
 def train_checks(corner, seed):
     model = f"model_seed{seed}"
 
+    # the driver as ZQ calibration leaves it, FFE off, and in mission mode, FFE_P at its trained value
     def zq(results):
-        return zq_check(corner, results[model]["codes"], seed)
+        return zq_check(corner, model_codes(results[model]["figures"], calibration=True), seed)
 
     def mission(results):
-        return mission_check(corner, results[model]["codes"], seed)
+        return zq_check(corner, results[model]["codes"], seed, "mission_check")
 
     def pattern(results):
         trained = results[model]

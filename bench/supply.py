@@ -131,6 +131,7 @@ def code_report(codes, seed, training_us):
     the decks here drive the predrivers from ideal bit sources."""
     return (f"# seed {seed}: codes from the logic on the model: {codes.report()}, training {training_us:.3f} us\n"
             f"code_zq_pu = {codes.zq_pu}\ncode_zq_pd = {codes.zq_pd}\n"
+            f"code_main_pu = {codes.main_pu}\ncode_main_pd = {codes.main_pd}\n"
             f"code_ffe_p = {codes.ffe}\ncode_dcc = {codes.dcc}\n")
 
 

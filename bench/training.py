@@ -11,7 +11,8 @@ from measure import MeasureError  # noqa: E402
 from model_params import EDGE_SHARE, log_figures  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "Vharness"
-HARNESS_FIGURES = ["zq_pu", "zq_pd", "dcdl0", "dcdl1", "dcdl2", "dcdl3", "dcdl4", "dcc", "ffe_p", "training_us",
+HARNESS_FIGURES = ["zq_pu", "zq_pd", "main_pu", "main_pd", "dcdl0", "dcdl1", "dcdl2", "dcdl3", "dcdl4", "dcc",
+                   "ffe_p", "calibration_main_pu", "calibration_main_pd", "calibration_ffe_p", "training_us",
                    "train_done", "train_fail", "fail_step", "status", "model_eye_height_mv"]
 UNITS_GUESS = 40               # ZQ units assumed for the first FFE setting
 
@@ -122,13 +123,17 @@ def harness_run(folder, params_path, ffe, extra=(), log_name=None):
     return figures
 
 
-def model_codes(figures):
+def model_codes(figures, calibration=False):
+    """The logic's codes at the end of the harness run, or with calibration the DQ driver's codes
+    as the QEC and DCC step left them, FFE off."""
     codes = Codes()
     one = {name: int(round(figures[name][0])) for name in HARNESS_FIGURES
-           if name.startswith(("dcdl", "dcc", "zq", "ffe"))}
+           if name.startswith(("dcdl", "dcc", "zq", "main", "ffe", "calibration"))}
     codes.dcdl = [one[f"dcdl{k}"] for k in range(4)]
     codes.dcdl4, codes.dcc = one["dcdl4"], one["dcc"]
-    codes.zq_pu, codes.zq_pd, codes.ffe = one["zq_pu"], one["zq_pd"], one["ffe_p"]
+    codes.zq_pu, codes.zq_pd = one["zq_pu"], one["zq_pd"]
+    prefix = "calibration_" if calibration else ""
+    codes.main_pu, codes.main_pd, codes.ffe = (one[prefix + name] for name in ("main_pu", "main_pd", "ffe_p"))
     return codes
 
 

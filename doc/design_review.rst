@@ -555,3 +555,22 @@ tt_25c, ss_105c and ff_0c) and resized DRAM slicer and strobe receiver. Under it
 every row at tt_25c and ff_0c, but at ss_105c the eye is 78.9 mV against 80 mV and the agreement
 29.6 % against 20 %, with the four sampling instants +6.2 to +10.4 ps late (run of b0f13bd). So it
 is not merged, and the lane's figures keep the local-net estimate.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - L1
+     - serious
+     - The logic added FFE's units to the ZQ units on the DQ driver: 38.2 to 39.3 ohm in mission
+       mode, 5.41 dB at ss_105c.
+     - main_pu and main_pd from the logic.
+     - Rows zq_pullup_mission and zq_pulldown_mission; ``driver_codes_added.patch``. Done.

@@ -316,6 +316,17 @@ ZQ check with FFE on
   pulled down against the 31 main legs. The ZQ check now holds every calibrated unit in the main
   legs with FFE off, as the product calibrates it.
 
+FFE units added to the ZQ units in mission mode
+  The logic sent zq_pu and zq_pd to the DQ driver's main legs and ffe_p to its post-cursor legs,
+  while the lane deck and the FFE deck formed the main code as the ZQ code less FFE_P themselves.
+  So every transistor row ran a driver code that the logic never outputs, and in mission mode the
+  product's driver held N + P units. Driven from the logic's outputs as they were wired (commit
+  37a4c41, train and ffe at the three corners), the mission-mode driver read 38.2 to 39.3 ohm and
+  FFE_P 15 gave 5.41 dB at ss_105c. The logic now outputs main_pu and main_pd, the ZQ codes less
+  the post-cursor units, registered with ffe_p (``rtl/driver_codes.sv``). The benches drive the
+  driver from the logic's outputs alone, the model reads the driver's codes, and the train bench
+  holds the mission-mode driver in two rows.
+
 A 2 ps step in the pattern runs
   At ss_105c on the same codes, a 2 ps step limit moved the 1100 duty by up to 0.18 % and a rising
   edge spacing by up to 0.39 ps against a 1 ps limit, in about two thirds of the time. The pattern

@@ -221,7 +221,11 @@ any spacing overshoots, and the carried remainder keeps every DCDL moving while 
 FFE and strobe
 ~~~~~~~~~~~~~~
 
-ffe_p is 0 in steps 1 and 2 and follows FFE_P from step 3 on, so FFE is on for the sweep.
+ffe_p is 0 in steps 1 and 2 and follows FFE_P from step 3 on, so FFE is on for the sweep. The DQ
+driver takes main_pu = zq_pu − ffe_p and main_pd = zq_pd − ffe_p on its main legs
+(``rtl/driver_codes.sv``), registered with ffe_p in the same cycle, so it keeps the units that ZQ
+enabled whatever FFE_P is. A setting above the enabled units leaves main code 0. The ZQ replica and
+the strobe driver take zq_pu and zq_pd.
 
 The sweep sends PRBS7 and waits 63 cycles for it to replace the frames in flight. It judges codes
 0, 2, ..., 126 and 127, each after SWEEP_WAIT cycles on the next 16 words (four PRBS7 periods, so
@@ -328,7 +332,7 @@ top module calls them in the order of the signal path.
      - in
      - 1
      - the harness's 2 GHz clock
-   * - ser_data, dcdl_code, dcc_code, zq_pu, zq_pd, ffe_p, mon_sel, dac_code, cmp_clk
+   * - ser_data, dcdl_code, dcc_code, zq_pu, zq_pd, main_pu, main_pd, ffe_p, mon_sel, dac_code, cmp_clk
      - in
      - as the logic
      - the logic's outputs of the same names
@@ -353,12 +357,12 @@ dcdl_delay(DCDLk) − dcdl_delay(32) from the start of its 4-UI period, and its 
 Δk = tx_delta_ps_bk − dcc_skew(DCC) later. An edge is a linear ramp with the 20 to 80 % time
 edge_rise_ps or edge_fall_ps, centred on that time. Bench clock duty moves no edge.
 
-Of the N enabled units (zq_pu for the pull-up, zq_pd for the pull-down), P = ffe_p drive the
-inverted previous bit. The pull-up conductance in UI n is
-(b_n·(N − P) + (1 − b_{n−1})·P)/(N·drv_pu_ohm(zq_pu)), and the pull-down's is formed the same way.
+The DQ driver has M = main_pu units on the data and P = ffe_p units on the inverted previous bit,
+so N = M + P units are enabled on the pull-up side, and the pull-down side is formed the same way
+from main_pd. The pull-up conductance in UI n is (b_n·M + (1 − b_{n−1})·P)/(N·drv_pu_ohm(N)).
 The pad level is that of the driver into term_ohm to VDDQ, so the low level with FFE off is
 VDDQ·R_pd/(R_pd + term_ohm). The Thevenin level seen by the channel is the pull-up's share of the
-driver's conductance, which is ((N − P)·b_n + P·(1 − b_{n−1}))/N when pull-up and pull-down match.
+driver's conductance, which is (M·b_n + P·(1 − b_{n−1}))/N when pull-up and pull-down match.
 
 Monitor
 ~~~~~~~
@@ -455,7 +459,9 @@ Checks
      - stops the run
    * - pad level within the rails; DRAM pad within −0.1·VDDQ and 1.1·VDDQ
      - stops the run
-   * - ffe_p not 0 only with more than 2·ffe_p units enabled in pull-up and pull-down
+   * - main_pu + ffe_p and main_pd + ffe_p within the driver tables
+     - stops the run
+   * - ffe_p not 0 only with more main units than ffe_p in pull-up and pull-down
      - stops the run
    * - mon_sel at most 4
      - stops the run
@@ -483,7 +489,7 @@ with a warning when fewer than 127 decisions (one PRBS7 period) were made.
    * - model_even_odd_ps
      - (Δ0 + Δ2) − (Δ1 + Δ3)
    * - model_zq_pullup_ohm, model_zq_pulldown_ohm
-     - drv_pu_ohm(zq_pu) and drv_pd_ohm(zq_pd)
+     - drv_pu_ohm(main_pu + ffe_p) and drv_pd_ohm(main_pd + ffe_p), the DQ driver's resistance
    * - model_eye_bits
      - decisions in the eye figures
    * - model_eye_height_mv
@@ -552,7 +558,9 @@ Harness
 (``model/model.mk``) and ``model/harness.sv``. The harness drives ck2g at 2 GHz and rst_n, writes
 FFE_P, pulses train_start and runs until train_fail, until mission mode has run for
 mission_cycles, until the step stop_after has ended, or until max_cycles. It prints the codes
-(zq_pu, zq_pd, dcdl0 to dcdl4, dcc, ffe_p), training_us from the last train_start, train_done,
+(zq_pu, zq_pd, dcdl0 to dcdl4, dcc, ffe_p, main_pu, main_pd, and calibration_main_pu,
+calibration_main_pd and calibration_ffe_p as the QEC and DCC step left them, FFE off),
+training_us from the last train_start, train_done,
 train_fail, fail_step (0 unless train_fail is asserted) and train_step, then four registers read
 through the register port (mission_prbs_errors from PRBS_ERRORS, or 65535 when training did not
 finish, even_odd_lsb from EVEN_ODD, a4_lsb from A4, status from STATUS and qec_passes from

@@ -56,22 +56,27 @@ package dq_transmitter_pkg;
     endfunction
 
     // CODES
-    function void set_codes(logic [30:0] dcdl_code, logic [3:0] dcc_code, logic [5:0] zq_pu,
-                            logic [5:0] zq_pd, logic [3:0] ffe_p);
+    // The DQ driver's pins: main_pu and main_pd units on the data, ffe_p units on the inverted
+    // previous bit, both sides.
+    function void set_codes(logic [30:0] dcdl_code, logic [3:0] dcc_code, logic [5:0] main_pu,
+                            logic [5:0] main_pd, logic [3:0] ffe_p);
       for (int k = 0; k < 4; k++) begin
         rise[k] = k * ui + clock_skew[k] + rise_offset[k] + dcdl_delay[dcdl_code[6 * k +: 6]]
                   - dcdl_delay[32];
         delta[k] = delta_at_mid[k] - dcc_skew[dcc_code];
       end
       strobe_shift = dcdl4_delay[dcdl_code[30:24]] - dcdl4_delay[0];
-      up_units = int'(zq_pu);
-      down_units = int'(zq_pd);
       post_units = int'(ffe_p);
+      up_units = int'(main_pu) + post_units;
+      down_units = int'(main_pd) + post_units;
 
+      assert (up_units < pull_up_ohm.size() && down_units < pull_down_ohm.size())
+        else $fatal(1, "main_pu %0d, main_pd %0d and ffe_p %0d enable more units than the tables hold",
+                    main_pu, main_pd, ffe_p);
       if (post_units != 0)
-        assert (2 * post_units < up_units && 2 * post_units < down_units)
-          else $fatal(1, "ffe_p %0d needs more than twice its units enabled (zq_pu %0d, zq_pd %0d)",
-                      post_units, up_units, down_units);
+        assert (post_units < int'(main_pu) && post_units < int'(main_pd))
+          else $fatal(1, "ffe_p %0d needs more main units than post-cursor ones (main_pu %0d, main_pd %0d)",
+                      post_units, main_pu, main_pd);
       check_timing();
     endfunction
 

@@ -20,6 +20,8 @@ module harness;
   logic [3:0]  dcc_code;
   logic [5:0]  zq_pu;
   logic [5:0]  zq_pd;
+  logic [5:0]  main_pu;
+  logic [5:0]  main_pd;
   logic [3:0]  ffe_p;
   logic [2:0]  mon_sel;
   logic [8:0]  dac_code;
@@ -49,16 +51,16 @@ module harness;
   lane_logic training (
     .ck2g(ck2g), .rst_n(rst_n), .word(word), .train_start(train_start),
     .ser_data(ser_data), .dcdl_code(dcdl_code), .dcc_code(dcc_code), .zq_pu(zq_pu), .zq_pd(zq_pd),
-    .ffe_p(ffe_p), .mon_sel(mon_sel), .dac_code(dac_code), .cmp_clk(cmp_clk),
-    .cmp_out(cmp_to_logic), .rx_word(rx_word),
+    .main_pu(main_pu), .main_pd(main_pd), .ffe_p(ffe_p), .mon_sel(mon_sel), .dac_code(dac_code),
+    .cmp_clk(cmp_clk), .cmp_out(cmp_to_logic), .rx_word(rx_word),
     .train_done(train_done), .train_fail(train_fail), .train_step(train_step),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata)
   );
 
   lane_model model (
     .ck2g(ck2g), .ser_data(ser_data), .dcdl_code(dcdl_code), .dcc_code(dcc_code),
-    .zq_pu(zq_pu), .zq_pd(zq_pd), .ffe_p(ffe_p), .mon_sel(mon_sel), .dac_code(dac_code),
-    .cmp_clk(cmp_clk), .train_done(train_done), .cmp_out(cmp_out), .rx_word(rx_word)
+    .zq_pu(zq_pu), .zq_pd(zq_pd), .main_pu(main_pu), .main_pd(main_pd), .ffe_p(ffe_p),
+    .mon_sel(mon_sel), .dac_code(dac_code), .cmp_clk(cmp_clk), .train_done(train_done), .cmp_out(cmp_out), .rx_word(rx_word)
   );
 
   // MISSION DATA
@@ -191,6 +193,21 @@ module harness;
     train_start = 1'b0;
   endtask
 
+  // DQ DRIVER CODES WHILE CALIBRATING
+  // The last codes of the QEC and DCC step, FFE off, as ZQ calibration leaves the driver.
+  localparam logic [2:0] STEP_QEC = 3'd2;
+
+  int calibration_main_pu = -1;
+  int calibration_main_pd = -1;
+  int calibration_ffe_p = -1;
+
+  always @(negedge ck2g)
+    if (train_step == STEP_QEC) begin
+      calibration_main_pu = int'(main_pu);
+      calibration_main_pd = int'(main_pd);
+      calibration_ffe_p = int'(ffe_p);
+    end
+
   // RUN
   initial begin
     realtime     started;
@@ -255,6 +272,11 @@ module harness;
     $display("dcdl4 = %0d", dcdl_code[30:24]);
     $display("dcc = %0d", dcc_code);
     $display("ffe_p = %0d", ffe_p);
+    $display("main_pu = %0d", main_pu);
+    $display("main_pd = %0d", main_pd);
+    $display("calibration_main_pu = %0d", calibration_main_pu);
+    $display("calibration_main_pd = %0d", calibration_main_pd);
+    $display("calibration_ffe_p = %0d", calibration_ffe_p);
     $display("training_us = %.3f", (ended - started) / 1.0e6);
     $display("train_done = %0d", train_done);
     $display("train_fail = %0d", train_fail);

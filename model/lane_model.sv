@@ -12,6 +12,8 @@ module lane_model
   input  logic [3:0]  dcc_code,
   input  logic [5:0]  zq_pu,
   input  logic [5:0]  zq_pd,
+  input  logic [5:0]  main_pu,
+  input  logic [5:0]  main_pd,
   input  logic [3:0]  ffe_p,
   input  logic [2:0]  mon_sel,
   input  logic [8:0]  dac_code,
@@ -58,7 +60,7 @@ module lane_model
     real levels[9];
     real edges[8];
 
-    transmitter.set_codes(dcdl_code, dcc_code, zq_pu, zq_pd, ffe_p);
+    transmitter.set_codes(dcdl_code, dcc_code, main_pu, main_pd, ffe_p);
     assert (mon_sel <= 3'd4) else $fatal(1, "mon_sel %0d selects no monitor input", mon_sel);
 
     levels[0] = level_before;
@@ -117,7 +119,7 @@ module lane_model
   // follow the pattern's own last two bits, as in the transistor pattern runs.
   task automatic frame_report();
     string patterns[6] = '{"00000000", "11111111", "11001100", "01100110", "00110011", "10011001"};
-    transmitter.set_codes(dcdl_code, dcc_code, zq_pu, zq_pd, ffe_p);
+    transmitter.set_codes(dcdl_code, dcc_code, main_pu, main_pd, ffe_p);
     foreach (patterns[p]) begin
       bit  bits[8];
       real levels[9];

@@ -9,6 +9,8 @@ module lane_logic (
   output logic [3:0]  dcc_code,
   output logic [5:0]  zq_pu,
   output logic [5:0]  zq_pd,
+  output logic [5:0]  main_pu,
+  output logic [5:0]  main_pd,
   output logic [3:0]  ffe_p,
   output logic [2:0]  mon_sel,
   output logic [8:0]  dac_code,
@@ -137,9 +139,13 @@ module lane_logic (
     .dcc_end(dcc_end), .done(qec_done), .fail(qec_fail), .cause(qec_cause)
   );
 
-  always_ff @(posedge clk or negedge rst_500_n)
-    if (!rst_500_n) ffe_p <= 4'd0;
-    else            ffe_p <= ffe_on ? ffe_setting : 4'd0;
+  // DQ DRIVER CODES
+  // The ZQ replica and the strobe driver take zq_pu and zq_pd; the DQ driver takes main_pu and
+  // main_pd on its main legs and ffe_p on its post-cursor legs, so it keeps the units ZQ enabled.
+  driver_codes driver (
+    .clk(clk), .rst_n(rst_500_n), .zq_pu(zq_pu), .zq_pd(zq_pd), .ffe_setting(ffe_setting),
+    .ffe_on(ffe_on), .main_pu(main_pu), .main_pd(main_pd), .ffe_p(ffe_p)
+  );
 
   // PRBS AND STROBE
   logic [31:0] prbs_word;

@@ -12,6 +12,7 @@ RTL_SOURCES := \
 	rtl/qec_dcc.sv \
 	rtl/strobe_placement.sv \
 	rtl/register_file.sv \
+	rtl/driver_codes.sv \
 	rtl/training_sequencer.sv \
 	rtl/lane_logic.sv
 

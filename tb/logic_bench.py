@@ -86,7 +86,8 @@ def run_harness(name, parameters, ffe, override=None, plusargs=()):
         raise BenchError(f"{name}: the harness exited with {result.returncode}; see {FOLDER / name}.log")
     # a name printed more than once keeps every value in order
     figures = log_figures(result.stdout)
-    needed = ["train_done", "train_fail", "fail_step", "training_us", "zq_pu", "zq_pd", "dcdl4", "dcc",
+    needed = ["train_done", "train_fail", "fail_step", "training_us", "zq_pu", "zq_pd", "main_pu", "main_pd",
+              "ffe_p", "calibration_main_pu", "calibration_main_pd", "calibration_ffe_p", "dcdl4", "dcc",
               "mission_prbs_errors", "status"]
     missing = [key for key in needed if key not in figures]
     if missing:
@@ -131,6 +132,16 @@ def trained(figures, parameters):
         ohm = one(figures, f"model_zq_{side}_ohm")
         if not DRIVER_OHM[0] <= ohm <= DRIVER_OHM[1]:
             misses.append(f"driver {side} {ohm:.1f} ohm")
+
+    # The DQ driver keeps the units that ZQ enabled, FFE_P of them on the post-cursor in mission mode
+    # and none while calibrating.
+    for side in ["pu", "pd"]:
+        units = one(figures, f"zq_{side}")
+        for prefix, post in [("", one(figures, "ffe_p")), ("calibration_", 0)]:
+            main = one(figures, f"{prefix}main_{side}")
+            if one(figures, f"{prefix}ffe_p") != post or main + post != units:
+                misses.append(f"{prefix}main_{side} {main:g} and {prefix}ffe_p {one(figures, prefix + 'ffe_p'):g} "
+                              f"with zq_{side} {units:g}")
 
     if abs(one(figures, "model_strobe_offset_ps")) > STROBE_OFFSET_PS:
         misses.append(f"strobe {one(figures, 'model_strobe_offset_ps'):.2f} ps from the eye centre")

@@ -85,6 +85,11 @@ def test_channel_delay_without_a_step_fails():
 
 HARNESS_TEXT = """zq_pu = {zq}
 zq_pd = {zq}
+main_pu = 31
+main_pd = 29
+calibration_main_pu = 40
+calibration_main_pd = 38
+calibration_ffe_p = 0
 dcdl0 = 33
 dcdl1 = 19
 dcdl2 = 49
@@ -122,8 +127,21 @@ def test_harness_run_reads_every_value_in_order(tmp_path, monkeypatch):
     figures = training.harness_run(tmp_path, tmp_path / "p.txt", 9)
     assert figures["model_duty_pct"] == [49.9, 50.1]
     codes = training.model_codes(figures)
-    assert (codes.dcdl, codes.dcdl4, codes.dcc, codes.zq_pu, codes.zq_pd, codes.ffe) == \
-        ([33, 19, 49, 27], 106, 6, 40, 40, 9)
+    assert (codes.dcdl, codes.dcdl4, codes.dcc, codes.zq_pu, codes.zq_pd, codes.main_pu, codes.main_pd,
+            codes.ffe) == ([33, 19, 49, 27], 106, 6, 40, 40, 31, 29, 9)
+
+
+def test_model_codes_while_calibrating_take_the_driver_codes_with_ffe_off(tmp_path, monkeypatch):
+    fake_harness(tmp_path, monkeypatch)
+    codes = training.model_codes(training.harness_run(tmp_path, tmp_path / "p.txt", 9), calibration=True)
+    assert (codes.dcdl4, codes.zq_pu, codes.main_pu, codes.main_pd, codes.ffe) == (106, 40, 40, 38, 0)
+
+
+@pytest.mark.parametrize("drop", ["main_pd", "calibration_main_pu", "calibration_ffe_p"])
+def test_harness_run_fails_without_a_driver_code(tmp_path, monkeypatch, drop):
+    fake_harness(tmp_path, monkeypatch, drop=drop)
+    with pytest.raises(SimulationError):
+        training.harness_run(tmp_path, tmp_path / "p.txt", 9)
 
 
 def test_harness_run_fails_on_a_missing_figure(tmp_path, monkeypatch):
@@ -204,24 +222,39 @@ def driver_deck(monkeypatch, check, codes):
     return decks[0], pins
 
 
-def test_zq_check_runs_the_driver_with_ffe_off(monkeypatch):
-    codes = deck.Codes()
-    codes.zq_pu, codes.zq_pd, codes.ffe = 40, 38, 9
-    _, pins = driver_deck(monkeypatch, lane.zq_check, codes)
-    assert pins == [40, 38, 0]
-    assert codes.ffe == 9
+def test_train_checks_run_the_driver_on_its_codes_while_calibrating_and_in_mission(monkeypatch, tmp_path):
+    fake_harness(tmp_path, monkeypatch)
+    figures = training.harness_run(tmp_path, tmp_path / "p.txt", 9)
+    asked = {}
+    monkeypatch.setattr(lane, "zq_check", lambda corner, codes, seed, name="zq_check":
+                        asked.setdefault(name, (codes.main_pu, codes.main_pd, codes.ffe)))
+    results = {"model_seed1": {"figures": figures, "codes": training.model_codes(figures)}}
+    for job in lane.train_checks(FakeCorner(), 1)[:2]:
+        job.work(results)
+    assert asked == {"zq_check": (40, 38, 0), "mission_check": (31, 29, 9)}
 
 
 def test_mission_check_runs_the_driver_on_its_trained_codes(monkeypatch):
     codes = deck.Codes()
-    codes.zq_pu, codes.zq_pd, codes.ffe = 40, 38, 9
-    text, pins = driver_deck(monkeypatch, lane.mission_check, codes)
-    assert pins == [40, 38, 9]
+    codes.zq_pu, codes.zq_pd, codes.main_pu, codes.main_pd, codes.ffe = 40, 38, 31, 29, 9
+    text, pins = driver_deck(monkeypatch, lambda *args: lane.zq_check(*args, 'mission_check'), codes)
+    assert pins == [31, 29, 9]
     # every main and post-cursor leg pulls up for the first operating point and down for the second
     first, second = text.split("\nop\n")[:2]
     for node in ["dp", "dn", "dpp", "dnp"]:
         assert f"alter v{node} dc = 0.7" in first
         assert f"alter v{node} dc = 0" in second
+
+
+def test_code_sources_put_zq_codes_on_the_strobe_and_main_codes_on_the_dq_driver():
+    codes = deck.Codes()
+    codes.zq_pu, codes.zq_pd, codes.main_pu, codes.main_pd, codes.ffe = 40, 38, 31, 29, 9
+    levels = dict(re.findall(r"(?m)^v(\w+) \w+ 0 dc ([-0-9.e]+)$", deck.code_sources(FakeCorner(), codes)))
+
+    def code(bus, width):
+        return sum(int(float(levels[f"{bus}{bit}"]) > 0) << bit for bit in range(width))
+    assert [code(bus, width) for bus, width in [("pu", 6), ("pd", 6), ("ffe", 4), ("spu", 6), ("spd", 6)]] \
+        == [31, 29, 9, 40, 38]
 
 
 # MODEL ERROR AT EACH BOUNDARY

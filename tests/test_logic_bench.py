@@ -29,7 +29,9 @@ def parameters():
 
 def figures(**changes):
     values = {"train_done": [1], "train_fail": [0], "fail_step": [0], "training_us": [20.8],
-              "zq_pu": [40], "zq_pd": [40], "dcdl4": [64], "dcc": [8], "status": [0x15],
+              "zq_pu": [40], "zq_pd": [40], "main_pu": [31], "main_pd": [31], "ffe_p": [9],
+              "calibration_main_pu": [40], "calibration_main_pd": [40], "calibration_ffe_p": [0],
+              "dcdl4": [64], "dcc": [8], "status": [0x15],
               "mission_prbs_errors": [0], "model_duty_pct": [50.1, 49.9, 50.2, 49.8],
               "model_quad_error_ps": [0.1, 0.2, 0.1, 0.3], "model_zq_pullup_ohm": [47.9],
               "model_zq_pulldown_ohm": [48.2], "model_strobe_offset_ps": [-2.0], "a4_lsb": [218],
@@ -94,6 +96,18 @@ def test_trained_holds_zq_within_2_percent_of_its_targets():
     # the pull-down replica (9700/40) is 1 % above the pull-up's, and 4.8 % above it at 38 units
     misses = logic_bench.trained(figures(zq_pd=[38]), parameters())
     assert any("pull-down replica" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("changes", [
+    {"main_pu": [40]},                              # post-cursor units added to the ZQ units
+    {"main_pd": [30]},                              # one unit short on the pull-down side
+    {"main_pu": [22], "main_pd": [22]},             # the post-cursor units taken twice
+    {"calibration_main_pd": [31]},                  # FFE's units missing while calibrating
+    {"calibration_ffe_p": [9]},                     # FFE on while calibrating
+])
+def test_trained_holds_the_driver_to_the_units_zq_enables(changes):
+    misses = logic_bench.trained(figures(**changes), parameters())
+    assert misses and all("main_" in miss for miss in misses)
 
 
 def test_trained_catches_strobe_mission_errors_and_a_slow_training():

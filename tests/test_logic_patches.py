@@ -14,6 +14,7 @@ SOURCES = ["Makefile", "requirements.txt", "rtl", "model", "tb", "bench"]
 PLANTED = [
     ("dcc_choice_inverted.patch", "delta_minus_3ps", "DCC"),
     ("qec_direction_inverted.patch", "nominal", "step 2"),
+    ("driver_codes_added.patch", "nominal", "main_"),
 ]
 
 

@@ -415,16 +415,18 @@ def test_model_codes_need_the_harness_before_any_deck(monkeypatch, tmp_path):
 def test_code_report_and_deck_take_the_trained_codes(ffe, dcc):
     codes = Codes()
     codes.zq_pu, codes.zq_pd, codes.ffe, codes.dcc = 43, 41, ffe, dcc
+    codes.main_pu, codes.main_pd = 43 - ffe, 41 - ffe
     text = code_report(codes, 1, 20.8)
     figures = dict(FIGURE.match(line).groups() for line in text.splitlines() if not line.startswith("#"))
     assert {name: int(value) for name, value in figures.items()} == {
-        "code_zq_pu": 43, "code_zq_pd": 41, "code_ffe_p": ffe, "code_dcc": dcc}
+        "code_zq_pu": 43, "code_zq_pd": 41, "code_main_pu": 43 - ffe, "code_main_pd": 41 - ffe,
+        "code_ffe_p": ffe, "code_dcc": dcc}
     deck = drivers(TT, codes, BALANCED, None, None)
     levels = {element(deck, f"v{node}")[1]: float(element(deck, f"v{node}")[-1])
               for node in bus("pu", 6) + bus("ffe", 4) + bus("dcc", 4) + bus("spd", 6)}
 
     def code(prefix, count):
         return sum(int(levels[f"{prefix}{bit}"] > 0.35) << bit for bit in range(count))
-    # the main legs give up the FFE units, the strobe legs keep every ZQ unit
+    # the DQ driver takes the logic's main and post-cursor codes, the strobe legs every ZQ unit
     assert code("pu", 6) == 43 - ffe and code("ffe", 4) == ffe
     assert code("dcc", 4) == dcc and code("spd", 6) == 41

@@ -50,8 +50,9 @@ def trained_model(params, terms, folder, seed):
 
 
 def code_figures(codes):
-    return {"zq_pu": codes.zq_pu, "zq_pd": codes.zq_pd, **{f"dcdl{k}": code for k, code in enumerate(codes.dcdl)},
-            "dcdl4": codes.dcdl4, "dcc": codes.dcc, "ffe_p": codes.ffe}
+    return {"zq_pu": codes.zq_pu, "zq_pd": codes.zq_pd, "main_pu": codes.main_pu, "main_pd": codes.main_pd,
+            **{f"dcdl{k}": code for k, code in enumerate(codes.dcdl)}, "dcdl4": codes.dcdl4, "dcc": codes.dcc,
+            "ffe_p": codes.ffe}
 
 
 def main(argv=None):

@@ -19,6 +19,8 @@ module reset_test;
   logic [3:0]  dcc_code;
   logic [5:0]  zq_pu;
   logic [5:0]  zq_pd;
+  logic [5:0]  main_pu;
+  logic [5:0]  main_pd;
   logic [3:0]  ffe_p;
   logic [2:0]  mon_sel;
   logic [8:0]  dac_code;
@@ -33,13 +35,13 @@ module reset_test;
   lane_logic dut (.*);
 
   // UNKNOWN OUTPUT BITS
-  localparam int OUTPUT_BITS = 8 + 31 + 4 + 6 + 6 + 4 + 3 + 9 + 1 + 1 + 1 + 3 + 16;
+  localparam int OUTPUT_BITS = 8 + 31 + 4 + 6 + 6 + 6 + 6 + 4 + 3 + 9 + 1 + 1 + 1 + 3 + 16;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;
   logic                   checking = 1'b0;
 
-  assign outputs = {ser_data, dcdl_code, dcc_code, zq_pu, zq_pd, ffe_p, mon_sel, dac_code, cmp_clk,
+  assign outputs = {ser_data, dcdl_code, dcc_code, zq_pu, zq_pd, main_pu, main_pd, ffe_p, mon_sel, dac_code, cmp_clk,
                     train_done, train_fail, train_step, reg_rdata};
 
   always @(ck2g)

@@ -101,8 +101,9 @@ in each domain.
 | ser_data | out | 8 | ck2g | to the 8:4 mux, bit 0 sent first |
 | dcdl_code | out | 31 | 500 MHz | DCDL0..3 in bits 6k+5..6k, DCDL4 in bits 30..24 |
 | dcc_code | out | 4 | 500 MHz | predriver rise-fall skew |
-| zq_pu, zq_pd | out | 6 each | 500 MHz | enabled units |
-| ffe_p | out | 4 | 500 MHz | units on the post-cursor |
+| zq_pu, zq_pd | out | 6 each | 500 MHz | units enabled by ZQ, to the ZQ replica and the strobe driver |
+| main_pu, main_pd | out | 6 each | 500 MHz | the DQ driver's main legs: zq_pu − ffe_p and zq_pd − ffe_p |
+| ffe_p | out | 4 | 500 MHz | the DQ driver's post-cursor legs, taken from the enabled units |
 | mon_sel | out | 3 | 500 MHz | 0 off, 1 DQ pad, 2 ZQ pull-up node, 3 ZQ pull-down node, 4 VDDQ/2 divider |
 | dac_code | out | 9 | 500 MHz | R-2R reference |
 | cmp_clk | out | 1 | 500 MHz | comparator strobe, 125 MHz |
@@ -239,8 +240,12 @@ them, in three steps, and their transistors never search for a code:
    of 0.5 ps and 1 mV (`rj_rms_ps`, `noise_rms_mv`), and prints `ber_log10` at those values for each
    of the model's four sampling instants, and the noise and the jitter at which the worst DQ
    reaches 1e-12 (`margin_noise_rms_mv`, `margin_rj_rms_ps`).
-3. Transistors on those codes. The `train` bench measures the DQ driver at 0.75·VDDQ with FFE off
-   (`zq_pullup_ohm`, `zq_pulldown_ohm`) and sends the pre-coded frames once more with every code
+3. Transistors on those codes, as the logic outputs them (the harness prints its ports, and no
+   bench forms a code of its own). The `train` bench measures the DQ driver at 0.75·VDDQ on the
+   codes the logic holds while calibrating, FFE off (`zq_pullup_ohm`, `zq_pulldown_ohm`), and on
+   its mission codes with FFE_P at its trained value and every main and post-cursor leg pulling
+   the same way (`mission_pullup_ohm`, `mission_pulldown_ohm`, rows `zq_pullup_mission` and
+   `zq_pulldown_mission` of `signoff/lane.toml`). It sends the pre-coded frames once more with every code
    trained, DCDL4 included, for the 1100 duty of each alignment and the quadrature error of each
    UI from the pad's crossings. For seed 1 it takes the strobe's phase against the DQ crossings
    from that run and prints the supply deck's even-odd alternation of the DQ crossings at that
@@ -273,8 +278,10 @@ FFE and DCC reach them and the delay-line codes do not. DR4 judges the eye at th
 the nine drivers on the byte's package rails against ideal rails (`dr4_closure_mv`), and prints the
 controller pad's eye against the die's VSS beside it (`dr4_closure_near_mv`). The FFE deck
 (`bench/ffe.sp`) is a block bench of the DQ driver alone and keeps its own operating-point search
-for 48 ohm at 0.75·VDDQ, because the de-emphasis rows judge the driver over its FFE codes and not a
-trained lane.
+of the ZQ code for 48 ohm at 0.75·VDDQ, because the de-emphasis rows judge the driver over its FFE
+codes and not a trained lane. For each ZQ code and FFE_P it drives the driver's pins with the codes
+that the logic outputs for them, from a table that `make` writes by running `rtl/driver_codes.sv` in
+Icarus (`build/rtl/driver_codes.inc`).
 
 The scripts set ngspice's seed themselves, whatever seed signoff's header carries, so that the
 mismatch draws stay fixed: the `train` bench loops over mismatch seeds 1, 10 and 14 (the ZQ
