@@ -130,6 +130,10 @@ predrivers, legs and both terminations; the monitor is off in mission mode):
      - 0.774 pJ
      - 0.853 pJ
 
+The total leaves out the ZQ replica and its VDDQ/2 divider. Both replica strings stay biased across
+VDDQ whenever the ZQ codes are set, mission mode included, and no run of the lane measures their
+current, because the lane deck holds neither.
+
 Supply bounce
 -------------
 

@@ -205,7 +205,7 @@ from `$PDK_ROOT/asap7`.
 |---|---|
 | `cells/` | xschem leaf cells (the strobe's 4:1 `strobe_mux` among them), with the reason for each device size beside it, and the ASAP7 device symbols |
 | `spice/` | hand-written levels above the cells: serializer, driver array, ZQ replica, monitor, transmitter, strobe path, DRAM receiver |
-| `channel/` | coupled DQ channel, strobe channel, pads, the byte's and the core's package networks and the aggressor driver; the ladders, their ball and via sections and the ball map's VSS count come from `tools/channel_fit.py`. The controller's ball and via return on the die's VSS, the board line and the DRAM's ball on the board's ground |
+| `channel/` | coupled DQ channel, strobe channel, pads, the byte's and the core's package networks and the aggressor driver; the ladders, their ball and via sections and the ball map's VSS count come from `tools/channel_fit.py`. The ladders have one reference, which the lane ties to the die's VSS |
 | `bench/` | `lane.py` (the `train`, `lane` and `aggressors` benches), `deck.py` (corner set-up and deck assembly), `patterns.py` (pattern runs and their frame figures), `model_params.py` (the model's parameters from the block decks), `training.py` (parameter files, FFE setting and the logic on the model through the harness), `supply.py` (the DR4 and DR10 supply deck), `rails.py` (the die rails' swings, the equal-edge spread and the energy by block), `noise.py` (the stage noise decks and the noise and jitter extraction), `measure.py` (waveform measurements), the ffe deck and its post script, the design review decks, and the block decks in `bench/blocks/`. Imports run one way: deck, patterns, model_params, training, supply, lane |
 | `rtl/` | the training logic, one block a file, and its make fragment |
 | `model/` | the real-number model, the Verilator harness, the link budget (`link_budget.py`) and the parameter files of tt_25c and ss_105c |
@@ -262,7 +262,7 @@ them, in three steps, and their transistors never search for a code:
    over 20 words with the aggressors switching and quiet.
 
 The core's supply and ground reach the die through their own package path (`channel/core_package.sp`,
-four VDD and four VSS balls), and the core's VSS balls join the byte's eleven on the die's one VSS
+four VDD and four VSS balls), and the core's VSS balls join the byte's six on the die's one VSS
 grid. Every core block's rail is a zero-volt ammeter off the die's core supply, and the byte's other
 seven DQ draw the victim's core current through the same balls (linear F sources). The lane prints
 the peak-to-peak of the die's VDDQ, VSS, core supply and core ground against the board's ground
