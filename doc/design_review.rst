@@ -30,7 +30,7 @@ stands today; a run that is not built yet is listed in ``signoff/pending``.
      - A 4-bit DCC trim in the main predriver moves rising against falling pad edges, driven by
        W0 + W2 - A4 = 2 delta; QEC alone owns DCDL0..3.
      - The train bench trims DCC from the frame averages and prints ``duty_pct`` per alignment:
-       49.6 to 50.1 % at tt_25c, 48.4 to 51.3 % at ss_105c and ff_0c (row duty pending). The first
+       49.1 to 51.0 % over the three corners and seeds in the CI run of 467fa25 (row duty met). The first
        runs found a second source of rise-fall skew that one DCC cannot take out, an even-odd
        difference in the 4:1's gate stacks, fixed in the cell (design failure notes, serializer).
        The logic bench trains with the model's delta at +-3 and +-6 ps, the even and odd
@@ -424,7 +424,8 @@ the specification stands.
      - The model is anchored at mid codes while the rows are judged at the trained codes; one DCDL
        table stands for four lines and one DCC for four unequal Δk.
      - Re-anchoring at the trained codes, four DCDL tables, a fall trim for each boundary.
-     - Not built: duty and quad_error stay pending after three recorded attempts.
+     - Not built. duty and quad_error are met without it: 49.1 to 51.0 % and at most 1.95 ps over
+       three corners and seeds in the CI run of 467fa25.
    * - DR22
      - serious
      - The two DCDL4 copies of the complementary strobe add 1.1 to 1.8 ps sigma of pair skew that

@@ -247,7 +247,7 @@ One-shot clock trim
   as it does in the lane, and the run and correction repeat until a correction moves no code (three
   runs at most).
 
-Frame averages biased by the strobe at ss_105c and ff_0c (open)
+Frame averages biased by the strobe at ss_105c and ff_0c (rows met later)
   After the third attempt above, tt_25c trims to 49.6 to 50.1 % duty and at most 0.34 ps of
   quadrature error. At ss_105c and ff_0c the frame averages of the last run give four spacings
   within 0.21 ps of their mean, but the pad's crossings in the same run alternate by about +-3.4 ps
@@ -256,9 +256,11 @@ Frame averages biased by the strobe at ss_105c and ff_0c (open)
   and crossings differed by up to +-1.5 ps at ss_105c and 0.16 ps at tt_25c. Likely cause: the
   strobe driver's switching current bounces the die's ground, which shows on the DQ pad only while
   DQ is driven low, so each 1-UI difference of two frame averages picks up a term that alternates
-  with the strobe's edge polarity and moves with the strobe's phase to DQ. Not fixed: the duty and
-  quad_error rows stay pending after three attempts. The next step is to park the strobe driver
-  (its ZQ codes at zero) while the trim frames run, which the strobe's own code buses allow.
+  with the strobe's edge polarity and moves with the strobe's phase to DQ. Not fixed then: the duty
+  and quad_error rows stayed pending after three attempts. Both rows are met now: in the CI run of
+  467fa25 duty is 49.1 to 51.0 % and quadrature at most 1.95 ps over three corners and three
+  seeds. Which of the later changes (the complementary strobe below among them) brought them in
+  was not isolated.
 
 Bit alignment in the lane compare
   The first lane run reported 120 errors in 247 bits although the slicers decided every bit right:
@@ -325,7 +327,8 @@ FFE units added to the ZQ units in mission mode
   FFE_P 15 gave 5.41 dB at ss_105c. The logic now outputs main_pu and main_pd, the ZQ codes less
   the post-cursor units, registered with ffe_p (``rtl/driver_codes.sv``). The benches drive the
   driver from the logic's outputs alone, the model reads the driver's codes, and the train bench
-  holds the mission-mode driver in two rows.
+  holds the mission-mode driver in two rows. In the CI run of 467fa25 that driver reads 47.2 to
+  49.1 ohm and FFE_P 15 gives 8.1 dB at ss_105c.
 
 A 2 ps step in the pattern runs
   At ss_105c on the same codes, a 2 ps step limit moved the 1100 duty by up to 0.18 % and a rising
@@ -351,7 +354,8 @@ Quadrature on the model's codes (open, one seed)
   two runs, and the supply deck shows the strobe's switching moving the DQ crossings by 0.3 to
   2 ps depending on its phase (DR10), which is of that size. With the complementary strobe (CI
   run of ef35bed) the misses fell to at most 1.4 ps at a boundary and the quadrature error to
-  0.03 to 2.81 ps over three seeds and three corners, seed 10 at tt_25c alone above 2 ps.
+  0.03 to 2.81 ps over three seeds and three corners, seed 10 at tt_25c alone above 2 ps. In the
+  CI run of 467fa25 every spacing is within 1.95 ps, seed 10 at tt_25c within 1.32 ps.
 
 Strobe switching alternates the DQ crossings (fixed)
   A single-ended strobe sinks VDDQ/(48 + 50 ohm) through the byte's VSS balls in every other UI,

@@ -25,65 +25,68 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit bc47923 (2026-12-22): `signoff run
+Figures from the clean-clone CI run of commit 467fa25 (2026-12-22): `signoff run
 signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches), except where a row names another
 run. The transistor figures are from the schematic netlists on the codes the logic found on the
-model at the same corner and seed; the model and link-budget figures are marked model.
+model at the same corner and seed, as the logic outputs them; the model and link-budget figures
+are marked model.
 
 | figure | tt_25c | ss_105c | ff_0c | specification row |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 263 | 0 / 263 | 0 / 263 | prbs_tt, prbs: 0; at least 254 bits |
-| eye height at the slicers' instants, DRAM pad (`lane`, schematic) | 119.5 mV | 105.2 mV | 132.4 mV | eye_height: at least 80 mV at ss_105c |
-| eye width at VREF (`lane`, schematic) | 0.804 UI | 0.744 UI | 0.800 UI | eye_width: at least 0.50 UI at ss_105c |
-| energy per bit of the DCDLs, muxes, DQ driver and termination (`lane`, schematic) | 0.304 pJ | 0.260 pJ | 0.338 pJ | energy: at most 0.8 pJ/bit at tt_25c |
-| energy per bit of the strobe pair: DCDL4s, predrivers, legs, both terminations (`lane`, schematic) | 0.504 pJ | 0.456 pJ | 0.558 pJ | none (DR26) |
-| eye at each eye's own centre, transistors against model, same PRBS7 bits (`lane`) | 119.6 against 127.9 mV, 6.9 % | 108.3 against 117.3 mV, 8.4 % | 130.9 against 141.7 mV, 8.3 % | model_agreement: at most 20 % |
-| sampling instants from their own UI's eye centre, UIs 0 to 3 (`lane`, schematic) | +2.4, +3.8, +3.7, +0.7 ps | +4.0, +6.3, +5.2, +1.0 ps | +3.9, +4.9, +2.0, +3.4 ps | none (DR25) |
-| aggressors quiet against switching, 20 words (`make dr4-lane`, run of 2060fc2, schematic) | | eye +0.6 mV, width +0.028 UI | | none (DR4) |
-| training time, seeds 1, 10, 14 (`train`, model) | 20.2, 20.2, 24.1 µs | 20.2, 20.2, 24.1 µs | 16.3, 16.3, 16.3 µs | training_time: at most 40 µs |
+| eye height at the slicers' instants, DRAM pad (`lane`, schematic) | 120.4 mV | 105.7 mV | 133.6 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`, schematic) | 0.764 UI | 0.744 UI | 0.808 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit of the DCDLs, muxes, DQ driver and termination (`lane`, schematic) | 0.307 pJ | 0.261 pJ | 0.337 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| energy per bit of the strobe pair: DCDL4s, predrivers, legs, both terminations (`lane`, schematic) | 0.512 pJ | 0.467 pJ | 0.563 pJ | none (DR26) |
+| eye at each eye's own centre, transistors against model, same PRBS7 bits (`lane`) | 121.9 against 130.6 mV, 7.1 % | 106.9 against 116.2 mV, 8.7 % | 132.3 against 140.5 mV, 6.2 % | model_agreement: at most 20 % |
+| sampling instants from their own UI's eye centre, UIs 0 to 3 (`lane`, schematic) | +1.5, +3.1, +2.8, -0.7 ps | +1.1, +4.0, +2.9, -1.9 ps | +2.1, +3.9, +1.1, +1.9 ps | none (DR25) |
+| aggressors quiet against switching, 20 words, 143 bits compared (`dr4_lane` at ss_105c, run on the working tree committed as 4a5df96, schematic) | | eye 113.5 against 105.7 mV (7.8 mV), width 0.812 against 0.752 UI | | none (DR4) |
+| training time, seeds 1, 10, 14 (`train`, model) | 24.1, 16.2, 24.1 µs | 20.2, 20.2, 24.1 µs | 20.2, 16.3, 16.3 µs | training_time: at most 40 µs |
 | random noise at the slicer input, measured by the block decks, seeds 1, 10, 14 (`train`, schematic) | 1.67, 1.67, 1.65 mV rms | 1.94, 1.93, 1.91 mV rms | 1.62, 1.61, 1.60 mV rms | ber_noise: at least 1 mV assumed |
-| random jitter of the sampling instant, measured, seeds 1, 10, 14 (`train`, schematic) | 1.47, 1.49, 1.53 ps rms | 2.05, 2.08, 2.12 ps rms | 1.20, 1.22, 1.25 ps rms | ber_jitter: at least 0.5 ps assumed |
-| error rate of the worst DQ at the measured noise and jitter, seeds 1, 10, 14 (`train`, model estimate) | below 1e-40, 1e-36.8, 1e-33.8 | 1e-30.1, 1e-24.1, 1e-14.2 | below 1e-40 for all three | ber: at most 1e-12 |
-| noise and jitter at which the worst DQ reaches 1e-12, seeds 1, 10, 14 (`train`, model) | 9.2, 7.6, 7.7 mV; 3.9, 3.3, 3.2 ps | 8.5, 6.9, 4.3 mV; 3.9, 3.4, 2.4 ps | 10.3, 8.7, 8.4 mV; 4.1, 3.7, 3.6 ps | none |
-| ZQ pull-up, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
-| ZQ pull-down, seeds 1, 10, 14 (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
-| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.7 to 50.7, 49.3 to 50.7, 48.4 to 49.6 % | 50.2 to 51.3, 50.2 to 51.2, 48.1 to 50.8 % | 49.2 to 49.3, 49.0 to 50.0, 49.4 to 50.6 % | duty: 48.5 to 51.5 % (missed by seed 14, pending) |
-| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.73, 2.47, 1.97 ps | 0.77, 0.79, 1.07 ps | 0.39, 0.17, 1.71 ps | quad_error: at most 2 ps (missed by seed 10 at tt_25c, pending) |
-| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.02 ps | 0.01 ps | 0.13 ps | none (DR10 budget 0.25 ps) |
-| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 0.8, 1.9, 3.2 LSB | 1.7, 2.1, 2.8 LSB | 1.5, 3.2, 3.5 LSB | none (DR13) |
-| FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
+| random jitter of the sampling instant, measured, seeds 1, 10, 14 (`train`, schematic) | 1.47, 1.49, 1.52 ps rms | 2.05, 2.08, 2.11 ps rms | 1.20, 1.21, 1.24 ps rms | ber_jitter: at least 0.5 ps assumed |
+| error rate of the worst DQ at the measured noise and jitter, seeds 1, 10, 14 (`train`, model estimate) | below 1e-40, 1e-27.3, 1e-26.2 | 1e-23.3, 1e-18.4, 1e-13.7 | below 1e-40 for all three | ber: at most 1e-12 |
+| noise and jitter at which the worst DQ reaches 1e-12, seeds 1, 10, 14 (`train`, model) | 9.2, 7.4, 7.6 mV; 3.6, 2.9, 2.9 ps | 7.6, 6.1, 4.0 mV; 3.4, 3.0, 2.4 ps | 10.1, 8.5, 8.3 mV; 4.0, 3.5, 3.3 ps | none |
+| ZQ pull-up on the codes while calibrating, FFE off, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
+| ZQ pull-down, the same (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
+| pull-up in mission mode, FFE_P 10, 12 and 7, every leg one way, seeds 1, 10, 14 (`train`, schematic) | 47.9, 47.8, 47.8 ohm | 48.1, 48.3, 48.3 ohm | 47.3, 47.2, 47.3 ohm | zq_pullup_mission: 43.2 to 52.8 ohm |
+| pull-down in mission mode, the same (`train`, schematic) | 47.9, 47.9, 47.9 ohm | 49.1, 49.1, 49.1 ohm | 47.8, 47.9, 47.8 ohm | zq_pulldown_mission: 43.2 to 52.8 ohm |
+| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.7 to 50.5, 49.2 to 50.1, 49.4 to 49.9 % | 49.6 to 50.6, 49.7 to 51.0, 49.1 to 50.6 % | 49.3 to 49.9, 49.1 to 50.0, 49.5 to 50.3 % | duty: 48.5 to 51.5 %; duty_stretch: 49 to 51 % |
+| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.65, 1.32, 0.70 ps | 0.36, 1.83, 1.95 ps | 0.78, 0.57, 0.48 ps | quad_error: at most 2 ps |
+| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.06 ps | 0.07 ps | 0.04 ps | none (DR10 budget 0.25 ps) |
+| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 1.8, 2.6, 1.7 LSB | 1.1, 1.1, 1.9 LSB | 1.7, 2.0, 1.4 LSB | none (DR13) |
+| FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic, ZQ codes from the deck's own search) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
 The error-rate figure is a statistical estimate from the model's measured responses with the
 noise and jitter that the block decks measured at the same corner and seed (slicer, termination
 and VREF noise; DCDL, serializer, predriver, strobe-path and supply-induced jitter, the last from
 a stated 2 mV rms of random core-rail noise); both sums lie above the specification's least values
 at every corner, so the budget assumes the measured ones. The least margin is seed 14 at ss_105c,
-the seed whose DRAM slicer offset lies beyond 2 sigma, whose model places the fall slicer's two
-instants 8.5 and 9.6 ps before their eye centres: 4.3 mV of noise or 2.4 ps of jitter. A million-bit model run at ss_105c counted errors
-within a factor of 1.4 of the estimate at two raised noise levels, and none at the measured noise
-and jitter (`make long-run`, `doc/long_run.rst`). A transistor run of 263 bits shows only that
-those bits were received. The lane at ss_105c with doubled wire loads (stretch rows) gave 0 errors
-in 263 bits, 93.8 mV and 0.764 UI, and agreement of 15.1 %. The duty and quadrature rows stay
-pending after three recorded attempts; the model still misses single boundaries by up to 1.4 ps.
-Nothing here is from an extracted layout, and no layout exists yet.
+the seed whose DRAM slicer offset lies beyond 2 sigma, whose model places two of its four
+sampling instants 8.0 and 8.8 ps before their eye centres: 4.0 mV of noise or 2.4 ps of jitter.
+A million-bit model run at ss_105c counted errors within a factor of 1.4 of the estimate at two
+raised noise levels, and none at the measured noise and jitter (`make long-run`,
+`doc/long_run.rst`, an earlier run). A transistor run of 263 bits shows only that those bits were
+received. The lane at ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits,
+92.4 mV and 0.744 UI, and agreement of 17.8 %. The duty and quadrature rows are met at every
+corner and seed, and so is the stretch row's 50 ±1 % duty. Nothing here is from an extracted
+layout, and no layout exists yet.
 
-Since that run the channel gained half-section ends and ball and via sections on a G S G ball map,
-and the core's supply reaches the die through its own package path. The datasheet
-(`doc/datasheet.rst`) gives the channel, package and crossed corners, and lane figures from runs at
-commit 634fbe5, which also returned the board line on the board's ground; that return was reverted
-because the model's error-rate estimate for seed 14 at ss_105c then exceeded 1e-12.
+In mission mode the DQ driver holds the units that ZQ enabled, FFE_P of them on the post-cursor,
+because the logic takes them out of the main code (main_pu and main_pd). The datasheet
+(`doc/datasheet.rst`) gives the channel, package and crossed corners, and its lane tables come from
+runs at commit 634fbe5, which also returned the board line on the board's ground; that return was
+reverted because the model's error-rate estimate for seed 14 at ss_105c then exceeded 1e-12.
 
-The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 37.6 minutes and 210 CPU
-minutes. Bench CPU minutes, as the benches print them under that load: `train` 42.5, 31.6 and 38.0
-(tt_25c, ss_105c, ff_0c), `lane` 19.3, 16.8 and 22.1, the lane at ss_105c with doubled wire loads
-16.6. The `train` bench runs niced under the lanes and ends last; its tt_25c and ff_0c runs include 7.6
-and 2.1 CPU minutes of noise decks that failed an operating-point search before converging (seed 14
-at tt_25c on the third try, seeds 10 and 14 at ff_0c, `doc/notes.rst`). The PRBS runs are the longest single jobs, then the
-check runs and the parameter step's pattern runs. The noise and jitter decks add about 0.5 CPU min
-a seed and corner where they converge at once, the link budget with its margins about 0.4, and the
-DR4 review run, which now trains its own model, 11 against 4.6 before. Every ngspice run prints its
-CPU time and Newton iterations in the bench's log. The review runs met every plan figure (DR1
-worst margin 21.9 ps, DR4 closure at the DRAM pad 4.0 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
+The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 28.0 minutes and 171 CPU
+minutes. Bench CPU minutes, as the benches print them under that load: `train` 30.8, 24.4 and 28.2
+(tt_25c, ss_105c, ff_0c), `lane` 17.4, 15.6 and 18.5, the lane at ss_105c with doubled wire loads
+15.6; `ffe` takes seconds and `logic` about 3. The `train` bench runs niced under the lanes and
+ends last; in that run four of its block decks failed an operating-point search or a transient
+and converged on a later try (tt_25c seed 14 stages_driver and stages_strobe, ff_0c seed 10
+stages_dcdl and seed 14 supply_steps, `doc/notes.rst`). The PRBS runs are the longest single jobs,
+then the check runs and the parameter step's pattern runs. Every ngspice run prints its CPU time
+and Newton iterations in the bench's log. The review runs met every plan figure (DR1 worst margin
+21.9 ps, DR4 closure at the DRAM pad 3.0 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
 
 ## Training logic
 
@@ -138,13 +141,13 @@ is the one for tt_25c and mismatch seed 1, generated by `make params`.
 | figure (nominal parameters, tt_25c, seed 1) | value | from |
 |---|---|---|
 | training time (`make train-model`, FFE_P 9 from the first link budget) | 20.2 µs, three QEC and DCC passes | model |
-| codes found | ZQ_PU 40, ZQ_PD 40, DCDL0..3 33, 18, 48, 28, DCC 6, DCDL4 111 | model |
+| codes found | ZQ_PU 40, ZQ_PD 40, main_pu and main_pd 31 with FFE_P 9, DCDL0..3 33, 18, 48, 28, DCC 6, DCDL4 111 | model |
 | duty and quadrature error after training | 49.58 to 50.30 %, at most 0.45 ps | model |
 | eye at the DRAM pad after training, 7976 mission bits | 126.2 mV, 0.890 UI, strobe 1.5 ps before the eye centre, 0 PRBS errors | model |
 | logic bench (`make logic-bench`), each training also checked against the best codes the harness finds on the same model | 44 cases, 0 failed checks | model |
 | reset test | 0 unknown outputs | Icarus |
 | DR8 sweep (`make dr8`, 484 points, run on the logic and nominal file before QEC's shared step and not rerun since) | worst final errors 0.63 % and 0.87 ps against 1.2 % and 1.6 ps | model |
-| quick synthesis (`make synth`, RVT typical) | 7288 cells, 1035 µm² | Yosys |
+| quick synthesis (`make synth`, RVT typical, in the CI run of 467fa25) | 7290 cells, 1039 µm² | Yosys |
 
 The model's eye is an estimate with no noise or jitter added. The lane bench compares it with the
 transistor lane's at every corner on the same codes, words and aggressor phases
