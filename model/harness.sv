@@ -60,7 +60,8 @@ module harness;
   lane_model model (
     .ck2g(ck2g), .ser_data(ser_data), .dcdl_code(dcdl_code), .dcc_code(dcc_code),
     .zq_pu(zq_pu), .zq_pd(zq_pd), .main_pu(main_pu), .main_pd(main_pd), .ffe_p(ffe_p),
-    .mon_sel(mon_sel), .dac_code(dac_code), .cmp_clk(cmp_clk), .train_done(train_done), .cmp_out(cmp_out), .rx_word(rx_word)
+    .mon_sel(mon_sel), .dac_code(dac_code), .cmp_clk(cmp_clk), .train_done(train_done),
+    .cmp_out(cmp_out), .rx_word(rx_word)
   );
 
   // MISSION DATA

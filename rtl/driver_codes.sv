@@ -20,7 +20,7 @@ module driver_codes (
     return units > 6'(post_units) ? units - 6'(post_units) : 6'd0;
   endfunction
 
-  // The main and post-cursor codes change in the same cycle, so the driver never holds both.
+  // The main and post-cursor codes change in the same cycle, so no unit is ever counted in both.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       main_pu <= 6'd0;
