@@ -8,7 +8,11 @@ CELL_SCH := $(wildcard cells/*.sch)
 # a cell with a symbol takes the parameters of its template (other than name) as subcircuit parameters
 cell_params = $(if $(wildcard cells/$(1).sym),$(filter-out name=%,$(shell sed -n 's/^template="\(.*\)"$$/\1/p' cells/$(1).sym)))
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SCH))
-LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(wildcard spice/*.sp))
+LEVEL_SOURCES := $(wildcard spice/*.sp)
+LEVELS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVEL_SOURCES))
+# xschem's netlists of the cells, before the estimates, and the load pins of every block's ports
+RAW_CELLS := $(patsubst cells/%.sch,build/xschem/%.spice,$(CELL_SCH))
+PIN_TABLE := build/spice/pins.txt
 REVIEW_RUNS := dr1 dr4 dr7 dr10
 DRIVER_CODES := build/rtl/driver_codes.inc
 SIGNOFF_JOBS ?=
@@ -26,7 +30,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 include rtl/rtl.mk
 include model/model.mk
 
-all: cells levels $(DRIVER_CODES)
+all: cells levels $(PIN_TABLE) $(DRIVER_CODES)
 
 cells: $(CELLS)
 levels: $(LEVELS)
@@ -40,9 +44,16 @@ build/cells/%.spice: cells/%.sch $$(wildcard cells/$$*.sym) xschemrc $(wildcard 
 		--netlist_filename $*.spice $<
 	$(PYTHON) tools/parasitics.py build/xschem/$*.spice $@ $(call cell_params,$*)
 
-build/spice/%.sp: spice/%.sp tools/parasitics.py
+# A level's nets reach pins inside the cells and levels it instances, so each is built with all of
+# them as its library; the raw cell netlists come with the cells.
+build/spice/%.sp: spice/%.sp tools/parasitics.py $(CELLS) $(LEVEL_SOURCES)
 	@mkdir -p build/spice
-	$(PYTHON) tools/parasitics.py $< $@
+	$(PYTHON) tools/parasitics.py $< $@ --library $(RAW_CELLS) $(LEVEL_SOURCES)
+
+# The decks' nets between blocks take their wire from this table (bench/deck.py).
+$(PIN_TABLE): tools/parasitics.py $(CELLS) $(LEVEL_SOURCES)
+	@mkdir -p build/spice
+	$(PYTHON) tools/parasitics.py --pins $@ --library $(RAW_CELLS) $(LEVEL_SOURCES)
 
 # The DQ driver's codes from the logic for every ZQ code and FFE setting, as ngspice vectors for the
 # FFE deck, so that the deck drives the driver as the logic would.

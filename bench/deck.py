@@ -9,6 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import parasitics  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -17,6 +20,8 @@ FRAME = 8 * UI
 LEVELS = ["build/spice/" + name for name in ["serializer.sp", "dq_driver.sp", "zq_replica.sp", "monitor.sp",
                                              "lane_tx.sp", "strobe_tx.sp", "calibration.sp", "dram_rx.sp",
                                              "dram_vref.sp"]]
+# Load pins inside every port of the lane's blocks (make writes it with tools/parasitics.py --pins)
+PIN_TABLE = ROOT / "build" / "spice" / "pins.txt"
 CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.sp",
            "channel/package.sp", "channel/core_package.sp", "channel/aggressor.sp", "channel/far_load.sp"]
 
@@ -24,7 +29,11 @@ CHANNEL = ["channel/pads.sp", "channel/dq_channel.sp", "channel/strobe_channel.s
 CLOCK_ERRORS = [(0.55, 0.0), (0.45, 4e-12), (0.52, -4e-12), (0.47, 2e-12)]
 CLOCK_EDGE = 12e-12          # 10-90 % at the crossing
 CLOCK_START = 57.5e-12       # CK0's first rising crossing
-RESET_RELEASE = 400e-12
+# Reset is released about half a CK90 period from the divider's clock edges, which follow the
+# bench's CK90 by 45 to 69 ps at ss_105c (DCDL1 at code 0 and 63), less at the faster corners.
+# Released at 400 ps, 20 ps ahead of an edge at ss_105c, the divider started a CK90 period later
+# on the trained codes than on the mid codes of the clock-up run.
+RESET_RELEASE = 300e-12
 DATA_EDGE = 15e-12
 RAIL_RAMP = 40e-12
 DATA_SOURCE_OHM = 1000
@@ -77,11 +86,37 @@ FAILURE = re.compile(r"(?im)^[ \t]*(error|fatal)\b|timestep too small|simulation
                      r"transient solution failed")
 
 
+def with_wires(deck):
+    """The deck with the wire estimate on its top-level nets between the lane's blocks.
+
+    The blocks carry their own nets' wire (tools/parasitics.py); a net between blocks is local to
+    the deck, so its wire, 0.15 fF x wire a load pin on the flattened net, goes in here. A deck with
+    no instance at its top is returned as it is.
+    """
+    if not any(line[0] == "x" for line in parasitics.top_lines(deck)):
+        return deck
+    if not PIN_TABLE.is_file():
+        raise SimulationError(f"no pin table at {PIN_TABLE}; make writes it")
+    wires = parasitics.top_wires(deck, parasitics.read_table(PIN_TABLE.read_text()))
+    if not wires:
+        return deck
+    lines = deck.splitlines(keepends=True)
+    at, depth = len(lines), 0
+    for index, line in enumerate(lines):
+        word = (line.split() or [""])[0].lower()
+        depth += {".subckt": 1, ".ends": -1}.get(word, 0)
+        if depth == 0 and word in (".control", ".tran", ".end"):
+            at = index
+            break
+    return "".join(lines[:at]) + "* WIRE ON THE NETS BETWEEN BLOCKS\n" + wires + "".join(lines[at:])
+
+
 def ngspice(folder, deck, outputs=()):
     """One batch run of deck in folder; returns the log's text and the run's own CPU seconds.
 
     Every run prints its CPU time as a note, so a bench's cost can be read run by run.
     """
+    deck = with_wires(deck)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     # A file of an earlier run must not stand in for one this run failed to write.

@@ -63,14 +63,18 @@ xpredrive_main main 0 0 0 vdd main_up main_down vdd 0 predrv_main
 xpredrive_post post post_up post_down vdd 0 predrv_post
 
 * WIRE ON BENCH NETS
-cwire_ck0 ck0 0 {0.15f*wire}
-cwire_ck90 ck90 0 {0.15f*wire}
-cwire_ck180 ck180 0 {0.15f*wire}
-cwire_ck270 ck270 0 {0.15f*wire}
-cwire_rst rst 0 {0.15f*wire}
-cwire_ck2g ck2g 0 {0.15f*wire}
-cwire_main main 0 {0.15f*wire}
-cwire_post post 0 {0.15f*wire}
+* 0.15 fF for each load pin that the net reaches in the lane (build/spice/pins.txt and the lane
+* deck's nets between blocks): the clocks also reach the strobe's 4:1, and CK2G the logic's clock
+* root (BUFx4_ASAP7_75t_R, 0.58 fF in the flow's FF Liberty).
+cwire_ck0 ck0 0 {0.15f*wire*3}
+cwire_ck90 ck90 0 {0.15f*wire*6}
+cwire_ck180 ck180 0 {0.15f*wire*3}
+cwire_ck270 ck270 0 {0.15f*wire*5}
+cwire_rst rst 0 {0.15f*wire*1}
+cwire_ck2g ck2g 0 {0.15f*wire*2}
+cclock_root ck2g 0 0.58f
+cwire_main main 0 {0.15f*wire*1}
+cwire_post post 0 {0.15f*wire*1}
 cwire_d0 d0 0 {0.15f*wire}
 cwire_d1 d1 0 {0.15f*wire}
 cwire_d2 d2 0 {0.15f*wire}

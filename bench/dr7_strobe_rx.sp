@@ -29,8 +29,14 @@ vdata dq_source 0 {vddq}
 rdata dq_source dq 25
 xdram_pad_dq dq 0 pad_dram
 xrx dq strobe_pad vref q_rise q_fall vdd 0 dram_rx
-crise q_rise 0 {1f*cscale}
-cfall q_fall 0 {1f*cscale}
+
+* WIRE ON THE NETS INTO THE RECEIVER
+* 0.15 fF a load pin inside dram_rx (build/spice/pins.txt), as the lane's deck adds them
+cwire_dq dq 0 {0.15f*wire*2}
+cwire_strobe strobe_pad 0 {0.15f*wire*1}
+cwire_vref vref 0 {0.15f*wire*3}
+cwire_rise q_rise 0 {0.15f*wire*2}
+cwire_fall q_fall 0 {0.15f*wire*2}
 
 .control
 * VREF at the mean of the DC levels, which is the pad's operating point with the source at mid-rail

@@ -18,4 +18,8 @@ xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst ck2g main post vdd_ser vss
 * PREDRIVERS
 xpre_main main dcc0 dcc1 dcc2 dcc3 dp dn vdd_pre vss predrv_main
 xpre_post post dpp dnp vdd_pre vss predrv_post
+* CK2G TO THE LOGIC
+* The input of the logic's clock root, a BUFx4_ASAP7_75t_R of the flow's ASAP7 platform: 0.58 fF in
+* its FF Liberty, the largest of its SS, TT and FF values (0.51, 0.54, 0.58 fF).
+cclock_root ck2g vss 0.58f
 .ends lane_tx

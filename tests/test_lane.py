@@ -991,6 +991,69 @@ def test_every_run_prints_its_cpu_time(monkeypatch, tmp_path, capsys):
                      capsys.readouterr().out, re.M)
 
 
+# WIRE ON THE NETS BETWEEN BLOCKS
+
+WIRED_DECK = """title
+.subckt inner a b
+xi a b dram_rx
+.ends
+vclock clock 0 dc 0
+xdram dq_far clock vref q_rise q_fall vdd_dram 0 dram_rx
+.control
+run
+.endc
+.end
+"""
+
+
+def test_the_nets_between_blocks_get_their_wire_before_the_control_block(monkeypatch, tmp_path):
+    table = tmp_path / "pins.txt"
+    table.write_text("dram_rx dq 2\ndram_rx dqs 1\ndram_rx vref 3\ndram_rx q_rise 1\ndram_rx q_fall 1\n"
+                     "dram_rx vdd 0\ndram_rx vss 0\n")
+    monkeypatch.setattr(deck, "PIN_TABLE", table)
+    lines = deck.with_wires(WIRED_DECK).splitlines()
+    wires = [line for line in lines if line.startswith("cwire_top")]
+    assert wires == ["cwire_top0 dq_far 0 {0.15f*wire*2}", "cwire_top1 clock 0 {0.15f*wire*1}",
+                     "cwire_top2 vref 0 {0.15f*wire*3}", "cwire_top3 q_rise 0 {0.15f*wire*1}",
+                     "cwire_top4 q_fall 0 {0.15f*wire*1}"]
+    assert lines.index(wires[0]) > lines.index(".ends") and lines.index(wires[-1]) < lines.index(".control")
+
+
+def test_a_deck_with_blocks_and_no_pin_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(deck, "PIN_TABLE", tmp_path / "missing.txt")
+    with pytest.raises(SimulationError, match="pin table"):
+        deck.with_wires(WIRED_DECK)
+    assert deck.with_wires("title\nvsource a 0 dc 1\n.end\n") == "title\nvsource a 0 dc 1\n.end\n"
+
+
+WIRE_LINE = re.compile(r"^c\w+ (\w+) 0 \{0\.15f\*wire(?:\*(\d+))?\}$", re.I)
+
+
+def wire_pins(text):
+    """{net: load pins} of the wire lines in a deck or netlist text."""
+    pins = {}
+    for line in text.splitlines():
+        match = WIRE_LINE.match(line.strip())
+        if match:
+            pins[match.group(1).lower()] = int(match.group(2) or 1)
+    return pins
+
+
+def test_the_review_decks_wires_are_the_lanes():
+    """dr1 and dr7 are plain decks that signoff runs, so their wires are written out by hand."""
+    import parasitics
+    root = Path(__file__).resolve().parents[1]
+    lane_nets = wire_pins(parasitics.top_wires(deck.part_instances(deck.PARTS),
+                                               parasitics.read_table(deck.PIN_TABLE.read_text())))
+    lane_nets.update(wire_pins((root / "build" / "spice" / "lane_tx.sp").read_text()))
+    serializer = wire_pins((root / "bench" / "dr1_serializer.sp").read_text())
+    assert serializer == {net: lane_nets[net] for net in serializer}
+    assert set(serializer) >= {"ck0", "ck90", "ck180", "ck270", "rst", "ck2g", "main", "post", "d0", "d7"}
+    receiver = wire_pins((root / "bench" / "dr7_strobe_rx.sp").read_text())
+    same = {"dq": "dq_far", "strobe_pad": "dqs_far", "vref": "vref", "q_rise": "q_rise", "q_fall": "q_fall"}
+    assert receiver == {net: lane_nets[lane] for net, lane in same.items()}
+
+
 # ZQ CHECK AT 0.75 VDDQ
 
 @pytest.mark.parametrize("vddq, pullup, pulldown", [(0.70, 48.0, 45.0), (0.665, 44.0, 49.5)],

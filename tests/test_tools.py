@@ -22,7 +22,101 @@ def test_wire_cap_on_local_nets_only():
     text = parasitics.add_estimates(CELL)
     caps = [line.split()[1] for line in text.splitlines() if line.startswith("Cwire")]
     assert caps == ["mid", "tap"]
-    assert "{0.15f*wire}" in text
+    # mid reaches no gate here (x1's inv is not in the table) and tap one resistor end: one pin each
+    assert "Cwire0 mid 0 {0.15f*wire*1}" in text
+
+
+# A driver pair into a net that reaches a CMOS stage (P and N on one gate: one pin), a device drawn
+# as two fingers (one pin), a transmission gate's diffusion (a pin only on a port) and a resistor.
+LOADS = """.subckt loads a y b vdd vss
+N1 n1 a vss vss nmos_lvt l=20n nfin=2
+N2 n1 a vdd vdd pmos_lvt l=20n nfin=2
+N3 out n1 vss vss nmos_lvt l=20n nfin=1
+N4 out n1 vdd vdd pmos_lvt l=20n nfin=2
+N5 y n1 tail vss nmos_lvt l=20n nfin=1
+N6 y n1 tail vss nmos_lvt l=20n nfin=1
+N7 n1 en b vss nmos_lvt l=20n nfin=1
+N8 n1 enb b vdd pmos_lvt l=20n nfin=1
+N9 b en y vss nmos_lvt l=20n nfin=1
+N10 b enb y vdd pmos_lvt l=20n nfin=1
+N11 vss n1 vss vss nmos_lvt l=20n nfin=4
+R1 n1 y 1k
+.ends
+"""
+
+
+def test_a_leaf_cell_is_one_pin_a_port_and_one_route_a_net():
+    table = parasitics.pin_table([LOADS])
+    assert table["loads"] == {"a": 1, "y": 1, "b": 1, "vdd": 0, "vss": 0}
+    text = parasitics.add_estimates(LOADS)
+    assert all(line.endswith("{0.15f*wire*1}") for line in text.splitlines() if line.startswith("Cwire"))
+    assert "Cwire0 n1 0 {0.15f*wire*1*mult}" in parasitics.add_estimates(LOADS, ("mult=1",))
+
+
+# The same devices placed in a level, beside one instance of the leaf cell
+MIXED = LOADS.replace(".subckt loads", ".subckt mixed").replace("R1 n1 y 1k\n", "R1 n1 y 1k\nxload n1 y b vdd vss loads\n")
+
+
+def test_devices_placed_in_a_level_add_their_own_pins():
+    table = parasitics.pin_table([LOADS, MIXED])
+    # a: the input pair, one poly line. y: the fingers' diffusion hung on tail, the transmission
+    # gate's, the resistor and the leaf cell. b: both transmission gates' far sides and the leaf cell.
+    assert table["mixed"] == {"a": 1, "y": 4, "b": 3, "vdd": 0, "vss": 0}
+    text = parasitics.add_estimates(MIXED, (), table)
+    # n1: the CMOS stage N3/N4, the fingers N5/N6, the MOS capacitor N11, the resistor and the leaf
+    # cell; the transmission gate's diffusion on a local net is shared and no pin
+    assert "Cwire0 n1 0 {0.15f*wire*5}" in text
+    # a net that only drives still carries one pin's wire
+    assert "out 0 {0.15f*wire*1}" in text
+
+
+LEVEL = """.subckt level a b y vdd vss
+xone a y b vdd vss loads mult=4
+xtwo a mid b vdd vss loads
+xthree mid y b vdd vss loads
+.ends
+"""
+
+
+def test_instance_units_multiply_port_pins():
+    table = parasitics.pin_table([LOADS, LEVEL])
+    assert table["level"] == {"a": 5, "b": 6, "y": 5, "vdd": 0, "vss": 0}
+    assert "Cwire0 mid 0 {0.15f*wire*2}" in parasitics.add_estimates(LEVEL, (), table)
+
+
+def test_top_wires_count_the_blocks_pins_once_on_each_net():
+    table = parasitics.pin_table([LOADS, LEVEL])
+    deck = """title
+.subckt local p q
+r1 p q 1k
+.ends
+vsource a 0 dc 1
+rbench a in 50
+xlevel in b y vdd 0 level
+xloads in y b vdd 0 loads mult=2
+xchannel y far local
+.control
+xnot in a control line
+.endc
+.end
+"""
+    wires = parasitics.top_wires(deck, table).splitlines()
+    assert wires == ["cwire_top0 in 0 {0.15f*wire*7}", "cwire_top1 b 0 {0.15f*wire*8}",
+                     "cwire_top2 y 0 {0.15f*wire*7}"]
+
+
+@pytest.mark.parametrize("line", ["xbad a y b vdd vss loads mult=k", "xbad a y vdd vss loads"])
+def test_a_bad_instance_fails(line):
+    with pytest.raises(ValueError):
+        parasitics.pin_table([LOADS, f".subckt top a y b vdd vss\n{line}\n.ends\n"])
+
+
+def test_the_pin_table_reads_back_and_a_garbled_one_fails():
+    table = parasitics.pin_table([LOADS, LEVEL])
+    assert parasitics.read_table(parasitics.write_table(table)) == table
+    for garbled in ["", "# only a comment\n", "loads a\n", "loads a one\n"]:
+        with pytest.raises(ValueError):
+            parasitics.read_table(garbled)
 
 
 def test_junction_area_scales_with_fins():

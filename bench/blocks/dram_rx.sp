@@ -20,10 +20,8 @@ vdata data_source 0 pwl(0 {dq_before} {step_time} {dq_before} {step_time+1p} {dq
 rdata data_source dq {dq_source_ohm}
 xdq_pad dq 0 pad_dram
 
-* RECEIVER AND ITS LOAD
+* RECEIVER (its capture flip-flops load the slicers)
 xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
-crise q_rise 0 {1f*cscale}
-cfall q_fall 0 {1f*cscale}
 
 * OPERATING POINT
 * With the strobe at VREF the strobe receiver's output latch has two stable operating points and a
@@ -133,11 +131,13 @@ print slicer_offset_mv slicer_fall_offset_mv
 * slicer's clock edge, flips the decision where the fraction high/(low + high) of the slicer's
 * sampling weight lies before the step. Equal parts give the sampling instant, 9:1 and 1:9 give
 * the 10 % and 90 % points of the aperture. A 1 ohm source keeps the pad edge near 1 ps.
-* Seven runs bracket the instant to 0.125 ps from -4 to 12 ps after the clock edge, and the 10 % and
-* 90 % points to 0.04 ps within 5 ps of the instant. The 10 % and 90 % points take a 0.75 ps step:
+* Eight runs bracket the instant to 0.06 ps from -4 to 12 ps after the clock edge, and the 10 % and
+* 90 % points to 0.04 ps within 10 ps of the instant. The 10 % and 90 % points take a 0.75 ps step:
 * at 1 ps they move by 0.06 ps against 0.5 ps, at 0.75 ps by 0.02 ps.
 * Seed 1 at the three corners and seeds 10 and 14 at ss_105c put the instant 2.8 to 5.4 ps after
-* the edge and both points within 3.3 ps of it. A point outside its bracket is reported as an error.
+* the edge and both points within 3.3 ps of it under the local-net wire estimate. With a wire for each
+* load pin, the 10 % point at ss_105c and wire=2 lay more than 5 ps ahead of the instant. A point
+* outside its bracket is reported as an error.
 alterparam dq_source_ohm = 1
 set instants = ( )
 foreach point 50 10 90
@@ -153,18 +153,18 @@ foreach point 50 10 90
   else
     set time_step = "0.75p"
     if $point = 10
-      let bound = $middle - 5p
+      let bound = $middle - 10p
       set early = "$&bound"
       set late = "$middle"
     else
-      let bound = $middle + 5p
+      let bound = $middle + 10p
       set early = "$middle"
       set late = "$&bound"
     end
   end
   set first_early = "$early"
   set first_late = "$late"
-  repeat 7
+  repeat 8
     let try = ($early + $late)/2
     set try_value = "$&try"
     let step = $edge_value + try - 0.5p

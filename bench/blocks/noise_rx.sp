@@ -17,8 +17,6 @@ vstrobe dqs 0 {reference+100m}
 * mid-integration level, its output nodes at the precharge level. The differential current into
 * the held nodes is sensed through noiseless transresistances.
 xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
-crise q_rise 0 {1f*cscale}
-cfall q_fall 0 {1f*cscale}
 vclock_rise xrx.clock_rise 0 {vdd}
 vclock_fall xrx.clock_fall 0 {vdd}
 vlatch_p xrx.xstrobe.mid_p 0 {vdd}

@@ -21,10 +21,8 @@ vdata data_source 0 pwl(0 {dq_before} {step_time} {dq_before} {step_time+1p} {dq
 rdata data_source dq {dq_source_ohm}
 xdq_pad dq 0 pad_dram
 
-* RECEIVER AND ITS LOAD
+* RECEIVER (its capture flip-flops load the slicers)
 xrx dq dqs vref q_rise q_fall vdd 0 dram_rx
-crise q_rise 0 {1f*cscale}
-cfall q_fall 0 {1f*cscale}
 
 * OPERATING POINT
 * The strobe receiver's latch is held as in the dram_rx deck while the operating point is solved,

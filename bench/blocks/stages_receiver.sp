@@ -14,6 +14,4 @@ vreference vref 0 {reference}
 * metastable point.
 rdqs dqs vref 1meg
 xrx vref dqs vref q_rise q_fall vdd 0 dram_rx
-crise q_rise 0 {1f*cscale}
-cfall q_fall 0 {1f*cscale}
 .nodeset v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
