@@ -77,8 +77,11 @@ def legs(path, prefix, dp, dn, pad):
 def receiver(path, prefix, pad, clock):
     return [
         Stage(path, "amp", f"{prefix}.amp_n", loop=[pad], trip=f"{prefix}.amp_p"),
-        # self-biased through its feedback resistor, so its trip is its own input level
-        Stage(path, "rise", f"{prefix}.rise", hold=[f"{prefix}.amp_n", f"{prefix}.amp_p"], trip=f"{prefix}.couple_n"),
+        # R4 (100 kohm) ties rise to couple_n with no DC current, so couple_n as its trip could never
+        # miss. The loop forces couple_n through 1 ohm and holds rise at half like the other
+        # inverters, and R4 then carries about 0.1 uA (tt_25c).
+        Stage(path, "rise", f"{prefix}.rise", loop=[f"{prefix}.couple_n"],
+              hold=[f"{prefix}.amp_n", f"{prefix}.amp_p"]),
         Stage(path, "mid_p", f"{prefix}.mid_p", loop=[f"{prefix}.rise"], complement=[f"{prefix}.fall"]),
         Stage(path, "clock", clock, loop=[f"{prefix}.mid_p"]),
     ]

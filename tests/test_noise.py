@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -241,6 +243,74 @@ def test_check_trips_takes_a_stage_at_its_trip_and_refuses_one_off_or_missing():
                     {"dcdl_one_out": [0.35, 0.35], "dcdl_one_trip": [0.35]}]:
         with pytest.raises(MeasureError):
             noise.check_trips(figures, stages, 5e-3)
+
+
+def test_the_receiver_rise_stage_is_judged_at_half_and_fails_at_its_self_bias():
+    group = next(group for group in noise.GROUPS if group.deck == "stages_receiver")
+    deck = noise.stage_deck("title\n", group.stages, {noise.stage_key(stage): 1.0 for stage in group.stages})
+    assert "let receiver_rise_trip = v(half)" in deck
+    assert "rforce_s1_0 force_s1 xrx.xstrobe.couple_n" in deck
+
+    # rise at tt_25c seed 1: 350.3 mV under its loop, 341.1 mV on R4's self-bias
+    figures = {}
+    for stage in group.stages:
+        figures[f"{noise.stage_key(stage)}_out"] = [0.3503]
+        figures[f"{noise.stage_key(stage)}_trip"] = [0.35]
+    noise.check_trips(figures, group.stages, 5e-3)
+    figures["receiver_rise_out"] = [0.3411]
+    with pytest.raises(MeasureError, match="receiver_rise"):
+        noise.check_trips(figures, group.stages, 5e-3)
+
+
+# A behavioural inverter with its threshold at 0.30 V and a 100 kohm feedback resistor, as the
+# strobe receiver's rise stage. Self-biased it settles where its output equals its input.
+SELF_BIASED = """self-biased inverter
+.param vdd=0.7 vddq=0.7
+.options sparse
+vsupply vdd 0 0.7
+binverter drive 0 v={0.35*(1-tanh(20*(v(in)-0.3)))}
+routput drive out 1k
+rfeedback out in 100k
+cinput in 0 1f
+"""
+
+
+def self_bias_level():
+    low, high = 0.0, 0.7
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if 0.35 * (1 - np.tanh(20 * (middle - 0.3))) > middle else (low, middle)
+    return middle
+
+
+def stage_run(folder, stage):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    folder.mkdir()
+    (folder / "deck.sp").write_text(noise.stage_deck(SELF_BIASED, [stage], {noise.stage_key(stage): 1.0}))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return mp.log_figures(done.stdout)
+
+
+def test_check_trips_on_a_self_biased_inverter_in_ngspice(tmp_path):
+    assert self_bias_level() == approx(0.3063, abs=1e-3)
+
+    # forced at its input, the stage sits at half
+    figures = stage_run(tmp_path / "forced", noise.Stage("receiver", "rise", "out", loop=["in"]))
+    assert figures["receiver_rise_out"] == [approx(0.35, abs=1e-3)]
+    noise.check_trips(figures, [noise.Stage("receiver", "rise", "out")], 5e-3)
+
+    # left to its feedback, it misses half by 44 mV
+    figures = stage_run(tmp_path / "free", noise.Stage("receiver", "rise", "out"))
+    assert figures["receiver_rise_out"] == [approx(self_bias_level(), abs=1e-3)]
+    with pytest.raises(MeasureError):
+        noise.check_trips(figures, [noise.Stage("receiver", "rise", "out")], 5e-3)
+
+    # judged against its own input, as before, it passes 44 mV off half
+    stage = noise.Stage("receiver", "rise", "out", trip="in")
+    figures = stage_run(tmp_path / "own_input", stage)
+    assert figures["receiver_rise_out"] == [approx(self_bias_level(), abs=1e-3)]
+    noise.check_trips(figures, [stage], 5e-3)
 
 
 def test_every_stage_deck_exists_and_leaves_its_control_to_the_generator():
