@@ -541,7 +541,10 @@ recalculated, no deck run). Its findings and what became of them:
        output, so that check cannot fail; the second bias was found to change only the loop
        residual (within 3.9 mV of 5 mV).
      - Hold that stage to a fixed level.
-     - Open.
+     - The stage's loop forces couple_n through 1 ohm and holds rise at VDD/2, and
+       ``tests/test_noise.py`` fails it at its self-bias level. Params bench at tt_25c at a61bb08:
+       rise at 350.3 mV (341.1 mV self-biased before), receiver stage jitter 1.025 ps rms against
+       1.023 ps. Done at tt_25c, the other corners not run.
    * - R9
      - minor
      - The DRAM's rails, VREF and termination are ideal, so the DRAM's own supply noise is in no
