@@ -1,15 +1,14 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import parasitics
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "tools"))
-import parasitics  # noqa: E402
 
 
 # NETLIST READING

@@ -6,9 +6,9 @@ import sys
 import numpy as np
 import pytest
 
+import channel_fit
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
-import channel_fit  # noqa: E402
 
 
 @pytest.fixture(scope="module")

@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-import corner_table  # noqa: E402
-import crossed  # noqa: E402
-from corner_table import TableError  # noqa: E402
+import corner_table
+import crossed
+from corner_table import TableError
 
 LIMITS = """
 [[spec]]

@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 from pytest import approx
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-import seed_scan  # noqa: E402
-from seed_scan import ScanError, SimulationError  # noqa: E402
+import seed_scan
+from seed_scan import ScanError, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -1,11 +1,9 @@
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-import parasitics  # noqa: E402
-import plan_check  # noqa: E402
+import parasitics
+import plan_check
 
 CELL = """.subckt inv_pair a y vdd vss
 N1 mid a vss vss nmos_lvt l=20n nfin=2 m=1
