@@ -70,16 +70,24 @@ def test_ffe_margins_and_a_miss(tmp_path, limits):
 
 
 def test_review_figures_against_the_plan():
-    met, text = crossed.judge_review("dr1", crossed.read_review(DR1), "ss_105c")
+    met, text = crossed.judge_review("dr1", crossed.read_review(DR1, "dr1"), "ss_105c")
     assert met and "dr1_margin_min_ps 25.5" in text
-    met, _ = crossed.judge_review("dr1", crossed.read_review(DR1.replace("25.5", "12.0")), "ss_105c")
+    met, _ = crossed.judge_review("dr1", crossed.read_review(DR1.replace("25.5", "12.0"), "dr1"), "ss_105c")
     assert not met
-    met, _ = crossed.judge_review("dr7", crossed.read_review(DR7.replace("50.9", "56.0")), "ss_105c")
+    met, _ = crossed.judge_review("dr7", crossed.read_review(DR7.replace("50.9", "56.0"), "dr7"), "ss_105c")
     assert not met
     with pytest.raises(TableError):
-        crossed.judge_review("dr7", crossed.read_review("dr7 ss_105c: dr7_duty_pct=50\n"), "ss_105c")
+        crossed.judge_review("dr7", crossed.read_review("dr7 ss_105c: dr7_duty_pct=50\n", "dr7"), "ss_105c")
     with pytest.raises(TableError):
-        crossed.read_review("dr1 ss_105c: dr1_errors=none\n")
+        crossed.read_review("dr1 ss_105c: dr1_errors=none\n", "dr1")
+
+
+def test_review_figures_come_from_one_corner_of_one_bench():
+    assert crossed.read_review("params ss_105c: the command exited with 1\n" + DR1, "dr1") == {
+        "dr1_margin_min_ps": 25.5, "dr1_errors": 0.0, "dr1_errors_post": 0.0}
+    assert crossed.read_review(DR1, "dr7") == {}
+    with pytest.raises(TableError, match="2 corners"):
+        crossed.read_review(DR1 + DR1.replace("ss_105c", "ff_0c"), "dr1")
 
 
 def crossing_folder(tmp_path, params="exit 0", ffe="skipped: its deck takes none of cscale, rscale"):

@@ -11,6 +11,9 @@ import plan_check
 from corner_table import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+from deck import FIGURE  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "lane.toml"
 RUNS = ROOT / "build" / "crossed"
 
@@ -30,10 +33,6 @@ BENCHES = ["params", "ffe", "dr1", "dr7"]
 FFE_ROWS = ["ffe_range", "ffe_zero", "ffe_steps"]
 TRAINING = ["train_fail", "training_us", "zq_pu", "zq_pd", "dcdl4", "dcc", "model_eye_height_mv",
             "model_eye_width_ui"]
-
-REVIEW_LINE = re.compile(r"^(dr1|dr7) (\w+)(?: [^:]*)?: (.*)$")
-PAIR = re.compile(r"^\s*(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-TRAIN_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 # WHICH SETTINGS A BENCH TAKES
@@ -89,25 +88,21 @@ def train(name):
 
 # READING A CROSSING
 
-def read_review(text):
-    """dr1 and dr7 figures from the lines `BENCH CORNER ...: name=value, ...` that signoff sim prints."""
-    figures = {}
-    for line in text.splitlines():
-        match = REVIEW_LINE.match(line.strip())
-        if not match:
-            continue
-        for item in match.group(3).split(","):
-            pair = PAIR.match(item)
-            if not pair:
-                raise TableError(f"{match.group(1)}: cannot read '{item.strip()}'")
-            figures[pair.group(1)] = float(pair.group(2))
-    return figures
+def read_review(text, bench):
+    """The figures of a dr1 or dr7 run at its one corner, none if it printed none."""
+    try:
+        corners = plan_check.read_figures(text, bench)
+    except plan_check.PlanError as failure:
+        raise TableError(str(failure))
+    if len(corners) > 1:
+        raise TableError(f"{bench} printed figures at {len(corners)} corners ({', '.join(corners)}), not one")
+    return next(iter(corners.values()), {})
 
 
 def read_training(text):
     figures = {}
     for line in text.splitlines():
-        match = TRAIN_FIGURE.match(line)
+        match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
@@ -187,7 +182,7 @@ def crossing_line(limits, name, folder):
         if bench == "ffe":
             met, text = judge_ffe(limits, corner_table.read_values(folder / "ffe" / "spec" / "values.csv"))
         else:
-            figures = read_review(log)
+            figures = read_review(log, bench)
             if not figures:
                 raise TableError(f"{name}: {bench} printed no figures")
             met, text = judge_review(bench, figures, corner)
