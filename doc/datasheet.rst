@@ -43,10 +43,14 @@ Operating conditions
 
 Mismatch is drawn on every FinFET as a threshold offset of 10 mV sigma, one draw for each device
 line of the netlist whatever its fins. The train bench checks three fixed seeds (1, 10, 14) and the
-lane runs seed 1. Every local net inside a cell or level carries an estimated wire load of
-0.15 fF, scaled by the corner's wire setting. The nets between blocks, the ports and the leg
-groups' units carry no wire estimate yet, so these figures are optimistic by that wire; the
-figures under a per-pin estimate on every net are not yet met at ss_105c (see the design review).
+lane runs seed 1. Wire is estimated on every net at 0.15 fF for each load pin that the net
+reaches on the flattened lane, and at least 0.15 fF a net, scaled by the corner's wire setting. A
+load pin is an input of a leaf cell (one pin, however many gates it reaches inside), a unit of a
+leg group, or a gate, resistor or capacitor placed in a level, and each net inside a leaf cell is
+one local route. CK2G carries the input of the logic's clock root (BUFx4_ASAP7_75t_R of the flow's
+platform, 0.58 fF in its FF Liberty), and each DRAM slicer's output a capture flip-flop. The DQ pad
+carries 79 pins (11.9 fF), the predriver outputs dp and dn 63 pins each (9.5 fF), and the clock
+phases 3 to 6 pins.
 
 The crossed corners that the specification's ranges allow are run outside CI by ``make crossed``
 (``tools/crossed.py``): ss at 0 C; ff at 105 C with both supplies at 0.665 V; VDD at 0.665 V with

@@ -505,12 +505,15 @@ recalculated, no deck run). Its findings and what became of them:
        flat count gives 17, the DQ pad 238 where it gives 157).
      - Either state the estimate as one wire segment a pin at each level, as a route into a cell
        and its route inside are two wires, or count once on the flattened net.
-     - Open with the per-pin estimate.
+     - Counted once on the flattened net: each net's wire is placed at the level where it is
+       local, from a table of the load pins inside every block's ports (``tools/parasitics.py``,
+       ``build/spice/pins.txt``), with cases in ``tests/test_tools.py``. ck0 now carries 3 pins
+       and the DQ pad 79, since a leaf cell's input is one pin. Done.
    * - R4
      - minor
      - A MOS-capacitor slice with drain and source on one net counts two pins.
      - Count it once.
-     - Open with the per-pin estimate.
+     - A drain or source is no load pin, and a MOS capacitor's gate is one pin. Done.
    * - R5
      - moderate
      - The ball map puts a VSS ball between every two of the ten signal balls and at both ends
@@ -552,13 +555,10 @@ recalculated, no deck run). Its findings and what became of them:
      - Stated in the datasheet beside the package.
      - Done.
 
-The per-pin wire estimate on every net (ports, nets between blocks, leg units counted once each,
-ck2g loaded by the flow's clock-root buffer, the slicers' outputs by a flip-flop) is built on the
-branch i15-wires with a redesigned serializer retiming (DR1 worst margin 43.1, 30.9 and 26.1 ps at
-tt_25c, ss_105c and ff_0c) and resized DRAM slicer and strobe receiver. Under it the lane meets
-every row at tt_25c and ff_0c, but at ss_105c the eye is 78.9 mV against 80 mV and the agreement
-29.6 % against 20 %, with the four sampling instants +6.2 to +10.4 ps late (run of b0f13bd). So it
-is not merged, and the lane's figures keep the local-net estimate.
+The per-pin wire estimate on every net is now in the lane (ports, nets between blocks, leg units
+counted mult times, ck2g loaded by the flow's clock-root buffer, the DRAM slicers by their capture
+flip-flops). The branch i15-wires was not merged; its count put a pin on every gate inside the leaf
+cells as well, which the design failure notes describe.
 
 Later findings
 --------------

@@ -635,15 +635,31 @@ A retry note that read as an error
   line and the retry note put "Error" at the start of a log line. Fix: the pattern stops at the
   line's start and the reason is printed on one line.
 
-Wire on every net (branch i15-wires, not merged)
-  Under a wire load for each pin a net reaches, the serializer lost 12 and 24 of 104 bits in DR1 at
-  tt_25c and ss_105c, its flip-flops' clock-to-q (83 to 92 ps at ss) exceeding the one UI that
-  CK270 and CK90 gave streams 0 and 2. Fix: each stream retimed on the rise that ends its
-  post-cursor UI (a latch on CK180 for stream 0, flip-flops on CK270, CK0 and CK90, the divider on
-  CK0, a hold buffer on stream 3). The DRAM slicer's clock-to-q at 10 mV rose from 26 to 58 ps at
-  ss; fix: a 30-fin tail, 3-fin input fingers and a stronger latch. The DRAM strobe receiver's
-  2-fin gain stage swung 0.15 V short of each rail and its output drove the slicers' clocks with
-  20 ps edges, so a 4.9 ps period alternation at the pad became 13 ps and the lane at ss_105c lost
-  83 of 258 bits; fix: 6-fin gain and squaring stages and a 24-fin output. A 10-fin squaring stage
-  left DR7 without an operating point. The lane then received every bit at every corner, but at
-  ss_105c the eye is 78.9 mV and the agreement 29.6 %; open.
+Wire on every net, first count (branch i15-wires, not merged)
+  Under a wire load for each pin a net reaches, counted again at each level it crossed, the
+  serializer lost 12 and 24 of 104 bits in DR1 at tt_25c and ss_105c, and after a retiming redesign
+  and a resized DRAM receiver the lane at ss_105c gave 78.9 mV and 29.6 % agreement. The branch was
+  not merged, and its work did not survive.
+
+Gate pins inside leaf cells
+  The estimate was first rebuilt with a pin for every poly line of gates, inside the leaf cells as
+  well. The 1-fin devices of the divider, the 8:4 and the retimers then drove up to five pins
+  (0.75 fF) on each inner node. The 8:4 changed at 2.74 UI instead of 2.22 UI at ss_105c, DR1's
+  worst window at ss_105c fell to 0.3 ps (-12.8 ps with faster retimer clock buffers, whose setup
+  time grew), and the strobe's pad delay rose by 34 ps. Cause: a leaf cell is one layout, whose
+  inner nets are short local routes and whose inputs are each one pin to the route outside. Fix:
+  each input of a leaf cell is one load pin and each inner net one local route (0.15 fF), while the
+  nets between cells take a pin for each cell input, leg unit and placed device they reach. DR1's
+  worst margin is then 28.0, 20.4 and 23.1 ps at tt_25c, ss_105c and ff_0c.
+
+Divider start one CK90 period late
+  With the wire on the clock nets, the lane at ss_105c stopped with the bench data no longer a
+  quarter period behind CK2G. Reset was released at 400 ps, and the divider's CK90 edge arrived at
+  426 ps on the trained codes and 431 ps on the mid codes of the clock-up run, so the two runs
+  started the divider a CK90 period apart. Fix: reset is released at 300 ps, 111 to 135 ps from the
+  divider's edges at ss_105c over DCDL1's codes.
+
+DRAM receiver aperture outside its bracket
+  Under the gate-pin count at ss_105c and wire=2, the receiver deck's 10 % point lay more than 5 ps
+  ahead of the sampling instant, and the deck stopped. The 10 % and 90 % points are now bracketed
+  within 10 ps of the instant, with eight halvings (0.04 ps).
