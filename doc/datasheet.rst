@@ -60,14 +60,12 @@ at +20 %.
 Lane on transistors
 -------------------
 
-The figures below are from the lane bench (``signoff sim signoff/lane.toml lane --corner C --at
-wire=1``, schematic, seed 1, on the codes the logic found on the model at each corner) at commit
-634fbe5. That commit also returned the board line and the DRAM's ball on the board's ground and
-gave the package the ball map's 11 VSS balls; it was reverted before these figures' design was
-landed, because the model's error-rate estimate at ss_105c for seed 14 then exceeded 1e-12 (the
-supply term of the link budget rose from about 19 to 77.8 mV, while the transistor eye rose). The
-landed design's lane figures are those of its CI run. Each run carries 280 bits of PRBS7 with all seven aggressors switching, so it shows only
-that those bits were received; the error-rate estimate is the model's, in the README's results.
+The figures below are from three runs of the lane bench on the landed design at commit 984ba75
+(``lane4_tt_25c``, ``lane4_ss_105c`` and ``lane4_ff_0c``, each ``signoff sim signoff/lane.toml lane
+--corner C --at wire=1``), schematic, seed 1, on the codes the logic found on the model at each
+corner. Each run carries 280 bits of PRBS7 with all seven aggressors switching and compares 263 of
+them. A run of that length shows only that those bits were received, and the error-rate estimate
+is the model's, in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -79,32 +77,33 @@ that those bits were received; the error-rate estimate is the model's, in the RE
      - Limit
    * - Errors / bits compared
      - 0 / 263
-     - 0 / 264
+     - 0 / 263
      - 0 / 263
      - 0, at least 254 bits
    * - Eye height at the DRAM pad
-     - 119.2 mV
-     - 104.6 mV
-     - 133.0 mV
+     - 119.1 mV
+     - 104.3 mV
+     - 132.0 mV
      - at least 80 mV at ss_105c
    * - Eye width at VREF
-     - 0.756 UI
-     - 0.700 UI
-     - 0.808 UI
+     - 0.752 UI
+     - 0.728 UI
+     - 0.788 UI
      - at least 0.50 UI at ss_105c
    * - Eye at its centre, transistors against model
-     - 121.5 against 129.1 mV, 6.3 %
-     - 108.6 against 118.1 mV, 8.8 %
-     - 131.8 against 137.2 mV, 4.0 %
+     - 121.7 against 129.0 mV, 5.9 %
+     - 106.0 against 115.6 mV, 9.0 %
+     - 131.0 against 140.3 mV, 7.1 %
      - at most 20 %
    * - Energy per bit: DCDLs, muxes, DQ driver and termination
-     - 0.306 pJ
-     - ..
-     - 0.337 pJ
+     - 0.312 pJ
+     - 0.267 pJ
+     - 0.343 pJ
      - at most 0.8 pJ at tt_25c
 
-The ss_105c column is from the same bench at the same commit in a separate run folder, whose
-energy figures were not kept.
+These runs use the wire estimate of the operating conditions (0.15 fF for each load pin that a net
+reaches). Before that estimate, the CI run at commit 467fa25 gave eye heights of 120.4, 105.7 and
+133.6 mV and eye widths of 0.764, 0.744 and 0.808 UI at tt_25c, ss_105c and ff_0c.
 
 Energy per bit by block, from the same runs (the strobe pair holds its DCDL4s, strobe mux,
 predrivers, legs and both terminations; the monitor is off in mission mode):
@@ -114,25 +113,32 @@ predrivers, legs and both terminations; the monitor is off in mission mode):
 
    * - Block
      - tt_25c
+     - ss_105c
      - ff_0c
    * - Clock phases and DCDL0..3
      - 0.021 pJ
+     - 0.018 pJ
      - 0.027 pJ
    * - Serializer
+     - 0.006 pJ
      - 0.005 pJ
      - 0.007 pJ
    * - Predrivers
-     - 0.019 pJ
      - 0.022 pJ
+     - 0.019 pJ
+     - 0.026 pJ
    * - DQ driver and termination
-     - 0.214 pJ
-     - 0.230 pJ
+     - 0.216 pJ
+     - 0.196 pJ
+     - 0.233 pJ
    * - Strobe pair
-     - 0.515 pJ (66.6 % of the total)
-     - 0.568 pJ (66.5 %)
+     - 0.534 pJ (66.9 % of the total)
+     - 0.489 pJ (67.4 %)
+     - 0.586 pJ (66.7 %)
    * - Total
-     - 0.774 pJ
-     - 0.853 pJ
+     - 0.798 pJ
+     - 0.726 pJ
+     - 0.877 pJ
 
 The total leaves out the ZQ replica and its VDDQ/2 divider. Both replica strings stay biased across
 VDDQ whenever the ZQ codes are set, mission mode included, and no run of the lane measures their
