@@ -111,12 +111,14 @@ def with_wires(deck):
     return "".join(lines[:at]) + "* WIRE ON THE NETS BETWEEN BLOCKS\n" + wires + "".join(lines[at:])
 
 
-def ngspice(folder, deck, outputs=()):
+def ngspice(folder, deck, outputs=(), wires=True):
     """One batch run of deck in folder; returns the log's text and the run's own CPU seconds.
 
-    Every run prints its CPU time as a note, so a bench's cost can be read run by run.
+    Every run prints its CPU time as a note, so a bench's cost can be read run by run. wires=False
+    leaves the deck's top-level nets bare (the stage-noise decks, whose top nets are forcing nodes).
     """
-    deck = with_wires(deck)
+    if wires:
+        deck = with_wires(deck)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     # A file of an earlier run must not stand in for one this run failed to write.

@@ -150,12 +150,12 @@ def run_deck(corner, folder, block, seed, params=(), outputs=()):
     return Run(log_figures(text), run_folder, cpu)
 
 
-def run_relaxed(run_folder, deck, outputs=()):
+def run_relaxed(run_folder, deck, outputs=(), wires=True):
     """One ngspice run. A deck that cuts its operating point's search short (SHORT_SEARCHES) and
     fails runs once more with ngspice's own search, which is slower and has converged where the
     short one did not, and then once more with a shunt on every node (SHUNT)."""
     try:
-        return ngspice(run_folder, deck, outputs)
+        return ngspice(run_folder, deck, outputs, wires)
     except SimulationError as failure:
         lines = deck.splitlines()
         if not any(line.strip() in SHORT_SEARCHES for line in lines):
@@ -163,10 +163,10 @@ def run_relaxed(run_folder, deck, outputs=()):
         print(f"# {run_folder.name}: {failure}; once more with ngspice's own operating-point search", flush=True)
         lines = [line for line in lines if line.strip() not in SHORT_SEARCHES]
     try:
-        return ngspice(run_folder, "\n".join(lines) + "\n", outputs)
+        return ngspice(run_folder, "\n".join(lines) + "\n", outputs, wires)
     except SimulationError as failure:
         print(f"# {run_folder.name}: {failure}; once more with {SHUNT}", flush=True)
-        return ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs)
+        return ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs, wires)
 
 
 class SeededCorner:
@@ -455,11 +455,16 @@ def stage_noise(corner, folder, group, seed, weights):
     outputs = [f"stage_set{number}.txt" for number in range(len(sets))]
     head, body = corner.head(source[0], seed), "\n".join(source[1:])
     run_folder = folder / group.deck
+    # The stage decks' top nets are forcing nodes, not routes, and with their wire the pseudo-transient
+    # operating point of seed 14's 4:1 deck at ff_0c failed under both biases. Without it each
+    # stage's noise is integrated over a slightly wider band.
     try:
-        text, cpu = run_relaxed(run_folder, head + noise.stage_deck(body, group.stages, weights), outputs)
+        text, cpu = run_relaxed(run_folder, head + noise.stage_deck(body, group.stages, weights), outputs,
+                                wires=False)
     except SimulationError as failure:
         print(f"# {run_folder.name}: {failure}; once more with the second bias", flush=True)
-        text, cpu = ngspice(run_folder, head + noise.stage_deck(body, group.stages, weights, second=True), outputs)
+        text, cpu = ngspice(run_folder, head + noise.stage_deck(body, group.stages, weights, second=True), outputs,
+                            wires=False)
     noise.check_trips(log_figures(text), group.stages, TRIP_TOLERANCE)
     parts = [noise.total_rms(*noise.read_spectrum(run_folder / output)) for output in outputs]
     return StageNoise(noise.quadrature(parts), len(group.stages), cpu)

@@ -200,18 +200,20 @@ def test_the_second_bias_starts_at_mid_rail_with_less_gain_and_damped_steps():
 def test_a_stage_deck_that_fails_every_search_runs_once_with_the_second_bias(tmp_path, monkeypatch):
     group = next(group for group in noise.GROUPS if group.deck == "stages_dcdl")
     weights = {noise.stage_key(stage): 1.0 for stage in group.stages}
-    decks = []
+    decks, wired = [], []
 
     class Corner:
         def head(self, title, seed):
             return title + "\n"
 
-    def relaxed(folder, deck, outputs=()):
+    def relaxed(folder, deck, outputs=(), wires=True):
         decks.append(deck)
+        wired.append(wires)
         raise mp.SimulationError("no operating point")
 
-    def second(folder, deck, outputs=()):
+    def second(folder, deck, outputs=(), wires=True):
         decks.append(deck)
+        wired.append(wires)
         folder.mkdir(parents=True, exist_ok=True)
         for output in outputs:
             (folder / output).write_text("".join(f"{10.0 ** k:g} 1e-20\n" for k in range(10)))
@@ -224,8 +226,10 @@ def test_a_stage_deck_that_fails_every_search_runs_once_with_the_second_bias(tmp
     assert len(decks) == 2
     assert "nodedamping" not in decks[0] and ".options nodedamping" in decks[1]
     assert result.stages == len(group.stages)
+    # the stage decks' top nets are forcing nodes and take no wire
+    assert wired == [False, False]
 
-    def failing(folder, deck, outputs=()):
+    def failing(folder, deck, outputs=(), wires=True):
         decks.append(deck)
         raise mp.SimulationError("no operating point either")
 
@@ -339,7 +343,7 @@ def test_noise_rx_deck_holds_the_dram_rx_receiver_first():
 def fake_ngspice(monkeypatch, failures):
     decks = []
 
-    def run(folder, deck, outputs=()):
+    def run(folder, deck, outputs=(), wires=True):
         decks.append(deck)
         if len(decks) <= failures:
             raise mp.SimulationError("ngspice failed (Error)")

@@ -246,3 +246,9 @@ def test_met_figures_pass_and_a_stale_row_is_named(monkeypatch, tmp_path, capsys
 def test_no_pending_list_fails(monkeypatch, tmp_path):
     log = LOG.replace("18.25", "22").replace("dr1_errors_post=2", "dr1_errors_post=0")
     assert run_plan_check(monkeypatch, tmp_path, log, None) not in (0, None)
+
+
+def test_a_net_on_several_ports_of_one_instance_gets_one_wire_line():
+    table = parasitics.pin_table([LOADS])
+    wires = parasitics.top_wires("title\nxtie high high high vdd 0 loads\n.end\n", table).splitlines()
+    assert wires == ["cwire_top0 high 0 {0.15f*wire*3}"]

@@ -295,7 +295,9 @@ def top_wires(deck, table):
     pins = net_pins(lines, table)
     nets = []
     for line in lines:
-        nets += [net for net in instance_of(line)[1] if not is_rail(net) and net not in nets]
+        for net in instance_of(line)[1]:
+            if not is_rail(net) and net not in nets:
+                nets.append(net)
     return "".join(f"cwire_top{index} {net} 0 {wire_cap(pins.get(net, 0))}\n" for index, net in enumerate(nets))
 
 
