@@ -38,6 +38,15 @@ cwire_vref vref 0 {0.15f*wire*3}
 cwire_rise q_rise 0 {0.15f*wire*2}
 cwire_fall q_fall 0 {0.15f*wire*2}
 
+* OPERATING POINT
+* With the strobe source at mid-rail the receiver's output latch sits at its metastable point, and
+* its clocks then leave the capture flip-flops' pass gates half on against the slicers' latches: at
+* ss_105c and 0 C no search found an operating point. The latch is held as a rising strobe edge
+* expects while the operating points are solved, and the plain Newton pass is skipped.
+.nodeset v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
+.ic v(xrx.xstrobe.mid_p)={vdd} v(xrx.xstrobe.mid_n)=0
+.option noopiter
+
 .control
 * VREF at the mean of the DC levels, which is the pad's operating point with the source at mid-rail
 op

@@ -150,8 +150,8 @@ Supply bounce
 The lane prints the peak-to-peak of each die rail against the board's ground over the PRBS run,
 and the spread of equal edges' crossing times at both pads. The strobe's spread is the rails' alone,
 because it is periodic on its own line; the DQ's also holds crosstalk and ISI from more than three
-bits back, so it bounds the bounce jitter from above. Same runs as above; ss_105c from its separate
-run.
+bits back, so it bounds the bounce jitter from above. The figures are from the lane runs above
+(commit 984ba75, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -161,24 +161,27 @@ run.
      - ss_105c
      - ff_0c
    * - Die VDDQ, VSS, core VDD, core VSS, peak to peak
-     - 71.9, 69.9, 71.4, 69.9 mV
-     - 54.4, 52.8, 54.0, 52.8 mV
-     - 87.7, 85.4, 86.9, 85.4 mV
+     - 26.4, 23.5, 23.6, 23.5 mV
+     - 23.4, 20.9, 20.8, 20.9 mV
+     - 30.0, 29.4, 29.1, 29.4 mV
    * - Strobe edge spread rms, controller pad and DRAM pad
-     - 0.34, 0.65 ps
-     - ..
-     - 0.56, 0.97 ps
+     - 0.47, 0.77 ps
+     - 0.55, 0.81 ps
+     - 0.41, 0.89 ps
    * - DQ edge spread rms, controller pad and DRAM pad
-     - 0.48, 1.36 ps
-     - ..
-     - 0.60, 1.47 ps
+     - 0.64, 1.56 ps
+     - 0.74, 1.54 ps
+     - 0.50, 1.66 ps
+
+The rails at commit 634fbe5, whose channel returned the board line on the board's ground, swung 72,
+54 and 88 mV on the die's VDDQ at the three corners; that return was reverted.
 
 The die's rails move together: the core's VSS sits on the die's VSS grid, so VSS to core VSS is
 zero. What costs eye is the
 part that does not move together. DR4 measures it as the eye at the DRAM pad with the nine
 drivers on the package against ideal rails on the same codes: 0.74, 4.85 and 1.39 mV at tt_25c,
-ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV. The bounce
-cost no row at commit 634fbe5.
+ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV; DR4 was
+not rerun under the wire estimate on every net. The bounce cost no row at commit 634fbe5.
 
 Package and supplies
 --------------------

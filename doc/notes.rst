@@ -663,3 +663,11 @@ DRAM receiver aperture outside its bracket
   Under the gate-pin count at ss_105c and wire=2, the receiver deck's 10 % point lay more than 5 ps
   ahead of the sampling instant, and the deck stopped. The 10 % and 90 % points are now bracketed
   within 10 ps of the instant, with eight halvings (0.04 ps).
+
+Receiver deck without an operating point at ss and 0 C
+  With the capture flip-flops on the DRAM slicers, the DR7 deck at ss_105c and 0 C found no
+  operating point by any search (the strobe source at mid-rail leaves the receiver's output latch
+  metastable, its clocks half open the flip-flops' pass gates, and those fight the slicers'
+  latches). Without the flip-flops the same deck converged. Fix: the receiver's latch is held as a
+  rising strobe edge expects while the operating points are solved, as in the receiver block decks,
+  with the plain Newton pass skipped. The DR7 figures at the three locked corners did not move.
