@@ -167,14 +167,17 @@ check: $(PACKAGES) all harness
 
 # DOUBLED WIRE LOADS AND CROSSED CORNERS (outside CI)
 # Every bench that holds a row, at the three corners with wire=1 and wire=2, and the datasheet's table
-# of each row's margin at both. About 350 CPU min.
+# of each row's margin at both. The FFE deck solves operating points only and takes no wire, so its
+# figures stand at both settings. About 280 CPU min.
 WIRE_RUN := build/wires
 .PHONY: wires crossed
 wires: $(PACKAGES) all harness
 	@mkdir -p $(WIRE_RUN)
-	$(SIGNOFF) sim -j 8 signoff/lane.toml train lane ffe --corner tt_25c,ss_105c,ff_0c --at wire=1,2 \
+	$(SIGNOFF) sim -j 8 signoff/lane.toml train lane --corner tt_25c,ss_105c,ff_0c --at wire=1,2 \
 		--out $(WIRE_RUN) > build/wires.log 2>&1 || { cat build/wires.log; exit 1; }
+	$(SIGNOFF) sim signoff/lane.toml ffe --out $(WIRE_RUN)/ffe >> build/wires.log 2>&1 || { cat build/wires.log; exit 1; }
 	$(PYTHON) tools/corner_table.py --run "make wires at $$(git rev-parse --short HEAD)" \
+		--no-wire $(WIRE_RUN)/ffe/spec/values.csv \
 		$(WIRE_RUN)/spec/values.csv > $(WIRE_RUN)/table.rst || { cat $(WIRE_RUN)/table.rst; exit 1; }
 	cp $(WIRE_RUN)/table.rst doc/wire_margins.rst
 

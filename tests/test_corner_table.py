@@ -94,3 +94,15 @@ def test_missing_values_and_unknown_rows_fail(tmp_path, limits):
     values = corner_table.read_values(values_file(tmp_path, ["gain,tt_25c wire=1,3,dB,schematic"]))
     with pytest.raises(TableError, match="gain"):
         corner_table.wire_table(limits, values)
+
+
+def test_a_bench_without_wire_stands_at_both_settings(tmp_path, limits):
+    values = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c,105.2,mV,schematic"]))
+    spread = corner_table.at_every_wire(values)
+    assert [(corner, settings, value) for _, corner, settings, value in spread] == [
+        ("ss_105c", {"wire": "1"}, 105.2), ("ss_105c", {"wire": "2"}, 105.2)]
+    eye = next(line for line in corner_table.wire_table(limits, spread).splitlines() if line.startswith("| eye"))
+    assert [item.strip() for item in eye.strip("|").split("|")][6:8] == ["105.2 (+25.2)", "105.2 (+25.2)"]
+    wired = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=2,93.8,mV,schematic"], "wired.csv"))
+    with pytest.raises(TableError, match="wire setting"):
+        corner_table.at_every_wire(wired)
