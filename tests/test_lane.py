@@ -997,7 +997,9 @@ WIRED_DECK = """title
 .subckt inner a b
 xi a b dram_rx
 .ends
-vclock clock 0 dc 0
+vclock source 0 dc 0
+rclock source clock 100
+vref_level vref 0 dc 0.5
 xdram dq_far clock vref q_rise q_fall vdd_dram 0 dram_rx
 .control
 run
@@ -1013,9 +1015,9 @@ def test_the_nets_between_blocks_get_their_wire_before_the_control_block(monkeyp
     monkeypatch.setattr(deck, "PIN_TABLE", table)
     lines = deck.with_wires(WIRED_DECK).splitlines()
     wires = [line for line in lines if line.startswith("cwire_top")]
+    # vref is held by its source and takes none
     assert wires == ["cwire_top0 dq_far 0 {0.15f*wire*2}", "cwire_top1 clock 0 {0.15f*wire*1}",
-                     "cwire_top2 vref 0 {0.15f*wire*3}", "cwire_top3 q_rise 0 {0.15f*wire*1}",
-                     "cwire_top4 q_fall 0 {0.15f*wire*1}"]
+                     "cwire_top2 q_rise 0 {0.15f*wire*1}", "cwire_top3 q_fall 0 {0.15f*wire*1}"]
     assert lines.index(wires[0]) > lines.index(".ends") and lines.index(wires[-1]) < lines.index(".control")
 
 

@@ -252,3 +252,11 @@ def test_a_net_on_several_ports_of_one_instance_gets_one_wire_line():
     table = parasitics.pin_table([LOADS])
     wires = parasitics.top_wires("title\nxtie high high high vdd 0 loads\n.end\n", table).splitlines()
     assert wires == ["cwire_top0 high 0 {0.15f*wire*3}"]
+
+
+def test_a_net_held_by_a_bench_source_takes_no_wire():
+    table = parasitics.pin_table([LOADS])
+    deck = "title\nvcode a 0 dc 0.7\nvstep b a dc 0.1\nrfeed c 0 1k\nxone a y b vdd 0 loads\nxtwo c y d vdd 0 loads\n.end\n"
+    assert parasitics.held_nets(parasitics.top_lines(deck)) == {"0", "a", "b"}
+    nets = [line.split()[1] for line in parasitics.top_wires(deck, table).splitlines()]
+    assert nets == ["y", "c", "d"]

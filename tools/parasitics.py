@@ -286,17 +286,34 @@ def top_lines(deck):
     return lines
 
 
+def held_nets(lines):
+    """Nets that the deck's ideal voltage sources hold, from ground through chains of sources."""
+    sources = [line.split()[1:3] for line in lines if line[0] == "v"]
+    held, grown = {"0"}, True
+    while grown:
+        grown = False
+        for plus, minus in sources:
+            for near, far in ((plus, minus), (minus, plus)):
+                if near in held and far not in held:
+                    held.add(far)
+                    grown = True
+    return held
+
+
 def top_wires(deck, table):
     """Wire lines for the deck's top-level nets that reach a block of the table, each with at least one pin.
 
-    Only the blocks' pins count: the deck's own sources, terminations and channel are the bench.
+    Only the blocks' pins count: the deck's own sources, terminations and channel are the bench. A
+    net that an ideal source holds takes none, because the source holds it whatever its load.
     """
-    lines = [line for line in top_lines(deck) if line[0] == "x" and instance_of(line)[0] in table]
+    top = top_lines(deck)
+    lines = [line for line in top if line[0] == "x" and instance_of(line)[0] in table]
     pins = net_pins(lines, table)
+    held = held_nets(top)
     nets = []
     for line in lines:
         for net in instance_of(line)[1]:
-            if not is_rail(net) and net not in nets:
+            if not is_rail(net) and net not in held and net not in nets:
                 nets.append(net)
     return "".join(f"cwire_top{index} {net} 0 {wire_cap(pins.get(net, 0))}\n" for index, net in enumerate(nets))
 
