@@ -153,13 +153,19 @@ def run_deck(corner, folder, block, seed, params=(), outputs=()):
 def run_relaxed(run_folder, deck, outputs=(), wires=True):
     """One ngspice run. A deck that cuts its operating point's search short (SHORT_SEARCHES) and
     fails runs once more with ngspice's own search, which is slower and has converged where the
-    short one did not, and then once more with a shunt on every node (SHUNT)."""
+    short one did not, and then once more with a shunt on every node (SHUNT). Any other deck that
+    stops on a time step too small runs once more with the shunt."""
     try:
         return ngspice(run_folder, deck, outputs, wires)
     except SimulationError as failure:
         lines = deck.splitlines()
         if not any(line.strip() in SHORT_SEARCHES for line in lines):
-            raise
+            # The monitor deck at ff_0c and wire=2 stopped on a time step too small at a comparator
+            # decision and ran through with the shunt.
+            if "timestep too small" not in str(failure).lower():
+                raise
+            print(f"# {run_folder.name}: {failure}; once more with {SHUNT}", flush=True)
+            return ngspice(run_folder, "\n".join(lines[:1] + [SHUNT] + lines[1:]) + "\n", outputs, wires)
         print(f"# {run_folder.name}: {failure}; once more with ngspice's own operating-point search", flush=True)
         lines = [line for line in lines if line.strip() not in SHORT_SEARCHES]
     try:

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SOURCES = ["Makefile", "requirements.txt", "rtl", "model", "tb", "bench"]
+SOURCES = ["Makefile", "requirements.txt", "rtl", "model", "tb", "bench", "tools"]
 
 # patch, the bench cases that must catch it, and a word the bench's miss must hold
 PLANTED = [

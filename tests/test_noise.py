@@ -340,13 +340,13 @@ def test_noise_rx_deck_holds_the_dram_rx_receiver_first():
 
 # OPERATING-POINT FALLBACK
 
-def fake_ngspice(monkeypatch, failures):
+def fake_ngspice(monkeypatch, failures, reason="Error"):
     decks = []
 
     def run(folder, deck, outputs=(), wires=True):
         decks.append(deck)
         if len(decks) <= failures:
-            raise mp.SimulationError("ngspice failed (Error)")
+            raise mp.SimulationError(f"ngspice failed ({reason})")
         return "x = 1\n", 1.0
     monkeypatch.setattr(mp, "ngspice", run)
     return decks
@@ -367,6 +367,16 @@ def test_run_relaxed_passes_on_other_failures(monkeypatch, tmp_path):
     with pytest.raises(mp.SimulationError):
         mp.run_relaxed(tmp_path, "title\n.options gminsteps=0\nr1 a 0 1\n")
     assert len(decks) == 3
+
+
+def test_run_relaxed_repeats_a_time_step_too_small_once_with_the_shunt(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, 1, "Timestep too small")
+    assert mp.run_relaxed(tmp_path, "title\nr1 a 0 1\n") == ("x = 1\n", 1.0)
+    assert decks == ["title\nr1 a 0 1\n", f"title\n{mp.SHUNT}\nr1 a 0 1\n"]
+    decks = fake_ngspice(monkeypatch, 2, "Timestep too small")
+    with pytest.raises(mp.SimulationError):
+        mp.run_relaxed(tmp_path, "title\nr1 a 0 1\n")
+    assert len(decks) == 2
 
 
 def test_run_relaxed_adds_the_shunt_after_the_title_on_its_third_try(monkeypatch, tmp_path):
