@@ -265,16 +265,21 @@ bringing each ball to 50 ohm. That gives a loop L of 188 pH for a middle DQ ball
 Crossed corners
 ---------------
 
-Each block's shortest bench ran once at each crossing (``make crossed``, schematic, seed 1): the
-block decks behind the model with the logic trained on their model, the FFE deck of the driver,
-the serializer's DR1 deck and the DRAM strobe receiver's DR7 deck. A bench whose deck takes none
-of a crossing's settings is the locked corner's run. The runs are at commit 634fbe5
-(see Lane on transistors). Every block works at every crossing and every row and plan figure is
-met; the logic trains without a flag in at most 28.1 us. The
-least-margin figures are the serializer's window at ff_0c with VDD high and VDDQ low (21.9 ps
-against 20 ps) and the DR7 swing at VDDQ high (92.2 % against 90 %). The stage-noise decks at ss and
-0 C needed the second bias, and a params run at ss_105c with VDD high failed sign-off on a
-retry note before the note was put on one line; both are in the design failure notes.
+Each block's shortest bench ran once at each crossing (``tools/crossed.py run``, as ``make
+crossed`` runs it, schematic, seed 1): the block decks behind the model with the logic trained on
+their model, the FFE deck of the driver, the serializer's DR1 deck and the DRAM strobe receiver's
+DR7 deck. A bench whose deck takes none of a crossing's settings is the locked corner's run. The
+runs are on the wire estimate for every net, at commits 51c1b32 to d2d394b, which differ in the
+bench scripts and the DR7 deck only, and ss_0c ran again at 30a60a0.
+
+At seven crossings every block works and every FFE row and plan figure is met, and the logic trains
+without a flag in at most 28.1 us. At ss and 0 C the DR7 deck first found no operating point with
+the DRAM's capture flip-flops on the receiver's clocks; with the receiver's latch held while the
+operating point is solved it works there (duty 50.85 %, swing 103.0 %). The DRAM receiver's
+stage-noise deck, one of the block decks behind the model's noise budget, still finds no operating
+point at ss and 0 C under either bias, so no model was trained at that crossing; that case is listed
+in ``signoff/pending``. The least margins are DR1's 20.4 ps against 20 ps at ss with VDDQ high (the
+ss_105c run, since the DR1 deck takes no VDDQ) and the DR7 swing of 92.1 % against 90 % there.
 
 .. include:: crossed_corners.rst
 

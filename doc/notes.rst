@@ -671,3 +671,11 @@ Receiver deck without an operating point at ss and 0 C
   latches). Without the flip-flops the same deck converged. Fix: the receiver's latch is held as a
   rising strobe edge expects while the operating points are solved, as in the receiver block decks,
   with the plain Newton pass skipped. The DR7 figures at the three locked corners did not move.
+
+Receiver stage noise at ss and 0 C (open)
+  At the ss_105c crossing at 0 C the DRAM receiver's stage-noise deck finds no operating point
+  under either bias, and neither the 1 Gohm shunt nor initial states for the capture flip-flops'
+  latches helped (crossed run at 30a60a0). The deck holds the receiver's clocks at their trip, so
+  the capture flip-flops' pass gates stand half open between the slicers' latches and their own.
+  The same crossing's block decks had converged at 51c1b32, while the stage decks still carried
+  the top-level wire. The DR7 deck of the same receiver works at that crossing.

@@ -106,3 +106,21 @@ def test_a_bench_without_wire_stands_at_both_settings(tmp_path, limits):
     wired = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=2,93.8,mV,schematic"], "wired.csv"))
     with pytest.raises(TableError, match="wire setting"):
         corner_table.at_every_wire(wired)
+
+
+def test_a_run_at_the_corners_own_settings_stands_at_wire_1(tmp_path, limits):
+    values = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c,105.2,mV,schematic"]))
+    assert [settings for _, _, settings, _ in corner_table.at_own_wire(values)] == [{"wire": "1"}]
+    wired = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=2,93.8,mV,schematic"], "wired.csv"))
+    with pytest.raises(TableError, match="wire setting"):
+        corner_table.at_own_wire(wired)
+
+
+def test_signoffs_wire_settings_are_read_as_numbers(tmp_path, limits):
+    lines = ["eye,ss_105c wire=1.0,105.2,mV,schematic", "eye,ss_105c wire=2.0,93.8,mV,schematic"]
+    table = corner_table.wire_table(limits, corner_table.read_values(values_file(tmp_path, lines)))
+    eye = next(line for line in table.splitlines() if line.startswith("| eye"))
+    assert [item.strip() for item in eye.strip("|").split("|")][6:8] == ["105.2 (+25.2)", "93.8 (+13.8)"]
+    garbled = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=x,93.8,mV,schematic"], "bad.csv"))
+    with pytest.raises(TableError, match="wire setting"):
+        corner_table.wire_table(limits, garbled)

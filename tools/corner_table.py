@@ -144,7 +144,10 @@ def wire_table(limits, values):
     def place(corner, settings):
         if "wire" not in settings:
             raise TableError(f"a value at {corner} gives no wire setting")
-        return (corner, settings["wire"])
+        try:
+            return (corner, f"{float(settings['wire']):g}")
+        except ValueError:
+            raise TableError(f"cannot read the wire setting of a value at {corner}") from None
     found = worst(limits, values, place)
     header = ["Row", "Limit", "Unit", "From"] + [f"{corner} w{wire}" for corner in CORNERS for wire in WIRES]
     body = []
@@ -169,18 +172,31 @@ def at_every_wire(values):
     return spread
 
 
+def at_own_wire(values):
+    """Values of runs at a corner's own settings, whose wire is 1."""
+    taken = []
+    for row, corner, settings, value in values:
+        if "wire" in settings:
+            raise TableError(f"the row {row} at {corner} has a wire setting of its own")
+        taken.append((row, corner, {**settings, "wire": "1"}, value))
+    return taken
+
+
 def main():
     parser = argparse.ArgumentParser(description="the datasheet's table of margins at wire=1 and wire=2")
     parser.add_argument("--limits", default="signoff/lane.limits.toml")
     parser.add_argument("--run", required=True, help="the run that made the figures, named in the table's note")
     parser.add_argument("--no-wire", action="append", default=[], metavar="VALUES",
                         help="values.csv of a bench whose deck takes no wire; its figures stand at both settings")
-    parser.add_argument("values", nargs="+", help="values.csv of signoff sim")
+    parser.add_argument("--own-wire", action="append", default=[], metavar="VALUES",
+                        help="values.csv of a run at the corners' own settings, which set wire=1")
+    parser.add_argument("values", nargs="*", help="values.csv of signoff sim run with --at wire=...")
     args = parser.parse_args()
     try:
         limits = read_limits(args.limits)
         values = [value for path in args.values for value in read_values(path)]
         values += [value for path in args.no_wire for value in at_every_wire(read_values(path))]
+        values += [value for path in args.own_wire for value in at_own_wire(read_values(path))]
         table = wire_table(limits, values)
     except TableError as failure:
         sys.exit(f"corner_table: {failure}")
