@@ -286,9 +286,21 @@ ss_105c run, since the DR1 deck takes no VDDQ) and the DR7 swing of 92.1 % again
 Doubled wire loads
 ------------------
 
-The table of each row's margin at wire=1 and wire=2 at every corner (``make wires``) is not made
-yet, because the per-pin wire estimate is not merged. At ss_105c with doubled local-net wire loads
-the CI run of bc47923 gave 0 errors in 263 bits, 93.8 mV, 0.764 UI and 15.1 % agreement.
+The table below gives each row's worst figure and margin at wire=1 and wire=2 at each corner,
+from the runs that its note names (``make wires`` makes the whole table in one run, about 280 CPU
+minutes). Three of its runs were not made: the train bench at tt_25c and ff_0c and the lane at
+ff_0c, each with wire=2, so those cells are empty. A row's figure is printed at every corner that
+its bench ran, including corners where the row is not judged.
+
+At ss_105c the doubled wire takes the eye from 104.3 to 86.9 mV and the width from 0.728 to
+0.700 UI, and every bit is still received. Two figures that CI judges at wire=1 miss at ss_105c
+with wire=2: the quadrature error of seed 10 reaches 2.27 ps against 2 ps, and the model's eye at
+the centre is 109.5 mV where the transistors' is 89.6 mV, 22.2 % against 20 %. Neither cause was
+analysed in these runs. The stretch
+row's 50 +-1 % duty misses at ss_105c and ff_0c even at wire=1 (48.90 and 48.97 %, seed 14's
+fourth alignment, which the model also predicts), while the duty row's 48.5 to 51.5 % is met.
+
+.. include:: wire_margins.rst
 
 DRAM model
 ----------

@@ -124,3 +124,17 @@ def test_signoffs_wire_settings_are_read_as_numbers(tmp_path, limits):
     garbled = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=x,93.8,mV,schematic"], "bad.csv"))
     with pytest.raises(TableError, match="wire setting"):
         corner_table.wire_table(limits, garbled)
+
+
+def test_a_configuration_adds_its_own_rows_to_the_included_limits(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
+    config = tmp_path / "signoff" / "lane.toml"
+    config.write_text('include = "signoff/limits.toml"\n\n[[spec]]\nname = "mission"\nfigure = "train.ohm"\n'
+                      'min = 43.2\nmax = 52.8\nunit = "ohm"\n')
+    rows = corner_table.read_limits(config)
+    assert sorted(rows) == ["ber", "duty", "eye", "mission"]
+    assert rows["mission"]["min"] == 43.2
+    (tmp_path / "signoff" / "limits.toml").unlink()
+    with pytest.raises(TableError):
+        corner_table.read_limits(config)

@@ -22,12 +22,15 @@ class TableError(Exception):
 # READING
 
 def read_limits(path):
-    """Rows of a limits file by name: figure, bounds, unit and whether it is a stretch row."""
+    """Rows of a configuration or limits file by name, its included file's first: figure, bounds, unit
+    and whether it is a stretch row. An include is read from the project's root, as signoff reads it."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as failure:
         raise TableError(f"{path}: {failure}")
     rows = {}
+    if "include" in data:
+        rows.update(read_limits(Path(path).resolve().parent.parent / data["include"]))
     for spec in data.get("spec", []):
         if "min" not in spec and "max" not in spec:
             raise TableError(f"{path}: row {spec.get('name')} has no bound")
@@ -184,7 +187,7 @@ def at_own_wire(values):
 
 def main():
     parser = argparse.ArgumentParser(description="the datasheet's table of margins at wire=1 and wire=2")
-    parser.add_argument("--limits", default="signoff/lane.limits.toml")
+    parser.add_argument("--limits", default="signoff/lane.toml")
     parser.add_argument("--run", required=True, help="the run that made the figures, named in the table's note")
     parser.add_argument("--no-wire", action="append", default=[], metavar="VALUES",
                         help="values.csv of a bench whose deck takes no wire; its figures stand at both settings")
