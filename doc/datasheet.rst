@@ -295,7 +295,7 @@ its bench ran, including corners where the row is not judged.
 At ss_105c the doubled wire takes the eye from 104.3 to 86.9 mV and the width from 0.728 to
 0.700 UI, and every bit is still received. Two figures that CI judges at wire=1 miss at ss_105c
 with wire=2: the quadrature error of seed 10 reaches 2.27 ps against 2 ps, and the model's eye at
-the centre is 109.5 mV where the transistors' is 89.6 mV, 22.2 % against 20 %. Neither cause was
+the centre is 115.5 mV where the transistors' is 94.5 mV, 22.2 % against 20 %. Neither cause was
 analysed in these runs. The stretch
 row's 50 +-1 % duty misses at ss_105c and ff_0c even at wire=1 (48.90 and 48.97 %, seed 14's
 fourth alignment, which the model also predicts), while the duty row's 48.5 to 51.5 % is met.
