@@ -297,8 +297,9 @@ At ss_105c the doubled wire takes the eye from 104.3 to 86.9 mV and the width fr
 with wire=2: the quadrature error of seed 10 reaches 2.27 ps against 2 ps, and the model's eye at
 the centre is 115.5 mV where the transistors' is 94.5 mV, 22.2 % against 20 %. Neither cause was
 analysed in these runs. The stretch
-row's 50 +-1 % duty misses at ss_105c and ff_0c even at wire=1 (48.90 and 48.97 %, seed 14's
-fourth alignment, which the model also predicts), while the duty row's 48.5 to 51.5 % is met.
+row's 50 +-1 % duty misses at ss_105c and ff_0c even at wire=1: 48.90 % at ss_105c in seed 14's
+fourth alignment, where the model gives 48.85 %, and 48.97 % at ff_0c in seed 10's first alignment,
+where the model gives 49.34 %. The duty row's 48.5 to 51.5 % is met.
 
 .. include:: wire_margins.rst
 
