@@ -180,8 +180,9 @@ The die's rails move together: the core's VSS sits on the die's VSS grid, so VSS
 zero. What costs eye is the
 part that does not move together. DR4 measures it as the eye at the DRAM pad with the nine
 drivers on the package against ideal rails on the same codes: 0.74, 4.85 and 1.39 mV at tt_25c,
-ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV; DR4 was
-not rerun under the wire estimate on every net. The bounce cost no row at commit 634fbe5.
+ss_105c and ff_0c (``make dr4`` at commit 634fbe5, schematic), against the plan's 5 mV. Under the
+wire estimate on every net, ``make review`` in the CI run of 30a60a0 gave 4.21 mV at ss_105c, where
+the plan sets it; the other two corners were not rerun.
 
 Package and supplies
 --------------------
