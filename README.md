@@ -25,68 +25,103 @@ monitor offset are corrected where they close the eye.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 467fa25 (2026-12-22): `signoff run
+Figures from the clean-clone CI run of commit 30a60a0 (2026-12-23): `signoff run
 signoff/lane.toml` (`train`, `lane`, `ffe` and `logic` benches), except where a row names another
-run. The transistor figures are from the schematic netlists on the codes the logic found on the
-model at the same corner and seed, as the logic outputs them; the model and link-budget figures
-are marked model.
+run. The transistor figures are from the schematic netlists, on the codes that the logic found on
+the model at the same corner and seed. Model and link-budget figures are marked model.
+
+The transistor figures now carry the wire estimate for every net, 0.15 fF for each load pin that a
+net reaches (see `doc/datasheet.rst`). The FFE deck solves operating points only, so the wire load
+does not enter its figures. Before the estimate, the CI run of 467fa25 gave 120.4, 105.7 and
+133.6 mV of eye at tt_25c, ss_105c and ff_0c.
 
 | figure | tt_25c | ss_105c | ff_0c | specification row |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, aggressors switching (`lane`, schematic) | 0 / 263 | 0 / 263 | 0 / 263 | prbs_tt, prbs: 0; at least 254 bits |
-| eye height at the slicers' instants, DRAM pad (`lane`, schematic) | 120.4 mV | 105.7 mV | 133.6 mV | eye_height: at least 80 mV at ss_105c |
-| eye width at VREF (`lane`, schematic) | 0.764 UI | 0.744 UI | 0.808 UI | eye_width: at least 0.50 UI at ss_105c |
-| energy per bit of the DCDLs, muxes, DQ driver and termination (`lane`, schematic) | 0.307 pJ | 0.261 pJ | 0.337 pJ | energy: at most 0.8 pJ/bit at tt_25c |
-| energy per bit of the strobe pair: DCDL4s, predrivers, legs, both terminations (`lane`, schematic) | 0.512 pJ | 0.467 pJ | 0.563 pJ | none (DR26) |
-| eye at each eye's own centre, transistors against model, same PRBS7 bits (`lane`) | 121.9 against 130.6 mV, 7.1 % | 106.9 against 116.2 mV, 8.7 % | 132.3 against 140.5 mV, 6.2 % | model_agreement: at most 20 % |
-| sampling instants from their own UI's eye centre, UIs 0 to 3 (`lane`, schematic) | +1.5, +3.1, +2.8, -0.7 ps | +1.1, +4.0, +2.9, -1.9 ps | +2.1, +3.9, +1.1, +1.9 ps | none (DR25) |
+| eye height at the slicers' instants, DRAM pad (`lane`, schematic) | 119.2 mV | 104.3 mV | 132.0 mV | eye_height: at least 80 mV at ss_105c |
+| eye width at VREF (`lane`, schematic) | 0.752 UI | 0.728 UI | 0.788 UI | eye_width: at least 0.50 UI at ss_105c |
+| energy per bit of the DCDLs, muxes, DQ driver and termination (`lane`, schematic) | 0.312 pJ | 0.267 pJ | 0.343 pJ | energy: at most 0.8 pJ/bit at tt_25c |
+| energy per bit of the strobe pair: DCDL4s, predrivers, legs, both terminations (`lane`, schematic) | 0.530 pJ | 0.485 pJ | 0.581 pJ | none (DR26) |
+| eye at each eye's own centre, transistors against model, same PRBS7 bits (`lane`) | 121.8 against 129.0 mV, 5.9 % | 106.0 against 115.6 mV, 9.0 % | 131.0 against 140.3 mV, 7.1 % | model_agreement: at most 20 % |
+| sampling instants from their own UI's eye centre, UIs 0 to 3 (`lane`, schematic) | +2.5, +3.9, +3.3, 0.0 ps | +3.2, +6.1, +4.5, -0.3 ps | +2.3, +4.2, +1.3, +2.0 ps | none (DR25) |
 | aggressors quiet against switching, 20 words, 143 bits compared (`dr4_lane` at ss_105c, run on the working tree committed as 4a5df96, schematic) | | eye 113.5 against 105.7 mV (7.8 mV), width 0.812 against 0.752 UI | | none (DR4) |
-| training time, seeds 1, 10, 14 (`train`, model) | 24.1, 16.2, 24.1 µs | 20.2, 20.2, 24.1 µs | 20.2, 16.3, 16.3 µs | training_time: at most 40 µs |
-| random noise at the slicer input, measured by the block decks, seeds 1, 10, 14 (`train`, schematic) | 1.67, 1.67, 1.65 mV rms | 1.94, 1.93, 1.91 mV rms | 1.62, 1.61, 1.60 mV rms | ber_noise: at least 1 mV assumed |
-| random jitter of the sampling instant, measured, seeds 1, 10, 14 (`train`, schematic) | 1.47, 1.49, 1.52 ps rms | 2.05, 2.08, 2.11 ps rms | 1.20, 1.21, 1.24 ps rms | ber_jitter: at least 0.5 ps assumed |
-| error rate of the worst DQ at the measured noise and jitter, seeds 1, 10, 14 (`train`, model estimate) | below 1e-40, 1e-27.3, 1e-26.2 | 1e-23.3, 1e-18.4, 1e-13.7 | below 1e-40 for all three | ber: at most 1e-12 |
-| noise and jitter at which the worst DQ reaches 1e-12, seeds 1, 10, 14 (`train`, model) | 9.2, 7.4, 7.6 mV; 3.6, 2.9, 2.9 ps | 7.6, 6.1, 4.0 mV; 3.4, 3.0, 2.4 ps | 10.1, 8.5, 8.3 mV; 4.0, 3.5, 3.3 ps | none |
+| training time, seeds 1, 10, 14 (`train`, model) | 20.2, 20.2, 24.1 µs | 20.2, 20.2, 20.2 µs | 24.2, 20.2, 24.2 µs | training_time: at most 40 µs |
+| random noise at the slicer input, measured by the block decks, seeds 1, 10, 14 (`train`, schematic) | 1.69, 1.69, 1.64 mV rms | 1.96, 1.95, 1.90 mV rms | 1.64, 1.64, 1.58 mV rms | ber_noise: at least 1 mV assumed |
+| random jitter of the sampling instant, measured, seeds 1, 10, 14 (`train`, schematic) | 1.49, 1.50, 1.54 ps rms | 2.07, 2.10, 2.16 ps rms | 1.21, 1.21, 1.25 ps rms | ber_jitter: at least 0.5 ps assumed |
+| error rate of the worst DQ at the measured noise and jitter, seeds 1, 10, 14 (`train`, model estimate) | below 1e-40, 1e-27.1, 1e-25.7 | 1e-24.9, 1e-22.2, 1e-14.3 | below 1e-40 for all three | ber: at most 1e-12 |
+| noise and jitter at which the worst DQ reaches 1e-12, seeds 1, 10, 14 (`train`, model) | 9.2, 7.3, 7.5 mV; 3.7, 2.9, 2.8 ps | 7.9, 6.7, 4.5 mV; 3.6, 3.3, 2.5 ps | 10.0, 8.4, 8.2 mV; 3.9, 3.4, 3.4 ps | none |
 | ZQ pull-up on the codes while calibrating, FFE off, seeds 1, 10, 14 (`train`, schematic) | 47.7, 47.9, 47.9 ohm | 48.2, 48.3, 48.3 ohm | 47.1, 47.3, 47.3 ohm | zq_pullup: 43.2 to 52.8 ohm |
 | ZQ pull-down, the same (`train`, schematic) | 48.0, 47.9, 48.0 ohm | 49.1, 49.1, 49.1 ohm | 47.9, 47.8, 47.9 ohm | zq_pulldown: 43.2 to 52.8 ohm |
 | pull-up in mission mode, FFE_P 10, 12 and 7, every leg one way, seeds 1, 10, 14 (`train`, schematic) | 47.9, 47.8, 47.8 ohm | 48.1, 48.3, 48.3 ohm | 47.3, 47.2, 47.3 ohm | zq_pullup_mission: 43.2 to 52.8 ohm |
 | pull-down in mission mode, the same (`train`, schematic) | 47.9, 47.9, 47.9 ohm | 49.1, 49.1, 49.1 ohm | 47.8, 47.9, 47.8 ohm | zq_pulldown_mission: 43.2 to 52.8 ohm |
-| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 49.7 to 50.5, 49.2 to 50.1, 49.4 to 49.9 % | 49.6 to 50.6, 49.7 to 51.0, 49.1 to 50.6 % | 49.3 to 49.9, 49.1 to 50.0, 49.5 to 50.3 % | duty: 48.5 to 51.5 %; duty_stretch: 49 to 51 % |
-| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.65, 1.32, 0.70 ps | 0.36, 1.83, 1.95 ps | 0.78, 0.57, 0.48 ps | quad_error: at most 2 ps |
-| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.06 ps | 0.07 ps | 0.04 ps | none (DR10 budget 0.25 ps) |
-| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 1.8, 2.6, 1.7 LSB | 1.1, 1.1, 1.9 LSB | 1.7, 2.0, 1.4 LSB | none (DR13) |
+| 1100 duty, four alignments, seeds 1, 10, 14 (`train`, schematic) | 50.36 to 50.93, 49.27 to 49.75, 49.30 to 50.00 % | 49.75 to 50.78, 49.82 to 50.27, 48.90 to 50.66 % | 49.25 to 49.67, 48.97 to 50.07, 49.79 to 50.47 % | duty: 48.5 to 51.5 %; duty_stretch: 49 to 51 %, missed at ss_105c and ff_0c |
+| quadrature error, worst UI of seeds 1, 10, 14 (`train`, schematic) | 0.68, 1.30, 1.10 ps | 0.32, 1.02, 0.79 ps | 0.64, 0.75, 0.34 ps | quad_error: at most 2 ps |
+| strobe alternation at the placed code, seed 1 (`train`, schematic) | 0.09 ps | 0.03 ps | 0.09 ps | none (DR10 budget 0.25 ps) |
+| model's frame averages against the transistors', worst of six frames, seeds 1, 10, 14 (`train`) | 1.6, 2.4, 2.4 LSB | 1.8, 1.0, 2.6 LSB | 1.3, 2.2, 1.5 LSB | none (DR13) |
 | FFE de-emphasis, codes 0 and 15, steps (`ffe`, schematic, ZQ codes from the deck's own search) | 0 to 12.0 dB, 15 | 0 to 8.1 dB, 15 | 0 to 25.2 dB, 15 | ffe_zero 0.1 dB, ffe_range 6 dB, ffe_steps 6 |
 
-The error-rate figure is a statistical estimate from the model's measured responses with the
-noise and jitter that the block decks measured at the same corner and seed (slicer, termination
-and VREF noise; DCDL, serializer, predriver, strobe-path and supply-induced jitter, the last from
-a stated 2 mV rms of random core-rail noise); both sums lie above the specification's least values
-at every corner, so the budget assumes the measured ones. The least margin is seed 14 at ss_105c,
-the seed whose DRAM slicer offset lies beyond 2 sigma, whose model places two of its four
-sampling instants 8.0 and 8.8 ps before their eye centres: 4.0 mV of noise or 2.4 ps of jitter.
-A million-bit model run at ss_105c counted errors within a factor of 1.4 of the estimate at two
-raised noise levels, and none at the measured noise and jitter (`make long-run`,
-`doc/long_run.rst`, an earlier run). A transistor run of 263 bits shows only that those bits were
-received. The lane at ss_105c with doubled wire loads (stretch rows) gave 0 errors in 263 bits,
-92.4 mV and 0.744 UI, and agreement of 17.8 %. The duty and quadrature rows are met at every
-corner and seed, and so is the stretch row's 50 ±1 % duty. Nothing here is from an extracted
-layout, and no layout exists yet.
+The error-rate figure is a statistical estimate from the model's measured responses, with the
+noise and jitter that the block decks measured at the same corner and seed. The noise sum holds
+the slicer, termination and VREF noise. The jitter sum holds the DCDL, serializer, predriver,
+strobe-path and supply-induced jitter, the last from a stated 2 mV rms of random core-rail noise.
+Both sums lie above the specification's least values at every corner, so the budget assumes the
+measured ones.
+
+The least margin is seed 14 at ss_105c, whose DRAM slicer offset lies beyond 2 sigma. Its model
+places two of its four sampling instants 7.1 and 8.1 ps before their eye centres, and the worst DQ
+reaches 1e-12 at 4.5 mV rms of noise or 2.5 ps rms of jitter. A million-bit model run at ss_105c
+counted errors within a factor of 1.4 of the estimate at two raised noise levels, and none at the
+measured noise and jitter (`make long-run` at 41a4f81, `doc/long_run.rst`). A transistor run of
+263 bits shows only that those bits were received.
+
+The duty and quadrature rows are met at every corner and seed. The stretch row duty_stretch
+(50 ±1 %) is missed at two corners:
+
+- ss_105c, seed 14, fourth alignment: 48.90 %, where the model gives 48.85 %.
+- ff_0c, seed 10, first alignment: 48.97 %, where the model gives 49.34 %.
+
+This is not a CI failure, because sign-off prints a stretch row as a note and does not judge it.
+The verdict line reads `SIGNOFF OPEN lane (not signed off)` with 23 of 30 spec items passed. The
+seven open items are the flow rows, whose OpenROAD flow script is not built yet (`signoff/pending`),
+and the CI run returned 0.
+
+The other stretch rows are met. The lane at ss_105c with doubled wire loads (wire=2) received all
+263 bits, with an eye of 86.9 mV and 0.700 UI. Its eye at the centre is 94.5 mV on the transistors
+against 115.5 mV on the model, 22.2 % apart. That is above the 20 % of model_agreement, which
+sign-off judges at wire=1 only. Nothing here is from an extracted layout, and no layout exists yet.
 
 In mission mode the DQ driver holds the units that ZQ enabled, FFE_P of them on the post-cursor,
 because the logic takes them out of the main code (main_pu and main_pd). The datasheet
-(`doc/datasheet.rst`) gives the channel, package and crossed corners, and its lane tables come from
-runs at commit 634fbe5, which also returned the board line on the board's ground; that return was
-reverted because the model's error-rate estimate for seed 14 at ss_105c then exceeded 1e-12.
+(`doc/datasheet.rst`) gives the channel, the package and the crossed corners
+(`doc/crossed_corners.rst`). Its lane tables come from lane runs at 984ba75 under the same wire
+estimate. It also holds the margin table at wire=1 and wire=2 (`doc/wire_margins.rst`), from the
+runs that the table names. Three of those runs are missing: the train bench at tt_25c and ff_0c and
+the lane at ff_0c, each with wire=2.
 
-The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 28.0 minutes and 171 CPU
-minutes. Bench CPU minutes, as the benches print them under that load: `train` 30.8, 24.4 and 28.2
-(tt_25c, ss_105c, ff_0c), `lane` 17.4, 15.6 and 18.5, the lane at ss_105c with doubled wire loads
-15.6; `ffe` takes seconds and `logic` about 3. The `train` bench runs niced under the lanes and
-ends last; in that run four of its block decks failed an operating-point search or a transient
-and converged on a later try (tt_25c seed 14 stages_driver and stages_strobe, ff_0c seed 10
-stages_dcdl and seed 14 supply_steps, `doc/notes.rst`). The PRBS runs are the longest single jobs,
-then the check runs and the parameter step's pattern runs. Every ngspice run prints its CPU time
-and Newton iterations in the bench's log. The review runs met every plan figure (DR1 worst margin
-21.9 ps, DR4 closure at the DRAM pad 3.0 mV at ss_105c, DR7 duty 50.8 to 51.5 %).
+The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took 55.6 minutes of wall time and
+316.0 CPU minutes (user plus sys), with 927 unit tests passed and 3 expected failures. The run
+shared the machine with other simulations, so its wall and CPU times are above those of an idle
+machine. Bench CPU minutes as the benches print them:
+
+| bench | tt_25c | ss_105c | ff_0c | ss_105c, wire=2 |
+|---|---|---|---|---|
+| `train` | 57.07 | 46.57 | 52.77 | |
+| `lane` | 30.05 | 27.08 | 35.20 | 26.45 |
+
+The `train` bench runs niced under the lanes. The lane's PRBS runs are the longest single jobs
+(15.1 to 24.4 CPU minutes), then the check runs (4.2 to 5.6) and the parameter step's pattern runs
+(3.9 to 4.5). Every ngspice run prints its CPU time and Newton iterations in the bench's log. In
+this run five of the train bench's block decks failed a first try and converged on a later one
+(`doc/notes.rst`):
+
+- tt_25c, seed 10, stages_receiver, with the second bias.
+- tt_25c, seed 14, stages_driver, with ngspice's own operating-point search.
+- tt_25c, seed 14, stages_strobe, with the 1 Gohm shunt.
+- ff_0c, seed 10, stages_dcdl, with ngspice's own operating-point search.
+- ff_0c, seed 14, supply_steps, with the 1 Gohm shunt.
+
+The review runs met every plan figure. The DR1 worst margin is 20.4 ps against 20 ps at ss_105c,
+the DR4 closure at the DRAM pad is 4.2 mV at ss_105c, and the DR7 duty is 50.8 to 51.5 %.
 
 ## Training logic
 
