@@ -679,3 +679,17 @@ Receiver stage noise at ss and 0 C (open)
   the capture flip-flops' pass gates stand half open between the slicers' latches and their own.
   The same crossing's block decks had converged at 51c1b32, while the stage decks still carried
   the top-level wire. The DR7 deck of the same receiver works at that crossing.
+
+Stage-noise decks with the nets' wire
+  With the top-level wire on its forcing nodes, seed 14's 4:1 stage deck at ff_0c found no
+  operating point under either bias, and seed 14's strobe stage deck at tt_25c failed even with the
+  1 Gohm shunt that had carried it before. Fix: the stage decks take no top-level wire, since their
+  top nets are forcing nodes and not routes; each stage's noise is then integrated over a slightly
+  wider band. The strobe deck at tt_25c again converges with the shunt.
+
+Monitor deck at ff and doubled wire
+  The monitor deck at ff_0c with wire=2 stopped on a time step too small at 0.91 ns, with the
+  top-level wire on its pad, clock and output together (any one of them alone ran through). A
+  25 ps step limit did not help. Fix: a block deck that stops on a time step too small runs once
+  more with the 1 Gohm shunt, with which the same deck ran through when run by hand. The lane at
+  ff_0c with wire=2 was not rerun with it.
