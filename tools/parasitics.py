@@ -225,8 +225,7 @@ def add_estimates(text, params=(), table=None):
     table = table or pin_table([text])
     out = []
     ports = None
-    body = []
-    order = []
+    body, order, seen = [], [], set()
     scale = ""
     for line in logical_lines(text):
         stripped = line.strip()
@@ -238,7 +237,7 @@ def add_estimates(text, params=(), table=None):
             ports = {t.lower() for t in tokens[2:] if "=" not in t}
             head = [line.rstrip()] + list(params)
             scale = "*mult" if any(t.lower().startswith("mult=") for t in " ".join(head).split()) else ""
-            body, order = [], []
+            body, order, seen = [], [], set()
             out.append(" ".join(head))
             continue
         if lower.startswith(".ends"):
@@ -256,7 +255,8 @@ def add_estimates(text, params=(), table=None):
             body.append(stripped.split("$")[0].lower())
             for net in element_nodes(stripped):
                 key = net.lower()
-                if key not in ports and not is_rail(key) and key not in {n.lower() for n in order}:
+                if key not in ports and not is_rail(key) and key not in seen:
+                    seen.add(key)
                     order.append(net)
         out.append(line)
     if ports is not None:
