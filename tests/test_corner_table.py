@@ -98,22 +98,22 @@ def test_missing_values_and_unknown_rows_fail(tmp_path, limits):
 
 def test_a_bench_without_wire_stands_at_both_settings(tmp_path, limits):
     values = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c,105.2,mV,schematic"]))
-    spread = corner_table.at_every_wire(values)
+    spread = corner_table.at_wires(values, corner_table.WIRES)
     assert [(corner, settings, value) for _, corner, settings, value in spread] == [
         ("ss_105c", {"wire": "1"}, 105.2), ("ss_105c", {"wire": "2"}, 105.2)]
     eye = next(line for line in corner_table.wire_table(limits, spread).splitlines() if line.startswith("| eye"))
     assert [item.strip() for item in eye.strip("|").split("|")][6:8] == ["105.2 (+25.2)", "105.2 (+25.2)"]
     wired = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=2,93.8,mV,schematic"], "wired.csv"))
     with pytest.raises(TableError, match="wire setting"):
-        corner_table.at_every_wire(wired)
+        corner_table.at_wires(wired, corner_table.WIRES)
 
 
 def test_a_run_at_the_corners_own_settings_stands_at_wire_1(tmp_path, limits):
     values = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c,105.2,mV,schematic"]))
-    assert [settings for _, _, settings, _ in corner_table.at_own_wire(values)] == [{"wire": "1"}]
+    assert [settings for _, _, settings, _ in corner_table.at_wires(values, ["1"])] == [{"wire": "1"}]
     wired = corner_table.read_values(values_file(tmp_path, ["eye,ss_105c wire=2,93.8,mV,schematic"], "wired.csv"))
     with pytest.raises(TableError, match="wire setting"):
-        corner_table.at_own_wire(wired)
+        corner_table.at_wires(wired, ["1"])
 
 
 def test_signoffs_wire_settings_are_read_as_numbers(tmp_path, limits):

@@ -165,24 +165,15 @@ def wire_table(limits, values):
     return grid(header, body)
 
 
-def at_every_wire(values):
-    """Values of a bench whose deck takes no wire (DC operating points), standing at each wire setting."""
-    spread = []
-    for row, corner, settings, value in values:
-        if "wire" in settings:
-            raise TableError(f"the row {row} at {corner} has a wire setting, so its bench takes the wire")
-        spread += [(row, corner, {**settings, "wire": wire}, value) for wire in WIRES]
-    return spread
-
-
-def at_own_wire(values):
-    """Values of runs at a corner's own settings, whose wire is 1."""
-    taken = []
+def at_wires(values, wires):
+    """Values of runs that carry no wire setting of their own, placed at each of the given settings:
+    ["1"] for runs at the corners' own settings, WIRES for a bench whose deck takes no wire."""
+    placed = []
     for row, corner, settings, value in values:
         if "wire" in settings:
             raise TableError(f"the row {row} at {corner} has a wire setting of its own")
-        taken.append((row, corner, {**settings, "wire": "1"}, value))
-    return taken
+        placed += [(row, corner, {**settings, "wire": wire}, value) for wire in wires]
+    return placed
 
 
 def main():
@@ -198,8 +189,8 @@ def main():
     try:
         limits = read_limits(args.limits)
         values = [value for path in args.values for value in read_values(path)]
-        values += [value for path in args.no_wire for value in at_every_wire(read_values(path))]
-        values += [value for path in args.own_wire for value in at_own_wire(read_values(path))]
+        values += [value for path in args.no_wire for value in at_wires(read_values(path), WIRES)]
+        values += [value for path in args.own_wire for value in at_wires(read_values(path), ["1"])]
         table = wire_table(limits, values)
     except TableError as failure:
         sys.exit(f"corner_table: {failure}")
